@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------ loop.py
+# Whole transistor loop locking from a phase step
+
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import ngspice
+from ngspice import SimulationError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "solaf_top.spice"
+
+# ------------------------------------------------------------------ run plan
+REFERENCE_HZ = 192e6
+DIVIDE = 30
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+STEP_S = 280e-12           # div edge behind the reference edge at the start
+RUN_S = 0.6e-6             # fixed length after the pump is enabled
+RELEASE_S = 3e-9           # counter reset released once the tank has started
+MAX_STEP_S = 1 / TARGET_HZ / 50
+SEARCH_S = 4e-9            # oscillator run for one band or tuning point
+SEARCH_SKIP = 6            # tank cycles left out as start-up
+VTUNE_MID = 0.575          # middle of the buffer's swing
+VTUNE_DELTA = 0.1
+TRIM = 8
+GAIN = 1
+LAST_CYCLES = 20
+KICK_V = 0.005             # tank imbalance that starts the oscillation
+
+
+# ------------------------------------------------------------------ deck
+def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
+    """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k."""
+    bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"trim{k}": (TRIM >> k) & 1 for k in range(4)})
+    bits.update({f"gain{k}": (GAIN >> k) & 1 for k in range(2)})
+    bits.update({"s": 0, "vco_en": 1, "hold": 0, "preset": 0, "engage": 1})
+    period = 1 / REFERENCE_HZ
+    lines = [
+        ".include " + str(TOP),
+        "",
+        "* supplies: the IP's own and the bench's",
+        f"vdd_ip  vdd   0 {vdd}",
+        f"vdd_tb  vtb   0 {vdd}",
+        "",
+        "* static controls",
+    ]
+    for name, value in bits.items():
+        lines.append(f"v{name:<8} {name}_src 0 {vdd * value}")
+        lines.append(f"r{name:<8} {name}_src {name} 1k")
+    lines += [
+        "",
+        "* counter reset and pump enable, 50 ps edges through 1 k",
+        f"vdiv_rstb rstb_src 0 pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 50e-12:.4e} {vdd})",
+        "rdiv_rstb rstb_src div_rstb 1k",
+        f"vcp_en cpen_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 50e-12:.4e} {vdd})",
+        "rcp_en cpen_src cp_en 1k",
+        "",
+        "* reference: pulse through 200 ohm into a kit buffer",
+    ]
+    if ref_running:
+        lines.append(f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.5e} 50p 50p "
+                     f"{period / 2 - 50e-12:.5e} {period:.5e})")
+    else:
+        lines.append("vref ref_src 0 0")
+    lines += [
+        "rref ref_src ref_in 200",
+        "xrefbuf ref ref_in vtb 0 sg13g2_buf_2",
+        "",
+        "* output load, 50 fF a side",
+        "xcloadp outp 0 cap_cmim w=5.77u l=5.77u",
+        "xcloadn outn 0 cap_cmim w=5.77u l=5.77u",
+        "",
+        "xtop vdd 0 ref div_rstb s band3 band2 band1 band0 trim3 trim2 trim1 trim0",
+        "+ gain1 gain0 cp_en vco_en hold preset engage div sample outp outn solaf_top",
+        "",
+        "* filter preset and a kick to start the tank",
+        f".ic v(xtop.cpout)={vtune:.4f}",
+        f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(div) v(xtop.tp) v(xtop.tn) v(xtop.vtune) i(vdd_ip)",
+        f"tran {MAX_STEP_S:.3e} {stop:.5e} 0 {MAX_STEP_S:.3e}",
+        "let tank = v(xtop.tp) - v(xtop.tn)",
+        "let supply = -i(vdd_ip)",
+        "wrdata loop.txt v(ref) v(div) tank v(xtop.vtune) supply",
+        "rusage totcputime",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def oscillator_runs(here, points):
+    """Tank frequency for each (band, vtune) point, pump gated and counter held in reset."""
+    folder = here["folder"]
+    vdd = here["vdd"]
+    control = ["set num_threads=1"]
+    for index, (band, vtune) in enumerate(points):
+        for k in range(4):
+            control.append(f"alter vband{k} dc = {vdd * ((band >> k) & 1)}")
+        control.append(f"alter vtune_src dc = {vtune:.4f}")
+        control.append(f"tran {MAX_STEP_S:.3e} {SEARCH_S:.3e} 0 {MAX_STEP_S:.3e}")
+        control.append(f"let tank = v(xtop.tp) - v(xtop.tn)")
+        control.append(f"wrdata point{index}.txt tank")
+        control.append("destroy all")
+    deck = bench(vdd, 0, VTUNE_MID, 0, 1, SEARCH_S, ref_running=False)
+    deck = deck.split(".control")[0]
+    # filter node forced for the search only, so the buffer drives vtune as in the loop
+    deck = deck.replace(".ic v(xtop.cpout)", "* .ic v(xtop.cpout)")
+    deck += "\nvtune_src vforce 0 0.5\nrvtune vforce xtop.cpout 10\n"
+    deck = deck.replace(f"pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 50e-12:.4e} {vdd})", "0")
+    deck += ".control\n" + "\n".join(control) + "\n.endc\n"
+    ngspice.run(folder, "search", deck, here["header"], here["netlist"])
+    frequencies = []
+    for index in range(len(points)):
+        t, tank = read_wrdata(folder / f"point{index}.txt", 1)
+        frequencies.append(measure.frequency(t, tank, 0.0, skip=SEARCH_SKIP))
+    return np.array(frequencies)
+
+
+# ------------------------------------------------------------------ lock point
+def lock_point(here):
+    """Band and tuning voltage that put the oscillator on N times the reference."""
+    bands = list(range(16))
+    middle = oscillator_runs(here, [(band, VTUNE_MID) for band in bands])
+    band = bands[int(np.argmin(abs(middle - TARGET_HZ)))]
+    low, high = VTUNE_MID - VTUNE_DELTA, VTUNE_MID + VTUNE_DELTA
+    f_low, f_high = oscillator_runs(here, [(band, low), (band, high)])
+    kvco = (f_high - f_low) / (high - low)
+    if kvco == 0:
+        raise SimulationError("the tank does not tune with vtune")
+    vtune = VTUNE_MID + (TARGET_HZ - middle[band]) / kvco
+    return band, float(vtune), float(kvco), middle
+
+
+def first_div_edges(here, band, vtune):
+    """Rising div edges after the counter's reset is released, pump gated."""
+    folder = here["folder"]
+    stop = RELEASE_S + 3.5 / REFERENCE_HZ
+    deck = bench(here["vdd"], band, vtune, 0, 1, stop, ref_running=False)
+    ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"])
+    t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
+    edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
+    if len(edges) < 2:
+        raise SimulationError("the counter gave fewer than two div edges after reset")
+    return edges
+
+
+# ------------------------------------------------------------------ lock transient
+def run(here):
+    folder = here["folder"]
+    vdd = here["vdd"]
+    period = 1 / REFERENCE_HZ
+
+    band, vtune, kvco, middle = lock_point(here)
+    edges = first_div_edges(here, band, vtune)
+    vtune += (1 / (edges[1] - edges[0]) * DIVIDE - TARGET_HZ) * -1 / kvco
+    edges = first_div_edges(here, band, vtune)
+
+    # reference edges placed STEP_S ahead of the div edges, pump on after the first div edge
+    first = edges[0] + period - STEP_S
+    reference_delay = first - period * np.ceil((first - 0.5e-9) / period)
+    pump_on = edges[0] + 0.3 * period
+    stop = pump_on + RUN_S
+    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop)
+
+    started = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ngspice.run(folder, "loop", deck, here["header"], here["netlist"])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before + time.process_time() - started
+
+    t, ref, div, tank, vt, supply = read_wrdata(folder / "loop.txt", 5)
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > pump_on]
+    errors = measure.phase_errors(ref_edges, div_edges)
+    if len(errors) < LAST_CYCLES + 2:
+        raise SimulationError(f"only {len(errors)} paired edges in the lock run")
+    power = measure.average_power(t, supply, vdd, stop - 100e-9, stop)
+
+    if here["name"] == "tt":
+        plot(folder, ref_edges[: len(errors)], errors, t, vt)
+    return {
+        "step_ps":        errors[0] * 1e12,
+        "phase_error_ps": abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
+        "power_mw":       power * 1e3,
+        "band":           band,
+        "vtune_v":        vtune,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "cpu_min":        cpu / 60,
+    }
+
+
+def plot(folder, times, errors, t, vtune):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(times * 1e9, errors * 1e12, ".", markersize=3)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, alpha=0.3)
+    keep = slice(None, None, max(1, len(t) // 4000))
+    bottom.plot(t[keep] * 1e9, vtune[keep])
+    bottom.set_ylabel("vtune (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle("Lock transient, transistors, tt")
+    figure.tight_layout()
+    figure.savefig(folder / "lock_tt.png", dpi=90)
+    plt.close(figure)
+

@@ -1,0 +1,339 @@
+# ------------------------------------------------------------------ test_measure.py
+# Known-answer and bad-input checks of the measurements
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import average_power, crossings, frequency, overlap, phase_errors, worst
+
+
+def edge_train(rises, ramp, step, stop):
+    """Triangle wave from -1 to 1 whose rising crossings of 0 fall exactly on rises."""
+    corners = np.ravel([[rise - ramp, rise + ramp] for rise in rises])
+    levels = np.tile([-1.0, 1.0], len(rises))
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners, levels)
+
+
+# ------------------------------------------------------------------ crossings
+TRIANGLE_T = [0.0, 1.0, 2.0, 3.0, 4.0]
+TRIANGLE_V = [0.0, 2.0, 0.0, 2.0, 0.0]
+
+
+def test_rising_crossings_of_triangle():
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 1.0) == pytest.approx([0.5, 2.5])
+
+
+def test_falling_crossings_of_triangle():
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 1.0, "fall") == pytest.approx([1.5, 3.5])
+
+
+def test_both_edges_in_time_order():
+    found = crossings(TRIANGLE_T, TRIANGLE_V, 1.0, "both")
+
+    assert found == pytest.approx([0.5, 1.5, 2.5, 3.5])
+
+
+def test_level_moves_the_crossing():
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5) == pytest.approx([0.25, 2.25])
+    assert crossings(TRIANGLE_T, TRIANGLE_V, 0.5, "fall") == pytest.approx([1.75, 3.75])
+
+
+def test_sample_on_level_counts_once():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.0, 2.0, 1.0, 0.0]
+
+    assert crossings(t, v, 1.0, "rise") == pytest.approx([1.0])
+    assert crossings(t, v, 1.0, "fall") == pytest.approx([3.0])
+
+
+def test_sine_crossings_at_5p76_ghz():
+    f = 5.76e9
+    t = np.arange(0.0, 4e-9, 0.37e-12)
+    v = 0.6 + 0.5 * np.sin(2 * math.pi * f * t + 0.3)
+    first_rise = (2 * math.pi - 0.3) / (2 * math.pi * f)
+
+    rises = crossings(t, v, 0.6)
+    falls = crossings(t, v, 0.6, "fall")
+
+    assert rises[0] == pytest.approx(first_rise, abs=1e-15)
+    assert np.diff(rises) == pytest.approx(1 / f, abs=1e-15)
+    assert falls[0] == pytest.approx(first_rise - 0.5 / f, abs=1e-15)
+
+
+def test_no_crossing_gives_empty_array():
+    assert crossings([0.0, 1.0, 2.0], [0.1, 0.2, 0.3], 1.0).size == 0
+
+
+BAD_TRACES = {
+    "lengths differ":   ([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise"),
+    "one sample":       ([0.0], [0.0], 0.5, "rise"),
+    "no samples":       ([], [], 0.5, "rise"),
+    "time repeats":     ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise"),
+    "time runs back":   ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise"),
+    "NaN in v":         ([0.0, 1.0, 2.0], [0.0, math.nan, 0.0], 0.5, "rise"),
+    "inf in t":         ([0.0, 1.0, math.inf], [0.0, 1.0, 0.0], 0.5, "rise"),
+    "NaN level":        ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], math.nan, "rise"),
+    "unknown edge":     ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, "up"),
+}
+
+
+@pytest.mark.parametrize("t, v, level, edge", BAD_TRACES.values(), ids=BAD_TRACES.keys())
+def test_bad_trace_fails(t, v, level, edge):
+    with pytest.raises(ValueError):
+        crossings(t, v, level, edge)
+
+
+# ------------------------------------------------------------------ frequency
+def test_frequency_of_192_mhz_sine():
+    t = np.arange(0.0, 50e-9, 5e-12)
+    v = np.sin(2 * math.pi * 192e6 * t + 1.0)
+
+    assert frequency(t, v, 0.0) == pytest.approx(192e6, rel=1e-6)
+
+
+def test_frequency_skips_start_up():
+    rises = [0.5e-9, 1.5e-9, 2.5e-9, 3.0e-9, 3.5e-9, 4.0e-9, 4.5e-9]
+    t, v = edge_train(rises, 0.1e-9, 1e-12, 4.7e-9)
+
+    assert frequency(t, v, 0.0) == pytest.approx(6 / 4.0e-9, rel=1e-9)
+    assert frequency(t, v, 0.0, skip=3) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_frequency_uses_rising_edges_only():
+    rises = [1e-9, 2e-9, 3e-9, 5e-9]
+    t, v = edge_train(rises, 0.1e-9, 1e-12, 5.5e-9)
+
+    assert frequency(t, v, 0.0) == pytest.approx(3 / 4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("skip", [0, 2])
+def test_frequency_needs_three_crossings(skip):
+    rises = [1e-9, 2e-9, 3e-9, 4e-9][2 - skip:]
+    t, v = edge_train(rises, 0.1e-9, 1e-12, 4.5e-9)
+
+    with pytest.raises(ValueError):
+        frequency(t, v, 0.0, skip)
+
+
+def test_frequency_of_flat_trace_fails():
+    with pytest.raises(ValueError):
+        frequency(np.arange(10.0), np.full(10, 0.6), 0.6)
+
+
+def test_frequency_negative_skip_fails():
+    t = np.arange(0.0, 50e-9, 5e-12)
+    with pytest.raises(ValueError):
+        frequency(t, np.sin(2 * math.pi * 192e6 * t), 0.0, skip=-1)
+
+
+def test_frequency_garbled_trace_fails():
+    t = np.arange(0.0, 50e-9, 5e-12)
+    v = np.sin(2 * math.pi * 192e6 * t)
+    v[100] = math.nan
+
+    with pytest.raises(ValueError):
+        frequency(t, v, 0.0)
+
+
+# ------------------------------------------------------------------ phase errors
+REFERENCE = [0.0, 10.0, 20.0, 30.0, 40.0]
+
+
+def test_phase_errors_sign_follows_lag():
+    div = [0.5, 9.7, 20.2, 41.0]
+
+    assert phase_errors(REFERENCE, div) == pytest.approx([0.5, -0.3, 0.2, 1.0])
+
+
+def test_phase_errors_lagging_divider_is_positive():
+    div = np.add(REFERENCE, 0.25)
+
+    assert phase_errors(REFERENCE, div) == pytest.approx([0.25] * 5)
+
+
+def test_phase_errors_drop_edges_beyond_half_period():
+    div = [4.0, 16.0, 36.0]
+
+    assert phase_errors(REFERENCE, div) == pytest.approx([4.0, -4.0, -4.0])
+    assert phase_errors(REFERENCE, [6.0]) == pytest.approx([-4.0])
+
+
+def test_phase_errors_period_from_median_spacing():
+    reference = [0.0, 10.0, 20.0, 30.0, 70.0]
+
+    # A mean spacing of 17.5 would accept the 8.0 lag at 30.
+    assert phase_errors(reference, [1.0, 38.0]) == pytest.approx([1.0])
+
+
+def test_phase_errors_at_192_mhz():
+    period = 1 / 192e6
+    reference = np.arange(20) * period
+    lags = np.linspace(-40e-12, 60e-12, 20)
+
+    assert phase_errors(reference, reference + lags) == pytest.approx(lags, abs=1e-18)
+
+
+BAD_EDGES = {
+    "no pair":           (REFERENCE, [105.0]),
+    "empty reference":   ([], [1.0]),
+    "empty divider":     (REFERENCE, []),
+    "one reference":     ([0.0], [0.5]),
+    "reference repeats": ([0.0, 10.0, 10.0, 20.0], [0.5]),
+    "divider runs back": (REFERENCE, [10.5, 0.5]),
+    "NaN divider":       (REFERENCE, [0.5, math.nan]),
+}
+
+
+@pytest.mark.parametrize("reference, divider", BAD_EDGES.values(), ids=BAD_EDGES.keys())
+def test_phase_errors_bad_edges_fail(reference, divider):
+    with pytest.raises(ValueError):
+        phase_errors(reference, divider)
+
+
+# ------------------------------------------------------------------ worst
+@pytest.mark.parametrize("values, expected", [
+    ([-3.0, 2.0],        -3.0),
+    ([2.0, -3.0],        -3.0),
+    ([3.0, -2.0],         3.0),
+    ([-2.0, 3.0],         3.0),
+    ([1.0, -5e-12, 4.0],  4.0),
+    ([-7e-12],           -7e-12),
+])
+def test_worst_keeps_sign_of_largest(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_array():
+    assert worst(np.array([10e-12, -25e-12, 20e-12])) == -25e-12
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf, 1.0], [-math.inf]])
+def test_worst_bad_values_fail(values):
+    with pytest.raises(ValueError):
+        worst(values)
+
+
+# ------------------------------------------------------------------ average power
+def test_power_of_constant_current():
+    t = np.linspace(0.0, 1e-6, 101)
+
+    assert average_power(t, np.full(101, 2e-3), 1.2, 0.0, 1e-6) == pytest.approx(2.4e-3)
+
+
+def test_power_window_between_samples():
+    t = np.arange(0.0, 11.0)
+
+    # Mean of a current equal to t over [2.5, 7.25] is 4.875 A.
+    assert average_power(t, t, 1.2, 2.5, 7.25) == pytest.approx(1.2 * 4.875, rel=1e-12)
+
+
+def test_power_counts_only_the_window():
+    t = np.linspace(0.0, 2e-6, 201)
+    current = np.where(t < 1e-6, 10e-3, 0.0)
+
+    assert average_power(t, current, 1.2, 0.0, 0.99e-6) == pytest.approx(12e-3)
+    assert average_power(t, current, 1.2, 1.01e-6, 2e-6) == pytest.approx(0.0, abs=1e-15)
+    assert average_power(t, current, 1.2, 0.0, 2e-6) == pytest.approx(6e-3, rel=1e-2)
+
+
+def test_power_keeps_sign_of_current():
+    t = np.linspace(0.0, 1e-6, 11)
+
+    assert average_power(t, np.full(11, -1e-3), 1.2, 0.0, 1e-6) == pytest.approx(-1.2e-3)
+
+
+def test_power_of_sine_ripple_is_dc_part():
+    t = np.linspace(0.0, 100e-9, 20001)
+    current = 3e-3 + 1e-3 * np.sin(2 * math.pi * 192e6 * t)
+    stop = 18 / 192e6
+
+    assert average_power(t, current, 1.14, 0.0, stop) == pytest.approx(1.14 * 3e-3, rel=1e-6)
+
+
+BAD_WINDOWS = {
+    "empty":           (2.0, 2.0),
+    "reversed":        (6.0, 3.0),
+    "before the data": (-1.0, 5.0),
+    "after the data":  (5.0, 11.0),
+    "NaN start":       (math.nan, 5.0),
+}
+
+
+@pytest.mark.parametrize("start, stop", BAD_WINDOWS.values(), ids=BAD_WINDOWS.keys())
+def test_power_bad_window_fails(start, stop):
+    t = np.arange(0.0, 11.0)
+    with pytest.raises(ValueError):
+        average_power(t, np.ones(11), 1.2, start, stop)
+
+
+def test_power_garbled_current_fails():
+    t = np.arange(0.0, 11.0)
+    current = np.ones(11)
+    current[4] = math.nan
+
+    with pytest.raises(ValueError):
+        average_power(t, current, 1.2, 0.0, 10.0)
+    with pytest.raises(ValueError):
+        average_power(t, current[:5], 1.2, 0.0, 4.0)
+
+
+# ------------------------------------------------------------------ band overlap
+def test_overlap_of_two_equal_bands():
+    bands = [(5.60e9, 5.80e9), (5.75e9, 5.95e9)]
+
+    assert overlap(bands) == pytest.approx(0.25)
+
+
+def test_overlap_ends_and_codes_in_any_order():
+    bands = [(5.95e9, 5.75e9), (5.80e9, 5.60e9)]
+
+    assert overlap(bands) == pytest.approx(0.25)
+
+
+def test_overlap_sorts_codes_by_centre():
+    # Codes out of frequency order must not pair the outer bands.
+    assert overlap([(0.0, 4.0), (5.0, 9.0), (3.0, 7.0)]) == pytest.approx(0.25)
+
+
+def test_overlap_divides_by_narrower_band():
+    assert overlap([(5.0, 6.0), (5.9, 6.1)]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("bands", [
+    [(0.0, 4.0), (3.0, 7.0), (5.0, 9.0)],
+    [(0.0, 4.0), (2.0, 6.0), (5.0, 9.0)],
+])
+def test_overlap_picks_least_pair(bands):
+    assert overlap(bands) == pytest.approx(0.25)
+
+
+def test_overlap_gap_is_negative():
+    assert overlap([(1.0, 2.0), (3.0, 4.0)]) == pytest.approx(-1.0)
+    assert overlap([(5.70e9, 5.80e9), (5.81e9, 5.91e9), (5.90e9, 6.00e9)]) == pytest.approx(-0.1)
+
+
+def test_overlap_of_sixteen_codes():
+    low = 5.60e9 + 30e6 * np.arange(16)
+    bands = [(f, f + 50e6) for f in low[::-1]]
+
+    assert overlap(bands) == pytest.approx(0.4)
+
+
+BAD_BANDS = {
+    "no bands":     [],
+    "one band":     [(5.7e9, 5.9e9)],
+    "zero width":   [(5.7e9, 5.9e9), (5.8e9, 5.8e9)],
+    "NaN end":      [(5.7e9, 5.9e9), (5.8e9, math.nan)],
+    "inf end":      [(5.7e9, math.inf), (5.8e9, 6.0e9)],
+    "three ends":   [(5.7e9, 5.8e9, 5.9e9), (5.8e9, 5.9e9, 6.0e9)],
+    "ragged":       [(5.7e9, 5.9e9), (5.8e9,)],
+}
+
+
+@pytest.mark.parametrize("bands", BAD_BANDS.values(), ids=BAD_BANDS.keys())
+def test_overlap_bad_bands_fail(bands):
+    with pytest.raises(ValueError):
+        overlap(bands)
