@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist loop tuning bench test ci clean
+.PHONY: all setup netlist loop tuning bench loop-standin test ci clean
 
 all: netlist
 
@@ -40,6 +40,25 @@ loop tuning: setup netlist
 
 bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# behavioural stand-ins in place of the leaves not named in REAL (make loop-standin REAL="pfd cp")
+STANDIN := build/standin
+REAL    ?=
+loop-standin: setup $(REAL:%=build/netlist/%.spice)
+	@mkdir -p $(STANDIN)/spice
+	printf '%s\n' '.lib cornerMOSlv.lib mos_tt' '.lib cornerRES.lib res_typ' \
+	    '.lib cornerCAP.lib cap_typ' '.temp 27' '.param vdd=1.2' \
+	    '.include $(abspath spice/coil.spice)' > $(STANDIN)/header.spice
+	awk -v real=" $(REAL) " '/^\.subckt/ { skip = index(real, " " $$2 " ") > 0 } !skip { print } /^\.ends/ { skip = 0 }' \
+	    benches/standins.spice > $(STANDIN)/cells.spice
+	cat $(REAL:%=build/netlist/%.spice) $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	    >> $(STANDIN)/cells.spice
+	sed 's|^setcs sourcepath = (|& $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models|; s|$$PDK_ROOT/$$PDK|$(PDK_ROOT)/ihp-sg13g2|' \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(STANDIN)/spice/.spiceinit
+	SOLAF_STANDINS=1 SPICE_USERINIT_DIR=$(abspath $(STANDIN)/spice) SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
+	    SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=$(abspath $(STANDIN)) \
+	    SIGNOFF_HEADER=$(abspath $(STANDIN)/header.spice) SIGNOFF_NETLIST=$(abspath $(STANDIN)/cells.spice) \
+	    $(PYTHON) model/run.py loop
 
 # ------------------------------------------------------------------ tests
 test: setup

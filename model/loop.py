@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------ loop.py
 # Whole transistor loop locking from a phase step
 
+import os
 import resource
 import time
 from pathlib import Path
@@ -29,6 +30,7 @@ VTUNE_DELTA = 0.1
 TRIM = 8
 GAIN = 1
 LAST_CYCLES = 20
+PROBE_S = 0.5e-9           # reference source delay in the start-up run
 KICK_V = 0.005             # tank imbalance that starts the oscillation
 
 
@@ -55,9 +57,9 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
     lines += [
         "",
         "* counter reset and pump enable, 50 ps edges through 1 k",
-        f"vdiv_rstb rstb_src 0 pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 50e-12:.4e} {vdd})",
+        f"vdiv_rstb rstb_src 0 pwl(0 0 {RELEASE_S:.6e} 0 {RELEASE_S + 50e-12:.6e} {vdd})",
         "rdiv_rstb rstb_src div_rstb 1k",
-        f"vcp_en cpen_src 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 50e-12:.4e} {vdd})",
+        f"vcp_en cpen_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {vdd})",
         "rcp_en cpen_src cp_en 1k",
         "",
         "* reference: pulse through 200 ohm into a kit buffer",
@@ -78,9 +80,7 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
         "xtop vdd 0 ref div_rstb s band3 band2 band1 band0 trim3 trim2 trim1 trim0",
         "+ gain1 gain0 cp_en vco_en hold preset engage div sample outp outn solaf_top",
         "",
-        "* filter preset and a kick to start the tank",
-        f".ic v(xtop.cpout)={vtune:.4f}",
-        f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}",
+        *preset(vdd, vtune),
         "",
         ".control",
         "set num_threads=1",
@@ -93,6 +93,18 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def preset(vdd, vtune):
+    """Filter at the lock voltage and a kick to start the tank."""
+    if os.environ.get("SOLAF_STANDINS"):
+        # ngspice 45 crashes on .ic with XSPICE devices in the deck, so the stand-in
+        # run forces the filter through a source that lets go after 0.5 ns
+        return ["* filter preset",
+                f"bpreset xtop.cpout 0 i = (time < 0.5n) * (v(xtop.cpout) - {vtune:.4f}) * 0.1"]
+    return ["* filter preset and a kick to start the tank",
+            f".ic v(xtop.cpout)={vtune:.4f}",
+            f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}"]
 
 
 def oscillator_runs(here, points):
@@ -108,12 +120,12 @@ def oscillator_runs(here, points):
         control.append(f"let tank = v(xtop.tp) - v(xtop.tn)")
         control.append(f"wrdata point{index}.txt tank")
         control.append("destroy all")
-    deck = bench(vdd, 0, VTUNE_MID, 0, 1, SEARCH_S, ref_running=False)
+    deck = bench(vdd, 0, VTUNE_MID, 0, 2 * SEARCH_S, SEARCH_S, ref_running=False)
     deck = deck.split(".control")[0]
     # filter node forced for the search only, so the buffer drives vtune as in the loop
-    deck = deck.replace(".ic v(xtop.cpout)", "* .ic v(xtop.cpout)")
+    deck = "\n".join(line for line in deck.splitlines() if "xtop.cpout" not in line)
     deck += "\nvtune_src vforce 0 0.5\nrvtune vforce xtop.cpout 10\n"
-    deck = deck.replace(f"pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 50e-12:.4e} {vdd})", "0")
+    deck = deck.replace(f"pwl(0 0 {RELEASE_S:.6e} 0 {RELEASE_S + 50e-12:.6e} {vdd})", "0")
     deck += ".control\n" + "\n".join(control) + "\n.endc\n"
     ngspice.run(folder, "search", deck, here["header"], here["netlist"])
     frequencies = []
@@ -138,17 +150,19 @@ def lock_point(here):
     return band, float(vtune), float(kvco), middle
 
 
-def first_div_edges(here, band, vtune):
-    """Rising div edges after the counter's reset is released, pump gated."""
+def first_edges(here, band, vtune):
+    """Rising div edges after the counter's reset is released, pump gated, and the
+    delay of the reference from its source to the detector's input."""
     folder = here["folder"]
     stop = RELEASE_S + 3.5 / REFERENCE_HZ
-    deck = bench(here["vdd"], band, vtune, 0, 1, stop, ref_running=False)
+    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"])
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
     if len(edges) < 2:
         raise SimulationError("the counter gave fewer than two div edges after reset")
-    return edges
+    reference = measure.crossings(t, ref, here["vdd"] / 2, "rise")
+    return edges, reference[0] - PROBE_S
 
 
 # ------------------------------------------------------------------ lock transient
@@ -158,12 +172,12 @@ def run(here):
     period = 1 / REFERENCE_HZ
 
     band, vtune, kvco, middle = lock_point(here)
-    edges = first_div_edges(here, band, vtune)
-    vtune += (1 / (edges[1] - edges[0]) * DIVIDE - TARGET_HZ) * -1 / kvco
-    edges = first_div_edges(here, band, vtune)
+    edges, latency = first_edges(here, band, vtune)
+    vtune += (TARGET_HZ - DIVIDE / (edges[1] - edges[0])) / kvco
+    edges, latency = first_edges(here, band, vtune)
 
     # reference edges placed STEP_S ahead of the div edges, pump on after the first div edge
-    first = edges[0] + period - STEP_S
+    first = edges[0] + period - STEP_S - latency
     reference_delay = first - period * np.ceil((first - 0.5e-9) / period)
     pump_on = edges[0] + 0.3 * period
     stop = pump_on + RUN_S
