@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist loop tuning bench loop-standin test ci clean
+.PHONY: all setup netlist loop tuning bench loop-standin filter-ac test ci clean
 
 all: netlist
 
@@ -41,6 +41,16 @@ loop tuning: setup netlist
 bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# block check decks at typical (make check-filter_ac, check-outbuf_check, ...)
+check-%: netlist
+	@mkdir -p build/checks/$*
+	sed 's|$$PDK_ROOT/$$PDK|$(PDK_ROOT)/ihp-sg13g2|' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit \
+	    > build/checks/$*/.spiceinit
+	cd build/checks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/$*.spice > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' build/checks/$*/$*.log || { echo "no figures in build/checks/$*/$*.log"; exit 1; }
+
+filter-ac: check-filter_ac
+
 # behavioural stand-ins in place of the leaves not named in REAL (make loop-standin REAL="pfd cp")
 STANDIN := build/standin
 REAL    ?=
@@ -55,7 +65,7 @@ loop-standin: setup $(REAL:%=build/netlist/%.spice)
 	    >> $(STANDIN)/cells.spice
 	sed 's|^setcs sourcepath = (|& $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models|; s|$$PDK_ROOT/$$PDK|$(PDK_ROOT)/ihp-sg13g2|' \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(STANDIN)/spice/.spiceinit
-	SOLAF_STANDINS=1 SPICE_USERINIT_DIR=$(abspath $(STANDIN)/spice) SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
+	SOLAF_STANDINS=$(if $(filter-out $(REAL),$(CELLS)),1,) SPICE_USERINIT_DIR=$(abspath $(STANDIN)/spice) SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
 	    SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=$(abspath $(STANDIN)) \
 	    SIGNOFF_HEADER=$(abspath $(STANDIN)/header.spice) SIGNOFF_NETLIST=$(abspath $(STANDIN)/cells.spice) \
 	    $(PYTHON) model/run.py loop

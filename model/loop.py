@@ -10,6 +10,7 @@ import numpy as np
 
 import measure
 import ngspice
+import tuning
 from ngspice import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +24,7 @@ STEP_S = 280e-12           # div edge behind the reference edge at the start
 RUN_S = 0.6e-6             # fixed length after the pump is enabled
 RELEASE_S = 3e-9           # counter reset released once the tank has started
 MAX_STEP_S = 1 / TARGET_HZ / 50
-SEARCH_S = 4e-9            # oscillator run for one band or tuning point
-SEARCH_SKIP = 6            # tank cycles left out as start-up
+BANDS = list(range(16))
 VTUNE_MID = 0.575          # middle of the buffer's swing
 VTUNE_DELTA = 0.1
 TRIM = 8
@@ -107,54 +107,25 @@ def preset(vdd, vtune):
             f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}"]
 
 
-def oscillator_runs(here, points):
-    """Tank frequency for each (band, vtune) point, pump gated and counter held in reset."""
-    folder = here["folder"]
-    vdd = here["vdd"]
-    control = ["set num_threads=1"]
-    for index, (band, vtune) in enumerate(points):
-        for k in range(4):
-            control.append(f"alter vband{k} dc = {vdd * ((band >> k) & 1)}")
-        control.append(f"alter vtune_src dc = {vtune:.4f}")
-        control.append(f"tran {MAX_STEP_S:.3e} {SEARCH_S:.3e} 0 {MAX_STEP_S:.3e}")
-        control.append(f"let tank = v(xtop.tp) - v(xtop.tn)")
-        control.append(f"wrdata point{index}.txt tank")
-        control.append("destroy all")
-    deck = bench(vdd, 0, VTUNE_MID, 0, 2 * SEARCH_S, SEARCH_S, ref_running=False)
-    deck = deck.split(".control")[0]
-    # filter node forced for the search only, so the buffer drives vtune as in the loop
-    deck = "\n".join(line for line in deck.splitlines() if "xtop.cpout" not in line)
-    deck += "\nvtune_src vforce 0 0.5\nrvtune vforce xtop.cpout 10\n"
-    deck = deck.replace(f"pwl(0 0 {RELEASE_S:.6e} 0 {RELEASE_S + 50e-12:.6e} {vdd})", "0")
-    deck += ".control\n" + "\n".join(control) + "\n.endc\n"
-    ngspice.run(folder, "search", deck, here["header"], here["netlist"])
-    frequencies = []
-    for index in range(len(points)):
-        t, tank = read_wrdata(folder / f"point{index}.txt", 1)
-        frequencies.append(measure.frequency(t, tank, 0.0, skip=SEARCH_SKIP))
-    return np.array(frequencies)
-
-
-# ------------------------------------------------------------------ lock point
 def lock_point(here):
-    """Band and tuning voltage that put the oscillator on N times the reference."""
-    bands = list(range(16))
-    middle = oscillator_runs(here, [(band, VTUNE_MID) for band in bands])
-    band = bands[int(np.argmin(abs(middle - TARGET_HZ)))]
+    """Band and tuning voltage that put the loaded oscillator on N times the reference."""
+    guesses = tuning.nodesets(here)
+    middle = 1e9 * tuning.oscillate(here, [(band, VTUNE_MID) for band in BANDS], "search", guesses)
+    band = BANDS[int(np.argmin(abs(middle - TARGET_HZ)))]
     low, high = VTUNE_MID - VTUNE_DELTA, VTUNE_MID + VTUNE_DELTA
-    f_low, f_high = oscillator_runs(here, [(band, low), (band, high)])
+    f_low, f_high = 1e9 * tuning.oscillate(here, [(band, low), (band, high)], "slope", guesses)
     kvco = (f_high - f_low) / (high - low)
-    if kvco == 0:
-        raise SimulationError("the tank does not tune with vtune")
+    if kvco <= 0:
+        raise SimulationError(f"band {band}: frequency does not rise with vtune")
     vtune = VTUNE_MID + (TARGET_HZ - middle[band]) / kvco
-    return band, float(vtune), float(kvco), middle
+    return band, float(vtune), float(kvco)
 
 
 def first_edges(here, band, vtune):
     """Rising div edges after the counter's reset is released, pump gated, and the
     delay of the reference from its source to the detector's input."""
     folder = here["folder"]
-    stop = RELEASE_S + 3.5 / REFERENCE_HZ
+    stop = RELEASE_S + 2.3 / REFERENCE_HZ
     deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"])
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
@@ -171,10 +142,10 @@ def run(here):
     vdd = here["vdd"]
     period = 1 / REFERENCE_HZ
 
-    band, vtune, kvco, middle = lock_point(here)
+    band, vtune, kvco = lock_point(here)
+    # one div period of the start-up run trims vtune, which moves the first edge by a few ps
     edges, latency = first_edges(here, band, vtune)
     vtune += (TARGET_HZ - DIVIDE / (edges[1] - edges[0])) / kvco
-    edges, latency = first_edges(here, band, vtune)
 
     # reference edges placed STEP_S ahead of the div edges, pump on after the first div edge
     first = edges[0] + period - STEP_S - latency
@@ -224,7 +195,8 @@ def plot(folder, times, errors, t, vtune):
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock transient, transistors, tt")
+    kind = "behavioural stand-ins" if os.environ.get("SOLAF_STANDINS") else "transistors"
+    figure.suptitle(f"Lock transient, {kind}, tt")
     figure.tight_layout()
     figure.savefig(folder / "lock_tt.png", dpi=90)
     plt.close(figure)

@@ -1,0 +1,74 @@
+.. ------------------------------------------------------------------ failures.rst
+.. Design failures met, with cause and fix
+
+=================
+ Design failures
+=================
+
+Each entry gives what failed, its cause and the fix. Figures are from
+schematic runs at the corner named.
+
+1. Loop filter
+==============
+
+1.1 Hold switch resistance
+   A 4u/8u transmission gate in series with C1 measured 1.17 kOhm at
+   mid-swing, because both devices sit near threshold at 0.6 V on a 1.2 V
+   supply. The zero fell to 360 kHz. The gate became 16u/32u (60 to 270 Ohm
+   over the swing) and R1 was shortened to 6.6 k so that the sum stays at
+   6.8 k.
+
+1.2 Preset level at the slow corner
+   An NMOS-only preset tie left the filter at 0.81 V after 3.5 us at ss,
+   105 C, because the pass device had only 0.54 V of gate drive. It became
+   a transmission gate with its own inverter.
+
+2. Adaptive section
+===================
+
+2.1 Engage and bypass switches
+   The first 4u/8u gates added about 1 k in series with R3 and R4. They
+   became 16u/32u and R3 became 4.5 k. R4 was shortened at first as well,
+   which moved the adaptive pole to 33.8 MHz. Because the engage gate is in
+   series with the varactors only, R4 went back to 2 k.
+
+2.2 Buffer bandwidth at the ends of the swing
+   At ss, 105 C, only one input pair conducts near either rail and the
+   buffer pole fell to 91 MHz, under the 150 MHz that the loop margin
+   assumes. The pair widths were doubled, the Miller capacitor cut from
+   0.2 pF to 0.13 pF and its series resistor raised from 1 k to 2.5 k.
+
+2.3 Top cascode bias
+   A 1u/4u bias diode put the top cascode gate at 0.1 V and left the top
+   cascode 0.13 V. The diode length went to 1.5u, which leaves 0.3 V across
+   each top device.
+
+2.4 Bench bias resistor
+   A 1 GOhm resistor that set the DC level in the .ac bench let the switch
+   leakage at 105 C lift the node to 0.95 V, which showed as a false 74 MHz
+   buffer pole. The bench resistor became 10 MOhm.
+
+3. Output buffer
+================
+
+3.1 Input common mode
+   Driven directly at the tank's 0.6 V common mode, a 10u pair cannot carry
+   4 mA (2 mA per side needs 0.98 V of gate-source voltage). The inputs are
+   AC coupled through 60 fF MIM capacitors, with the gates biased to vdd
+   through 10 k.
+
+4. Benches
+==========
+
+4.1 Initial conditions with XSPICE stand-ins
+   ngspice 45 crashed (segmentation fault, no message) at the start of any
+   transient of the behavioural loop once the deck held an .ic line, whatever
+   node it named. The digital stand-ins (PFD, sampler, counter) are XSPICE
+   models. The stand-in run now presets the filter through a source that lets
+   go after 0.5 ns, and the transistor loop keeps its .ic lines.
+
+4.2 Reference delay in the phase step
+   The first stand-in loop run started with 207 ps of phase error instead of
+   the 280 ps asked for, because the reference passes a kit buffer between
+   its source and the PFD. The start-up run now measures that delay, and the
+   reference source is placed with it.
