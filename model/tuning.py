@@ -157,6 +157,11 @@ def oscillate(here, points, name, guesses=""):
 # ------------------------------------------------------------------ figures
 def kvco(curves, vtunes):
     """Mid-swing slope in MHz/V of the band whose middle lies nearest TARGET_GHZ."""
+    curves = np.asarray(curves, dtype=float)
+    vtunes = np.asarray(vtunes, dtype=float)
+    if curves.ndim != 2 or curves.size == 0 or curves.shape[1] != vtunes.size or vtunes.size < 3 \
+            or not np.all(np.isfinite(curves)):
+        raise SimulationError("tuning curves are empty or garbled")
     middle = curves[:, vtunes.size // 2]
     band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
     return band, 1e3 * np.gradient(curves[band], vtunes)[vtunes.size // 2]
