@@ -19,29 +19,33 @@ TOP = ROOT / "spice" / "solaf_top.spice"
 # ------------------------------------------------------------------ run plan
 REFERENCE_HZ = 192e6
 DIVIDE = 30
-TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP_S = 280e-12           # div edge behind the reference edge at the start
 RUN_S = 0.6e-6             # fixed length after the pump is enabled
 RELEASE_S = 3e-9           # counter reset released once the tank has started
-MAX_STEP_S = 1 / TARGET_HZ / 50
+STEPS_PER_CYCLE = 50
 BANDS = list(range(16))
 VTUNE_MID = 0.575          # middle of the buffer's swing
 VTUNE_DELTA = 0.1
 TRIM = 8
 GAIN = 1
 LAST_CYCLES = 20
+CYCLES = 10
+CYCLES_STEP_S = 100e-12
+# The fast corner needs tighter truncation control, or the step collapses on vtune at -40 C
+CYCLES_OPTIONS = ".option trtol=1"
 PROBE_S = 0.5e-9           # reference source delay in the start-up run
 KICK_V = 0.005             # tank imbalance that starts the oscillation
 
 
 # ------------------------------------------------------------------ deck
-def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
+def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, divide=DIVIDE, options=""):
     """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"trim{k}": (TRIM >> k) & 1 for k in range(4)})
     bits.update({f"gain{k}": (GAIN >> k) & 1 for k in range(2)})
-    bits.update({"s": 0, "vco_en": 1, "hold": 0, "preset": 0, "engage": 1})
+    bits.update({"s": divide - 30, "vco_en": 1, "hold": 0, "preset": 0, "engage": 1})
     period = 1 / REFERENCE_HZ
+    max_step = period / divide / STEPS_PER_CYCLE
     lines = [
         ".include " + str(TOP),
         "",
@@ -81,11 +85,12 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True):
         "+ gain1 gain0 cp_en vco_en hold preset engage div sample outp outn solaf_top",
         "",
         *preset(vdd, vtune),
+        options,
         "",
         ".control",
         "set num_threads=1",
         "save v(ref) v(div) v(xtop.tp) v(xtop.tn) v(xtop.vtune) i(vdd_ip)",
-        f"tran {MAX_STEP_S:.3e} {stop:.5e} 0 {MAX_STEP_S:.3e}",
+        f"tran {max_step:.3e} {stop:.5e} 0 {max_step:.3e}",
         "let tank = v(xtop.tp) - v(xtop.tn)",
         "let supply = -i(vdd_ip)",
         "wrdata loop.txt v(ref) v(div) tank v(xtop.vtune) supply",
@@ -107,26 +112,27 @@ def preset(vdd, vtune):
             f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}"]
 
 
-def lock_point(here):
+def lock_point(here, divide=DIVIDE):
     """Band and tuning voltage that put the loaded oscillator on N times the reference."""
+    target = REFERENCE_HZ * divide
     guesses = tuning.nodesets(here)
     middle = 1e9 * tuning.oscillate(here, [(band, VTUNE_MID) for band in BANDS], "search", guesses)
-    band = BANDS[int(np.argmin(abs(middle - TARGET_HZ)))]
+    band = BANDS[int(np.argmin(abs(middle - target)))]
     low, high = VTUNE_MID - VTUNE_DELTA, VTUNE_MID + VTUNE_DELTA
     f_low, f_high = 1e9 * tuning.oscillate(here, [(band, low), (band, high)], "slope", guesses)
     kvco = (f_high - f_low) / (high - low)
     if kvco <= 0:
         raise SimulationError(f"band {band}: frequency does not rise with vtune")
-    vtune = VTUNE_MID + (TARGET_HZ - middle[band]) / kvco
+    vtune = VTUNE_MID + (target - middle[band]) / kvco
     return band, float(vtune), float(kvco)
 
 
-def first_edges(here, band, vtune):
+def first_edges(here, band, vtune, divide=DIVIDE, options=""):
     """Rising div edges after the counter's reset is released, pump gated, and the
     delay of the reference from its source to the detector's input."""
     folder = here["folder"]
     stop = RELEASE_S + 2.3 / REFERENCE_HZ
-    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop)
+    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, divide=divide, options=options)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"])
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
@@ -137,22 +143,25 @@ def first_edges(here, band, vtune):
 
 
 # ------------------------------------------------------------------ lock transient
-def run(here):
+def transient(here, divide, step, length, options=""):
+    """Lock the oscillator near N times the reference, start STEP behind it with the pump on,
+    and run LENGTH. Returns the waveforms, the reference edges after pump-on and the set-up."""
     folder = here["folder"]
     vdd = here["vdd"]
     period = 1 / REFERENCE_HZ
 
-    band, vtune, kvco = lock_point(here)
-    # one div period of the start-up run trims vtune, which moves the first edge by a few ps
-    edges, latency = first_edges(here, band, vtune)
-    vtune += (TARGET_HZ - DIVIDE / (edges[1] - edges[0])) / kvco
+    band, vtune, kvco = lock_point(here, divide)
 
-    # reference edges placed STEP_S ahead of the div edges, pump on after the first div edge
-    first = edges[0] + period - STEP_S - latency
+    # one div period of the start-up run trims vtune, which moves the first edge by a few ps
+    edges, latency = first_edges(here, band, vtune, divide, options)
+    vtune += (REFERENCE_HZ * divide - divide / (edges[1] - edges[0])) / kvco
+
+    # reference edges placed STEP ahead of the div edges, pump on after the first div edge
+    first = edges[0] + period - step - latency
     reference_delay = first - period * np.ceil((first - 0.5e-9) / period)
     pump_on = edges[0] + 0.3 * period
-    stop = pump_on + RUN_S
-    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop)
+    stop = pump_on + length
+    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop, divide=divide, options=options)
 
     started = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -161,24 +170,55 @@ def run(here):
 
     t, ref, div, tank, vt, supply = read_wrdata(folder / "loop.txt", 5)
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > pump_on]
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    setup = {"band": band, "vtune_v": vtune, "kvco_mhz_per_v": kvco / 1e6, "cpu_min": cpu / 60}
+    return t, tank, vt, supply, ref_edges, div_edges, stop, setup
+
+
+def run(here):
+    vdd = here["vdd"]
+    t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(here, DIVIDE, STEP_S, RUN_S)
     errors = measure.phase_errors(ref_edges, div_edges)
     if len(errors) < LAST_CYCLES + 2:
         raise SimulationError(f"only {len(errors)} paired edges in the lock run")
     power = measure.average_power(t, supply, vdd, stop - 100e-9, stop)
 
     if here["name"] == "tt":
-        plot(folder, ref_edges[: len(errors)], errors, t, vt)
+        plot(here["folder"], ref_edges[: len(errors)], errors, t, vt)
     return {
         "step_ps":        errors[0] * 1e12,
         "phase_error_ps": abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
         "power_mw":       power * 1e3,
-        "band":           band,
-        "vtune_v":        vtune,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "cpu_min":        cpu / 60,
+        **setup,
     }
+
+
+def cycles(here):
+    """Ten reference cycles at N = 31 from 100 ps of phase error: the oscillator count of
+    every div period and the share of the error that the loop removes."""
+    divide = 31
+    t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(
+        here, divide, CYCLES_STEP_S, CYCLES * 1.05 / REFERENCE_HZ, CYCLES_OPTIONS)
+    errors = measure.phase_errors(ref_edges, div_edges)
+    if len(errors) < CYCLES + 1:
+        raise SimulationError(f"only {len(errors)} paired edges in {CYCLES} cycles")
+    counts = oscillator_counts(t, tank, div_edges[div_edges > ref_edges[0] - 0.5 / REFERENCE_HZ])
+    return {
+        "count_errors":        int(np.sum(counts != divide)),
+        "counted":             len(counts),
+        "error_reduction_pct": 100 * (1 - abs(errors[CYCLES]) / abs(errors[0])),
+        "step_ps":             errors[0] * 1e12,
+        **setup,
+    }
+
+
+def oscillator_counts(t, tank, div_edges):
+    """Rising zero crossings of the tank in each div period."""
+    if len(div_edges) < 2:
+        raise SimulationError("fewer than two div edges to count between")
+    tank_edges = measure.crossings(t, tank, 0.0, "rise")
+    return np.diff(np.searchsorted(tank_edges, div_edges))
 
 
 def plot(folder, times, errors, t, vtune):

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ngspice import SimulationError, corner  # noqa: E402
 
-MODES = ("tuning", "loop")
+MODES = ("tuning", "loop", "cycles")
 
 
 def main(argv):
@@ -22,9 +22,12 @@ def main(argv):
         if mode == "tuning":
             import tuning
             figures = tuning.run(here)
-        else:
+        elif mode == "loop":
             import loop
             figures = loop.run(here)
+        else:
+            import loop
+            figures = loop.cycles(here)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------ test_loop.py
+# Oscillator counts between div edges
+
+import numpy as np
+import pytest
+
+from loop import oscillator_counts
+from ngspice import SimulationError
+
+TANK_HZ = 5.952e9
+STEP_S = 1 / TANK_HZ / 50
+
+
+def tank(periods):
+    t = np.arange(0.0, periods / TANK_HZ, STEP_S)
+    return t, np.sin(2 * np.pi * TANK_HZ * t + 0.3)
+
+
+def test_counts_31_cycles_per_div_period():
+    t, v = tank(31 * 6)
+    div_edges = (np.arange(5) * 31 + 0.5) / TANK_HZ
+
+    assert list(oscillator_counts(t, v, div_edges)) == [31, 31, 31, 31]
+
+
+def test_a_swallowed_cycle_shows():
+    t, v = tank(31 * 6)
+    div_edges = (np.array([0, 31, 61, 92]) + 0.5) / TANK_HZ
+
+    assert list(oscillator_counts(t, v, div_edges)) == [31, 30, 31]
+
+
+def test_counts_rising_edges_only():
+    t, v = tank(40)
+    div_edges = np.array([0.1, 30.1]) / TANK_HZ
+
+    assert list(oscillator_counts(t, v, div_edges)) == [30]
+    assert list(oscillator_counts(t, -v, div_edges)) == [30]
+
+
+@pytest.mark.parametrize("div_edges", [np.array([]), np.array([1e-9])])
+def test_too_few_div_edges_fail(div_edges):
+    t, v = tank(40)
+
+    with pytest.raises(SimulationError):
+        oscillator_counts(t, v, div_edges)
+
+
+def test_garbled_tank_fails():
+    t, v = tank(40)
+    v[10] = np.nan
+
+    with pytest.raises(ValueError):
+        oscillator_counts(t, v, np.array([0.1, 30.1]) / TANK_HZ)
