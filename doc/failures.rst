@@ -72,3 +72,14 @@ schematic runs at the corner named.
    the 280 ps asked for, because the reference passes a kit buffer between
    its source and the PFD. The start-up run now measures that delay, and the
    reference source is placed with it.
+
+4.3 Operating point of the output buffer bench
+   At the fast corner one mismatch sample of the outbuf bench stopped with
+   "Transient op failed, timestep too small". The counter's dynamic latches
+   have no defined state at the operating point. The bench now holds the
+   counter in reset until 0.5 ns, as the chip's start-up does.
+
+4.4 Duty cycle at the start of the run
+   The tank kick leaves the output buffer's coupling capacitors 0.2 V apart,
+   which skewed the duty cycle to 47.6 % for the first 3 ns. The bench counts
+   crossings from 4 ns on.
