@@ -83,3 +83,44 @@ schematic runs at the corner named.
    The tank kick leaves the output buffer's coupling capacitors 0.2 V apart,
    which skewed the duty cycle to 47.6 % for the first 3 ns. The bench counts
    crossings from 4 ns on.
+
+5. Prescaler and counter
+========================
+
+5.1 Tank coupled straight to the clock pair
+   At L = 0.13 um the lv NMOS threshold is near 0.5 V, so at the tank's
+   0.6 V common mode the latches followed their input with about 50 mV of
+   swing. The tank is coupled in through MIM capacitors and the clock gates
+   are biased from the ib diode through rppd, so the clock devices are the
+   mirrored tails.
+
+5.2 Latches that did not regenerate
+   With 0.8 k loads and 3 um pairs the latch loop gain was under one and
+   nothing divided. The loads became 1.5 k and the pairs 5 um.
+
+5.3 Reset on the TSPC output node
+   Releasing rstb while clk was high switched the output at once, so the
+   first div edge came 0.3 ns after release and the first period held 28.2
+   cycles. The reset now holds the first-stage node low.
+
+5.4 Mode control sampled too late
+   With mc gated into the first flip-flop, the delay from the prescaler
+   output to mc (320 ps at tt) fell within 30 ps of the sampling edge, and
+   ss divided by 33 instead of 31. mc is now gated into the second flip-flop
+   as Q1 and mc, sampled one cycle after Q1 rises, and is launched straight
+   from a flop.
+
+5.5 Decode gates after the mode-control flop
+   A NAND3 and an inverter after the flop added 120 ps at ss, and the
+   inverted flop output glitched at every clock edge. mc is now the flop's
+   own output.
+
+5.6 Converter mirror
+   A 2 um PMOS mirror in the CML to CMOS converter narrowed the clk high
+   phase to about 100 ps at ss and the counter miscounted (35). The mirror
+   became 3 um and the first inverter was skewed to trip below mid-rail.
+
+5.7 Hold delay on mode control
+   Two inverters added on mc for hold margin at ff pushed the ss rising
+   edge past setup (30 instead of 31). Only the falling edge of mc is slowed
+   now, with a weaker pull-down in its flop.
