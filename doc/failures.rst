@@ -124,3 +124,53 @@ schematic runs at the corner named.
    Two inverters added on mc for hold margin at ff pushed the ss rising
    edge past setup (30 instead of 31). Only the falling edge of mc is slowed
    now, with a weaker pull-down in its flop.
+
+6. PFD, charge pump and sampler
+===============================
+
+6.1 Kit cell port order
+   Kit cells in hand-written SPICE take the port order of their subcircuit
+   (Y A VDD VSS for an inverter). The first bench wired them as A Y, so ref
+   and div sat near 0.6 V and the PFD never switched.
+
+6.2 DN source against its drain voltage
+   The DN current moved 20 % over 0.25 V of drain voltage, from DIBL in
+   L = 0.5 um devices in weak inversion. Wider fingers made it worse. The
+   sources are now L = 1 um in moderate inversion, with 47 DN fingers to
+   balance UP at 0.6 V, and the DN diode has the same finger width as the
+   source.
+
+6.3 Steering switch drop
+   10 um PMOS and 4 um NMOS switches dropped 0.26 to 0.28 V and took the
+   sources out of saturation. They became 24 um and 12 um.
+
+6.4 Reset overlap of 370 to 460 ps
+   The kit flip-flop's reset-to-Q delay is about 250 ps, so the overlap
+   could not be set by the reset loop. Both outputs are now gated by the
+   reset delayed through a kit delay cell. Gating with the undelayed reset
+   first removed the later input's pulse, a dead zone.
+
+6.5 Output keepers
+   Cross-coupled keeper inverters fought the NAND-driven outputs and latched
+   them. They were removed.
+
+6.6 Charge of the UP source node
+   The UP dump switch opened before the switch to out closed, so the charge
+   on the UP source node went into out (19 fC a cycle, 48 ps of offset). The
+   drivers were reordered so that upb leads up and dn leads dnb.
+
+6.7 Dump amplifier strength
+   With 16 uA tails and 1 pF the dump node walked away from out, and UP read
+   280 uA at 0.9 V in transient. The tails became 32 uA, with 2 pF on dump
+   and 1 pF on each bias net.
+
+6.8 Trim branch gates
+   0.5 um NMOS pass gates on the trim branches ran near threshold and did
+   not recover from switching kickback, so code 15 read +27 %. They became
+   2 um devices.
+
+6.9 Sampler threshold
+   With its reference at vdd/2 the sense amplifier read q = 1 for div
+   lagging by up to 180 ps, because a late full-swing d overturned the weak
+   reference side. The devices were widened and d passes a kit buffer with
+   12 fF on its output, which cancels the amplifier's aperture lag.
