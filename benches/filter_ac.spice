@@ -8,6 +8,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/loopfilter.spice
 .include ../build/netlist/adaptive.spice
+.include ../build/netlist/vco.spice
+.include ../spice/coil.spice
 
 .param supply = 1.2
 .param vlock  = 0.6
@@ -35,8 +37,10 @@ vset     set      vss      {vlock}
 rset     set      in       10meg
 xfilter  vdd vss in hold holdb preset out loopfilter
 xadapt   vdd vss ib out engage engageb en vtune adaptive
-* varactors stand in as 0.3 pF of MIM
-xvaractor vtune vss cap_cmim w=14.1u l=14.1u
+* oscillator held off so its varactors load vtune at their small-signal bias
+ivco     vdd      ibvco    20u
+xvco     vdd vss ibvco vss vtune vss vss vss vss tp tn vco
+xcoil    tp tn vss coil
 
 * ------------------------------------------------------------------ preset and hold copies
 * Two further filters, each with its own supply, check the preset divider and the C1 hold.
