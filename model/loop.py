@@ -29,6 +29,7 @@ VTUNE_DELTA = 0.1
 TRIM = 8
 GAIN = 1
 LAST_CYCLES = 20
+KIT_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
 CYCLES = 10
 CYCLES_STEP_S = 100e-12
 # The fast corner needs tighter truncation control, or the step collapses on vtune at -40 C
@@ -100,6 +101,11 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
     return "\n".join(lines)
 
 
+def bench_cells(here):
+    """Kit cells of the top level and the bench that no leaf cell brings along."""
+    return ngspice.kit_cells(here["folder"], here["netlist"], KIT_CELLS)
+
+
 def preset(vdd, vtune):
     """Filter at the lock voltage and a kick to start the tank."""
     if os.environ.get("SOLAF_STANDINS"):
@@ -133,7 +139,8 @@ def first_edges(here, band, vtune, divide=DIVIDE, options=""):
     folder = here["folder"]
     stop = RELEASE_S + 2.3 / REFERENCE_HZ
     deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, divide=divide, options=options)
-    ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"])
+    ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"],
+                bench_cells(here))
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
     if len(edges) < 2:
@@ -165,7 +172,7 @@ def transient(here, divide, step, length, options=""):
 
     started = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(folder, "loop", deck, here["header"], here["netlist"])
+    ngspice.run(folder, "loop", deck, here["header"], here["netlist"], bench_cells(here))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before + time.process_time() - started
 
     t, ref, div, tank, vt, supply = read_wrdata(folder / "loop.txt", 5)

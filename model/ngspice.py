@@ -2,10 +2,14 @@
 # Deck writing and batch runs for the benches
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class SimulationError(RuntimeError):
@@ -44,6 +48,25 @@ def run(folder, name, body, header, netlist, includes=()):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {bad[:3]}")
     return log
+
+
+def kit_cells(folder, netlist, names):
+    """Definitions of the kit logic cells NAMES that the cell netlist lacks, written to
+    FOLDER/kit_cells.spice. Returns the includes that a deck needs (none or that file)."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    wanted = [name for name in names if name not in defined]
+    if not wanted:
+        return []
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS).read_text()
+    blocks = []
+    for name in wanted:
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
+        if not found:
+            raise SimulationError(f"kit cell {name} is not in the kit's library")
+        blocks.append(found.group(0))
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("\n\n".join(blocks) + "\n")
+    return [path]
 
 
 def read_wrdata(path, columns):

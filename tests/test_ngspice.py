@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------ test_ngspice.py
-# Reading ngspice wrdata files
+# Reading ngspice data and finding kit cells
 
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ngspice import SimulationError, read_wrdata
+from ngspice import SimulationError, kit_cells, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -80,3 +80,30 @@ def test_returns_arrays():
     columns = read_wrdata(CASES / "wrdata_good.txt", 2)
 
     assert all(isinstance(column, np.ndarray) for column in columns)
+
+
+# ------------------------------------------------------------------ kit_cells
+def test_kit_cells_adds_only_the_missing_ones(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends sg13g2_inv_1\n")
+
+    found = kit_cells(tmp_path, netlist, ["sg13g2_inv_1", "sg13g2_buf_2"])
+
+    text = found[0].read_text()
+    assert text.lower().count(".subckt") == 1
+    assert ".subckt sg13g2_buf_2 " in text.lower()
+
+
+def test_kit_cells_with_nothing_missing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT sg13g2_buf_2 X A VDD VSS\n.ENDS\n")
+
+    assert kit_cells(tmp_path, netlist, ["sg13g2_buf_2"]) == []
+
+
+def test_kit_cells_refuses_a_name_the_kit_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+
+    with pytest.raises(SimulationError):
+        kit_cells(tmp_path, netlist, ["nokit_inv_1"])
