@@ -50,8 +50,11 @@ The findings below come from the first review of the plan.
      - high
      - R3 4.7 k with C3 0.82 pF, the same 29.5 MHz with the varactor load.
      - ``make filter-ac``, an .ac run of the loop filter and adaptive section
-       with the varactor load, which prints the third pole (section 3); the
-       model rows at every corner are not built yet.
+       loaded by the oscillator's own varactors. At typical it prints a
+       third pole of 30.3 MHz and an adaptive pole of 29.8 MHz (schematic).
+       It also puts the second pole at 6.8 MHz rather than 10.6 MHz, because
+       the plan's figure leaves out the R3 branch, so the model must carry
+       the whole network. The model rows at every corner are not built yet.
    * - R4
      - A channel change kept the old band code, so the oscillator could not
        reach 5.952 GHz and LCK never returned.

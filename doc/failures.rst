@@ -174,3 +174,23 @@ schematic runs at the corner named.
    lagging by up to 180 ps, because a late full-swing d overturned the weak
    reference side. The devices were widened and d passes a kit buffer with
    12 fF on its output, which cancels the amplifier's aperture lag.
+
+7. Whole loop
+=============
+
+7.1 Lock voltage taken before the tank's bias settled
+   The first transistor loop run at typical ended 109 ps from lock after
+   0.6 us. Its vtune had been trimmed from the first div period after
+   start-up, but the tail mirror of the oscillator settles for about 40 ns
+   after the tank starts, and the frequency rises by about 8 MHz meanwhile.
+   The loop therefore started with a 56 mV error in vtune, a 9 MHz step on
+   top of the phase step. The bench now lets the tank run 40 ns with the pump
+   gated, trims vtune from the div periods after that, and enables the pump
+   only then.
+
+7.2 Second-harmonic ripple on vtune
+   The varactor pair leaves about 45 mV of ripple at twice the tank frequency
+   on vtune, and its rectified current shifts the average vtune against the
+   buffer's output. The lock voltage found with vtune held through a source
+   is therefore a few tens of mV off in the loop. The start-up run of the
+   whole loop sets the final value.

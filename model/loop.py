@@ -34,6 +34,7 @@ CYCLES = 10
 CYCLES_STEP_S = 100e-12
 # The fast corner needs tighter truncation control, or the step collapses on vtune at -40 C
 CYCLES_OPTIONS = ".option trtol=1"
+SETTLE_S = 40e-9           # tank bias settling after the kick, before the pump starts
 PROBE_S = 0.5e-9           # reference source delay in the start-up run
 KICK_V = 0.005             # tank imbalance that starts the oscillation
 
@@ -133,20 +134,22 @@ def lock_point(here, divide=DIVIDE):
     return band, float(vtune), float(kvco)
 
 
-def first_edges(here, band, vtune, divide=DIVIDE, options=""):
-    """Rising div edges after the counter's reset is released, pump gated, and the
-    delay of the reference from its source to the detector's input."""
+def start_up(here, band, vtune, divide=DIVIDE, options=""):
+    """Start-up run with the pump gated: the rising div edges, the oscillator frequency once
+    its bias has settled, and the delay of the reference from its source to the detector."""
     folder = here["folder"]
-    stop = RELEASE_S + 2.3 / REFERENCE_HZ
+    stop = RELEASE_S + SETTLE_S + 2.3 / REFERENCE_HZ
     deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, divide=divide, options=options)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"],
                 bench_cells(here))
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
-    if len(edges) < 2:
-        raise SimulationError("the counter gave fewer than two div edges after reset")
+    settled = edges[edges > RELEASE_S + SETTLE_S - 1 / REFERENCE_HZ]
+    if len(settled) < 2:
+        raise SimulationError("the counter gave too few div edges after start-up")
+    frequency = divide * (len(settled) - 1) / (settled[-1] - settled[0])
     reference = measure.crossings(t, ref, here["vdd"] / 2, "rise")
-    return edges, reference[0] - PROBE_S
+    return edges, frequency, reference[0] - PROBE_S
 
 
 # ------------------------------------------------------------------ lock transient
@@ -159,14 +162,17 @@ def transient(here, divide, step, length, options=""):
 
     band, vtune, kvco = lock_point(here, divide)
 
-    # one div period of the start-up run trims vtune, which moves the first edge by a few ps
-    edges, latency = first_edges(here, band, vtune, divide, options)
-    vtune += (REFERENCE_HZ * divide - divide / (edges[1] - edges[0])) / kvco
+    # The tank's bias settles for tens of ns after the kick, so the frequency that trims
+    # vtune is taken late in the start-up run, and the pump starts after that time too.
+    # The trim moves the anchoring div edge by a few ps.
+    edges, frequency, latency = start_up(here, band, vtune, divide, options)
+    vtune += (REFERENCE_HZ * divide - frequency) / kvco
+    anchor = edges[edges > RELEASE_S + SETTLE_S][0]
 
-    # reference edges placed STEP ahead of the div edges, pump on after the first div edge
-    first = edges[0] + period - step - latency
-    reference_delay = first - period * np.ceil((first - 0.5e-9) / period)
-    pump_on = edges[0] + 0.3 * period
+    # reference edges placed STEP ahead of the div edges, pump on after the anchoring div edge
+    first = anchor + period - step - latency
+    reference_delay = (first - 0.5e-9) % period + 0.5e-9
+    pump_on = anchor + 0.3 * period
     stop = pump_on + length
     deck = bench(vdd, band, vtune, reference_delay, pump_on, stop, divide=divide, options=options)
 
@@ -206,7 +212,7 @@ def cycles(here):
     every div period and the share of the error that the loop removes."""
     divide = 31
     t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(
-        here, divide, CYCLES_STEP_S, CYCLES * 1.05 / REFERENCE_HZ, CYCLES_OPTIONS)
+        here, divide, CYCLES_STEP_S, (CYCLES + 1.1) / REFERENCE_HZ, CYCLES_OPTIONS)
     errors = measure.phase_errors(ref_edges, div_edges)
     if len(errors) < CYCLES + 1:
         raise SimulationError(f"only {len(errors)} paired edges in {CYCLES} cycles")
