@@ -184,11 +184,18 @@ schematic runs at the corner named.
    start-up, but the tail mirror of the oscillator settles for about 40 ns
    after the tank starts, and the frequency rises by about 8 MHz meanwhile.
    The loop therefore started with a 56 mV error in vtune, a 9 MHz step on
-   top of the phase step. The bench now lets the tank run 40 ns with the pump
-   gated, trims vtune from the div periods after that, and enables the pump
-   only then.
+   top of the phase step. The start-up run now trims vtune from the div
+   periods after 40 ns.
 
-7.2 Second-harmonic ripple on vtune
+7.2 Filter walk with the pump gated
+   A second version let the reference run through a 40 ns wait with the pump
+   gated. The PFD kept toggling the gated pump's switches, and their charge
+   walked the filter node by 13 mV in 30 ns at typical and further at the
+   slow corner, so the cycles run at the slow corner started 16 MHz off and
+   its error grew by 5 % over ten cycles. The start-up run now gives the
+   reference one edge only, and the pump is enabled at the first div edge.
+
+7.3 Second-harmonic ripple on vtune
    The varactor pair leaves about 45 mV of ripple at twice the tank frequency
    on vtune, and its rectified current shifts the average vtune against the
    buffer's output. The lock voltage found with vtune held through a source

@@ -21,7 +21,7 @@ REFERENCE_HZ = 192e6
 DIVIDE = 30
 STEP_S = 280e-12           # div edge behind the reference edge at the start
 RUN_S = 0.6e-6             # fixed length after the pump is enabled
-RELEASE_S = 3e-9           # counter reset released once the tank has started
+RELEASE_S = 40e-9          # counter reset released once the tank's bias has settled
 STEPS_PER_CYCLE = 50
 BANDS = list(range(16))
 VTUNE_MID = 0.575          # middle of the buffer's swing
@@ -32,15 +32,13 @@ LAST_CYCLES = 20
 KIT_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
 CYCLES = 10
 CYCLES_STEP_S = 100e-12
-# The fast corner needs tighter truncation control, or the step collapses on vtune at -40 C
-CYCLES_OPTIONS = ".option trtol=1"
-SETTLE_S = 40e-9           # tank bias settling after the kick, before the pump starts
 PROBE_S = 0.5e-9           # reference source delay in the start-up run
 KICK_V = 0.005             # tank imbalance that starts the oscillation
 
 
 # ------------------------------------------------------------------ deck
-def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, divide=DIVIDE, options=""):
+def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, divide=DIVIDE):
+    # ref_running False gives the reference a single rising edge at reference_delay
     """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"trim{k}": (TRIM >> k) & 1 for k in range(4)})
@@ -74,7 +72,7 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
         lines.append(f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.5e} 50p 50p "
                      f"{period / 2 - 50e-12:.5e} {period:.5e})")
     else:
-        lines.append("vref ref_src 0 0")
+        lines.append(f"vref ref_src 0 pwl(0 0 {reference_delay:.5e} 0 {reference_delay + 50e-12:.5e} {vdd})")
     lines += [
         "rref ref_src ref_in 200",
         "xrefbuf ref ref_in vtb 0 sg13g2_buf_2",
@@ -87,7 +85,6 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
         "+ gain1 gain0 cp_en vco_en hold preset engage div sample outp outn solaf_top",
         "",
         *preset(vdd, vtune),
-        options,
         "",
         ".control",
         "set num_threads=1",
@@ -134,26 +131,26 @@ def lock_point(here, divide=DIVIDE):
     return band, float(vtune), float(kvco)
 
 
-def start_up(here, band, vtune, divide=DIVIDE, options=""):
-    """Start-up run with the pump gated: the rising div edges, the oscillator frequency once
-    its bias has settled, and the delay of the reference from its source to the detector."""
+def start_up(here, band, vtune, divide=DIVIDE):
+    """Start-up run with the pump gated: the rising div edges after the counter's release,
+    the oscillator frequency they give, and the delay of the reference from its source to
+    the detector."""
     folder = here["folder"]
-    stop = RELEASE_S + SETTLE_S + 2.3 / REFERENCE_HZ
-    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, divide=divide, options=options)
+    stop = RELEASE_S + 2.5 / REFERENCE_HZ
+    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, ref_running=False, divide=divide)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"],
                 bench_cells(here))
     t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
-    settled = edges[edges > RELEASE_S + SETTLE_S - 1 / REFERENCE_HZ]
-    if len(settled) < 2:
-        raise SimulationError("the counter gave too few div edges after start-up")
-    frequency = divide * (len(settled) - 1) / (settled[-1] - settled[0])
+    if len(edges) < 2:
+        raise SimulationError("the counter gave fewer than two div edges after its release")
+    frequency = divide * (len(edges) - 1) / (edges[-1] - edges[0])
     reference = measure.crossings(t, ref, here["vdd"] / 2, "rise")
     return edges, frequency, reference[0] - PROBE_S
 
 
 # ------------------------------------------------------------------ lock transient
-def transient(here, divide, step, length, options=""):
+def transient(here, divide, step, length):
     """Lock the oscillator near N times the reference, start STEP behind it with the pump on,
     and run LENGTH. Returns the waveforms, the reference edges after pump-on and the set-up."""
     folder = here["folder"]
@@ -162,19 +159,22 @@ def transient(here, divide, step, length, options=""):
 
     band, vtune, kvco = lock_point(here, divide)
 
-    # The tank's bias settles for tens of ns after the kick, so the frequency that trims
-    # vtune is taken late in the start-up run, and the pump starts after that time too.
-    # The trim moves the anchoring div edge by a few ps.
-    edges, frequency, latency = start_up(here, band, vtune, divide, options)
+    # The tank's bias settles for about 40 ns after the kick, so the counter is released only
+    # then, as on the chip. Until then the reference only sets UP again and again, which
+    # leaves the gated pump's switches still, so the filter keeps its preset.
+    # A second start-up run at the trimmed vtune gives the first div edge itself, because
+    # the counter's first edge after release can move by a whole prescaler cycle.
+    edges, frequency, latency = start_up(here, band, vtune, divide)
     vtune += (REFERENCE_HZ * divide - frequency) / kvco
-    anchor = edges[edges > RELEASE_S + SETTLE_S][0]
+    edges, frequency, latency = start_up(here, band, vtune, divide)
+    anchor = edges[0]
 
     # reference edges placed STEP ahead of the div edges, pump on after the anchoring div edge
     first = anchor + period - step - latency
     reference_delay = (first - 0.5e-9) % period + 0.5e-9
     pump_on = anchor + 0.3 * period
     stop = pump_on + length
-    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop, divide=divide, options=options)
+    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop, divide=divide)
 
     started = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -212,7 +212,7 @@ def cycles(here):
     every div period and the share of the error that the loop removes."""
     divide = 31
     t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(
-        here, divide, CYCLES_STEP_S, (CYCLES + 1.1) / REFERENCE_HZ, CYCLES_OPTIONS)
+        here, divide, CYCLES_STEP_S, (CYCLES + 1.1) / REFERENCE_HZ)
     errors = measure.phase_errors(ref_edges, div_edges)
     if len(errors) < CYCLES + 1:
         raise SimulationError(f"only {len(errors)} paired edges in {CYCLES} cycles")
