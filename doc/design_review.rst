@@ -101,8 +101,9 @@ The findings below come from the first review of the plan.
 ================================
 
 The cases below were found by a second reading of the plan. Each held for
-the plan as written. None of the parts that they test is built yet, so the
-rule is kept here and the case is on the pending list.
+the plan as written. S2 is covered by the cycles bench. The parts that the
+others test are not built yet, so their rule is kept here and the case is
+on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +131,8 @@ rule is kept here and the case is on the pending list.
      - The cycles bench runs at N = 31 and 5.952 GHz at every corner and
        checks 31 oscillator cycles per reference cycle. The loop run stays
        at N = 30.
-     - cycles bench, not built yet (pending ``review_s2_divide_31``);
-       ``benches/divider_check.spice`` divides by 31 at typical.
+     - ``cycles`` bench at tt, slow and fast (count_corners, counted_corners);
+       ``benches/divider_check.spice`` divides by 31 at every corner as well.
    * - S3
      - In standby the reference runs and div is held, so the PFD latches
        UP. On wake a div edge just before a reference edge only clears it,

@@ -184,18 +184,27 @@ schematic runs at the corner named.
    start-up, but the tail mirror of the oscillator settles for about 40 ns
    after the tank starts, and the frequency rises by about 8 MHz meanwhile.
    The loop therefore started with a 56 mV error in vtune, a 9 MHz step on
-   top of the phase step. The start-up run now trims vtune from the div
-   periods after 40 ns.
+   top of the phase step. The benches now release the counter 40 ns after
+   the kick, as the chip's wake sequence does, and trim vtune from the div
+   periods that follow.
 
 7.2 Filter walk with the pump gated
-   A second version let the reference run through a 40 ns wait with the pump
-   gated. The PFD kept toggling the gated pump's switches, and their charge
-   walked the filter node by 13 mV in 30 ns at typical and further at the
-   slow corner, so the cycles run at the slow corner started 16 MHz off and
-   its error grew by 5 % over ten cycles. The start-up run now gives the
-   reference one edge only, and the pump is enabled at the first div edge.
+   A second version let the reference and div run through a 40 ns wait with
+   the pump gated. The PFD kept toggling the gated pump's switches, and
+   their charge walked the filter node by 13 mV in 30 ns at typical and
+   further at the slow corner. The cycles run at the slow corner then
+   started 16 MHz off and its error grew by 5 % over ten cycles. With the
+   counter held in reset until the pump starts, the reference only sets UP
+   again and again, and the switches stay still.
 
-7.3 Second-harmonic ripple on vtune
+7.3 First div edge after a vtune trim
+   The counter's first edge after its release waits for the next prescaler
+   edge, so a vtune trim that moves the tank's phase by a few tens of ps at
+   the release can move that edge by a whole prescaler cycle. The benches
+   run the start-up a second time at the trimmed vtune and place the
+   reference from that run.
+
+7.4 Second-harmonic ripple on vtune
    The varactor pair leaves about 45 mV of ripple at twice the tank frequency
    on vtune, and its rectified current shifts the average vtune against the
    buffer's output. The lock voltage found with vtune held through a source

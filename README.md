@@ -19,7 +19,28 @@ third-order loop.
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below gives every figure measured so far. All are schematic
+runs (no block is drawn yet) with kit models, junction areas and estimated
+wire loads. "signoff sim" runs are `signoff sim signoff/solaf.toml BENCH
+--corner CORNER`; check decks run with `make check-NAME`.
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency (GHz) | 5.470 | 5.348 | 5.586 | at most 5.72 | `tuning`, signoff sim, schematic |
+| Highest band frequency (GHz) | 6.274 | 6.174 | 6.353 | at least 5.98 | `tuning`, signoff sim, schematic |
+| Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, signoff sim, schematic |
+| Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, signoff sim, schematic |
+| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.06 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, signoff sim, schematic |
+LOOP_ROWS
+CYCLES_ROWS
+| Third pole, bypassed (MHz) | 30.3 | | | | `make filter-ac`, schematic |
+| Adaptive pole, engaged (MHz) | 29.8 | | | | `make filter-ac`, schematic |
+| Second pole of the filter (MHz) | 6.8 | | | | `make filter-ac`, schematic |
+
+The reference spur, the static offset after trim, the loop model's rows
+(phase margin, bandwidth, jitter, relock), the settle bench and the logic
+are not built yet. Each stands in `signoff/pending` with its reason.
+
 
 ## 2. Use
 
