@@ -69,12 +69,37 @@ counter       79           0.11 mA     ``benches/divider_check.spice``
 outbuf        8            4.3 mA      ``outbuf`` bench
 ============  ===========  ==========  ===================================
 
-PFD_COUNT_NOTE
+The IP holds 373 transistors in all, the leaves above and two kit inverters
+in ``solaf_top`` that make holdb and engageb. The two kit flip-flops of the
+PFD hold 68 of them.
 
 4. Results
 ==========
 
-RESULTS_SECTION
+The figures are in the table of results of the README, each with the run
+that made it. The benches behind them are set up as follows, and every one
+runs on the schematics with kit models, junction areas and estimated wire
+loads.
+
+* ``tuning`` sweeps the adaptive buffer's input to find the range over which
+  its output follows within 10 mV, then runs every band at three points of
+  that range (five at typical) with the tank loaded by the prescaler driving
+  the counter and by the output buffer driving 50 fF a side.
+* ``outbuf`` runs the oscillator into the output buffer with 50 fF a side and
+  takes the duty cycle of outp minus outn at its zero crossing over 12
+  cycles, for 8 mismatch samples at each corner.
+* ``loop`` runs every leaf on transistors at typical. A short run of its own
+  finds the band and vtune for 5.76 GHz. The tank starts from a kick, the
+  counter is released 40 ns later, and a start-up run of the whole loop
+  with the pump gated trims vtune from the div periods. The reference,
+  passed through a kit buffer from a 200 ohm source, is placed 280 ps ahead
+  of the div edges, the pump is enabled after the first div edge, and the
+  run goes on for 0.6 us with the adaptive section engaged. The phase error
+  is the largest over the last 20 reference cycles, and the power is the
+  supply's average over the last 100 ns.
+* ``cycles`` does the same at N = 31 (5.952 GHz) at every corner, starting
+  100 ps from lock, and counts the tank's rising crossings in each of ten
+  div periods.
 
 5. Known limits of this version
 ===============================
@@ -98,4 +123,11 @@ block check decks. Each open item of the specification is listed in
   holds vtune through a source.
 * The prescaler and counter hold about 33 ps of hold margin on mc at the
   fast corner.
+* In the cycles runs the divided frequency rises by about 23 MHz over ten
+  reference cycles from a 100 ps step at typical, about twice what a hand
+  estimate from the pump charge and the tuning bench's gain of 168 MHz/V
+  gives. The cause has not been isolated. The loop model, once built, must
+  take its gain from the whole loop and not from the tuning bench alone.
+* The whole-loop run takes longer than 30 minutes of CPU (the table of
+  results in the README gives the figure).
 * Nothing is drawn yet.

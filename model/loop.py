@@ -235,17 +235,20 @@ def oscillator_counts(t, tank, div_edges):
 
 
 def plot(folder, times, errors, t, vtune):
+    """Phase error and vtune averaged over each reference cycle, which hides the
+    second-harmonic ripple that the varactors leave on vtune."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    averages = [np.trapezoid(vtune[(t >= start) & (t < stop)], t[(t >= start) & (t < stop)]) / (stop - start)
+                for start, stop in zip(times[:-1], times[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(times * 1e9, errors * 1e12, ".", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
-    keep = slice(None, None, max(1, len(t) // 4000))
-    bottom.plot(t[keep] * 1e9, vtune[keep])
-    bottom.set_ylabel("vtune (V)")
+    bottom.plot(times[:-1] * 1e9, averages, ".", markersize=3)
+    bottom.set_ylabel("vtune, cycle average (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
     kind = "behavioural stand-ins" if os.environ.get("SOLAF_STANDINS") else "transistors"
@@ -253,4 +256,3 @@ def plot(folder, times, errors, t, vtune):
     figure.tight_layout()
     figure.savefig(folder / "lock_tt.png", dpi=90)
     plt.close(figure)
-

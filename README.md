@@ -22,20 +22,40 @@ third-order loop.
 The table below gives every figure measured so far. All are schematic
 runs (no block is drawn yet) with kit models, junction areas and estimated
 wire loads. "signoff sim" runs are `signoff sim signoff/solaf.toml BENCH
---corner CORNER`; check decks run with `make check-NAME`.
+--corner CORNER` or the same benches inside `signoff run`; check decks run
+with `make check-NAME`. The tuning figures come from a CI run on a clean
+clone; the others from signoff sim runs of the same code.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | 5.470 | 5.348 | 5.586 | at most 5.72 | `tuning`, signoff sim, schematic |
-| Highest band frequency (GHz) | 6.274 | 6.174 | 6.353 | at least 5.98 | `tuning`, signoff sim, schematic |
+| Lowest band frequency (GHz) | 5.473 | 5.348 | 5.586 | at most 5.72 | `tuning`, signoff sim, schematic |
+| Highest band frequency (GHz) | 6.278 | 6.174 | 6.353 | at least 5.98 | `tuning`, signoff sim, schematic |
 | Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, signoff sim, schematic |
 | Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, signoff sim, schematic |
 | Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.06 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, signoff sim, schematic |
-LOOP_ROWS
-CYCLES_ROWS
+| Phase step at the start of the whole-loop run (ps) | 278 | | | at least 250 | `loop`, signoff sim, schematic |
+| Phase error over the last 20 reference cycles (ps) | 40.9 | | | at most 50 | `loop`, signoff sim, schematic |
+| Supply power in lock (mW) | 13.76 | | | at most 36 | `loop`, signoff sim, schematic |
+| CPU time of the whole-loop run (min, one core, four other runs beside it) | 51.3 | | | aim 30 | `loop`, signoff sim, schematic |
+| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, signoff sim, schematic |
+| Phase error removed over ten cycles from 100 ps (%) | 93.6 | 91.5 | 95.2 | at least 10 | `cycles`, signoff sim, schematic |
 | Third pole, bypassed (MHz) | 30.3 | | | | `make filter-ac`, schematic |
 | Adaptive pole, engaged (MHz) | 29.8 | | | | `make filter-ac`, schematic |
 | Second pole of the filter (MHz) | 6.8 | | | | `make filter-ac`, schematic |
+
+The whole-loop run starts 278 ps from lock at 5.76 GHz with every leaf on
+transistors and the adaptive section engaged, and settles as the plot below
+shows. Its CPU time misses the 30 minutes aimed at, which
+`doc/attempts/loop_cpu_time.rst` explains. The cycles run shows more
+correction than the pump charge alone predicts (datasheet, section 5).
+
+![Lock transient at typical](doc/plots/lock_tt.png)
+
+![Tuning curves at typical](doc/plots/tuning_tt.png)
+
+Both plots are written by the benches themselves (`model/loop.py` and
+`model/tuning.py`) into their run folders at the typical corner, and copied
+here.
 
 The reference spur, the static offset after trim, the loop model's rows
 (phase margin, bandwidth, jitter, relock), the settle bench and the logic
