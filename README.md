@@ -23,8 +23,8 @@ The table below gives every figure measured so far. All are schematic
 runs (no block is drawn yet) with kit models, junction areas and estimated
 wire loads. "signoff sim" runs are `signoff sim signoff/solaf.toml BENCH
 --corner CORNER` or the same benches inside `signoff run`; check decks run
-with `make check-NAME`. The tuning figures come from a CI run on a clean
-clone; the others from signoff sim runs of the same code.
+with `make check-NAME`. The tuning and duty-cycle figures come from a CI run
+on a clean clone, the others from signoff sim runs of the same code.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ clone; the others from signoff sim runs of the same code.
 | Highest band frequency (GHz) | 6.278 | 6.174 | 6.353 | at least 5.98 | `tuning`, signoff sim, schematic |
 | Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, signoff sim, schematic |
 | Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, signoff sim, schematic |
-| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.06 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, signoff sim, schematic |
+| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.07 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, signoff sim, schematic |
 | Phase step at the start of the whole-loop run (ps) | 278 | | | at least 250 | `loop`, signoff sim, schematic |
 | Phase error over the last 20 reference cycles (ps) | 40.9 | | | at most 50 | `loop`, signoff sim, schematic |
 | Supply power in lock (mW) | 13.76 | | | at most 36 | `loop`, signoff sim, schematic |
