@@ -93,9 +93,12 @@ The following table gives where each part of the design lives.
 | `xschem/*.sch` | Leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/solaf_top.spice` | The leaves joined as in the diagram |
 | `spice/coil.spice` | Tank coil, pi model at Q = 10 |
-| `model/run.py` | Command benches (`tuning`, `loop`) |
-| `model/measure.py` | Edge, frequency, phase error, power and overlap measurement |
-| `benches/*.spice` | Block check decks (`make check-NAME`) and behavioural stand-ins |
+| `model/run.py` | Command benches `tuning`, `loop` and `cycles`, one mode each |
+| `model/tuning.py`, `model/loop.py` | Band coverage, and the whole loop from a phase step |
+| `model/measure.py`, `model/ngspice.py` | Edge, frequency, phase error, power and overlap measurement, and deck runs |
+| `benches/outbuf.spice` | Output duty-cycle bench |
+| `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME`, `make filter-ac`) |
+| `benches/standins.spice` | Behavioural stand-ins for any leaf, bench use only (`make loop-standin REAL="pfd cp"`) |
 | `signoff/solaf.toml` | Cells and benches, including the locked limits |
 | `signoff/pending` | Every item not met yet, with its reason |
-| `doc/` | Design review, design failures and attempts |
+| `doc/` | Datasheet, design review, design failures, attempts and plots |
