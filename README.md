@@ -21,24 +21,23 @@ third-order loop.
 
 The table below gives every figure measured so far. All are schematic
 runs (no block is drawn yet) with kit models, junction areas and estimated
-wire loads. "signoff sim" runs are `signoff sim signoff/solaf.toml BENCH
---corner CORNER` or the same benches inside `signoff run`; check decks run
-with `make check-NAME`. The tuning and duty-cycle figures come from a CI run
-on a clean clone, the others from signoff sim runs of the same code.
+wire loads. The bench figures come from one run of `.ci/run` on a clean
+clone, which runs `signoff run signoff/solaf.toml` in full on 8 cores and
+took 66 minutes of wall time. The check decks run with `make check-NAME`.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | 5.473 | 5.348 | 5.586 | at most 5.72 | `tuning`, signoff sim, schematic |
-| Highest band frequency (GHz) | 6.278 | 6.174 | 6.353 | at least 5.98 | `tuning`, signoff sim, schematic |
-| Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, signoff sim, schematic |
-| Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, signoff sim, schematic |
-| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.07 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, signoff sim, schematic |
-| Phase step at the start of the whole-loop run (ps) | 278 | | | at least 250 | `loop`, signoff sim, schematic |
-| Phase error over the last 20 reference cycles (ps) | 40.9 | | | at most 50 | `loop`, signoff sim, schematic |
-| Supply power in lock (mW) | 13.76 | | | at most 36 | `loop`, signoff sim, schematic |
-| CPU time of the whole-loop run (min, one core, four other runs beside it) | 51.3 | | | aim 30 | `loop`, signoff sim, schematic |
-| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, signoff sim, schematic |
-| Phase error removed over ten cycles from 100 ps (%) | 93.6 | 91.5 | 95.2 | at least 10 | `cycles`, signoff sim, schematic |
+| Lowest band frequency (GHz) | 5.473 | 5.348 | 5.586 | at most 5.72 | `tuning`, CI run, schematic |
+| Highest band frequency (GHz) | 6.278 | 6.174 | 6.353 | at least 5.98 | `tuning`, CI run, schematic |
+| Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, CI run, schematic |
+| Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, CI run, schematic |
+| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.07 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, CI run, schematic |
+| Phase step at the start of the whole-loop run (ps) | 278 | | | at least 250 | `loop`, CI run, schematic |
+| Phase error over the last 20 reference cycles (ps) | 40.9 | | | at most 50 | `loop`, CI run, schematic |
+| Supply power in lock (mW) | 13.76 | | | at most 36 | `loop`, CI run, schematic |
+| CPU time of the whole-loop run (min, one core) | 50.6 | | | aim 30 | `loop`, CI run, schematic |
+| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, CI run, schematic |
+| Phase error removed over ten cycles from 100 ps (%) | 93.6 | 91.5 | 95.2 | at least 10 | `cycles`, CI run, schematic |
 | Third pole, bypassed (MHz) | 30.3 | | | | `make filter-ac`, schematic |
 | Adaptive pole, engaged (MHz) | 29.8 | | | | `make filter-ac`, schematic |
 | Second pole of the filter (MHz) | 6.8 | | | | `make filter-ac`, schematic |
