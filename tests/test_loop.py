@@ -52,3 +52,17 @@ def test_garbled_tank_fails():
 
     with pytest.raises(ValueError):
         oscillator_counts(t, v, np.array([0.1, 30.1]) / TANK_HZ)
+
+
+def test_lock_plot_is_written(tmp_path):
+    from loop import plot
+
+    period = 1 / 192e6
+    times = np.arange(30) * period
+    errors = 280e-12 * np.exp(-times / 100e-9)
+    t = np.linspace(0, times[-1], 3000)
+    vtune = 0.55 + 0.04 * np.sin(2 * np.pi * 11.5e9 * t)
+
+    plot(tmp_path, times, errors, t, vtune)
+
+    assert (tmp_path / "lock_tt.png").stat().st_size > 1000
