@@ -38,8 +38,8 @@ KICK_V = 0.005             # tank imbalance that starts the oscillation
 
 # ------------------------------------------------------------------ deck
 def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, divide=DIVIDE):
-    # ref_running False gives the reference a single rising edge at reference_delay
-    """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k."""
+    """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k.
+    With ref_running False the reference gives a single rising edge at reference_delay."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"trim{k}": (TRIM >> k) & 1 for k in range(4)})
     bits.update({f"gain{k}": (GAIN >> k) & 1 for k in range(2)})

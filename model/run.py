@@ -22,12 +22,9 @@ def main(argv):
         if mode == "tuning":
             import tuning
             figures = tuning.run(here)
-        elif mode == "loop":
-            import loop
-            figures = loop.run(here)
         else:
             import loop
-            figures = loop.cycles(here)
+            figures = loop.run(here) if mode == "loop" else loop.cycles(here)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
