@@ -68,7 +68,7 @@ loop-standin: setup $(REAL:%=build/netlist/%.spice)
 	SOLAF_STANDINS=$(if $(filter-out $(REAL),$(CELLS)),1,) SPICE_USERINIT_DIR=$(abspath $(STANDIN)/spice) SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
 	    SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=$(abspath $(STANDIN)) \
 	    SIGNOFF_HEADER=$(abspath $(STANDIN)/header.spice) SIGNOFF_NETLIST=$(abspath $(STANDIN)/cells.spice) \
-	    $(PYTHON) model/run.py loop
+	    $(PYTHON) benches/run.py loop
 
 # ------------------------------------------------------------------ tests
 test: setup

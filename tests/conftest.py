@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------ conftest.py
-# Put model/ on the import path for the tests
+# Bench code and the model on the import path
 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]

@@ -1,10 +1,10 @@
-# ------------------------------------------------------------------ test_loop.py
+# ------------------------------------------------------------------ test_lock.py
 # Oscillator counts between div edges
 
 import numpy as np
 import pytest
 
-from loop import oscillator_counts
+from lock import oscillator_counts
 from ngspice import SimulationError
 
 TANK_HZ = 5.952e9
@@ -55,7 +55,7 @@ def test_garbled_tank_fails():
 
 
 def test_lock_plot_is_written(tmp_path):
-    from loop import plot
+    from lock import plot
 
     period = 1 / 192e6
     times = np.arange(30) * period

@@ -1,30 +1,32 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ run.py
-# Command benches of the loop, one mode each
+# Command benches of the synthesizer, one mode each
 
+import importlib
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent)]
 
 from ngspice import SimulationError, corner  # noqa: E402
 
-MODES = ("tuning", "loop", "cycles")
+# mode: (module, function)
+MODES = {
+    "tuning": ("tuning", "run"),
+    "loop":   ("lock", "run"),
+    "cycles": ("lock", "cycles"),
+}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         print(f"usage: run.py {{{'|'.join(MODES)}}}", file=sys.stderr)
         return 2
-    mode = argv[1]
+    module, function = MODES[argv[1]]
     try:
         here = corner()
-        if mode == "tuning":
-            import tuning
-            figures = tuning.run(here)
-        else:
-            import loop
-            figures = loop.run(here) if mode == "loop" else loop.cycles(here)
+        figures = getattr(importlib.import_module(module), function)(here)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
