@@ -85,8 +85,8 @@ The findings below come from the first review of the plan.
      - Every bench that runs the oscillator loads the tank with the
        prescaler driving the counter and the output buffer driving 50 fF a
        side.
-     - ``tuning`` bench and ``loop`` bench decks (model/tuning.py and
-       model/loop.py).
+     - ``tuning`` bench and ``loop`` bench decks (benches/tuning.py and
+       benches/lock.py).
    * - R8
      - The first CPU budget did not add up, so CI would have taken over
        40 minutes on 8 cores.

@@ -52,8 +52,8 @@ correction than the pump charge alone predicts (datasheet, section 5).
 
 ![Tuning curves at typical](doc/plots/tuning_tt.png)
 
-Both plots are written by the benches themselves (`model/loop.py` and
-`model/tuning.py`) into their run folders at the typical corner, and copied
+Both plots are written by the benches themselves (`benches/lock.py` and
+`benches/tuning.py`) into their run folders at the typical corner, and copied
 here.
 
 The reference spur, the static offset after trim, the loop model's rows
@@ -92,9 +92,9 @@ The following table gives where each part of the design lives.
 | `xschem/*.sch` | Leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/solaf_top.spice` | The leaves joined as in the diagram |
 | `spice/coil.spice` | Tank coil, pi model at Q = 10 |
-| `model/run.py` | Command benches `tuning`, `loop` and `cycles`, one mode each |
-| `model/tuning.py`, `model/loop.py` | Band coverage, and the whole loop from a phase step |
-| `model/measure.py`, `model/ngspice.py` | Edge, frequency, phase error, power and overlap measurement, and deck runs |
+| `benches/run.py` | The bench script, one mode for each command bench |
+| `benches/tuning.py`, `benches/lock.py` | Band coverage, and the whole loop from a phase step |
+| `benches/measure.py`, `benches/ngspice.py` | Edge, frequency, phase error, power and overlap measurement, and deck runs |
 | `benches/outbuf.spice` | Output duty-cycle bench |
 | `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME`, `make filter-ac`) |
 | `benches/standins.spice` | Behavioural stand-ins for any leaf, bench use only (`make loop-standin REAL="pfd cp"`) |
