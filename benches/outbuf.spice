@@ -99,12 +99,39 @@ else
   meas tran swing_pp  pp  vdiff           from=$&start to=$&stop
   meas tran buffer_i  avg i(vbufmeter)    from=$&start to=$&stop
 
+  * largest voltage across two terminals of a buffer device, bulk at vss
+  let across_gp_tail = abs(v(xout.gatep) - v(xout.tail))
+  let across_gp_out  = abs(v(xout.gatep) - v(outn))
+  let across_gp_bulk = abs(v(xout.gatep))
+  let across_gn_tail = abs(v(xout.gaten) - v(xout.tail))
+  let across_gn_out  = abs(v(xout.gaten) - v(outp))
+  let across_gn_bulk = abs(v(xout.gaten))
+  let across_outp    = abs(v(outp) - v(xout.tail))
+  let across_outn    = abs(v(outn) - v(xout.tail))
+  let across_rail    = abs(v(vddbuf))
+  let vstress_v      = 0
+  let stress_missing = 0
+  foreach pair across_gp_tail across_gp_out across_gp_bulk across_gn_tail across_gn_out across_gn_bulk across_outp across_outn across_rail
+    let peak = -1
+    meas tran peak max $pair from=$&start to=$&stop
+    if peak < 0
+      echo "outbuf: no peak of $pair"
+      let stress_missing = 1
+    end
+    if peak > vstress_v
+      let vstress_v = peak
+    end
+  end
+
   let duty_pct  = 100 * high / (stop - start)
   let freq_ghz  = 1e-9 / period
   let swing_vpp = swing_pp
   let supply_ma = 1e3 * buffer_i
   print duty_pct
   print freq_ghz swing_vpp supply_ma
+  if stress_missing = 0
+    print vstress_v
+  end
 end
 .endc
 .end
