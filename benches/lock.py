@@ -2,6 +2,7 @@
 # Whole transistor loop locking from a phase step
 
 import os
+import re
 import resource
 import time
 from pathlib import Path
@@ -17,29 +18,36 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "solaf_top.spice"
 
 # ------------------------------------------------------------------ run plan
-REFERENCE_HZ = 192e6
-DIVIDE = 30
-STEP_S = 280e-12           # div edge behind the reference edge at the start
-RUN_S = 0.6e-6             # fixed length after the pump is enabled
-RELEASE_S = 40e-9          # counter reset released once the tank's bias has settled
+REFERENCE_HZ    = 192e6
+DIVIDE          = 30
+STEP_S          = 280e-12   # div edge behind the reference edge at the PFD's release
+RUN_S           = 0.6e-6    # fixed length after the PFD's release
+PUMP_ON_S       = 5e-9      # pump enabled while the PFD is held in reset
+RELEASE_S       = 25e-9     # counter reset released once the tank has settled from its start
+RELEASE_PHASE   = 0.3       # PFD released this share of a period after the anchoring div edge
 STEPS_PER_CYCLE = 50
-BANDS = list(range(16))
-VTUNE_MID = 0.575          # middle of the buffer's swing
-VTUNE_DELTA = 0.1
-TRIM = 8
-GAIN = 1
-LAST_CYCLES = 20
-KIT_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
-CYCLES = 10
-CYCLES_STEP_S = 100e-12
-PROBE_S = 0.5e-9           # reference source delay in the start-up run
-KICK_V = 0.005             # tank imbalance that starts the oscillation
+BANDS           = list(range(16))
+VTUNE_MID       = 0.575     # middle of the buffer's swing
+VTUNE_DELTA     = 0.1
+TRIM            = 8
+GAIN            = 1
+LAST_CYCLES     = 20
+KIT_CELLS       = ["sg13g2_buf_2", "sg13g2_inv_1"]
+CYCLES          = 10
+CYCLES_STEP_S   = 100e-12
+PROBE_S         = 0.5e-9    # reference source delay in the start-up runs
+KICK_V          = 0.005     # tank imbalance that starts the oscillation
+TRIM_WINDOW_S   = 5e-9      # tank read over this long before the counter's release
+CONTROL_CYCLES  = CYCLES + 2.0
 
 
 # ------------------------------------------------------------------ deck
-def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, divide=DIVIDE):
+def bench(vdd, band, vtune, stop, reference_delay, ref_running=True, pump_on=None, pfd_release=None,
+          divide=DIVIDE, tank=None):
     """The top cell with its bench sources: clocks through a kit buffer, controls through 1 k.
-    With ref_running False the reference gives a single rising edge at reference_delay."""
+    With ref_running False the reference gives a single rising edge at reference_delay.
+    A pump_on or pfd_release of None holds cp_en or pfd_rstb low throughout. TANK holds
+    the oscillator's settled node voltages that the run starts from."""
     bits = {f"band{k}": (band >> k) & 1 for k in range(4)}
     bits.update({f"trim{k}": (TRIM >> k) & 1 for k in range(4)})
     bits.update({f"gain{k}": (GAIN >> k) & 1 for k in range(2)})
@@ -60,11 +68,10 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
         lines.append(f"r{name:<8} {name}_src {name} 1k")
     lines += [
         "",
-        "* counter reset and pump enable, 50 ps edges through 1 k",
-        f"vdiv_rstb rstb_src 0 pwl(0 0 {RELEASE_S:.6e} 0 {RELEASE_S + 50e-12:.6e} {vdd})",
-        "rdiv_rstb rstb_src div_rstb 1k",
-        f"vcp_en cpen_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {vdd})",
-        "rcp_en cpen_src cp_en 1k",
+        "* resets and pump enable, 50 ps edges through 1 k",
+        *rising("div_rstb", RELEASE_S, vdd),
+        *rising("pfd_rstb", pfd_release, vdd),
+        *rising("cp_en", pump_on, vdd),
         "",
         "* reference: pulse through 200 ohm into a kit buffer",
     ]
@@ -81,10 +88,10 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
         "xcloadp outp 0 cap_cmim w=5.77u l=5.77u",
         "xcloadn outn 0 cap_cmim w=5.77u l=5.77u",
         "",
-        "xtop vdd 0 ref div_rstb s band3 band2 band1 band0 trim3 trim2 trim1 trim0",
+        "xtop vdd 0 ref div_rstb pfd_rstb s band3 band2 band1 band0 trim3 trim2 trim1 trim0",
         "+ gain1 gain0 cp_en vco_en hold preset engage div sample outp outn solaf_top",
         "",
-        *preset(vdd, vtune),
+        *preset(vdd, vtune, tank),
         "",
         ".control",
         "set num_threads=1",
@@ -99,27 +106,60 @@ def bench(vdd, band, vtune, reference_delay, pump_on, stop, ref_running=True, di
     return "\n".join(lines)
 
 
+def rising(name, at, vdd):
+    """A control that rises at AT, or stays low with AT None, through 1 k."""
+    if at is None:
+        source = f"v{name} {name}_src 0 0"
+    else:
+        source = f"v{name} {name}_src 0 pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {vdd})"
+    return [source, f"r{name} {name}_src {name} 1k"]
+
+
 def bench_cells(here):
     """Kit cells of the top level and the bench that no leaf cell brings along."""
     return ngspice.kit_cells(here["folder"], here["netlist"], KIT_CELLS)
 
 
-def preset(vdd, vtune):
-    """Filter at the lock voltage and a kick to start the tank."""
+def preset(vdd, vtune, tank=None):
+    """Filter at the lock voltage, and the tank at its settled centre with a kick."""
     if os.environ.get("SOLAF_STANDINS"):
         # ngspice 45 crashes on .ic with XSPICE devices in the deck, so the stand-in
         # run forces the filter through a source that lets go after 0.5 ns
         return ["* filter preset",
-                f"bpreset xtop.cpout 0 i = (time < 0.5n) * (v(xtop.cpout) - {vtune:.4f}) * 0.1"]
-    return ["* filter preset and a kick to start the tank",
-            f".ic v(xtop.cpout)={vtune:.4f}",
-            f".ic v(xtop.tp)={vdd / 2 + KICK_V:.4f} v(xtop.tn)={vdd / 2 - KICK_V:.4f}"]
+                f"bpreset xtop.cpout 0 i = (time < 0.5n) * (v(xtop.cpout) - {vtune:.6f}) * 0.1"]
+    tank = dict(tank or {"tp": vdd / 2, "tn": vdd / 2})
+    tank["tp"] += KICK_V
+    tank["tn"] -= KICK_V
+    held = " ".join(f"v(xtop.{node})={value:.6f}" for node, value in tank.items())
+    return ["* filter preset, tank and slow bias nodes at their settled values, and a kick",
+            f".ic v(xtop.cpout)={vtune:.6f}",
+            f".ic {held}"]
 
 
+def settled_tank(guesses):
+    """Node voltages of the tuning runs' settled start (tank centre and slow bias nodes),
+    from the last .ic line of tuning.nodesets. The tank's common mode rises by about
+    0.17 V (tt) as it starts to swing, so a start at mid-supply drifts for over 100 ns."""
+    lines = re.findall(r"^\.ic\s+(.*)$", guesses, re.M)
+    values = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", lines[-1])) if lines else {}
+    if "tp" not in values or "tn" not in values:
+        raise SimulationError("the tuning runs gave no settled start for the tank")
+    return {node: float(value) for node, value in values.items()}
+
+
+# ------------------------------------------------------------------ lock point
 def lock_point(here, divide=DIVIDE):
-    """Band and tuning voltage that put the loaded oscillator on N times the reference."""
+    """Band and tuning voltage that put the loaded oscillator on N times the reference, its
+    gain, and the settled node voltages of the tank."""
     target = REFERENCE_HZ * divide
-    guesses = tuning.nodesets(here)
+    if os.environ.get("SOLAF_STANDINS"):
+        # The behavioural oscillator has none of the nodes that the settling run probes, and
+        # an .ic line crashes ngspice beside XSPICE devices, so the tuning runs get only
+        # their kick, which keeps oscillate from adding its own .ic.
+        guesses, tank = f".param kick={tuning.KICK_PP_C}\n", None
+    else:
+        guesses = tuning.nodesets(here)
+        tank = settled_tank(guesses)
     middle = 1e9 * tuning.oscillate(here, [(band, VTUNE_MID) for band in BANDS], "search", guesses)
     band = BANDS[int(np.argmin(abs(middle - target)))]
     low, high = VTUNE_MID - VTUNE_DELTA, VTUNE_MID + VTUNE_DELTA
@@ -128,101 +168,208 @@ def lock_point(here, divide=DIVIDE):
     if kvco <= 0:
         raise SimulationError(f"band {band}: frequency does not rise with vtune")
     vtune = VTUNE_MID + (target - middle[band]) / kvco
-    return band, float(vtune), float(kvco)
+    return band, float(vtune), float(kvco), tank
 
 
-def start_up(here, band, vtune, divide=DIVIDE):
-    """Start-up run with the pump gated: the rising div edges after the counter's release,
-    the oscillator frequency they give, and the delay of the reference from its source to
-    the detector."""
+def trim_frequency(here, band, vtune, divide=DIVIDE, tank=None):
+    """Tank frequency over the TRIM_WINDOW_S before the counter's release, with the pump off
+    and the PFD in reset."""
     folder = here["folder"]
-    stop = RELEASE_S + 2.5 / REFERENCE_HZ
-    deck = bench(here["vdd"], band, vtune, PROBE_S, 2 * stop, stop, ref_running=False, divide=divide)
+    deck = bench(here["vdd"], band, vtune, RELEASE_S, PROBE_S, ref_running=False, divide=divide, tank=tank)
     ngspice.run(folder, "start", deck.replace("loop.txt", "start.txt"), here["header"], here["netlist"],
                 bench_cells(here))
-    t, ref, div, tank, vt, supply = read_wrdata(folder / "start.txt", 5)
+    t, ref, div, swing, vt, supply = read_wrdata(folder / "start.txt", 5)
+    window = t > RELEASE_S - TRIM_WINDOW_S
+    try:
+        return measure.frequency(t[window], swing[window], 0.0)
+    except ValueError as error:
+        raise SimulationError(f"start: tank before the release: {error}") from None
+
+
+def start_up(here, band, vtune, divide=DIVIDE, cycles=CONTROL_CYCLES, name="control", tank=None):
+    """Run with the pump off and the PFD in reset for CYCLES reference periods after the
+    counter's release. Returns the rising div edges after the release, the tank's mean
+    frequency after the release, and the delay of the reference from its source to the
+    detector."""
+    folder = here["folder"]
+    stop = RELEASE_S + cycles / REFERENCE_HZ
+    deck = bench(here["vdd"], band, vtune, stop, PROBE_S, ref_running=False, divide=divide, tank=tank)
+    ngspice.run(folder, name, deck.replace("loop.txt", f"{name}.txt"), here["header"], here["netlist"],
+                bench_cells(here))
+    t, ref, div, swing, vt, supply = read_wrdata(folder / f"{name}.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
-    if len(edges) < 2:
-        raise SimulationError("the counter gave fewer than two div edges after its release")
-    frequency = divide * (len(edges) - 1) / (edges[-1] - edges[0])
+    edges = edges[edges > RELEASE_S]
+    if len(edges) == 0:
+        raise SimulationError(f"{name}: the counter gave no div edge after its release")
+    released = t > RELEASE_S
+    try:
+        frequency = measure.frequency(t[released], swing[released], 0.0)
+    except ValueError as error:
+        raise SimulationError(f"{name}: tank after the release: {error}") from None
     reference = measure.crossings(t, ref, here["vdd"] / 2, "rise")
+    if len(reference) != 1:
+        raise SimulationError(f"{name}: {len(reference)} reference edges where one was sent")
     return edges, frequency, reference[0] - PROBE_S
 
 
 # ------------------------------------------------------------------ lock transient
 def transient(here, divide, step, length):
-    """Lock the oscillator near N times the reference, start STEP behind it with the pump on,
-    and run LENGTH. Returns the waveforms, the reference edges after pump-on and the set-up."""
+    """Enable the pump with the PFD in reset, release the PFD so that its first div edge
+    comes STEP after its first reference edge, and run LENGTH from the release. The control
+    run is the same circuit with the pump off and the PFD in reset, for ten cycles."""
     folder = here["folder"]
     vdd = here["vdd"]
     period = 1 / REFERENCE_HZ
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
 
-    band, vtune, kvco = lock_point(here, divide)
+    band, vtune, kvco, tank = lock_point(here, divide)
 
-    # The tank's bias settles for about 40 ns after the kick, so the counter is released only
-    # then, as on the chip. Until then the reference only sets UP again and again, which
-    # leaves the gated pump's switches still, so the filter keeps its preset.
-    # A second start-up run at the trimmed vtune gives the first div edge itself, because
-    # the counter's first edge after release can move by a whole prescaler cycle.
-    edges, frequency, latency = start_up(here, band, vtune, divide)
+    # A short run trims vtune onto N times the reference at the counter's release, where the
+    # tank still sits a few megahertz from the tuning runs' reading. The control run at the
+    # trimmed vtune then gives the anchoring div edge itself, since the counter's first edge
+    # after release can move by a whole prescaler cycle.
+    frequency = trim_frequency(here, band, vtune, divide, tank)
     vtune += (REFERENCE_HZ * divide - frequency) / kvco
-    edges, frequency, latency = start_up(here, band, vtune, divide)
-    anchor = edges[0]
+    control_edges, control_hz, latency = start_up(here, band, vtune, divide, tank=tank)
+    anchor = control_edges[0]
 
-    # reference edges placed STEP ahead of the div edges, pump on after the anchoring div edge
+    # reference edges placed STEP ahead of the div edges, PFD released after the anchoring div edge
     first = anchor + period - step - latency
     reference_delay = (first - 0.5e-9) % period + 0.5e-9
-    pump_on = anchor + 0.3 * period
-    stop = pump_on + length
-    deck = bench(vdd, band, vtune, reference_delay, pump_on, stop, divide=divide)
-
-    started = time.process_time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    release = anchor + RELEASE_PHASE * period
+    stop = release + length
+    deck = bench(vdd, band, vtune, stop, reference_delay, pump_on=PUMP_ON_S, pfd_release=release,
+                 divide=divide, tank=tank)
     ngspice.run(folder, "loop", deck, here["header"], here["netlist"], bench_cells(here))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before + time.process_time() - started
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
 
     t, ref, div, tank, vt, supply = read_wrdata(folder / "loop.txt", 5)
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > pump_on]
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    setup = {"band": band, "vtune_v": vtune, "kvco_mhz_per_v": kvco / 1e6, "cpu_min": cpu / 60}
-    return t, tank, vt, supply, ref_edges, div_edges, stop, setup
+    ref_edges = ref_edges[(ref_edges > release) & (ref_edges + period / 2 < t[-1])]
+    if len(ref_edges) < 2:
+        raise SimulationError(f"{len(ref_edges)} reference edges after the PFD's release")
+
+    # The control run sends a single reference edge, so its div edges are paired with the
+    # loop run's reference edges. With the PFD in reset and the pump off, nothing carries
+    # the reference through to div.
+    control_end = RELEASE_S + CONTROL_CYCLES * period
+    return {
+        "t": t, "tank": tank, "vtune": vt, "supply": supply,
+        "ref_edges": ref_edges,
+        "div_edges": measure.crossings(t, div, vdd / 2, "rise"),
+        "control_ref_edges": ref_edges[ref_edges + period / 2 < control_end],
+        "control_div_edges": control_edges,
+        "control_hz": control_hz,
+        "setup": {"band": band, "vtune_v": vtune, "kvco_mhz_per_v": kvco / 1e6,
+                  "offset_mhz": (control_hz - REFERENCE_HZ * divide) / 1e6, "cpu_min": cpu / 60},
+    }
 
 
+def paired(ref_edges, div_edges, cycles, name):
+    """Phase errors and slips over the first CYCLES + 1 reference cycles; fails when one
+    of them holds no single div edge, naming the slips."""
+    if len(ref_edges) < cycles + 1:
+        raise SimulationError(f"{name}: {len(ref_edges)} reference cycles, need {cycles + 1}")
+    ref_edges = ref_edges[: cycles + 1]
+    try:
+        errors = measure.phase_errors(ref_edges, div_edges)
+        slips = measure.slips(ref_edges, div_edges)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    if np.isnan(errors).any():
+        missing = np.flatnonzero(np.isnan(errors)).tolist()
+        raise SimulationError(f"{name}: {slips} cycle slips, no single div edge in cycles {missing}")
+    return errors, slips
+
+
+def against_control(result, cycles=CYCLES):
+    """Loop against control at cycle CYCLES, both paired with the loop run's reference edges."""
+    errors, slips = paired(result["ref_edges"], result["div_edges"], cycles, "loop run")
+    control, control_slips = paired(result["control_ref_edges"], result["control_div_edges"], cycles, "control run")
+    if np.sign(control[cycles]) != np.sign(control[0]):
+        raise SimulationError(f"the control run's error went from {control[0] * 1e12:.1f} to "
+                              f"{control[cycles] * 1e12:.1f} ps, so the start was not in lock")
+    return {
+        "error_reduction_pct": measure.correction(errors[cycles], control[cycles]),
+        "step_ps":             errors[0] * 1e12,
+        "error_ps":            errors[cycles] * 1e12,
+        "control_step_ps":     control[0] * 1e12,
+        "control_error_ps":    control[cycles] * 1e12,
+        "slips":               slips,
+        "control_slips":       control_slips,
+    }
+
+
+# ------------------------------------------------------------------ benches
 def run(here):
     vdd = here["vdd"]
-    t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(here, DIVIDE, STEP_S, RUN_S)
-    errors = measure.phase_errors(ref_edges, div_edges)
-    if len(errors) < LAST_CYCLES + 2:
-        raise SimulationError(f"only {len(errors)} paired edges in the lock run")
-    power = measure.average_power(t, supply, vdd, stop - 100e-9, stop)
+    result = transient(here, DIVIDE, STEP_S, RUN_S)
+    ten = against_control(result)
+    ref_edges = result["ref_edges"]
+    errors = measure.phase_errors(ref_edges, result["div_edges"])
+    slips = measure.slips(ref_edges, result["div_edges"])
+    if len(errors) < LAST_CYCLES + CYCLES + 1:
+        raise SimulationError(f"only {len(errors)} reference cycles in the lock run")
+    if np.isnan(errors).any():
+        raise SimulationError(f"{slips} cycle slips, and {int(np.isnan(errors).sum())} reference cycles "
+                              f"without a single div edge (first {int(np.flatnonzero(np.isnan(errors))[0])})")
+    try:
+        end = result["t"][-1]
+        power = measure.average_power(result["t"], result["supply"], vdd, end - 100e-9, end)
+    except ValueError as error:
+        raise SimulationError(f"power: {error}") from None
+
+    # The model runs the loop measured at this corner from the same first div edge, with the
+    # frequency error that the control run shows at the preset vtune. Imported here because
+    # the model needs SciPy and the cycles bench does not.
+    import plant
+    from model import time as model_time
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
+    loop = plant.measure(here, divides=(DIVIDE,)).at(DIVIDE, "lock")
+    modelled = model_time.simulate(loop, len(errors), frequency_step=result["control_hz"] - DIVIDE * REFERENCE_HZ,
+                                   engage_cycle=0, start=model_time.Start(delay=float(errors[0])))
+    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
+    try:
+        model_error = measure.model_error(errors, modelled, errors[0])
+    except ValueError as error:
+        raise SimulationError(f"model: {error}") from None
 
     if here["name"] == "tt":
-        plot(here["folder"], ref_edges[: len(errors)], errors, t, vt)
+        control = measure.phase_errors(result["control_ref_edges"], result["control_div_edges"])
+        plot(here["folder"], ref_edges, errors, result["t"], result["vtune"], control, modelled)
     return {
-        "step_ps":        errors[0] * 1e12,
-        "phase_error_ps": abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
-        "power_mw":       power * 1e3,
-        **setup,
+        "step_ps":              ten["step_ps"],
+        "phase_error_ps":       abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
+        "model_error_pct":      model_error,
+        "power_mw":             power * 1e3,
+        "slips":                slips,
+        "error_reduction_pct":  ten["error_reduction_pct"],
+        "control_step_ps":      ten["control_step_ps"],
+        "control_error_ps":     ten["control_error_ps"],
+        "model_phase_error_ps": abs(measure.worst(modelled[-LAST_CYCLES:])) * 1e12,
+        "model_kvco_mhz_per_v": loop.kvco / 1e6,
+        "model_icp_ua":         loop.icp * 1e6,
+        "model_cpu_min":        model_cpu / 60,
+        **result["setup"],
     }
 
 
 def cycles(here):
     """Ten reference cycles at N = 31 from 100 ps of phase error: the oscillator count of
-    every div period and the share of the error that the loop removes."""
+    every div period and the share of the control run's error that the loop removes."""
     divide = 31
-    t, tank, vt, supply, ref_edges, div_edges, stop, setup = transient(
-        here, divide, CYCLES_STEP_S, (CYCLES + 1.1) / REFERENCE_HZ)
-    errors = measure.phase_errors(ref_edges, div_edges)
-    if len(errors) < CYCLES + 1:
-        raise SimulationError(f"only {len(errors)} paired edges in {CYCLES} cycles")
-    counts = oscillator_counts(t, tank, div_edges[div_edges > ref_edges[0] - 0.5 / REFERENCE_HZ])
+    period = 1 / REFERENCE_HZ
+    result = transient(here, divide, CYCLES_STEP_S, (CYCLES + 1.3) * period)
+    figures = against_control(result)
+    div_edges = result["div_edges"]
+    counts = oscillator_counts(result["t"], result["tank"],
+                               div_edges[div_edges > result["ref_edges"][0] - period / 2])
     return {
-        "count_errors":        int(np.sum(counts != divide)),
-        "counted":             len(counts),
-        "error_reduction_pct": 100 * (1 - abs(errors[CYCLES]) / abs(errors[0])),
-        "step_ps":             errors[0] * 1e12,
-        **setup,
+        "count_errors": int(np.sum(counts != divide)),
+        "counted":      len(counts),
+        **figures,
+        **result["setup"],
     }
 
 
@@ -234,7 +381,7 @@ def oscillator_counts(t, tank, div_edges):
     return np.diff(np.searchsorted(tank_edges, div_edges))
 
 
-def plot(folder, times, errors, t, vtune):
+def plot(folder, times, errors, t, vtune, control=None, modelled=None):
     """Phase error and vtune averaged over each reference cycle, which hides the
     second-harmonic ripple that the varactors leave on vtune."""
     import matplotlib
@@ -244,7 +391,13 @@ def plot(folder, times, errors, t, vtune):
     averages = [np.trapezoid(vtune[(t >= start) & (t < stop)], t[(t >= start) & (t < stop)]) / (stop - start)
                 for start, stop in zip(times[:-1], times[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(times * 1e9, errors * 1e12, ".", markersize=3)
+    top.plot(times * 1e9, errors * 1e12, ".", markersize=3, label="loop")
+    if modelled is not None:
+        top.plot(times * 1e9, modelled * 1e12, "-", linewidth=1, label="model")
+    if control is not None:
+        top.plot(times[: len(control)] * 1e9, control * 1e12, "x", markersize=3, label="pump off")
+    if modelled is not None or control is not None:
+        top.legend(fontsize=7)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
     bottom.plot(times[:-1] * 1e9, averages, ".", markersize=3)

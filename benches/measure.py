@@ -65,22 +65,61 @@ def frequency(t, v, level, skip=0):
 
 
 # ------------------------------------------------------------------ loop figures
-def phase_errors(ref_edges, div_edges):
-    """Divider edge minus reference edge, for every pair closer than half a period."""
+def _cycles(ref_edges, div_edges):
+    """Div edges in each reference cycle, taken as the half period either side of its edge,
+    and the lag of the div edge where there is exactly one."""
     ref = _increasing("ref_edges", ref_edges, 2)
     div = _increasing("div_edges", div_edges, 1)
-    half = np.median(np.diff(ref)) / 2
+    spacing = np.diff(ref)
+    period = np.median(spacing)
+    if np.any(np.abs(spacing - period) > 0.01 * period):
+        raise ValueError("reference edges are not evenly spaced, so cycles can't be told apart")
 
-    after = np.clip(np.searchsorted(div, ref), 0, div.size - 1)
-    before = np.clip(after - 1, 0, div.size - 1)
-    lag_after = div[after] - ref
-    lag_before = div[before] - ref
-    lag = np.where(np.abs(lag_before) < np.abs(lag_after), lag_before, lag_after)
+    first = np.searchsorted(div, ref - period / 2)
+    counts = np.searchsorted(div, ref + period / 2) - first
+    lags = np.full(ref.size, np.nan)
+    single = counts == 1
+    lags[single] = div[first[single]] - ref[single]
+    return lags, counts
 
-    paired = lag[np.abs(lag) < half]
-    if paired.size == 0:
-        raise ValueError("no divider edge lies within half a reference period")
-    return paired
+
+def phase_errors(ref_edges, div_edges):
+    """Div edge minus reference edge, one value for each reference edge. A cycle that holds
+    no div edge or more than one gives NaN, so an index always names a reference cycle."""
+    lags, _ = _cycles(ref_edges, div_edges)
+    if np.all(np.isnan(lags)):
+        raise ValueError("no reference cycle holds exactly one div edge")
+    return lags
+
+
+def slips(ref_edges, div_edges):
+    """Div edges lost or gained against the reference over the cycles of ref_edges."""
+    _, counts = _cycles(ref_edges, div_edges)
+    return int(np.sum(np.abs(counts - 1)))
+
+
+def correction(error, control):
+    """Share in % of the control run's phase error that the loop removed by the same cycle.
+    An error driven past zero gives the negative ratio instead, so an overshoot never
+    reads as a large correction."""
+    error = float(_finite("error", error))
+    control = float(_finite("control", control))
+    if control == 0:
+        raise ValueError("the control run's error is zero, so no share of it can be taken")
+    ratio = error / control
+    return 100 * (1 - ratio) if ratio >= 0 else 100 * ratio
+
+
+def model_error(measured, modelled, step):
+    """Largest difference of two phase-error runs paired by cycle, in % of the step."""
+    measured = _finite("measured", measured)
+    modelled = _finite("modelled", modelled)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != modelled.shape:
+        raise ValueError(f"{measured.size} measured cycles against {modelled.size} modelled")
+    step = float(_finite("step", step))
+    if step == 0:
+        raise ValueError("the step is zero")
+    return 100 * float(np.max(np.abs(measured - modelled))) / abs(step)
 
 
 def worst(values):
@@ -101,11 +140,18 @@ def average_power(t, current, vdd, start, stop):
     inside = (t > start) & (t < stop)
     x = np.concatenate(([start], t[inside], [stop]))
     y = np.interp(x, t, current)
-    return vdd * _integral(x, y) / (stop - start)
+    power = vdd * _integral(x, y) / (stop - start)
+    if not power > 0:
+        raise ValueError(f"supply power of {power:.4g} W is not positive: a sign or probe is wrong")
+    return power
 
 
 def overlap(bands):
-    """Least overlap of neighbouring bands, as a share of the narrower one."""
+    """Least overlap of bands k and k + 1 in code order, as a share of the narrower one.
+
+    The codes must step the frequency one way throughout, as the band search assumes.
+    A pair that steps against the overall direction counts as minus its overlap, so a
+    bank out of order fails the row instead of hiding behind a sort."""
     ends = _finite("bands", bands)
     if ends.ndim != 2 or ends.shape[1] != 2 or ends.shape[0] < 2:
         raise ValueError("need at least 2 bands, each a pair of frequencies")
@@ -114,8 +160,10 @@ def overlap(bands):
     if np.any(high == low):
         raise ValueError("a band has zero width")
 
-    order = np.argsort((low + high) / 2)
-    low, high = low[order], high[order]
+    centre = (low + high) / 2
+    direction = np.sign(centre[-1] - centre[0])
+    in_order = (np.sign(np.diff(centre)) == direction) & (direction != 0)
     shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
-    return float(np.min(shared / narrower))
+    share = shared / narrower
+    return float(np.min(np.where(in_order, share, -np.abs(share))))

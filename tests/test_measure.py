@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import average_power, crossings, frequency, overlap, phase_errors, worst
+from measure import (average_power, correction, crossings, frequency, model_error, overlap, phase_errors,
+                     slips, worst)
 
 
 def edge_train(rises, ramp, step, stop):
@@ -143,9 +144,10 @@ REFERENCE = [0.0, 10.0, 20.0, 30.0, 40.0]
 
 
 def test_phase_errors_sign_follows_lag():
-    div = [0.5, 9.7, 20.2, 41.0]
+    div = [0.5, 9.7, 20.2, 31.0, 39.0]
 
-    assert phase_errors(REFERENCE, div) == pytest.approx([0.5, -0.3, 0.2, 1.0])
+    assert phase_errors(REFERENCE, div) == pytest.approx([0.5, -0.3, 0.2, 1.0, -1.0])
+    assert slips(REFERENCE, div) == 0
 
 
 def test_phase_errors_lagging_divider_is_positive():
@@ -154,18 +156,52 @@ def test_phase_errors_lagging_divider_is_positive():
     assert phase_errors(REFERENCE, div) == pytest.approx([0.25] * 5)
 
 
-def test_phase_errors_drop_edges_beyond_half_period():
+def test_phase_errors_keep_the_cycle_of_a_missing_edge():
     div = [4.0, 16.0, 36.0]
 
-    assert phase_errors(REFERENCE, div) == pytest.approx([4.0, -4.0, -4.0])
-    assert phase_errors(REFERENCE, [6.0]) == pytest.approx([-4.0])
+    found = phase_errors(REFERENCE, div)
+
+    assert found[[0, 2, 4]] == pytest.approx([4.0, -4.0, -4.0])
+    assert np.isnan(found[[1, 3]]).all()
+    assert slips(REFERENCE, div) == 2
 
 
-def test_phase_errors_period_from_median_spacing():
-    reference = [0.0, 10.0, 20.0, 30.0, 70.0]
+def test_phase_errors_mark_a_cycle_with_two_edges():
+    div = [0.5, 10.5, 12.0, 20.5, 30.5, 40.5]
 
-    # A mean spacing of 17.5 would accept the 8.0 lag at 30.
-    assert phase_errors(reference, [1.0, 38.0]) == pytest.approx([1.0])
+    found = phase_errors(REFERENCE, div)
+
+    assert np.isnan(found[1])
+    assert found[[0, 2, 3, 4]] == pytest.approx([0.5] * 4)
+    assert slips(REFERENCE, div) == 1
+
+
+def test_divider_running_slow_slips_once():
+    # the divider loses 3 units a cycle, so its lag passes half a period after cycle 1
+    div = [1.0, 14.0, 27.0, 40.0]
+
+    found = phase_errors(REFERENCE, div)
+
+    assert found[[0, 1, 3, 4]] == pytest.approx([1.0, 4.0, -3.0, 0.0])
+    assert np.isnan(found[2])
+    assert slips(REFERENCE, div) == 1
+
+
+def test_divider_running_fast_slips_twice():
+    div = [-1.0, 6.0, 13.0, 20.0, 27.0, 34.0, 41.0]
+
+    found = phase_errors(REFERENCE, div)
+
+    assert found[[0, 2, 4]] == pytest.approx([-1.0, 0.0, 1.0])
+    assert np.isnan(found[[1, 3]]).all()
+    assert slips(REFERENCE, div) == 2
+
+
+def test_divider_edges_outside_the_cycles_are_not_slips():
+    div = [-30.0, -20.0, 0.5, 10.5, 20.5, 30.5, 40.5, 50.0, 60.0]
+
+    assert slips(REFERENCE, div) == 0
+    assert phase_errors(REFERENCE, div) == pytest.approx([0.5] * 5)
 
 
 def test_phase_errors_at_192_mhz():
@@ -174,6 +210,7 @@ def test_phase_errors_at_192_mhz():
     lags = np.linspace(-40e-12, 60e-12, 20)
 
     assert phase_errors(reference, reference + lags) == pytest.approx(lags, abs=1e-18)
+    assert slips(reference, reference + lags) == 0
 
 
 BAD_EDGES = {
@@ -182,6 +219,7 @@ BAD_EDGES = {
     "empty divider":     (REFERENCE, []),
     "one reference":     ([0.0], [0.5]),
     "reference repeats": ([0.0, 10.0, 10.0, 20.0], [0.5]),
+    "reference gap":     ([0.0, 10.0, 20.0, 30.0, 70.0], [1.0, 38.0]),
     "divider runs back": (REFERENCE, [10.5, 0.5]),
     "NaN divider":       (REFERENCE, [0.5, math.nan]),
 }
@@ -191,6 +229,40 @@ BAD_EDGES = {
 def test_phase_errors_bad_edges_fail(reference, divider):
     with pytest.raises(ValueError):
         phase_errors(reference, divider)
+
+
+@pytest.mark.parametrize("reference, divider", list(BAD_EDGES.values())[1:], ids=list(BAD_EDGES)[1:])
+def test_slips_bad_edges_fail(reference, divider):
+    with pytest.raises(ValueError):
+        slips(reference, divider)
+
+
+# ------------------------------------------------------------------ correction
+@pytest.mark.parametrize("error, control, expected", [
+    (50.0,   100.0,   50.0),
+    (-50.0,  -100.0,  50.0),
+    (100.0,  100.0,    0.0),
+    (150.0,  100.0,  -50.0),
+    (-150.0, -100.0, -50.0),
+    (0.0,    100.0,  100.0),
+    (-90.0,  100.0,  -90.0),
+    (90.0,   -100.0, -90.0),
+    (-1.0,   100.0,   -1.0),
+])
+def test_correction_is_signed(error, control, expected):
+    assert correction(error, control) == pytest.approx(expected)
+
+
+def test_correction_below_the_row_for_overshoot_or_wrong_sign():
+    assert correction(-90e-12, 100e-12) < 10
+    assert correction(120e-12, 100e-12) < 10
+    assert correction(40e-12, 100e-12) > 10
+
+
+@pytest.mark.parametrize("error, control", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_correction_bad_input_fails(error, control):
+    with pytest.raises(ValueError):
+        correction(error, control)
 
 
 # ------------------------------------------------------------------ worst
@@ -235,14 +307,26 @@ def test_power_counts_only_the_window():
     current = np.where(t < 1e-6, 10e-3, 0.0)
 
     assert average_power(t, current, 1.2, 0.0, 0.99e-6) == pytest.approx(12e-3)
-    assert average_power(t, current, 1.2, 1.01e-6, 2e-6) == pytest.approx(0.0, abs=1e-15)
     assert average_power(t, current, 1.2, 0.0, 2e-6) == pytest.approx(6e-3, rel=1e-2)
+    with pytest.raises(ValueError, match="not positive"):
+        average_power(t, current, 1.2, 1.01e-6, 2e-6)
 
 
-def test_power_keeps_sign_of_current():
+@pytest.mark.parametrize("current", [-1e-3, 0.0])
+def test_power_that_is_not_positive_fails(current):
     t = np.linspace(0.0, 1e-6, 11)
 
-    assert average_power(t, np.full(11, -1e-3), 1.2, 0.0, 1e-6) == pytest.approx(-1.2e-3)
+    with pytest.raises(ValueError, match="not positive"):
+        average_power(t, np.full(11, current), 1.2, 0.0, 1e-6)
+
+
+def test_power_of_current_that_changes_sign():
+    t = np.linspace(0.0, 1e-6, 101)
+    current = np.where(t < 0.5e-6, 3e-3, -1e-3)
+
+    assert average_power(t, current, 1.2, 0.0, 1e-6) == pytest.approx(1.2e-3, rel=3e-2)
+    with pytest.raises(ValueError):
+        average_power(t, -current, 1.2, 0.0, 1e-6)
 
 
 def test_power_of_sine_ripple_is_dc_part():
@@ -293,9 +377,30 @@ def test_overlap_ends_and_codes_in_any_order():
     assert overlap(bands) == pytest.approx(0.25)
 
 
-def test_overlap_sorts_codes_by_centre():
-    # Codes out of frequency order must not pair the outer bands.
-    assert overlap([(0.0, 4.0), (5.0, 9.0), (3.0, 7.0)]) == pytest.approx(0.25)
+def test_overlap_pairs_codes_in_code_order():
+    # Sorted by centre these would overlap by 0.25, but code 2 steps back below code 1.
+    assert overlap([(0.0, 4.0), (5.0, 9.0), (3.0, 7.0)]) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("bands", [
+    [(6.0, 6.2), (5.8, 6.0), (5.95, 6.15), (5.6, 5.8)],
+    [(5.6, 5.8), (5.95, 6.15), (5.8, 6.0), (6.0, 6.2)],
+])
+def test_overlap_of_a_code_out_of_order_is_negative(bands):
+    assert overlap(bands) == pytest.approx(-0.75)
+
+
+def test_overlap_of_a_repeated_band_is_negative():
+    assert overlap([(5.9, 6.1), (5.8, 6.0), (5.8, 6.0), (5.7, 5.9)]) == pytest.approx(-1.0)
+
+
+def test_overlap_of_bank_bit_3_sized_as_bit_2():
+    step = np.array([8, 4, 2, 1]) @ [[(code >> bit) & 1 for code in range(16)] for bit in (3, 2, 1, 0)]
+    faulty = np.array([4, 4, 2, 1]) @ [[(code >> bit) & 1 for code in range(16)] for bit in (3, 2, 1, 0)]
+    bands = lambda units: [(6.10e9 - 20e6 * u, 6.15e9 - 20e6 * u) for u in units]
+
+    assert overlap(bands(step)) == pytest.approx(0.6)
+    assert overlap(bands(faulty)) < 0
 
 
 def test_overlap_divides_by_narrower_band():
@@ -337,3 +442,27 @@ BAD_BANDS = {
 def test_overlap_bad_bands_fail(bands):
     with pytest.raises(ValueError):
         overlap(bands)
+
+
+# ------------------------------------------------------------------ model error
+@pytest.mark.parametrize("measured, modelled, step, expected", [
+    ([280.0, 200.0, 100.0], [280.0, 180.0, 110.0], 280.0, 100 * 20 / 280),
+    ([280.0, 180.0, 110.0], [280.0, 200.0, 100.0], 280.0, 100 * 20 / 280),
+    ([-100.0, -60.0], [-100.0, -75.0], -100.0, 15.0),
+    ([1.0, 2.0], [1.0, 2.0], 1.0, 0.0),
+])
+def test_model_error_is_the_largest_paired_difference(measured, modelled, step, expected):
+    assert model_error(measured, modelled, step) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("measured, modelled, step", [
+    ([1.0, 2.0], [1.0], 1.0),
+    ([], [], 1.0),
+    ([1.0, math.nan], [1.0, 2.0], 1.0),
+    ([1.0, 2.0], [1.0, math.nan], 1.0),
+    ([1.0, 2.0], [1.0, 2.0], 0.0),
+    ([1.0, 2.0], [1.0, 2.0], math.inf),
+])
+def test_model_error_bad_input_fails(measured, modelled, step):
+    with pytest.raises(ValueError):
+        model_error(measured, modelled, step)

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------ test_ngspice.py
 # Reading ngspice data and finding kit cells
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ngspice import SimulationError, kit_cells, read_wrdata
+import ngspice
+from ngspice import SimulationError, corner, kit_cells, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -107,3 +109,86 @@ def test_kit_cells_refuses_a_name_the_kit_lacks(tmp_path):
 
     with pytest.raises(SimulationError):
         kit_cells(tmp_path, netlist, ["nokit_inv_1"])
+
+
+# ------------------------------------------------------------------ batch runs
+RC_DECK = """
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+tran 10p 5n
+wrdata rc.txt v(b)
+.endc
+"""
+
+
+@pytest.fixture
+def empty_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    return header, netlist
+
+
+def test_run_writes_deck_and_log(tmp_path, empty_cells):
+    ngspice.run(tmp_path, "rc", RC_DECK, *empty_cells)
+
+    time, vout = read_wrdata(tmp_path / "rc.txt", 1)
+    assert (tmp_path / "rc.sp").read_text().startswith("* rc\n.include ")
+    assert (tmp_path / "rc.log").is_file()
+    assert vout[-1] == pytest.approx(1 - (1 - np.exp(-1)) * np.exp(-4), abs=2e-3)
+
+
+def test_run_fails_on_an_unknown_cell(tmp_path, empty_cells):
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        ngspice.run(tmp_path, "bad", "xbad a 0 nosuchcell\n.control\nop\n.endc\n", *empty_cells)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 5.4e-08, timestep = 4.2e-24",
+    "tran simulation(s) aborted",
+    "Error: incomplete or empty netlist",
+    "Fatal error: out of memory",
+])
+def test_run_fails_on_a_failure_in_the_log(tmp_path, empty_cells, monkeypatch, line):
+    done = subprocess.CompletedProcess([], 0, stdout=f"Circuit: * x\n{line}\n", stderr="")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: done)
+
+    with pytest.raises(SimulationError):
+        ngspice.run(tmp_path, "x", "* nothing", *empty_cells)
+
+
+def test_run_fails_on_exit_code(tmp_path, empty_cells, monkeypatch):
+    done = subprocess.CompletedProcess([], 1, stdout="Circuit: * x\n", stderr="")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: done)
+
+    with pytest.raises(SimulationError):
+        ngspice.run(tmp_path, "x", "* nothing", *empty_cells)
+
+
+# ------------------------------------------------------------------ corner
+SIGNOFF = {"SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "-40",
+           "SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": "/run"}
+
+
+def test_corner_from_signoff(monkeypatch):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+
+    here = corner()
+
+    assert (here["name"], here["process"], here["vdd"], here["temp"]) == ("slow", "ss", 1.14, -40.0)
+    assert here["folder"] == Path("/run")
+
+
+@pytest.mark.parametrize("missing", sorted(SIGNOFF))
+def test_corner_outside_signoff_fails(monkeypatch, missing):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+
+    with pytest.raises(SimulationError, match=missing):
+        corner()
