@@ -1,0 +1,2 @@
+# ------------------------------------------------------------------ __init__.py
+# Phase-domain loop and noise model of the synthesizer
