@@ -41,13 +41,23 @@ loop tuning: setup netlist
 bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# block check decks at typical (make check-filter_ac, check-outbuf_check, ...)
+# block check decks (make check-filter_ac, check-cp_check CORNER=slow, ...)
+# A deck that includes corner.spice runs at CORNER; the others keep their own corner.
+CORNER_LIBS_tt   := mos_tt res_typ cap_typ 27 1.2
+CORNER_LIBS_slow := mos_ss res_wcs cap_wcs 105 1.14
+CORNER_LIBS_fast := mos_ff res_bcs cap_bcs -40 1.26
+CHECKS := build/checks/$(CORNER)
+
 check-%: netlist
-	@mkdir -p build/checks/$*
+	@test -n "$(CORNER_LIBS_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(CHECKS)/$*
 	sed 's|$$PDK_ROOT/$$PDK|$(PDK_ROOT)/ihp-sg13g2|' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit \
-	    > build/checks/$*/.spiceinit
-	cd build/checks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/$*.spice > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' build/checks/$*/$*.log || { echo "no figures in build/checks/$*/$*.log"; exit 1; }
+	    > $(CHECKS)/$*/.spiceinit
+	set -- $(CORNER_LIBS_$(CORNER)); printf '%s\n' ".lib cornerMOSlv.lib $$1" ".lib cornerRES.lib $$2" \
+	    ".lib cornerCAP.lib $$3" ".temp $$4" ".param vsup = $$5" > $(CHECKS)/$*/corner.spice
+	cd $(CHECKS)/$* && PDK=ihp-sg13g2 ngspice -b $(abspath benches/$*.spice) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@! grep -iE '^(error|fatal)|simulation\(s\) aborted|timestep too small' $(CHECKS)/$*/$*.log || exit 1
+	@grep -E '^[a-z_0-9.]+ *= *[-0-9.e+]+' $(CHECKS)/$*/$*.log || { echo "no figures in $(CHECKS)/$*/$*.log"; exit 1; }
 
 filter-ac: check-filter_ac
 

@@ -43,6 +43,8 @@ vtrim2  trim2h  0  0
 vtrim1  trim1h  0  0
 vtrim0  trim0h  0  0
 ren     enh     en     1k
+vrstb   rstbh   0  {vsup}
+rrstb   rstbh   rstb   1k
 rgain1  gain1h  gain1  1k
 rgain0  gain0h  gain0  1k
 rtrim3  trim3h  trim3  1k
@@ -52,7 +54,7 @@ rtrim0  trim0h  trim0  1k
 
 * ------------------------------------------------------------------ blocks
 xbias   vddb vss ib_cp ib_buf ib_vco ib_cml ib_out bias
-xpfd    vddp vss ref div up upb dn dnb pfd
+xpfd    vddp vss ref div rstb up upb dn dnb pfd
 xcp     vddc vss ib_cp up upb dn dnb en trim3 trim2 trim1 trim0 gain1 gain0 out cp
 xsamp   vdds vss ref div q sampler
 
@@ -91,7 +93,8 @@ meas tran upstart find v(up) at=0.5n
 meas tran dnstart find v(dn) at=0.5n
 meas tran supply  find v(vddp) at=10n
 let skew = (tdiv - tref)*1e12
-* Reset overlap is taken on the to-out switch gates (upb low, dn high).
+* Reset overlap is taken on the PFD outputs (upb low, dn high) here; cp_check reads it
+* on the pump's own switch gates.
 let lastrise = (tuprise + tdnrise + abs(tuprise - tdnrise))/2
 let firstfall = (tupfall + tdnfall - abs(tupfall - tdnfall))/2
 let width = (firstfall - lastrise)*1e12

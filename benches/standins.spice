@@ -14,13 +14,14 @@ iout vdd ib_out 20u
 .ends bias
 
 * ------------------------------------------------------------------ pfd
-* tri-state detector, reset 200 ps after both outputs rise
-.subckt pfd vdd vss ref div up upb dn dnb
-aref  [ref div] [dref ddiv] tolog
-aupff one dref zero rstd upq upqb dff
-adnff one ddiv zero rstd dnq dnqb dff
+* tri-state detector, reset 200 ps after both outputs rise or while rstb is low
+.subckt pfd vdd vss ref div rstb up upb dn dnb
+aref  [ref div rstb] [dref ddiv drstb] tolog
+aupff one dref zero clear upq upqb dff
+adnff one ddiv zero clear dnq dnqb dff
 aand  [upq dnq] both and2
 adel  both rstd delay
+aclr  [rstd ~drstb] clear or2
 aone  one tie
 azero zero untie
 aout  [upq upqb dnq dnqb] [up upb dn dnb] toana
@@ -28,6 +29,7 @@ aout  [upq upqb dnq dnqb] [up upb dn dnb] toana
 .model toana dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .model dff   d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p)
 .model and2  d_and(rise_delay=20p fall_delay=20p)
+.model or2   d_or(rise_delay=20p fall_delay=20p)
 .model delay d_buffer(rise_delay=160p fall_delay=20p)
 .model tie   d_pullup
 .model untie d_pulldown

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ tuning.py
-# Band coverage and oscillator gain over the buffer swing
+# Band coverage, oscillator gain and device stress
 
 import re
 
@@ -9,16 +9,34 @@ import measure
 import ngspice
 from ngspice import SimulationError, read_wrdata
 
-BANDS       = range(16)
-TARGET_GHZ  = 5.8
-FOLLOW_V    = 0.010
-SWEEP_STEP  = 0.005
-STEP_S      = 3.4e-12
-SETTLE_S    = 0.6e-9
-STOP_S      = 1.5e-9
-LEAST_PP_V  = 0.3
-OUT_LOAD    = "w=5.72u l=5.72u"
-DIV_LOAD    = "w=2.5u l=2.5u"
+BANDS          = range(16)
+TARGET_GHZ     = 5.8
+CHANNELS_GHZ   = (5.76, 5.952)
+RESOLUTION_HZ  = 5.6e6
+FOLLOW_V       = 0.010
+SWEEP_STEP     = 0.005
+STEP_S         = 3.4e-12
+START_S        = 1.2e-9
+STOP_S         = 2.2e-9
+SETTLE_BAND    = 7
+SETTLE_VTUNE   = 0.58
+SETTLE_FIRST_S = 10e-9
+SETTLE_S       = 30e-9
+KICK_S         = 18e-12
+KICK_PP_C      = 0.46e-12
+LEAST_PP_V     = 0.3
+WINDOW_POINTS  = 9
+WINDOW_REACH_V = 0.4
+OUT_LOAD       = "w=5.72u l=5.72u"
+DIV_LOAD       = "w=2.5u l=2.5u"
+
+# Bias nodes that take tens of ns to find their average once the tank swings
+SLOW_NODES = ("ib_vco", "ib_cml", "ib_out", "xvco.nbias")
+TAIL_NODE  = "xvco.tail"
+
+# Cells whose thin-oxide devices the tank drives, with their instance in the deck
+STRESSED = {"vco": "xvco", "prescaler": "xpre", "outbuf": "xout"}
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 # ------------------------------------------------------------------ buffer swing
@@ -72,7 +90,20 @@ def follow_range(vin, vout, tolerance=FOLLOW_V):
     return float(vout[starts[k]]), float(vout[stops[k]])
 
 
-# ------------------------------------------------------------------ oscillator runs
+# ------------------------------------------------------------------ oscillator deck
+INSTANCES = """
+* oscillator and its loads
+xvco     vdd 0 ib_vco en vtune band3 band2 band1 band0 tp tn vco
+xcoil    tp tn 0 coil
+xpre     vdd 0 ib_cml tp tn mc en prescaled prescaler
+xcount   vdd 0 prescaled swallow rstb mc div counter
+xdivload div 0 cap_cmim {div_load}
+xout     vdd 0 ib_out tp tn en outp outn outbuf
+xloadp   outp 0 cap_cmim {out_load}
+xloadn   outn 0 cap_cmim {out_load}
+"""
+
+
 def _circuit(here):
     vdd = here["vdd"]
     bands = "".join(f"vband{k}   bandx{k} 0 0\nrband{k}   bandx{k} band{k} 1k\n" for k in (3, 2, 1, 0))
@@ -90,67 +121,201 @@ rswallow off swallow 1k
 * tuning voltage
 vtune    tunex 0 0
 rtune    tunex vtune 1k
-
-* oscillator and its loads
-xvco     vdd 0 ib_vco en vtune band3 band2 band1 band0 tp tn vco
-xcoil    tp tn 0 coil
-xpre     vdd 0 ib_cml tp tn mc en prescaled prescaler
-xcount   vdd 0 prescaled swallow rstb mc div counter
-xdivload div 0 cap_cmim {DIV_LOAD}
-xout     vdd 0 ib_out tp tn en outp outn outbuf
-xloadp   outp 0 cap_cmim {OUT_LOAD}
-xloadn   outn 0 cap_cmim {OUT_LOAD}
-
+{INSTANCES.format(div_load=DIV_LOAD, out_load=OUT_LOAD)}
 * The default trtol of 7 lets the step collapse on vtune near 0 V at -40 C,
 * so truncation error is held tighter.
 .option trtol=1
 
 * kick
-.ic v(tp)={vdd / 2 + 0.1} v(tn)={vdd / 2 - 0.1}
+ikick    tn tp pulse(0 {{kick / {KICK_S}}} 10p 1p 1p {KICK_S - 1e-12} 1)
 """
 
 
-def nodesets(here):
-    """Node voltages of the loaded oscillator, held at its kick, as .nodeset lines."""
+def _operating_point(here):
+    """DC node voltages of the loaded oscillator, its tank at the core's balance point."""
     table = here["folder"] / "operating.txt"
-    body = _circuit(here) + f".control\nset num_threads=1\nop\nprint all > {table}\n.endc\n"
+    body = (_circuit(here) + ".param kick=0\n"
+            + f".control\nset num_threads=1\nop\nprint all > {table}\n.endc\n")
     ngspice.run(here["folder"], "operating", body, here["header"], here["netlist"])
-    lines = []
+    found = {}
     for line in table.read_text().splitlines():
-        found = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
-        if found and found.group(1) not in ("tp", "tn"):
-            lines.append(f".nodeset v({found.group(1)})={float(found.group(2)):.6g}")
-    if len(lines) < 10:
+        match = re.match(r"\s*([\w.#]+)\s*=\s*(\S+)\s*$", line)
+        if match and "#" not in match.group(1):
+            found[match.group(1)] = float(match.group(2))
+    if len(found) < 10:
         raise SimulationError("operating point of the oscillator bench is missing")
-    return "\n".join(lines) + "\n"
+    return found
 
 
-def oscillate(here, points, name, guesses=""):
-    """Run every (band, vtune) point in one ngspice process and return f in GHz."""
+def settle(here, guesses=""):
+    """Runs of SETTLE_BAND at SETTLE_VTUNE that find the settled bias. Returns the late
+    averages of the tank's common mode, the tail and the slow bias nodes, and the late
+    peak-to-peak swing and frequency of the second run."""
+    centre = _operating_point(here).get("tp", here["vdd"] / 2)
+
+    # The first run starts at the DC balance of the core, below the swing's common mode, so
+    # its coupled nodes are still moving at its end. The second starts from its averages.
+    first = _settle_run(here, guesses + f".param kick={KICK_PP_C}\n.ic v(tp)={centre:.6g} v(tn)={centre:.6g}\n",
+                        SETTLE_FIRST_S, "settle_first")
+    second = _settle_run(here, guesses + start(first), SETTLE_S, "settle")
+
+    # The swing relaxes over tens of ns, so the kick is trimmed by how far the second
+    # run's early swing overshot its late one.
+    second["kick"] = kick(first) * second["swing"] / second["early_swing"]
+    return second
+
+
+def _settle_run(here, lines, stop, name):
+    vdd = here["vdd"]
+    data = here["folder"] / f"{name}.dat"
+    probes = ["v(tp)-v(tn)", "v(tp)+v(tn)", f"v({TAIL_NODE})"] + [f"v({node})" for node in SLOW_NODES]
+    steps = ["set num_threads=1"]
+    steps += [f"alter vband{bit} dc = {vdd * ((SETTLE_BAND >> bit) & 1)}" for bit in (3, 2, 1, 0)]
+    steps += [f"alter vtune dc = {SETTLE_VTUNE}",
+              f"tran {STEP_S} {stop} 0 {STEP_S}",
+              f"wrdata {data} " + " ".join(probes)]
+    body = _circuit(here) + lines + ".control\n" + "\n".join(steps) + "\n.endc\n"
+    ngspice.run(here["folder"], name, body, here["header"], here["netlist"])
+
+    t, vd, vsum, tail, *slow = read_wrdata(data, len(probes))
+    late = t > stop - (STOP_S - START_S)
+    early = (t > START_S) & (t <= STOP_S)
+    if np.ptp(vd[late]) < LEAST_PP_V or np.ptp(vd[early]) < LEAST_PP_V:
+        raise SimulationError(f"{name}: the oscillator did not start")
+    try:
+        frequency = measure.frequency(t[late], vd[late], 0.0)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return {
+        "centre":      float(np.mean(vsum[late]) / 2),
+        "swing":       float(np.ptp(vd[late])),
+        "early_swing": float(np.ptp(vd[early])),
+        "frequency":   float(frequency),
+        "tail":        float(np.mean(tail[late])),
+        "tail_min":    float(np.min(tail[late])),
+        "nodes":       {node: float(np.mean(v[late])) for node, v in zip(SLOW_NODES, slow)},
+    }
+
+
+def start(settled):
+    """Deck lines that start a run from the settled bias: both tank sides at the settled
+    common mode, the slow bias nodes at their averages and a kick sized to the swing."""
+    centre = settled["centre"]
+    held = " ".join(f"v({node})={value:.6g}" for node, value in settled["nodes"].items())
+    return f".ic v(tp)={centre:.6g} v(tn)={centre:.6g} {held}\n.param kick={kick(settled):.4g}\n"
+
+
+def kick(settled):
+    """Charge of the kick that starts the tank near its settled swing."""
+    if "kick" in settled:
+        return settled["kick"]
+    # KICK_PP_C lands the tank near 1.3 V peak-to-peak.
+    return KICK_PP_C * settled["swing"] / 1.3
+
+
+def nodesets(here):
+    """Node voltages of the loaded oscillator as .nodeset lines, followed by the settled start."""
+    found = _operating_point(here)
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in found.items() if node not in ("tp", "tn")]
+    guesses = "\n".join(lines) + "\n"
+    return guesses + start(settle(here, guesses))
+
+
+# ------------------------------------------------------------------ device stress
+def _subcircuit(netlist, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not found:
+        raise SimulationError(f"cell {cell} is not in the netlist")
+    return found.group(1).split(), found.group(2)
+
+
+def stressed_devices(netlist):
+    """Thin-oxide devices that see the tank, as (name, four deck nodes): every one of the
+    oscillator, and those of the prescaler and output buffer whose gate hangs on a
+    coupling capacitor from the tank."""
+    instances = {}
+    for line in INSTANCES.splitlines():
+        words = line.split()
+        if words and words[0] in STRESSED.values():
+            instances[words[-1]] = (words[0], words[1:-1])
+
+    devices = []
+    for cell, instance in STRESSED.items():
+        ports, body = _subcircuit(netlist, cell)
+        name, nets = instances[cell]
+        outside = dict(zip(ports, nets))
+
+        def deck(node):
+            return outside.get(node, f"{name}.{node}")
+
+        lines = [line.split() for line in body.splitlines() if line[:1] in "Xx"]
+        coupled = {words[2] for words in lines if len(words) > 3 and words[3] == "cap_cmim"
+                   and outside.get(words[1]) in ("tp", "tn")}
+        for words in lines:
+            if len(words) > 5 and words[5] in THIN_OXIDE:
+                if cell == "vco" or words[2] in coupled:
+                    devices.append((f"{name}.{words[0].lower()}", [deck(node) for node in words[1:5]]))
+    if not devices:
+        raise SimulationError("no thin-oxide device found in the stressed cells")
+    return devices
+
+
+def _probes(devices):
+    nodes = sorted({node for _, terminals in devices for node in terminals if node != "0"})
+    return nodes
+
+
+def stress(t, columns, nodes, devices):
+    """Largest voltage between two terminals of any device over the samples given."""
+    voltage = dict(zip(nodes, columns))
+    zero = np.zeros_like(t)
+    worst = 0.0
+    for _, terminals in devices:
+        stack = np.vstack([voltage.get(node, zero) if node != "0" else zero for node in terminals])
+        worst = max(worst, float(np.max(stack.max(axis=0) - stack.min(axis=0))))
+    return worst
+
+
+# ------------------------------------------------------------------ oscillator runs
+def oscillate(here, points, name, guesses="", with_stress=False):
+    """Run every (band, vtune) point in one ngspice process and return f in GHz, read from
+    START_S to STOP_S. With with_stress, also return the largest voltage across any
+    thin-oxide device that the tank drives, over the same windows."""
     vdd = here["vdd"]
     folder = here["folder"]
+    probes = ["v(tp)-v(tn)"]
+    if with_stress:
+        devices = stressed_devices(here["netlist"].read_text())
+        nodes = _probes(devices)
+        probes += [f"v({node})" for node in nodes]
     steps = ["set num_threads=1"]
     for k, (band, vtune) in enumerate(points):
         steps += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in (3, 2, 1, 0)]
         steps += [f"alter vtune dc = {vtune:.4f}",
                   f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
-                  "let vd = v(tp) - v(tn)",
-                  f"wrdata {folder / f'{name}_{k:03d}.dat'} vd",
+                  f"wrdata {folder / f'{name}_{k:03d}.dat'} " + " ".join(probes),
                   "destroy all"]
     # Every tran solves a fresh operating point, which takes gmin stepping without these guesses.
+    if ".param kick" not in guesses:
+        guesses += f".param kick={KICK_PP_C}\n.ic v(tp)={vdd / 2} v(tn)={vdd / 2}\n"
     body = _circuit(here) + guesses + ".control\n" + "\n".join(steps) + "\n.endc\n"
     ngspice.run(folder, name, body, here["header"], here["netlist"])
 
     found = []
+    worst = 0.0
     for k, (band, vtune) in enumerate(points):
-        t, vd = read_wrdata(folder / f"{name}_{k:03d}.dat", 1)
-        late = t > SETTLE_S
+        t, vd, *columns = read_wrdata(folder / f"{name}_{k:03d}.dat", len(probes))
+        late = t > START_S
         if np.ptp(vd[late]) < LEAST_PP_V:
             raise SimulationError(f"band {band} at {vtune:.3f} V: the oscillator did not start")
         try:
             found.append(measure.frequency(t[late], vd[late], 0.0) / 1e9)
         except ValueError as error:
             raise SimulationError(f"band {band} at {vtune:.3f} V: {error}") from None
+        if with_stress:
+            worst = max(worst, stress(t[late], [c[late] for c in columns], nodes, devices))
+    if with_stress:
+        return np.array(found), worst
     return np.array(found)
 
 
@@ -165,6 +330,48 @@ def kvco(curves, vtunes):
     middle = curves[:, vtunes.size // 2]
     band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
     return band, 1e3 * np.gradient(curves[band], vtunes)[vtunes.size // 2]
+
+
+def landing(middles, channel, resolution=RESOLUTION_HZ / 1e9):
+    """Band that the search keeps for CHANNEL and the range of frequencies, in GHz, at
+    which the channel can lie from it: half the gap to each neighbour in frequency plus
+    the count resolution."""
+    middles = np.asarray(middles, dtype=float)
+    if middles.ndim != 1 or middles.size < 2 or not np.all(np.isfinite(middles)):
+        raise SimulationError("band centres are empty or garbled")
+    band = int(np.argmin(np.abs(middles - channel)))
+    order = np.sort(middles)
+    position = int(np.searchsorted(order, middles[band]))
+    below = middles[band] - order[position - 1] if position > 0 else order[1] - order[0]
+    above = order[position + 1] - middles[band] if position + 1 < order.size else order[-1] - order[-2]
+    return band, middles[band] - below / 2 - resolution, middles[band] + above / 2 + resolution
+
+
+def window(vtunes, curve, low_ghz, high_ghz):
+    """Tuning voltages at which a rising CURVE reaches low_ghz and high_ghz."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != vtunes.shape or curve.size < 3 or np.any(np.diff(curve) <= 0):
+        raise SimulationError("tuning curve does not rise with vtune")
+    if low_ghz < curve[0] or high_ghz > curve[-1]:
+        raise SimulationError(f"lock window {low_ghz:.4f} to {high_ghz:.4f} GHz runs off the band "
+                              f"({curve[0]:.4f} to {curve[-1]:.4f} GHz)")
+    return float(np.interp(low_ghz, curve, vtunes)), float(np.interp(high_ghz, curve, vtunes))
+
+
+def gain_spread(vtunes, curve, low_v, high_v):
+    """Largest and smallest slope in MHz/V of CURVE between low_v and high_v, from the
+    chords between adjacent points with the window's ends cut in."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if not low_v < high_v:
+        raise SimulationError(f"empty lock window {low_v:.3f} to {high_v:.3f} V")
+    # A grid point within a microvolt of an end would leave a chord of no width.
+    inside = (vtunes > low_v + 1e-6) & (vtunes < high_v - 1e-6)
+    v = np.concatenate(([low_v], vtunes[inside], [high_v]))
+    f = np.interp(v, vtunes, curve)
+    slopes = 1e3 * np.diff(f) / np.diff(v)
+    return float(slopes.max()), float(slopes.min())
 
 
 def plot(path, vtunes, curves):
@@ -189,23 +396,47 @@ def plot(path, vtunes, curves):
 # ------------------------------------------------------------------ bench
 def run(here):
     low, high = swing(here)
-    count = 5 if here["name"] == "tt" else 3
-    vtunes = np.linspace(low, high, count)
-    points = [(band, v) for band in BANDS for v in vtunes]
-    guesses = nodesets(here)
-    curves = oscillate(here, points, "bands", guesses).reshape(len(BANDS), count)
+    middle = (low + high) / 2
+    vtunes = np.array([low, middle, high])
 
-    # Three points leave no central slope, so the chosen band gets its quarter points.
-    band, slope = kvco(curves, vtunes)
-    if count == 3:
-        quarters = np.array([low + (high - low) / 4, high - (high - low) / 4])
-        ends = oscillate(here, [(band, v) for v in quarters], "kvco", guesses)
-        slope = 1e3 * (ends[1] - ends[0]) / (quarters[1] - quarters[0])
+    # settled start
+    operating = _operating_point(here)
+    guesses = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in operating.items()
+                        if node not in ("tp", "tn")) + "\n"
+    settled = settle(here, guesses)
+    guesses += start(settled)
+
+    # bands at the ends and the middle of the swing, with the settling point last
+    points = [(band, v) for band in BANDS for v in vtunes] + [(SETTLE_BAND, SETTLE_VTUNE)]
+    found, vstress = oscillate(here, points, "bands", guesses, with_stress=True)
+    curves = found[:-1].reshape(len(BANDS), vtunes.size)
+    settle_error = 1e3 * (found[-1] - settled["frequency"] / 1e9)
+
+    # The search keeps the band whose mid-swing frequency is nearest the channel, so a
+    # channel lies within half the gap to the next band plus the count resolution of it.
+    fine = np.linspace(max(low, middle - WINDOW_REACH_V), min(high, middle + WINDOW_REACH_V), WINDOW_POINTS)
+    chosen = {}
+    for channel in CHANNELS_GHZ:
+        band, f_low, f_high = landing(curves[:, 1], channel)
+        chosen.setdefault(band, []).append((f_low, f_high))
+    runs, vstress_fine = oscillate(here, [(band, v) for band in chosen for v in fine], "window", guesses,
+                                   with_stress=True)
+    runs = runs.reshape(len(chosen), fine.size)
+    window_low, window_high, slopes = np.inf, -np.inf, []
+    for curve, reaches in zip(runs, chosen.values()):
+        for f_low, f_high in reaches:
+            v_low, v_high = window(fine, curve, f_low, f_high)
+            window_low, window_high = min(window_low, v_low), max(window_high, v_high)
+            slopes += gain_spread(fine, curve, v_low, v_high)
+    centre_band = min(chosen, key=lambda band: abs(curves[band, 1] - TARGET_GHZ))
+    slope = 1e3 * np.interp(middle, fine, np.gradient(runs[list(chosen).index(centre_band)], fine))
 
     if here["name"] == "tt":
         plot(here["folder"] / "tuning_tt.png", vtunes, curves)
     np.savetxt(here["folder"] / "bands.txt", np.column_stack((np.arange(16), curves)),
                header="band  f (GHz) at vtune " + " ".join(f"{v:.4f}" for v in vtunes), fmt="%.6f")
+    np.savetxt(here["folder"] / "window.txt", np.column_stack((fine, runs.T)),
+               header="vtune  f (GHz) of bands " + " ".join(str(band) for band in chosen), fmt="%.6f")
 
     try:
         overlap = measure.overlap(curves[:, [0, -1]])
@@ -213,11 +444,19 @@ def run(here):
         raise SimulationError(f"band overlap: {error}") from None
 
     return {
-        "low_ghz":        float(curves.min()),
-        "high_ghz":       float(curves.max()),
-        "overlap_min":    overlap,
-        "swing_low_v":    low,
-        "swing_high_v":   high,
-        "kvco_mhz_per_v": float(slope),
+        "low_ghz":          float(curves.min()),
+        "high_ghz":         float(curves.max()),
+        "overlap_min":      overlap,
+        "swing_low_v":      low,
+        "swing_high_v":     high,
+        "kvco_mhz_per_v":   float(slope),
+        "window_low_v":     window_low,
+        "window_high_v":    window_high,
+        "kvco_ratio":       max(slopes) / min(slopes),
+        "bank_step_mhz":    float(1e3 * np.median(np.abs(np.diff(curves[:, 1])))),
+        "swing_pp_v":       settled["swing"],
+        "tail_v":           settled["tail"],
+        "tail_min_v":       settled["tail_min"],
+        "settle_error_mhz": float(settle_error),
+        "vstress_v":        max(vstress, vstress_fine),
     }
-

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------ solaf_top.spice
 * SOLAF synthesizer, leaf cells joined
 
-.subckt solaf_top vdd vss ref div_rstb s band3 band2 band1 band0
+.subckt solaf_top vdd vss ref div_rstb pfd_rstb s band3 band2 band1 band0
 + trim3 trim2 trim1 trim0 gain1 gain0 cp_en vco_en hold preset engage
 + div sample outp outn
 
@@ -9,7 +9,7 @@
 xbias      vdd vss ib_cp ib_buf ib_vco ib_cml ib_out                  bias
 
 * ------------------------------------------------------------------ phase detector and pump
-xpfd       vdd vss ref div up upb dn dnb                               pfd
+xpfd       vdd vss ref div pfd_rstb up upb dn dnb                      pfd
 xcp        vdd vss ib_cp up upb dn dnb cp_en trim3 trim2 trim1 trim0
 +          gain1 gain0 cpout                                           cp
 xsampler   vdd vss ref div sample                                      sampler

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------ test_tuning.py
-# Buffer swing and oscillator gain figures of the tuning bench
+# Swing, gain, lock window and stress figures of the tuning bench
+
+import re
 
 import numpy as np
 import pytest
 
 from ngspice import SimulationError
-from tuning import follow_range, kvco
+from tuning import follow_range, gain_spread, kvco, landing, start, stress, stressed_devices, window
 
 
 # ------------------------------------------------------------------ follow_range
@@ -103,3 +105,143 @@ def test_kvco_keeps_its_sign():
 def test_kvco_refuses_garbled_curves(curves, vtunes):
     with pytest.raises(SimulationError):
         kvco(curves, vtunes)
+
+
+# ------------------------------------------------------------------ landing
+MIDDLES = np.array([6.2, 6.15, 6.1, 6.05, 6.0, 5.95, 5.9, 5.85, 5.8, 5.75, 5.7])
+
+
+def test_landing_takes_the_nearest_band_and_half_the_gaps():
+    band, low, high = landing(MIDDLES, 5.76, resolution=0.005)
+
+    assert band == 9
+    assert low == pytest.approx(5.75 - 0.025 - 0.005)
+    assert high == pytest.approx(5.75 + 0.025 + 0.005)
+
+
+def test_landing_uses_frequency_order_not_code_order():
+    middles = np.array([5.80, 5.70, 5.75, 5.90])
+
+    band, low, high = landing(middles, 5.74, resolution=0.0)
+
+    assert band == 2
+    assert low == pytest.approx(5.725)
+    assert high == pytest.approx(5.775)
+
+
+def test_landing_at_the_last_band_reuses_the_inner_gap():
+    band, low, high = landing(MIDDLES, 5.69, resolution=0.0)
+
+    assert band == 10
+    assert high - low == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("middles", [[5.8], [5.8, np.nan], [[5.8, 5.9]]])
+def test_landing_refuses_garbled_centres(middles):
+    with pytest.raises(SimulationError):
+        landing(middles, 5.8)
+
+
+# ------------------------------------------------------------------ window and gain spread
+VFINE = np.linspace(0.2, 1.0, 9)
+
+
+def test_window_inverts_a_straight_curve():
+    curve = 5.8 + 0.14 * (VFINE - 0.6)
+
+    low, high = window(VFINE, curve, 5.8 - 0.028, 5.8 + 0.028)
+
+    assert low == pytest.approx(0.4)
+    assert high == pytest.approx(0.8)
+
+
+def test_window_refuses_a_target_off_the_band():
+    curve = 5.8 + 0.14 * (VFINE - 0.6)
+
+    with pytest.raises(SimulationError):
+        window(VFINE, curve, 5.7, 5.8)
+
+
+def test_window_refuses_a_falling_curve():
+    curve = 5.8 - 0.14 * (VFINE - 0.6)
+
+    with pytest.raises(SimulationError):
+        window(VFINE, curve, 5.79, 5.81)
+
+
+def test_gain_spread_of_a_straight_curve_is_flat():
+    curve = 5.8 + 0.14 * (VFINE - 0.6)
+
+    assert gain_spread(VFINE, curve, 0.43, 0.77) == pytest.approx((140.0, 140.0))
+
+
+def test_gain_spread_sees_only_the_window():
+    slopes = np.array([0.05, 0.14, 0.14, 0.14, 0.14, 0.10, 0.02, 0.02])
+    curve = 5.7 + np.concatenate(([0.0], np.cumsum(slopes * 0.1)))
+
+    largest, smallest = gain_spread(VFINE, curve, 0.3, 0.7)
+
+    assert largest == pytest.approx(140.0)
+    assert smallest == pytest.approx(140.0)
+    assert gain_spread(VFINE, curve, 0.3, 0.8)[1] == pytest.approx(100.0)
+
+
+# ------------------------------------------------------------------ device stress
+CELLS = """
+.subckt vco vdd vss ib en vtune band3 band2 band1 band0 tp tn
+XMN1 tp tn tail vss sg13_lv_nmos w=72u l=0.13u ng=36 m=1
+XMV0P vtune g0p vtune vss sg13_lv_nmos w=48u l=0.25u ng=48 m=1 rfmode=1
+XCV0P tp g0p cap_cmim w=6.4u l=6.4u m=1
+XRB0P b0p b0b vss rppd w=0.5u l=40u m=1 b=0
+.ends
+.subckt prescaler vdd vss ib inp inn mc en out
+XCCP inp ckp cap_cmim w=6e-6 l=6e-6 m=1
+XM1CT t1 ckp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM1A m1p q1p t1 vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+.ends
+.subckt outbuf vdd vss ib inp inn en outp outn
+XCcouplen inn gaten cap_cmim w=6.27u l=6.27u m=1
+XMminus outp gaten tail vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+XMtail tail bias vss vss sg13_lv_nmos w=200u l=0.13u ng=40 m=1
+.ends
+"""
+
+
+def test_stressed_devices_are_the_oscillator_and_the_driven_gates():
+    devices = dict(stressed_devices(CELLS))
+
+    assert devices == {
+        "xvco.xmn1": ["tp", "tn", "xvco.tail", "0"],
+        "xvco.xmv0p": ["vtune", "xvco.g0p", "vtune", "0"],
+        "xpre.xm1ct": ["xpre.t1", "xpre.ckp", "0", "0"],
+        "xout.xmminus": ["outp", "xout.gaten", "xout.tail", "0"],
+    }
+
+
+def test_stressed_devices_refuse_a_missing_cell():
+    with pytest.raises(SimulationError):
+        stressed_devices(CELLS.replace(".subckt outbuf", ".subckt other"))
+
+
+def test_stress_is_the_widest_spread_of_any_device():
+    t = np.linspace(0.0, 1e-9, 5)
+    nodes = ["a", "b", "c"]
+    columns = [np.array([0.2, 1.3, 0.2, 0.2, 0.2]), np.full(5, 0.1), np.full(5, 1.0)]
+    devices = [("one", ["a", "b", "b", "0"]), ("two", ["c", "c", "c", "0"])]
+
+    assert stress(t, columns, nodes, devices) == pytest.approx(1.3)
+
+
+# ------------------------------------------------------------------ settled start
+def test_start_holds_the_tank_centre_and_the_slow_nodes():
+    lines = start({"centre": 0.76, "swing": 1.3, "frequency": 5.8e9,
+                   "nodes": {"ib_vco": 0.39, "xvco.nbias": 0.391}})
+
+    assert ".ic v(tp)=0.76 v(tn)=0.76 v(ib_vco)=0.39 v(xvco.nbias)=0.391" in lines
+    assert re.search(r"^\.param kick=4\.6e-13$", lines, re.M)
+
+
+def test_start_takes_a_trimmed_kick_when_the_settling_run_gives_one():
+    lines = start({"centre": 0.76, "swing": 1.3, "kick": 3.2e-13, "nodes": {}})
+
+    assert re.search(r"^\.param kick=3\.2e-13$", lines, re.M)

@@ -6,98 +6,98 @@ S {}
 E {}
 T {------------------------------------------------------------
 pfd.sch
-Tri-state phase-frequency detector
+Tri-state phase-frequency detector with standby reset
 ------------------------------------------------------------} -300 -800 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -320 0 0 {name=p3 lab=ref}
-C {ipin.sym} -300 -290 0 0 {name=p4 lab=div}
-C {opin.sym} -300 -240 0 0 {name=p5 lab=up}
-C {opin.sym} -300 -210 0 0 {name=p6 lab=upb}
-C {opin.sym} -300 -180 0 0 {name=p7 lab=dn}
-C {opin.sym} -300 -150 0 0 {name=p8 lab=dnb}
-T {state flops} 0 -420 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 -300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 10 -320 2 0 {name=l9 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 10 -300 2 0 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10 -280 2 0 {name=l11 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 190 -320 0 0 {name=l12 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 190 -300 0 0 {name=l13 sig_type=std_logic lab=qupb}
-T {D tied high, clocked by ref} 150 -350 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 -50 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 10 -70 2 0 {name=l14 sig_type=std_logic lab=div}
-C {lab_pin.sym} 10 -50 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10 -30 2 0 {name=l16 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 190 -70 0 0 {name=l17 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 190 -50 0 0 {name=l18 sig_type=std_logic lab=qdnb}
-T {D tied high, clocked by div} 150 -100 0 0 0.25 0.25 {}
-T {reset path} 500 -420 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 600 -300 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 -320 2 0 {name=l19 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 540 -280 2 0 {name=l20 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 660 -300 0 0 {name=l21 sig_type=std_logic lab=rstb}
-T {low while both flops are set} 650 -350 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 900 -300 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 -300 2 0 {name=l22 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 940 -300 0 0 {name=l23 sig_type=std_logic lab=rstd}
-T {sets the overlap near 200 ps} 950 -350 0 0 0.25 0.25 {}
-T {The outputs are gated by rstd, so the overlap ends a set delay after reset starts and not
-after the slow reset to Q of the kit flop, which alone holds it near 370 ps.} 900 -380 0 0 0.25 0.25 {}
-T {output drivers} 0 200 0 0 0.4 0.4 {}
-T {Each to-out switch closes before its dump switch opens. upb therefore leads up, while dn leads dnb,
-so the source never sees an open path that would dump its stored charge into out.} 1000 250 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 100 300 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 280 2 0 {name=l24 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 40 320 2 0 {name=l25 sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 160 300 0 0 {name=l26 sig_type=std_logic lab=upn}
-T {qup gated by the delayed reset} 150 250 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 400 300 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 360 300 2 0 {name=l27 sig_type=std_logic lab=upn}
-C {lab_pin.sym} 440 300 0 0 {name=l28 sig_type=std_logic lab=upb}
-T {drives the UP to out switch first} 450 250 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 300 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 660 300 2 0 {name=l29 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 740 300 0 0 {name=l30 sig_type=std_logic lab=up}
-T {drives the UP dump switch} 750 250 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 100 500 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 480 2 0 {name=l31 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 40 520 2 0 {name=l32 sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 160 500 0 0 {name=l33 sig_type=std_logic lab=dnn}
-T {qdn gated by the delayed reset} 150 450 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 400 500 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 360 500 2 0 {name=l34 sig_type=std_logic lab=dnn}
-C {lab_pin.sym} 440 500 0 0 {name=l35 sig_type=std_logic lab=dn}
-T {drives the DN to out switch first} 450 450 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 500 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 660 500 2 0 {name=l36 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 740 500 0 0 {name=l37 sig_type=std_logic lab=dnb}
-T {drives the DN dump switch} 750 450 0 0 0.25 0.25 {}
-T {wire loads} 0 750 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 870 0 0 {name=l38 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 100 930 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {wire estimate} 150 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 250 900 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 250 870 0 0 {name=l40 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 250 930 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {wire estimate} 300 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l42 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 400 930 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire estimate} 450 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 550 900 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 550 870 0 0 {name=l44 sig_type=std_logic lab=up}
-C {lab_pin.sym} 550 930 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {to the pump switches} 600 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 870 0 0 {name=l46 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 700 930 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {to the pump switches} 750 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 850 900 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 870 0 0 {name=l48 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 850 930 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {to the pump switches} 900 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l50 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1000 930 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {to the pump switches} 1050 850 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -500 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -470 0 0 {name=p2 lab=vss}
+C {ipin.sym} -100 -300 0 0 {name=p3 lab=ref}
+C {ipin.sym} -100 0 0 0 {name=p4 lab=div}
+C {ipin.sym} -100 300 0 0 {name=p9 lab=rstb}
+C {opin.sym} 1300 -320 0 0 {name=p5 lab=up}
+C {opin.sym} 1300 -200 0 0 {name=p6 lab=upb}
+C {opin.sym} 1300 -20 0 0 {name=p7 lab=dn}
+C {opin.sym} 1300 100 0 0 {name=p8 lab=dnb}
+T {state flops} 100 -450 0 0 0.4 0.4 {}
+N -100 -300 110 -300 {lab=ref}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 -280 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 110 -280 2 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 110 -260 2 0 {name=l2 sig_type=std_logic lab=resetb}
+C {lab_pin.sym} 290 -300 0 0 {name=l3 sig_type=std_logic lab=qup}
+C {lab_pin.sym} 290 -280 0 0 {name=l4 sig_type=std_logic lab=qupb}
+T {D tied high, clocked by ref} 150 -360 0 0 0.25 0.25 {}
+N -100 0 110 0 {lab=div}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 20 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 110 20 2 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 110 40 2 0 {name=l6 sig_type=std_logic lab=resetb}
+C {lab_pin.sym} 290 0 0 0 {name=l7 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 290 20 0 0 {name=l8 sig_type=std_logic lab=qdnb}
+T {D tied high, clocked by div} 150 -60 0 0 0.25 0.25 {}
+T {reset path} 100 220 0 0 0.4 0.4 {}
+N -100 300 60 300 {lab=rstb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 300 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
+N 140 300 260 300 {lab=rst}
+C {lab_pin.sym} 260 220 2 0 {name=l9 sig_type=std_logic lab=qup}
+C {lab_pin.sym} 260 260 2 0 {name=l10 sig_type=std_logic lab=qdn}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 340 260 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+N 420 260 510 260 {lab=resetb}
+C {lab_pin.sym} 470 260 1 0 {name=l11 sig_type=std_logic lab=resetb}
+T {low while both flops are set, or while rstb holds both flops in standby} 250 330 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 550 260 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+N 590 260 660 260 {lab=resetm}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 260 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
+N 740 260 820 260 {lab=resetd}
+C {lab_pin.sym} 820 260 0 0 {name=l12 sig_type=std_logic lab=resetd}
+T {two inverters set the overlap} 500 200 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 400 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 660 400 2 0 {name=l13 sig_type=std_logic lab=resetd}
+C {lab_pin.sym} 740 400 0 0 {name=l14 sig_type=std_logic lab=clear}
+T {The outputs are gated by resetd, so the overlap ends a set delay after the reset starts and not
+after the slow reset to Q of the kit flop.} 500 470 0 0 0.25 0.25 {}
+T {output gates} 700 -450 0 0 0.4 0.4 {}
+T {Each pair is handed over in the order that lets the pump make before it breaks. up follows Q_N and
+clear, upb follows Q and resetd, so up rises one stage before upb falls and upb rises one stage before
+up falls. The DN pair gets one more inverter each, which swaps that order for the NMOS switches.} 700 -600 0 0 0.25 0.25 {}
+C {lab_pin.sym} 840 -340 2 0 {name=l15 sig_type=std_logic lab=qupb}
+C {lab_pin.sym} 840 -300 2 0 {name=l16 sig_type=std_logic lab=clear}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 -320 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+N 960 -320 1300 -320 {lab=up}
+C {lab_pin.sym} 840 -220 2 0 {name=l17 sig_type=std_logic lab=qup}
+C {lab_pin.sym} 840 -180 2 0 {name=l18 sig_type=std_logic lab=resetd}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 -200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+N 960 -200 1300 -200 {lab=upb}
+C {lab_pin.sym} 840 -40 2 0 {name=l19 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 840 0 2 0 {name=l20 sig_type=std_logic lab=resetd}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 -20 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+N 960 -20 1060 -20 {lab=dnbx}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -20 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1140 -20 1300 -20 {lab=dn}
+C {lab_pin.sym} 840 80 2 0 {name=l21 sig_type=std_logic lab=qdnb}
+C {lab_pin.sym} 840 120 2 0 {name=l22 sig_type=std_logic lab=clear}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 100 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+N 960 100 1060 100 {lab=dnx}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 100 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+T {wider, so the DN pulse ends as soon as UP's} 1150 130 0 0 0.25 0.25 {}
+N 1140 100 1300 100 {lab=dnb}
+T {wire loads} 0 650 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 100 770 0 0 {name=l23 sig_type=std_logic lab=qup}
+C {lab_pin.sym} 100 830 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 250 800 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 250 770 0 0 {name=l25 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 250 830 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l27 sig_type=std_logic lab=resetb}
+C {lab_pin.sym} 400 830 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 550 800 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 550 770 0 0 {name=l29 sig_type=std_logic lab=up}
+C {lab_pin.sym} 550 830 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 800 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 770 0 0 {name=l31 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 700 830 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 850 800 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 850 770 0 0 {name=l33 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 850 830 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 0 {name=l35 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1000 830 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {to the pump} 1050 750 0 0 0.25 0.25 {}
