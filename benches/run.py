@@ -16,7 +16,14 @@ MODES = {
     "tuning": ("tuning", "run"),
     "loop":   ("lock", "run"),
     "cycles": ("lock", "cycles"),
+    "settle": ("settle", "run"),
+    "relock": ("relock", "run"),
+    "logic":  ("logic", "run"),
+    "model":  ("modelbench", "run"),
 }
+
+# modes that no corner bears on
+CORNERLESS = {"logic"}
 
 
 def main(argv):
@@ -25,7 +32,7 @@ def main(argv):
         return 2
     module, function = MODES[argv[1]]
     try:
-        here = corner()
+        here = {} if argv[1] in CORNERLESS else corner()
         figures = getattr(importlib.import_module(module), function)(here)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -83,6 +83,9 @@ btp vss tp i = (0.6 + 0.4 * sin(6.283185307 * v(phase))) / 20
 btn vss tn i = (0.6 - 0.4 * sin(6.283185307 * v(phase))) / 20
 rtp tp vss 20
 rtn tn vss 20
+* nodes that the tuning bench reads for the settled bias
+rtail tail vss 1k
+rnbias nbias vss 1k
 .ends vco
 
 * ------------------------------------------------------------------ prescaler
