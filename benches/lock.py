@@ -11,7 +11,9 @@ import numpy as np
 
 import measure
 import ngspice
+import plant
 import tuning
+from model import time as model_time
 from ngspice import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +32,7 @@ BANDS           = list(range(16))
 VTUNE_MID       = 0.575     # middle of the buffer's swing
 VTUNE_DELTA     = 0.1
 TRIM            = 8
-GAIN            = 1
+GAIN            = plant.GAIN
 LAST_CYCLES     = 20
 KIT_CELLS       = ["sg13g2_buf_2", "sg13g2_inv_1"]
 CYCLES          = 10
@@ -320,10 +322,7 @@ def run(here):
         raise SimulationError(f"power: {error}") from None
 
     # The model runs the loop measured at this corner from the same first div edge, with the
-    # frequency error that the control run shows at the preset vtune. Imported here because
-    # the model needs SciPy and the cycles bench does not.
-    import plant
-    from model import time as model_time
+    # frequency error that the control run shows at the preset vtune.
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
     loop = plant.measure(here, divides=(DIVIDE,)).at(DIVIDE, "lock")

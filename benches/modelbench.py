@@ -1,15 +1,16 @@
 # ------------------------------------------------------------------ modelbench.py
 # Loop model from the parts measured at the corner
 
-import importlib.util
 import resource
 import sys
 import time
 
 import numpy as np
 
+import noise
 import plant
 from model import loop as model
+from model import noise as noise_model
 
 BANDWIDTH_ROW_MHZ = (1.2, 3.2)    # to pick the point nearest either end of the row
 GAIN_WINDOW = (0.65, 1.75)
@@ -42,16 +43,11 @@ def worst(loops, engaged, gain=1.0):
 
 # ------------------------------------------------------------------ noise
 def noise_figures(here, loop):
-    """Jitter from the noise model where it is built; none before."""
-    if importlib.util.find_spec("noise") is None or importlib.util.find_spec("model.noise") is None:
-        return {}
-    import noise
-    from model import noise as noise_model
+    """Jitter by source from the corner's noise runs, and at tt the plot of phase noise."""
     sources = noise.measure(here, loop)
-    jitter = noise_model.jitter(loop, sources)
     if here["name"] == "tt":
         noise_model.plot(here["folder"] / "noise_tt.png", loop, sources)
-    return {"jitter_ps": jitter["total"] * 1e12, "buffer_jitter_fs": jitter["buffer"] * 1e15}
+    return noise_model.figures(loop, sources)
 
 
 # ------------------------------------------------------------------ plot

@@ -40,12 +40,13 @@ from pathlib import Path
 import numpy as np
 
 import ngspice
+import plant
 from model.noise import Sources
 from ngspice import SimulationError, read_wrdata
 
 NOISE_SWEEP    = "dec 20 5k 50meg"    # a trailing 1 also saves each device's part
 TRIM           = 8
-GAIN           = 1
+GAIN           = plant.GAIN
 LOCK_FLOAT     = "10meg"               # sets vtune's DC, far above the filter from 5 kHz up
 REFERENCE_DBC  = -150.0                # stated, at the 192 MHz reference
 DIVIDER_DBC    = -155.0                # stated, flat at div

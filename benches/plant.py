@@ -40,7 +40,10 @@ from model.loop import Filter, Loop
 REFERENCE_HZ     = 192e6
 DIVIDES          = (30, 31)
 TRIM             = 8
-GAIN             = 1
+
+# The oscillator's gain came out near 200 MHz/V against the 140 planned, so the pump runs
+# at gain code 0 (300 uA) to keep Icp times Kvco near the loop budget.
+GAIN             = 0        # 300 uA
 WORST_LANDING_HZ = 28e6
 CURVE_OFFSETS_V  = np.arange(-3, 4) * 0.12    # past the window's ends at 30% low Kvco
 SWEEP_STEP_V     = 0.01

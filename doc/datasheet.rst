@@ -33,6 +33,7 @@ Port                            Direction  Function
 vdd, vss                        supply     1.2 V +-5 %
 ref                             in         192 MHz reference, CMOS
 div_rstb                        in         counter reset, low holds div low
+pfd_rstb                        in         PFD reset, low holds UP and DN low
 s                               in         swallow count (0 gives N = 30, 1 gives 31)
 band3 .. band0                  in         MIM bank code, higher code is lower frequency
 trim3 .. trim0                  in         UP source trim, 2 % steps, code 8 nominal
@@ -50,30 +51,193 @@ outp, outn                      out        CML output, 50 fF a side
 3. Blocks
 =========
 
-The following table gives each leaf with its transistor count and its
-supply current. Currents are from each block's own check deck at the
-typical corner (schematic).
+The following table gives each leaf with its transistor count, its supply
+current in operation and its supply current in standby. The operating
+currents are from each block's own check deck at the typical corner, and the
+standby currents from the ``standby`` deck (``benches/standby_check.spice``,
+``signoff sim signoff/solaf.toml standby --corner tt``), which holds every
+block in its standby state with the reference running. All are schematic
+runs.
 
-============  ===========  ==========  ===================================
-Cell          Transistors  Current     Check deck
-============  ===========  ==========  ===================================
-bias          12           0.12 mA     bias runs of the pump check
-pfd           98           0.09 mA     ``benches/pfdcp_check.spice``
-cp            42           0.54 mA     ``benches/pfdcp_check.spice``
-sampler       23           0.03 mA     ``benches/pfdcp_check.spice``
-loopfilter    7            20 uA       ``benches/filter_ac.spice`` (preset only)
-adaptive      33           0.28 mA     ``benches/filter_ac.spice``
-vco           24           3.6 mA      ``tuning`` bench
-prescaler     43           2.2 mA      ``benches/divider_check.spice``
-counter       79           0.11 mA     ``benches/divider_check.spice``
-outbuf        8            4.3 mA      ``outbuf`` bench
-============  ===========  ==========  ===================================
+============  ===========  ===========  ==========  ======================================
+Cell          Transistors  Operating    Standby     Operating current from
+============  ===========  ===========  ==========  ======================================
+bias          12           0.12 mA      122 uA      bias runs of the pump check
+pfd           102          0.06 mA      3.1 uA      ``benches/cp_check.spice`` (70 uW)
+cp            84           0.66 mA      593 uA      ``benches/cp_check.spice``
+sampler       23           0.03 mA      20 uA       ``benches/pfdcp_check.spice``
+loopfilter    28           20 uA        3.1 uA      ``benches/filter_ac.spice`` (preset)
+adaptive      33           0.28 mA      0.00 uA     ``benches/filter_ac.spice``
+vco           28           1.3 mA       24 uA       tail of 1.25 mA set by its mirror
+prescaler     43           2.2 mA       6.6 uA      ``benches/divider_check.spice``
+counter       79           0.11 mA      20 uA       ``benches/divider_check.spice``
+outbuf        14           4.3 mA       0.29 uA     ``outbuf_mirror`` deck
+============  ===========  ===========  ==========  ======================================
 
-The IP holds 373 transistors in all, the leaves above and two kit inverters
-in ``solaf_top`` that make holdb and engageb. The two kit flip-flops of the
-PFD hold 68 of them.
+The IP holds 450 transistors in all, the leaves above and two kit inverters
+in ``solaf_top`` that make holdb and engageb. Kit cells of the PFD, pump and
+sampler are counted by their transistors. The whole IP draws 792 uA in
+standby. The bias cell stays on, and its figure includes the reference
+currents that it sources into the other blocks. The pump draws 593 uA of
+it, because its sources keep running into the dump node while en is low, so
+that the pump reaches full current within about 2 ns of en rising.
 
-4. Results
+4. Operation
+============
+
+4.1 Loop modes
+--------------
+
+The loop acquires bypassed, with the varactors on the third pole (R3, C3),
+and runs engaged once LCK rises, with the varactors behind the unity-gain
+buffer and R4, C4. The buffer drives C4 in both modes, so C4 already sits at
+the tuning voltage when engage switches and the phase hit at the change is
+small. A loss of lock switches back to bypassed. In standby the C1 hold
+switch opens and the filter keeps its charge on C1.
+
+4.2 Control logic
+-----------------
+
+The control logic (``rtl/solaf_ctrl.sv`` and its modules) runs at 48 MHz, the
+reference divided by four inside the block, and brings out that clock as
+``clk_logic`` for the register port. The div counter is Gray-coded and
+crosses into the logic clock through two flip-flops, so a count within one of
+the reference count is a match. Lock windows are 256 reference cycles.
+
+The sequence after reset is given in the table below. Times are in logic
+cycles of 20.8 ns, and a window is 64 of them.
+
+==============================  ===============================================================
+State (code)                    Outputs and action
+==============================  ===============================================================
+RESET (0), START (1)            preset high, pump gated, engage low; vco_en rises, then a wait
+                                of 16 cycles
+SETTLE (2), COUNT (3)           band search of channel 0, then channel 1, with div_rstb high
+                                and pfd_rstb low: four binary steps of 512 reference cycles,
+                                then the code found and its neighbour over 1024 each, the
+                                nearer kept
+CLOSE (4), RELEASE (12)         preset falls and cp_en rises with the counter and PFD in
+                                reset, then div_rstb and pfd_rstb rise together just after a
+                                reference edge; the first window starts 4 cycles later
+ACQUIRE (5)                     bypassed; after two matching windows to LOCK, or to TRIM while
+                                the channel's trim-valid bit is clear
+TRIM (6)                        one trim code a window against the sampler's majority sign,
+                                stop at the first reversal or at code 0 or 15
+LOCK (7)                        LCK and engage high
+SLEEP_ENTER (8), SLEEP (9)      cp_en, engage and LCK low, hold high, div_rstb and pfd_rstb
+                                low, vco_en low 4 cycles later; every code is kept
+WAKE_VCO (10), WAKE_HOLD (11)   vco_en high for 16 cycles, then hold low for 4 cycles, then
+                                RELEASE
+==============================  ===============================================================
+
+Loss of lock is a count two or more away in one window, two successive
+mismatches of the same sign, or signed count errors summing to two or more
+over the last eight windows since engage. It drops LCK and engage. Every
+window without lock counts toward a new band search of the active channel,
+which starts at the fourth. The count clears after four engaged windows, on
+a channel change, on wake and on a close. A write to the channel select, or
+to the active channel's band or trim code while the loop is closed, drops LCK
+and reloads that channel's codes.
+
+4.3 Registers
+-------------
+
+Registers are 8 bits wide and written on ``clk_logic``. A write is refused
+whole, and sets the write-refused bit, when it sets a bit outside its field,
+addresses STATE or a reserved address, writes STATUS with any bit other than
+3 or 4 set, or writes a code while start-up, a band search or a trim runs.
+The following table gives the map.
+
+====  ========  ===========  ======================================================  =====
+Addr  Name      Access       Fields                                                  Reset
+====  ========  ===========  ======================================================  =====
+0     CONTROL   read/write   [0] channel (0 is N = 30 at 5.76 GHz, 1 is N = 31 at    0x00
+                             5.952 GHz), [1] standby request
+1     BAND0     read/write   [3:0] band code of channel 0                            0x08
+2     TRIM0     read/write   [3:0] trim code, [4] trim valid, channel 0              0x08
+3     BAND1     read/write   [3:0] band code of channel 1                            0x08
+4     TRIM1     read/write   [3:0] trim code, [4] trim valid, channel 1              0x08
+5     GAIN      read/write   [1:0] pump current 300, 400, 500, 600 uA                0x01
+6     STATUS    read, write  [0] lock, [1] band at an end code, [2] trim at an end   0x00
+                1 to clear   code (both of the active channel), [3] calibration
+                             failed, [4] write refused
+7     STATE     read only    [3:0] sequencer state                                   0x00
+8-15  reserved  refused      read as 0                                               0x00
+====  ========  ===========  ======================================================  =====
+
+Calibration failed is set when the best 1024-cycle count of a search is more
+than 8 counts (one bank step) from the reference count, or when a third
+search restart would be needed.
+
+5. Noise by source
+==================
+
+Jitter is a model estimate. The phase-domain model (``model/``) takes the
+loop's parts from the ``model`` bench at each corner and the noise of each
+source from schematic runs at the 5.76 GHz lock point. The pump and its bias
+are run in .noise with UP and DN both on and the output held at the lock
+voltage. Both sources reach the output only during the PFD's reset overlap,
+so their white noise is scaled by the overlap's share of the reference
+period and their flicker noise by its square. The filter and the adaptive
+buffer are run in .noise at vtune with the disabled oscillator's varactors
+as load, in both modes.
+
+The oscillator's noise is an estimate from simulated sensitivities and
+device noise, because devices are silent in an ngspice transient. Twenty-four
+charge kicks of 10 fC, alternately on tp and tn, in one transient at the lock
+point give the impulse sensitivity of the tank nodes, and .noise at 12 bias
+points of one cycle gives each device's noise current. Noise on the varactor
+gates tunes the oscillator as vtune does. The reference is stated at
+-150 dBc/Hz and the divider at -155 dBc/Hz at div. Each source reaches the
+output through its own transfer, and jitter is integrated from 10 kHz to
+40 MHz over both sidebands.
+
+The following table gives the jitter of each source in fs with the adaptive
+section engaged and the pump at gain code 0. The figures come from the
+``model`` bench runs at each corner (``signoff sim signoff/solaf.toml model
+--corner C``), with the split by source taken from the same runs' noise
+files by ``model.noise.figures``, which the bench now prints.
+
+=====================  ======  =====  =====  =====
+Source                 Budget  tt     slow   fast
+=====================  ======  =====  =====  =====
+Pump and PFD           300     347    443    286
+Oscillator (estimate)  250     195    194    356
+R1 and R3              150     73     86     63
+Buffer, engaged        150     97     125    80
+Reference              100     83     91     79
+Divider                        46     51     45
+Total                  460     427    517    477
+=====================  ======  =====  =====  =====
+
+The pump's part is over its budget at tt and slow. Most of it is white noise
+of the bias mirrors, and scaling it by the overlap's share overstates it,
+because the bias noise is band-limited and its true share lies between the
+square of the overlap's share and the share itself. The oscillator's part is
+over its budget at fast, where flicker from the bias cell, multiplied by the
+62.5 to 1 tail mirror, is converted up because the sensitivity's mean over a
+cycle is about 11% of its first harmonic. The total stays under the
+specification's 1.5 ps at every corner.
+
+The buffer's in-band cost is given in the following table, which compares the
+engaged loop with and without the buffer's noise, and the bypassed loop.
+
+=======================================  =====  =====  =====
+Figure                                   tt     slow   fast
+=======================================  =====  =====  =====
+Total, engaged (ps)                      0.427  0.517  0.477
+Engaged without the buffer's noise (ps)  0.416  0.502  0.470
+Bypassed (ps)                            0.406  0.479  0.470
+Buffer's share of L(f) at 1 MHz (dB)     0.21   0.23   0.10
+=======================================  =====  =====  =====
+
+The buffer adds 7 to 15 fs to the total and under 0.25 dB in band. Most of
+the change from bypassed to engaged comes from the engaged loop's lower
+margin rather than from the buffer's own noise.
+
+.. image:: plots/noise_tt.png
+
+6. Results
 ==========
 
 The figures are in the table of results of the README, each with the run
@@ -82,52 +246,81 @@ runs on the schematics with kit models, junction areas and estimated wire
 loads.
 
 * ``tuning`` sweeps the adaptive buffer's input to find the range over which
-  its output follows within 10 mV, then runs every band at three points of
-  that range (five at typical) with the tank loaded by the prescaler driving
-  the counter and by the output buffer driving 50 fF a side.
+  its output follows within 10 mV. Two settling runs give the tank's bias,
+  and every band is then read from that settled start at points of the
+  range, with the tank loaded by the prescaler driving the counter and by
+  the output buffer driving 50 fF a side. It prints the band edges, the
+  overlap of adjacent codes in code order, Kvco and its spread over the lock
+  window, the swing, the tail voltage and the largest voltage across any
+  thin-oxide device.
 * ``outbuf`` runs the oscillator into the output buffer with 50 fF a side and
   takes the duty cycle of outp minus outn at its zero crossing over 12
   cycles, for 8 mismatch samples at each corner.
-* ``loop`` runs every leaf on transistors at typical. A short run of its own
-  finds the band and vtune for 5.76 GHz. The tank starts from a kick, the
-  counter is released 40 ns later, and a start-up run of the whole loop
-  with the pump gated trims vtune from the div periods. The reference,
-  passed through a kit buffer from a 200 ohm source, is placed 280 ps ahead
-  of the div edges, the pump is enabled after the first div edge, and the
-  run goes on for 0.6 us with the adaptive section engaged. The phase error
-  is the largest over the last 20 reference cycles, and the power is the
-  supply's average over the last 100 ns.
-* ``cycles`` does the same at N = 31 (5.952 GHz) at every corner, starting
-  100 ps from lock, and counts the tank's rising crossings in each of ten
-  div periods.
+* ``loop`` runs every leaf on transistors at typical. Short runs of its own
+  find the band and vtune for 5.76 GHz. The pump is enabled with the PFD held
+  in reset, the counter is released at 25 ns, and the PFD is released with
+  the reference placed 280 ps ahead of the div edges. The run goes on for
+  0.6 us with the adaptive section engaged, which is a fixed length, so the
+  error is still settling at its end. A control run with the pump off gives
+  the error that the loop removes, and the model is run on the parts
+  measured at the same corner for model_error_pct.
+* ``cycles`` does the same at N = 31 (5.952 GHz) at every corner for ten
+  reference cycles from 100 ps, counts the tank's rising crossings in each
+  div period, and takes a signed correction against its pump-off control.
+* ``settle`` runs the PFD, pump, sampler, filter and adaptive section on
+  transistors, with the oscillator and dividers replaced by a phase
+  accumulator fitted to the oscillator's curve at that corner. It starts in
+  lock, is stepped by 280 ps, runs bypassed, and a source standing in for
+  LCK raises engage at cycle 100. It runs 200 cycles and compares the model
+  cycle by cycle.
+* ``model`` measures the pump current, the PFD's reset overlap, the filter's
+  transimpedance in both modes (one .ac run with the varactor load), Kvco at
+  both channels' lock points and at the ends of the lock window, and the
+  noise of every source, then runs the model. Its rows are taken at the
+  worst of those points.
+* ``relock`` takes C1's droop from a 10 ms standby run at 105 C, the
+  oscillator's and pump's start from their own runs and the wake sequence of
+  the logic, and runs the model bypassed to 50 ps of phase error.
+* ``logic`` runs the control logic in Icarus under cocotb around a plant
+  model typed from the plan's values (14 cases), and a reset test that
+  counts unknown outputs.
+* ``hold``, ``standby`` and ``outbuf_mirror`` are block decks whose figures
+  gate no row: the hold switch's leakage and on-resistance (run with
+  ``--at temp=105``), every block's standby current, and the buffer's tail
+  current under mismatch.
 
-5. Known limits of this version
+7. Known limits of this version
 ===============================
 
-The items below are known from the runs named in section 4 and from the
-block check decks. Each open item of the specification is listed in
+The items below are known from the runs named in section 6, the block check
+decks and the model. Each open item of the specification is listed in
 ``signoff/pending``.
 
-* The pump's UP/DN mismatch is about +-11 % at 0.3 V and 0.9 V on out at
-  typical, and -16.6 % at 0.9 V at the fast corner, beyond the +14 % that
-  the trim can add (``benches/pfdcp_check.spice``).
-* The PFD's reset overlap is 210 ps at typical and 296 ps at the slow
-  corner, above the 150 to 250 ps planned.
-* The tank swings 2.1 to 2.3 V peak-to-peak differential. The output
-  buffer's gates are biased at vdd behind coupling capacitors, so they can
-  reach about 1.75 V. No reliability check has been run.
-* The output buffer's current spreads from 3.5 to 5.1 mA over the mismatch
-  samples of the ``outbuf`` bench, from its 200 to 1 tail mirror.
-* The varactors leave about 45 mV of second-harmonic ripple on vtune while
-  the tank runs, so the lock voltage in the loop differs from a bench that
-  holds vtune through a source.
-* The prescaler and counter hold about 33 ps of hold margin on mc at the
-  fast corner.
-* In the cycles runs the divided frequency rises by about 23 MHz over ten
-  reference cycles from a 100 ps step at typical, about twice what a hand
-  estimate from the pump charge and the tuning bench's gain of 168 MHz/V
-  gives. The cause has not been isolated. The loop model, once built, must
-  take its gain from the whole loop and not from the tuning bench alone.
+* Kvco is about 200 MHz/V at the band centre against the 140 MHz/V planned,
+  and it spreads by 1.85 to 1.90 over the lock window against the 1.3
+  planned (``tuning`` bench). The varactor section whose step would fill the
+  window's upper part needs a gate bias that, with the swing, passes 1.32 V
+  at the fast corner. The pump runs at gain code 0 (300 uA) so that Icp
+  times Kvco stays near the budget. At 1.75 times that product the margin
+  falls to 37 deg at slow (``model`` bench), so the loop-gain calibration
+  that the plan allows for is still needed there.
+* The PFD's reset overlap is 210 ps at tt, 298 ps at slow and 157 ps at fast
+  (``make check-cp_check``), above the 250 ps planned at slow, because an
+  overlap set by gate delays spreads by 1.9 over the corners.
+* The DN switches are both open for 6 to 12 ps a cycle, and DN reaches 1% of
+  its final current 3.8 to 4.9 ns after en rises (UP in 1.8 to 2.2 ns).
+* The pump draws 0.59 mA while disabled, because its sources run into the
+  dump node.
+* The counter's first div edge comes 1.0 to 1.1 ns after its release, so
+  after a wake div leads the reference by about 0.8 of a period, and most of
+  the relock time goes to pulling that in (``relock`` bench).
+* The model and the transistors differ by more than 20% of the step in the
+  settle run at some corners (``settle`` bench, model_error_pct).
+* The output buffer's largest device voltage is 1.30 V in the worst fast
+  mismatch sample, against 1.32 V.
+* The varactors leave second-harmonic ripple on vtune while the tank runs,
+  so the lock voltage in the loop differs from a bench that holds vtune
+  through a source.
 * The whole-loop run takes longer than 30 minutes of CPU (the table of
   results in the README gives the figure).
 * Nothing is drawn yet.

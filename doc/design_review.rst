@@ -32,7 +32,9 @@ The findings below come from the first review of the plan.
      - The trim starts after two matching count windows, steps one code a
        window against the majority sign, stops at the first reversal and
        flags an end code.
-     - Logic bench cases, not built yet (pending ``review_r1_trim_start``).
+     - ``logic`` bench cases trim_fixed_offset (5% mismatch, no noise: the
+       trim steps 8 to 5 and stops at the first reversal) and trim_end_code
+       (25% mismatch stops at code 0 with its status bit set).
    * - R2
      - A 70 MHz bank step against a 105 MHz band span leaves no third of
        overlap at low gain, and a plain binary search can land outside the
@@ -42,8 +44,9 @@ The findings below come from the first review of the plan.
        the found code and its neighbour compared over 1024 cycles, and a
        preset switch to mid-swing on the filter.
      - ``tuning`` bench at every corner (band_overlap and the band edges);
-       the search cases of the logic bench are not built yet (pending
-       ``review_r2_search``).
+       ``logic`` bench cases band_edge_low_gain (target midway between two
+       bands with Kvco 30% low) and band_end_target (target past the end
+       band, whose status bit is set).
    * - R3
      - With R3 at 2 k and C3 at 2.7 pF the third pole loads C2, so the
        second pole falls and the margin drops to 43 deg at high loop gain.
@@ -54,21 +57,24 @@ The findings below come from the first review of the plan.
        third pole of 30.3 MHz and an adaptive pole of 29.8 MHz (schematic).
        It also puts the second pole at 6.8 MHz rather than 10.6 MHz, because
        the plan's figure leaves out the R3 branch, so the model must carry
-       the whole network. The model rows at every corner are not built yet.
+       the whole network. The ``model`` bench fits the whole network at
+       every corner.
    * - R4
      - A channel change kept the old band code, so the oscillator could not
        reach 5.952 GHz and LCK never returned.
      - high
      - A band and a trim code for each channel, both loaded on a channel
        write, and a band search restarted after four windows out of lock.
-     - Logic bench case, not built yet (pending ``review_r4_channel``).
+     - ``logic`` bench cases channel_change_in_lock,
+       channel_change_in_standby and drift_restart.
    * - R5
      - In lock the div edge sits at the window's closing reference edge, so
        an exact binary count reads 255, 256 or 257 at random.
      - medium
      - Gray-coded div counter through two flops, a count within one is a
        match, loss of lock at two or more.
-     - Logic bench case, not built yet (pending ``review_r5_aperture``).
+     - ``logic`` bench case aperture (div edges on the reference edge with
+       3 ps rms of seeded jitter: LCK holds for 40 windows).
    * - R6
      - Icp and Kvco spreads budgeted one at a time allow the crossover to
        fall under 1.2 MHz and the ten-cycle correction to 14%.
@@ -76,8 +82,11 @@ The findings below come from the first review of the plan.
      - The product Icp times Kvco is budgeted at both lock points, Kvco is
        held within 1.3 to 1 over the middle of the swing, and the pump has a
        2-bit gain input.
-     - Model rows and the cycles bench at every corner, not built yet
-       (pending ``review_r6_gain``).
+     - ``model`` bench at every corner: the rows take the worst of both
+       channels and both window ends, and the bench prints the margin and
+       crossover at 0.65 and 1.75 times each lock point's Icp times Kvco.
+       The low end holds (56.7 deg or more), the high end does not (37 deg
+       at slow), so the case stays pending (``review_r6_gain``).
    * - R7
      - A tuning bench on a bare tank misses 30 to 40 fF a side of prescaler
        and output buffer load, so the top band edge is optimistic.
@@ -122,7 +131,8 @@ on the pending list.
      - A trim-valid bit per channel, cleared by reset and by a new band
        search. While it is clear, the trim search runs after the two
        matching windows and before LCK rises.
-     - Logic bench case, not built yet (pending ``review_s1_trim_valid``).
+     - ``logic`` bench cases startup_search, channel_change_in_lock and
+       channel_change_in_standby (channel 1's trim search runs before LCK).
    * - S2
      - No transistor run divides by 31. A late mc at the slow corner would
        give 30 with S = 1, and the loop would lock 192 MHz off with LCK
@@ -140,8 +150,11 @@ on the pending list.
      - high
      - A PFD reset, held in standby and released with div_rstb just after
        a reference edge, with the pump enabled then.
-     - relock bench and logic case, not built yet (pending
-       ``review_s3_pfd_reset``).
+     - ``make check-cp_check`` (UP and DN held under 0.3 mV with the
+       reference running, first UP pulse after release equal to the reset
+       overlap), ``logic`` bench case standby_wake (div_rstb and pfd_rstb
+       rise together at a reference edge), and the ``relock`` bench, which
+       models that release.
    * - S4
      - Offset and spur measured only at mid-swing, where the pump matches
        best, pass while a lock voltage that the band search allows leaves
@@ -151,3 +164,128 @@ on the pending list.
        the band search allows at each corner, trims at each and reports the
        worst offset and spur.
      - pfdcp bench, not built yet (pending ``review_s4_lock_voltage``).
+
+3. Review of the first transistor loop
+======================================
+
+The first loop locked at typical on 373 transistors and was then reviewed
+by reading every leaf, the top level, the benches and the measurement code,
+with short block runs. The table below gives each finding with the fix taken
+and the run or test that shows it. Figures are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Shown by
+   * - T1
+     - The pump's enable parked its mirror gates at the rails, so its
+       currents took about 105 ns to settle after cp_en rose, and the
+       cycles run measured that start-up kick.
+     - The bias stays on while the pump is disabled, and en steers both
+       sources to the dump node. Every transistor bench enables the pump
+       with the PFD held in reset before the step, and the cycles bench
+       takes its correction against a control run whose pump stays off.
+     - ``make check-cp_check CORNER=tt|slow|fast``: UP within 1% in 1.86,
+       2.22 and 1.79 ns (tt, slow, fast), DN within 2% in 0.4 to 1.5 ns but
+       within 1% only after 3.8 to 4.9 ns. The ``cycles`` bench with its
+       control run, and ``tests/test_drivers.py`` (overshoot and wrong-sign
+       cases).
+   * - T2
+     - The oscillator was voltage-limited with its tail in triode, and
+       thin-oxide devices saw up to 1.59 V.
+     - The tail was cut to 1.25 mA, the varactor gates and bank plates are
+       biased from taps below vdd, and the output buffer's gates from a
+       replica.
+     - ``tuning`` bench at every corner (swing_pp_v 1.26, 1.14, 1.37 V;
+       tail_min_v 0.26, 0.17, 0.36 V; vstress_v 1.24, 1.20, 1.29 V) and the
+       ``outbuf`` bench (vstress_v at most 1.30 V over 8 samples at fast).
+   * - T3
+     - UP and DN sources of different lengths matched at 0.6 V only, and
+       the mismatch left the trim range at the fast corner.
+     - Sources of equal length (1 um unit fingers) with wide-swing
+       cascodes, and references built from the same unit fingers.
+     - ``make check-cp_check`` at every corner: mismatch at code 8 from 0.28
+       to 0.9 V is +4.4 to +1.0% (tt), +7.0 to -3.6% (slow) and +3.4 to
+       +0.8% (fast), inside the trim's -12.5 to +15.3%.
+   * - T4
+     - The UP and DN drivers differed by one stage, leaving both switches
+       of a pair open for 36 to 47 ps at every turn-off.
+     - The pump drives all four switch gates through equal three-stage
+       paths, and the PFD hands each pair over one stage apart.
+     - ``make check-cp_check``: the UP switches are never both open. The DN
+       switches are still both open for 6 to 12 ps a cycle, so T4 is only
+       partly closed (datasheet, section 6).
+   * - T5
+     - The hold switch's PMOS junction leaked 0.5 nA at 105 C, so C1 would
+       drift about 90 mV in 10 ms of standby.
+     - A CMOS T-switch whose middle node and C1-side PMOS well follow C1 in
+       standby.
+     - ``signoff sim signoff/solaf.toml hold --corner C --at temp=105``:
+       39, 39 and 78 pA and 6.8, 6.3 and 14.8 mV in 10 ms (tt, slow,
+       fast). The ``relock`` bench takes the droop from its own 10 ms run.
+   * - T6
+     - The whole-loop run ended while still settling and ran engaged from
+       the start, so the change from bypassed to engaged was never run on
+       transistors.
+     - The ``settle`` bench starts bypassed from a phase step, a source
+       standing in for LCK raises engage at cycle 100, and it runs 200
+       cycles. The README says beside the whole-loop figure that its run
+       is fixed-length.
+     - ``settle`` bench at every corner (engage_hit_ps, phase_error_ps).
+   * - T7
+     - The bench arithmetic hid overshoot, missing edges, negative power and
+       codes out of order.
+     - Edges paired by reference cycle with slips counted, a signed
+       correction, power held positive, overlap between adjacent codes in
+       code order.
+     - ``tests/test_measure.py`` and ``tests/test_drivers.py`` (every bench
+       driver, and the outbuf deck's duty on 45, 50 and 55% waveforms).
+   * - T8
+     - The tuning bench read each band while the tank's bias still settled.
+     - Two settling runs give the bias, and every reading starts from it.
+     - ``tuning`` bench (settle_error_mhz -0.9, +0.4 and -5.3 MHz against
+       its 30 ns run at tt, slow and fast).
+   * - T9
+     - The schematics had no wires.
+     - The pfd, cp, loopfilter, vco and outbuf leaves are drawn with the
+       signal flow left to right, matched pairs mirrored and wires on the
+       signal path. The other five follow with the layout.
+     - ``xschem/*.sch``; each redrawn netlist was compared with the
+       circuit that was simulated.
+   * - T10
+     - The output buffer's 200 to 1 mirror spread its current from 3.5 to
+       5.1 mA under mismatch.
+     - Two mirror stages of large devices. Every block's standby current
+       is in the datasheet, section 3.
+     - ``signoff sim signoff/solaf.toml outbuf_mirror --samples 8``: 4.23
+       to 4.41 mA from a fixed reference (-1.0 to +3.2%).
+   * - V1
+     - An NMOS-only hold switch has too little gate drive at slow.
+     - The CMOS T-switch of T5.
+     - ``hold`` bench: 223 Ohm at slow, 105 C over 0.28 to 0.86 V, under the
+       340 Ohm (5% of R1); ``make filter-ac`` counts the switch.
+   * - V2
+     - Kvco spread over the lock window let the crossover fall under the
+       bandwidth row.
+     - Three varactor sections with spread gate bias; the model rows take
+       the worst of both channels and both window ends.
+     - ``tuning`` bench (kvco_ratio) and ``model`` bench. Not met: the
+       ratio is 1.85 to 1.90 against 1.3, three attempts in
+       ``doc/attempts/kvco_ratio_1.rst`` to ``kvco_ratio_3.rst``. Kvco came
+       out near 200 MHz/V, so the pump runs at gain code 0 (300 uA).
+   * - V3
+     - A cascoded pump left UP out of saturation at the window's ends at
+       slow.
+     - Wide-swing cascodes sized for 0.35 V.
+     - ``make check-cp_check CORNER=slow``: UP falls 3.1% from 0.6 to
+       0.86 V, DN 3.4% from 0.6 to 0.3 V.
+   * - V4
+     - A steady half-count error a window never dropped LCK.
+     - Loss of lock when the signed count errors of the last eight windows
+       sum to two; a loss soon after engage counts toward the search
+       restart.
+     - ``logic`` bench case half_count_error.

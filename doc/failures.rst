@@ -23,6 +23,30 @@ schematic runs at the corner named.
    105 C, because the pass device had only 0.54 V of gate drive. It became
    a transmission gate with its own inverter.
 
+1.3 Hold switch leakage in standby
+   The PMOS half of the C1 hold switch leaked 0.5 nA at 105 C from its drain
+   junction, so C1 would drift about 90 mV in 10 ms of standby. The switch
+   became a CMOS T-switch whose middle node, and the well of its C1-side
+   PMOS, are driven by a unity follower of C1 while hold is high.
+
+1.4 Well of the zero-side PMOS on the middle node
+   With the zero-side PMOS well also on the follower, the well forward-biased
+   from the zero node in standby (95 mV of follower offset). That well went
+   back to vdd.
+
+1.5 Gate current of the C1-side switches
+   With the C1-side gates at the rails in standby, thin-oxide gate current
+   into C1 reached 394 pA at ff, 105 C. Source followers now hold those
+   gates about 0.45 V outside the middle node. A first version with clamp
+   level shifters fed current into the middle node and gave the follower
+   21 mV of offset, and its NMOS shifter sat only 0.19 V below the node at
+   ff, so the shifters became plain source followers with a 0.3u/8u device.
+
+1.6 Follower offset
+   The follower's offset ran to about 10 mV across the lock window, which
+   at ff moves the leakage by about 7 pA a mV. A 10% width skew in its input
+   pair centres it.
+
 2. Adaptive section
 ===================
 
@@ -56,6 +80,19 @@ schematic runs at the corner named.
    4 mA (2 mA per side needs 0.98 V of gate-source voltage). The inputs are
    AC coupled through 60 fF MIM capacitors, with the gates biased to vdd
    through 10 k.
+
+3.2 Tail mirror spread
+   The 200 to 1 tail mirror from a single 1 um diode spread the buffer's
+   current from 3.5 to 5.1 mA under mismatch. It became two stages of large
+   devices (a 4u/4u diode scaled by ten, a 48u/1u PMOS mirror, a 20u/0.5u
+   diode and a 460u/0.5u tail). The tail has 23 times the diode's fingers
+   rather than 20 because its drain sits lower and it lost 12%.
+
+3.3 Tail starved at the slow corner
+   Lowering the gate bias to keep the input devices under 1.32 V left the
+   tail 2.5 mA at slow. A replica of the pair half now biases the gates and
+   the pair became 16u. A replica resistor of 9u gave 1.34 V in one fast
+   mismatch sample, and 7u gives 1.30 V.
 
 4. Benches
 ==========
@@ -175,6 +212,38 @@ schematic runs at the corner named.
    reference side. The devices were widened and d passes a kit buffer with
    12 fF on its output, which cancels the amplifier's aperture lag.
 
+6.10 Switches between source and cascode
+   With the switches between each source and its cascode, the cascode node
+   of the off branch kept discharging into out for about 1 ns, giving 9 to
+   15 fC a cycle. Each source now has one cascode, and the out and dump
+   switches follow it.
+
+6.11 Make-before-break from cross-coupled kit gates
+   A cross-coupled NOR and NAND pair in kit cells was too slow for pulses
+   of 200 ps, so the dump switch never opened. The PFD now hands each pair
+   over in order (Q_N against Q, the delayed reset against the clear) into
+   equal three-stage drivers.
+
+6.12 Reference mirrors of other widths
+   Reference fingers of a different width from the output fingers gave a
+   10% mirror error through the models' width dependence. The references
+   are built from the same unit fingers.
+
+6.13 Shared cascode bias
+   The output cascodes and the references shared vcp, so a swing of the
+   dump node kicked the mirror gates and held DN 15% low for tens of ns.
+   The references got their own cascode biases.
+
+6.14 Delay cell in the PFD reset
+   The dlygate4sd1 in the reset path had a slow edge, which left 4 ps with
+   both UP switches open and an overlap of 209 to 404 ps. Two plain
+   inverters replaced it.
+
+6.15 Reset overlap over the corners
+   An overlap set by gate delays alone spreads by 1.9 from fast to slow,
+   so the planned 150 to 250 ps cannot hold at every corner. The pump's
+   check deck measures 157 to 298 ps.
+
 7. Whole loop
 =============
 
@@ -210,3 +279,107 @@ schematic runs at the corner named.
    buffer's output. The lock voltage found with vtune held through a source
    is therefore a few tens of mV off in the loop. The start-up run of the
    whole loop sets the final value.
+
+7.5 Cycles correction was the pump's start-up
+   The cycles run enabled the pump at the step while its mirror gates were
+   parked at the rails, so its 93.6% correction was mostly the pump's own
+   start-up charge. The pump now keeps its bias while disabled, the bench
+   enables it with the PFD held in reset before the step, and the figure is
+   taken against a control run whose pump stays off.
+
+7.6 Cycles correction missed at the fast corner
+   With the tank started at mid-supply, its common mode rose about 0.17 V
+   as it swung, and the oscillator drifted by up to 22 MHz over the first
+   40 ns. At fast the control run moved from 95 to 32 ps by itself, and the
+   correction against it read 9.24%. The bench now starts the tank from the
+   tuning runs' settled nodes, trims vtune in a run of its own and releases
+   the counter at 25 ns (35.3% at fast).
+
+8. Oscillator
+=============
+
+8.1 Voltage-limited core
+   A tail of 3.6 mA into a tank of about 500 Ohm drove each side from rail
+   to rail with the tail device in triode, and the varactor gates peaked at
+   1.55 V. The tail was cut to 1.25 mA, which gives 1.13 to 1.37 V
+   peak-to-peak differential with 0.17 V or more across the tail.
+
+8.2 Bank plates over 1.5 V
+   Off plates biased at vdd plus the swing put more than 1.5 V on the bank
+   switches. They are biased from the 0.74 vdd tap.
+
+8.3 Upper varactor gates near 1.32 V
+   At the top of the swing the varactor's low capacitance raises the
+   coupling ratio, so the upper section's gates reached 1.32 V at tt. That
+   section got a coupling capacitor of a quarter size.
+
+8.4 Bias drift in the tuning runs
+   The tail mirror's diode rectifies ripple from the tail, so its gate
+   drifted for tens of ns and readings moved by 4 to 11 MHz. A 1.3 pF
+   capacitor holds the mirror gate, and the bench starts from settled bias.
+
+8.5 Reach above the preset at slow
+   With a 48u upper varactor section the bands reached about 20 MHz above
+   their preset frequency at slow, against the 29 MHz that the band search
+   needs. The section became 80u, which raised Kvco to about 200 MHz/V and
+   its spread over the lock window to 1.85 to 1.90 (three attempts in
+   ``doc/attempts/kvco_ratio_1.rst`` to ``kvco_ratio_3.rst``).
+
+8.6 Tail dip at slow
+   With a 72u NMOS pair the tail fell to 0.143 V at the bottom of its
+   ripple at slow. The pair became 96u.
+
+9. Loop model and noise
+=======================
+
+9.1 Loop gain above the budget
+   With Kvco near 200 MHz/V instead of 140, Icp times Kvco at 400 uA put
+   the crossover at 3.24 MHz and the margin at 44.3 deg at slow (model
+   bench, schematic parts). The pump runs at gain code 0 (300 uA), the
+   fallback that the plan gives for a measured gain spread.
+
+9.2 Vtune's DC path in the filter's .ac run
+   The 10 MOhm resistor that sets vtune's DC shunts the pump node, which
+   moved the fitted filter by 1.5 deg at low frequency. It is taken out of
+   the .ac data before the fit.
+
+9.3 R4 and C4 from the pump side
+   Seen from the pump, the adaptive pole gives only the product of R4 and
+   C4. A second .ac run drives vtune directly to separate them.
+
+9.4 Device parts of .noise
+   ngspice keeps each device's part only when the noise command has a
+   summary count, so a trailing 1 was added to the sweep.
+
+9.5 Impulse sensitivity from the kicks
+   Kick spacing that was not a whole number of cycles put the kicks on six
+   phases only, rising and falling crossings drifted apart as the bias
+   settled, and the first kicks landed while the swing still fell. The
+   kicks are spaced by whole cycles, the falling crossings get their own
+   slow offset, and the first kick comes at 5 ns. The scatter fell from 62%
+   to 3 to 5%.
+
+9.6 Oscillator flicker overstated
+   Weighting each device's flicker by the rms sensitivity ignored that the
+   tail's noise enters tp and tn alternately and cancels over a cycle. Each
+   device now uses its signed cycle mean, and tp and tn are fitted as one
+   sensitivity half a cycle apart.
+
+10. Control logic
+=================
+
+10.1 Half-count error not counted after engage
+   The signed-error sum carried the relock's count error into the engaged
+   windows, so a steady half count was found on the fifth engaged window
+   and the search never restarted. The sum is cleared at engage.
+
+10.2 First window after a release
+   The first window read about 12 counts short because its end snapshot
+   lagged the restarted div edges by the synchroniser's three cycles, and
+   LCK returned after three windows. A RELEASE state starts the first
+   window 4 cycles after the release.
+
+10.3 Restart counted only mismatching windows
+   A drift out of reach gave alternating errors of one and two counts, which
+   kept LCK low without a restart. Every window without lock now counts.
+

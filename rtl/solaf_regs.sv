@@ -45,7 +45,7 @@ module solaf_regs (
 
     localparam logic [3:0] BAND_RESET = 4'd8;
     localparam logic [3:0] TRIM_RESET = 4'd8;
-    localparam logic [1:0] GAIN_RESET = 2'd1;
+    localparam logic [1:0] GAIN_RESET = 2'd0;   // 300 uA for the measured Kvco
 
     logic       cal_fail, refused;
     logic       band_end, trim_end;
