@@ -42,6 +42,7 @@ import numpy as np
 import ngspice
 import plant
 from model.noise import Sources
+from plant import _controls, _instance
 from ngspice import SimulationError, read_wrdata
 
 NOISE_SWEEP    = "dec 20 5k 50meg"    # a trailing 1 also saves each device's part
@@ -73,29 +74,6 @@ NO_GATE_NOISE  = 1e-40                 # V^2/Hz where every varactor sits on the
 
 
 # ------------------------------------------------------------------ deck parts
-def _ports(netlist, cell):
-    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", Path(netlist).read_text())
-    if not found:
-        raise SimulationError(f"cell {cell} is not in the netlist")
-    return found.group(1).replace("\n+", " ").split()
-
-
-def _instance(name, netlist, cell, nets):
-    ports = _ports(netlist, cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise SimulationError(f"{cell}: no net for port(s) {missing}")
-    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
-
-
-def _controls(vdd, values):
-    lines = []
-    for name, value in values.items():
-        lines.append(f"v{name} {name}_src 0 {vdd * value}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return lines
-
-
 def _bias(used):
     """The bias cell, with a diode on every output that the deck leaves unused."""
     outputs = ("ib_cp", "ib_buf", "ib_vco", "ib_cml", "ib_out")
