@@ -13,7 +13,7 @@
     Plant.figures           plant figures for printing (name: number)
 
 Every part comes from the corner's netlists through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-The pump (bias, trim code 8, gain code 1) gives UP and DN from DC sweeps of its output,
+The pump (bias, trim code 8, gain code GAIN, 300 uA) gives UP and DN from DC sweeps of its output,
 and the PFD's reset overlap from a short transient with coincident edges. The filter's
 transimpedance comes from one .ac run of the loopfilter and adaptive cells loaded by the
 disabled oscillator's varactors, bypassed and engaged at every point's vtune, and is

@@ -316,8 +316,6 @@ decks and the model. Each open item of the specification is listed in
   the relock time goes to pulling that in (``relock`` bench).
 * The model and the transistors differ by more than 20% of the step in the
   settle run at some corners (``settle`` bench, model_error_pct).
-* The output buffer's largest device voltage is 1.30 V in the worst fast
-  mismatch sample, against 1.32 V.
 * The varactors leave second-harmonic ripple on vtune while the tank runs,
   so the lock voltage in the loop differs from a bench that holds vtune
   through a source.

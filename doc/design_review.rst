@@ -202,7 +202,7 @@ and the run or test that shows it. Figures are from schematic runs.
        replica.
      - ``tuning`` bench at every corner (swing_pp_v 1.26, 1.14, 1.37 V;
        tail_min_v 0.26, 0.17, 0.36 V; vstress_v 1.24, 1.20, 1.29 V) and the
-       ``outbuf`` bench (vstress_v at most 1.30 V over 8 samples at fast).
+       ``outbuf`` bench (vstress_v at most 1.26 V over 8 samples at fast).
    * - T3
      - UP and DN sources of different lengths matched at 0.6 V only, and
        the mismatch left the trim range at the fast corner.

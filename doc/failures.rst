@@ -91,8 +91,9 @@ schematic runs at the corner named.
 3.3 Tail starved at the slow corner
    Lowering the gate bias to keep the input devices under 1.32 V left the
    tail 2.5 mA at slow. A replica of the pair half now biases the gates and
-   the pair became 16u. A replica resistor of 9u gave 1.34 V in one fast
-   mismatch sample, and 7u gives 1.30 V.
+   the pair became 16u. With the earlier oscillator, which swung from rail
+   to rail, a replica resistor of 9u gave 1.34 V in one fast mismatch
+   sample and 7u gave 1.30 V.
 
 4. Benches
 ==========

@@ -19,52 +19,84 @@ third-order loop.
 
 ## 1. Results
 
-The table below gives every figure measured so far. All are schematic
+The table below gives every figure measured so far. All come from schematic
 runs (no block is drawn yet) with kit models, junction areas and estimated
-wire loads. The bench figures come from one run of `.ci/run` on a clean
-clone, which runs `signoff run signoff/solaf.toml` in full on 8 cores and
-took 66 minutes of wall time. The check decks run with `make check-NAME`.
+wire loads, and the model figures take their parts from such runs. The bench
+figures come from one run of `.ci/run` on a clean clone, which runs `signoff
+run signoff/solaf.toml` in full on 8 cores. It ended SIGNOFF OPEN with every
+failing item on the pending list, and took 91 minutes of wall time and 298
+minutes of CPU, of which the whole-loop bench took 58. A second whole-loop
+run shared the machine for its first 50 minutes. The check decks run with
+`make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | 5.473 | 5.348 | 5.586 | at most 5.72 | `tuning`, CI run, schematic |
-| Highest band frequency (GHz) | 6.278 | 6.174 | 6.353 | at least 5.98 | `tuning`, CI run, schematic |
-| Least band overlap | 0.582 | 0.530 | 0.624 | at least 0.3333 | `tuning`, CI run, schematic |
-| Oscillator gain near 5.8 GHz (MHz/V) | 144 | 154 | 133 | | `tuning`, CI run, schematic |
-| Output duty cycle, 8 mismatch samples (%) | 49.25 to 50.22 | 49.07 to 50.29 | 49.33 to 50.14 | 48 to 52 | `outbuf`, CI run, schematic |
-| Phase step at the start of the whole-loop run (ps) | 278 | | | at least 250 | `loop`, CI run, schematic |
-| Phase error over the last 20 reference cycles (ps) | 40.9 | | | at most 50 | `loop`, CI run, schematic |
-| Supply power in lock (mW) | 13.76 | | | at most 36 | `loop`, CI run, schematic |
-| CPU time of the whole-loop run (min, one core) | 50.6 | | | aim 30 | `loop`, CI run, schematic |
-| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, CI run, schematic |
-| Phase error removed over ten cycles from 100 ps (%) | 93.6 | 91.5 | 95.2 | at least 10 | `cycles`, CI run, schematic |
-| Third pole, bypassed (MHz) | 30.3 | | | | `make filter-ac`, schematic |
-| Adaptive pole, engaged (MHz) | 29.8 | | | | `make filter-ac`, schematic |
-| Second pole of the filter (MHz) | 6.8 | | | | `make filter-ac`, schematic |
+| Lowest band frequency (GHz) | 5.446 | 5.281 | 5.601 | at most 5.72 | `tuning`, schematic |
+| Highest band frequency (GHz) | 6.227 | 6.094 | 6.344 | at least 5.98 | `tuning`, schematic |
+| Least overlap of adjacent codes | 0.605 | 0.561 | 0.657 | at least 0.3333 | `tuning`, schematic |
+| Oscillator gain at mid-swing (MHz/V) | 199 | 212 | 176 | planned 140 | `tuning`, schematic |
+| Oscillator gain spread over the lock window | 1.90 | 1.88 | 1.85 | planned 1.3, unmet | `tuning`, schematic |
+| Tank swing, differential peak-to-peak (V) | 1.26 | 1.14 | 1.37 | planned about 1.3 | `tuning`, schematic |
+| Largest voltage on a thin-oxide device (V) | 1.24 | 1.20 | 1.29 | at most 1.32 at fast | `tuning`, schematic |
+| Output duty cycle, 8 mismatch samples (%) | 49.64 to 50.31 | 49.60 to 50.36 | 49.65 to 50.43 | 48 to 52 | `outbuf`, schematic |
+| Largest buffer device voltage, 8 samples (V) | 1.20 | 1.18 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
+| Phase step at the start of the whole-loop run (ps) | 279.4 | | | at least 250 | `loop`, schematic |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 16.1 | | | at most 50 | `loop`, schematic, fixed length |
+| Model against the whole loop (% of the step) | 6.7 | | | at most 20 | `loop`, model against schematic |
+| Supply power in lock (mW) | 11.23 | | | at most 36 | `loop`, schematic |
+| CPU time of the whole-loop bench (min, one core) | 58.4 | | | aim 30 | `loop`, schematic |
+| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, schematic |
+| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 35.5 | 37.1 | 29.2 | at least 10 | `cycles`, schematic |
+| Phase error of the pump-off control after ten cycles (ps) | 91.1 | 80.9 | 86.4 | | `cycles`, schematic |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 10.1 | 21.3 | 3.4 | at most 50 | `settle`, schematic, behavioural oscillator |
+| Phase step at the start of the settle run (ps) | 272.0 | 268.7 | 273.2 | at least 250 | `settle`, schematic, behavioural oscillator |
+| Model against the settle run (% of the step) | 8.6 | 25.2 | 17.3 | at most 20, unmet at slow | `settle`, model against schematic |
+| Phase hit at the switch to engaged (ps) | -0.85 | -1.63 | 1.97 | | `settle`, schematic |
+| Phase margin, engaged, worst of both channels and window ends (deg) | 56.0 | 50.3 | 56.8 | at least 45 | `model`, model |
+| Bandwidth, engaged, point nearest a limit (MHz) | 1.48 | 2.58 | 1.31 | 1.2 to 3.2 | `model`, model |
+| Closed-loop 3 dB bandwidth at that point (MHz) | 2.41 | 4.74 | 2.06 | | `model`, model |
+| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.427 | 0.518 | 0.477 | at most 1.5 at tt | `model`, model, oscillator estimated |
+| Jitter of the adaptive buffer (fs) | 96.6 | 124.8 | 80.0 | | `model`, model |
+| Relock after 10 ms of standby at 105 C (ns) | 1453 | 1625 | 1323 | at most 2000 | `relock`, model from schematic block runs |
+| Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
+| C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic |
+| Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic |
+| Standby supply current (uA) | 792 | | | | `standby`, schematic |
+| Zero, second pole and third pole of the filter | 418 kHz, 6.93 MHz, 30.2 MHz | | | | `make filter-ac`, schematic |
 
-The whole-loop run starts 278 ps from lock at 5.76 GHz with every leaf on
-transistors and the adaptive section engaged, and settles as the plot below
-shows. Its CPU time misses the 30 minutes aimed at, which
-`doc/attempts/loop_cpu_time.rst` explains. The cycles run shows more
-correction than the pump charge alone predicts (datasheet, section 5).
+The hold, standby and filter figures are from block runs that gate no row
+(`signoff sim` of those decks, and `make filter-ac`). Phase noise by source
+and the buffer's in-band cost are in the datasheet, section 5. The model
+misses the settle run by 25% of the step at slow, which
+`doc/attempts/model_corners_1.rst` and `model_corners_2.rst` describe.
 
-![Lock transient at typical](doc/plots/lock_tt.png)
+The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
+PFD held in reset, is stepped by about 280 ps when the PFD is released, and
+runs 0.6 us with every leaf on transistors and the adaptive section engaged.
+The run has a fixed length, so its error is still settling at its end. The
+settle run starts bypassed, and a source standing in for LCK switches engage
+at cycle 100, as the plot below shows. Its CPU time misses the 30 minutes
+aimed at, which `doc/attempts/loop_cpu_time.rst` explains.
+
+![Lock transient of the whole loop at typical](doc/plots/lock_tt.png)
+
+![Settling from a phase step at typical](doc/plots/settle_tt.png)
 
 ![Tuning curves at typical](doc/plots/tuning_tt.png)
 
-Both plots are written by the benches themselves (`benches/lock.py` and
-`benches/tuning.py`) into their run folders at the typical corner, and copied
-here.
-
-The reference spur, the static offset after trim, the loop model's rows
-(phase margin, bandwidth, jitter, relock), the settle bench and the logic
-are not built yet. Each stands in `signoff/pending` with its reason.
+The plots are written by the benches themselves (`benches/lock.py`,
+`benches/settle.py` and `benches/tuning.py`) into their run folders at the typical corner, and copied
+here. The oscillator's gain came out near 200 MHz/V, so the pump runs at
+gain code 0 (300 uA). The reference spur and the static offset after trim
+(the pfdcp bench) and the logic's flow are not built yet. Each stands in
+`signoff/pending` with its reason.
 
 
 ## 2. Use
 
 Two commands run the work on a fresh machine with the tools of the `chip`
-image (ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`).
+image (ngspice, xschem, Icarus, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`
+and `signoff`).
 The first runs the main job, the whole loop on transistors at the typical
 corner. The second runs the tests.
 
@@ -74,7 +106,7 @@ make test
 ```
 
 `make setup` makes a Python environment in `build/venv` (NumPy, SciPy,
-Matplotlib, pytest), and both commands call it. `make ci` runs what CI runs:
+Matplotlib, pytest, cocotb), and both commands call it. `make ci` runs what CI runs:
 every netlist from the schematics, the tests, `signoff run
 signoff/solaf.toml` in full, and a print of `signoff/pending`.
 
@@ -92,12 +124,18 @@ The following table gives where each part of the design lives.
 | `xschem/*.sch` | Leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/solaf_top.spice` | The leaves joined as in the diagram |
 | `spice/coil.spice` | Tank coil, pi model at Q = 10 |
+| `rtl/*.sv` | Control logic (`solaf_ctrl` and its modules) |
+| `model/` | Phase-domain loop model: open loop, event-driven time model, noise by source |
 | `benches/run.py` | The bench script, one mode for each command bench |
-| `benches/tuning.py`, `benches/lock.py` | Band coverage, and the whole loop from a phase step |
+| `benches/tuning.py`, `benches/lock.py` | Band coverage, and the whole loop and the cycles run from a phase step |
+| `benches/settle.py`, `benches/relock.py` | Settling with a fitted phase accumulator, and the relock after standby |
+| `benches/plant.py`, `benches/noise.py`, `benches/modelbench.py` | The loop's parts and noise measured at a corner, and the model bench |
+| `benches/logic*.py`, `benches/logic_top.sv` | Logic bench (cocotb on Icarus) with its plant model |
 | `benches/measure.py`, `benches/ngspice.py` | Edge, frequency, phase error, power and overlap measurement, and deck runs |
-| `benches/outbuf.spice` | Output duty-cycle bench |
-| `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME`, `make filter-ac`) |
+| `benches/outbuf.spice`, `benches/hold_leak.spice`, `benches/standby_check.spice`, `benches/outbuf_mirror.spice` | Decks run by `signoff` |
+| `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME CORNER=...`, `make filter-ac`) |
 | `benches/standins.spice` | Behavioural stand-ins for any leaf, bench use only (`make loop-standin REAL="pfd cp"`) |
-| `signoff/solaf.toml` | Cells and benches, including the locked limits |
+| `signoff/solaf.toml` | Cells, benches and faults, including the locked limits |
 | `signoff/pending` | Every item not met yet, with its reason |
+| `tests/` | Tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures, attempts and plots |
