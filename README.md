@@ -75,8 +75,9 @@ PFD held in reset, is stepped by about 280 ps when the PFD is released, and
 runs 0.6 us with every leaf on transistors and the adaptive section engaged.
 The run has a fixed length, so its error is still settling at its end. The
 settle run starts bypassed, and a source standing in for LCK switches engage
-at cycle 100, as the plot below shows. Its CPU time misses the 30 minutes
-aimed at, which `doc/attempts/loop_cpu_time.rst` explains.
+at cycle 100, as the second plot below shows. The whole-loop bench's CPU
+time misses the 30 minutes aimed at, which `doc/attempts/loop_cpu_time.rst`
+explains.
 
 ![Lock transient of the whole loop at typical](doc/plots/lock_tt.png)
 
