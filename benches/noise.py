@@ -219,15 +219,7 @@ def filter_noise(here, loop):
                "ipump 0 in dc 0 ac 1",
                f"vset set 0 {loop.vtune:.4f}",
                f"rset set in {LOCK_FLOAT}",
-               _instance("xfilter", netlist, "loopfilter", {"vdd": "vdd", "vss": "0", "in": "in", "hold": "hold",
-                                                             "holdb": "holdb", "preset": "preset", "out": "out"}),
-               _instance("xadaptive", netlist, "adaptive", {"vdd": "vdd", "vss": "0", "ib": "ib_buf", "in": "out",
-                                                             "engage": "engage", "engageb": "engageb", "en": "en",
-                                                             "vtune": "vtune"}),
-               _instance("xvco", netlist, "vco", {"vdd": "vdd", "vss": "0", "ib": "ib_vco", "en": "off",
-                                                  "vtune": "vtune", "tp": "tp", "tn": "tn",
-                                                  **{f"band{k}": "off" for k in range(4)}}),
-               "xcoil tp tn 0 coil"]
+               *plant.filter_network(netlist)]
     body = circuit + [".control", "set num_threads=1", "set filetype=ascii"]
     for mode, (engage, engageb) in (("bypassed", (0, 1)), ("engaged", (1, 0))):
         body += [f"alter vengage dc = {vdd * engage}", f"alter vengageb dc = {vdd * engageb}",

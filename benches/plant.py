@@ -92,6 +92,22 @@ def _instance(name, netlist, cell, nets):
     return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
+def filter_network(netlist):
+    """Loop filter from in to out, the adaptive buffer onto vtune, and the vco held off so
+    that its varactors load vtune."""
+    return [
+        _instance("xfilter", netlist, "loopfilter", {"vdd": "vdd", "vss": "0", "in": "in", "hold": "hold",
+                                                     "holdb": "holdb", "preset": "preset", "out": "out"}),
+        _instance("xadaptive", netlist, "adaptive", {"vdd": "vdd", "vss": "0", "ib": "ib_buf", "in": "out",
+                                                     "engage": "engage", "engageb": "engageb", "en": "en",
+                                                     "vtune": "vtune"}),
+        _instance("xvco", netlist, "vco", {"vdd": "vdd", "vss": "0", "ib": "ib_vco", "en": "off", "vtune": "vtune",
+                                           "band3": "off", "band2": "off", "band1": "off", "band0": "off",
+                                           "tp": "tp", "tn": "tn"}),
+        "xcoil tp tn 0 coil",
+    ]
+
+
 def _controls(vdd, values, prefix=""):
     lines = []
     for name, value in values.items():
@@ -202,16 +218,8 @@ def filter_ac(here, vtunes):
             "itune 0 vtune dc 0 ac 0",
             f"vset set 0 {vtunes[0]:.4f}",
             f"rset set in {LOCK_FLOAT_OHM:.6g}",
-            _instance("xfilter", netlist, "loopfilter", {"vdd": "vdd", "vss": "0", "in": "in", "hold": "hold",
-                                                          "holdb": "holdb", "preset": "preset", "out": "out"}),
-            _instance("xadaptive", netlist, "adaptive", {"vdd": "vdd", "vss": "0", "ib": "ib_buf", "in": "out",
-                                                          "engage": "engage", "engageb": "engageb", "en": "en",
-                                                          "vtune": "vtune"}),
-            "* oscillator off, its varactors on vtune",
-            _instance("xvco", netlist, "vco", {"vdd": "vdd", "vss": "0", "ib": "ib_vco", "en": "off", "vtune": "vtune",
-                                               "band3": "off", "band2": "off", "band1": "off", "band0": "off",
-                                               "tp": "tp", "tn": "tn"}),
-            "xcoil tp tn 0 coil",
+            "* filter and buffer, the oscillator off with its varactors on vtune",
+            *filter_network(netlist),
             ".control", "set num_threads=1"]
     for k, vtune in enumerate(vtunes):
         body.append(f"alter vset dc = {vtune:.4f}")
