@@ -205,17 +205,6 @@ def engage_hit(errors, index, cycles=HIT_CYCLES):
     return measure.worst(errors[index:index + cycles] - errors[index - 1])
 
 
-def model_error(measured, modelled, step):
-    """Largest difference of two phase-error runs paired by cycle, in percent of the step."""
-    measured = np.asarray(measured, dtype=float)
-    modelled = np.asarray(modelled, dtype=float)
-    if measured.size == 0 or measured.shape != modelled.shape:
-        raise ValueError(f"{measured.size} measured cycles against {modelled.size} modelled")
-    if not np.isfinite(step) or step == 0:
-        raise ValueError("the step is zero or not finite")
-    return 100 * float(np.max(np.abs(measured - modelled))) / abs(step)
-
-
 def plot(path, times, errors, engage_s, modelled=None, control=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -273,7 +262,7 @@ def run(here):
     return {
         "phase_error_ps":       abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
         "step_ps":              errors[0] * 1e12,
-        "model_error_pct":      model_error(errors, modelled, errors[0]),
+        "model_error_pct":      measure.model_error(errors, modelled, errors[0]),
         "engage_hit_ps":        engage_hit(errors, engage_index) * 1e12,
         "last_drift_ps":        (errors[-1] - errors[-LAST_CYCLES]) * 1e12,
         "model_phase_error_ps": abs(measure.worst(modelled[-LAST_CYCLES:])) * 1e12,

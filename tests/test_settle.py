@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import measure
 import settle
 from ngspice import SimulationError
 
@@ -164,16 +165,16 @@ def test_model_error_is_the_worst_cycle_over_the_step():
     measured = np.array([280, 150, 20, -30, -10, 0]) * 1e-12
     modelled = np.array([280, 170, 10, -58, -12, 1]) * 1e-12
 
-    assert settle.model_error(measured, modelled, 280e-12) == pytest.approx(10.0)
-    assert settle.model_error(modelled, measured, -280e-12) == pytest.approx(10.0)
-    assert settle.model_error(measured, measured, 280e-12) == 0
+    assert measure.model_error(measured, modelled, 280e-12) == pytest.approx(10.0)
+    assert measure.model_error(modelled, measured, -280e-12) == pytest.approx(10.0)
+    assert measure.model_error(measured, measured, 280e-12) == 0
 
 
 @pytest.mark.parametrize("modelled, step", [(np.zeros(5), 280e-12), (np.zeros(6), 0.0),
                                             (np.zeros(6), np.nan)])
 def test_model_error_refuses_bad_input(modelled, step):
     with pytest.raises(ValueError):
-        settle.model_error(np.zeros(6), modelled, step)
+        measure.model_error(np.zeros(6), modelled, step)
 
 
 def test_settle_plot_is_written(tmp_path):
