@@ -9,12 +9,17 @@
     Plant.at(divide, where="lock")   one of them ("lock", "low" or "high")
     Plant.curves            {divide: (band, vtunes in V, frequencies in Hz)} of the channel's band
     Plant.pump              {"vout": V, "up": A, "down": A, "leak": A} from the pump's DC sweeps
+    Plant.pulse_charge      charge per cycle at coincident edges beyond the pulse currents (C)
     Plant.swing             (low, high) of the adaptive buffer in V, as tuning.swing gives
     Plant.figures           plant figures for printing (name: number)
 
 Every part comes from the corner's netlists through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 The pump (bias, trim code 8, gain code GAIN, 300 uA) gives UP and DN from DC sweeps of its output,
-and the PFD's reset overlap from a short transient with coincident edges. The filter's
+and the PFD's reset overlap from a short transient with coincident edges. Beside that pair, two
+more PFDs and pumps run with div late and early by PULSE_S, all outputs held. The change of a
+cycle's charge with the offset gives the UP and DN currents that pulses deliver, which scale
+the DC sweeps, and the charge at coincident edges less their difference times the overlap is
+the charge that switching adds to each cycle. The filter's
 transimpedance comes from one .ac run of the loopfilter and adaptive cells loaded by the
 disabled oscillator's varactors, bypassed and engaged at every point's vtune, and is
 fitted to the component network of model.loop.Filter. Kvco is the slope of the channel's
@@ -55,6 +60,9 @@ AC_POINTS        = 40       # a decade
 FIT_TO_HZ        = 60e6     # the buffer's own poles lie above
 KIT_CELLS        = ["sg13g2_inv_4"]
 EDGE_S           = 40e-12
+HELD_V           = 0.6
+PULSE_S          = 150e-12    # div offset of the pulse pairs, about half the settle run's step
+PAIRS            = {"t": 0.0, "late": PULSE_S, "early": -PULSE_S}
 OVERLAP_STEP_S   = 2e-12
 
 
@@ -66,6 +74,7 @@ class Plant:
     pump: dict
     swing: tuple
     overlap_s: float
+    pulse_charge: float
     figures: dict = field(default_factory=dict)
 
     def at(self, divide, where="lock"):
@@ -140,32 +149,21 @@ def _bias(prefix, supply, loaded=("ib_buf", "ib_vco", "ib_cml", "ib_out")):
 
 # ------------------------------------------------------------------ pump and PFD
 def pump(here):
-    """UP and DN currents against the pump's output voltage, and the PFD's reset overlap."""
+    """UP and DN currents against the pump's output voltage, the PFD's reset overlap, and
+    the pulse currents and switching charge from the PFD and pump at three div offsets."""
     vdd = here["vdd"]
     folder = here["folder"]
     netlist = here["netlist"]
     period = 1 / REFERENCE_HZ
-    stop = 3 * period
+    stop = 8 * period
 
     body = ["* pump held by a source on its output, switches set statically",
             f"vdd vdd 0 {vdd}", *_bias("s", "vdd"),
             *_controls(vdd, {"en": 1, **_pump_codes(), "up": 1, "upb": 0, "dn": 0, "dnb": 1}, "s"),
             _instance("xspump", netlist, "cp", _pump_nets("s", "vdd", "sout")),
-            "vsout sout 0 0.6",
+            f"vsout sout 0 {HELD_V}",
             "",
-            "* PFD driving a second pump, ref and div edges together",
-            f"vddt vddt 0 {vdd}", *_bias("t", "vddt"),
-            *_controls(vdd, {"en": 1, **_pump_codes(), "rstb": 1}, "t"),
-            f"vref refsrc 0 pulse(0 {vdd} 1n {EDGE_S} {EDGE_S} {period / 2:.5e} {period:.5e})",
-            f"vdiv divsrc 0 pulse(0 {vdd} 1n {EDGE_S} {EDGE_S} {period / 2:.5e} {period:.5e})",
-            "rref refsrc refb 200", "rdiv divsrc divb 200",
-            "xrefinv tref refb vddt 0 sg13g2_inv_4", "xdivinv tdiv divb vddt 0 sg13g2_inv_4",
-            _instance("xtpfd", netlist, "pfd", {"vdd": "vddt", "vss": "0", "ref": "tref", "div": "tdiv",
-                                                 "rstb": "trstb", "up": "tup", "upb": "tupb",
-                                                 "dn": "tdn", "dnb": "tdnb"}),
-            _instance("xtpump", netlist, "cp", {**_pump_nets("t", "vddt", "tout"), "up": "tup", "upb": "tupb",
-                                                 "dn": "tdn", "dnb": "tdnb"}),
-            "vtout tout 0 0.6",
+            *_pulse_pairs(vdd, netlist, period),
             "",
             ".control",
             "set num_threads=1",
@@ -176,7 +174,7 @@ def pump(here):
         body += [f"alter vs{name} dc = {vdd * value}" for name, value in values.items()]
         body += [f"dc vsout 0.1 {vdd - 0.1:.3f} {SWEEP_STEP_V}", f"wrdata {folder / f'pump_{state}.dat'} i(vsout)"]
     body += [f"tran {OVERLAP_STEP_S} {stop:.5e} 0 {OVERLAP_STEP_S}",
-             f"wrdata {folder / 'overlap.dat'} v(tup) v(tdn)",
+             f"wrdata {folder / 'overlap.dat'} v(tup) v(tdn) " + " ".join(f"i(v{name}out)" for name in PAIRS),
              ".endc"]
     includes = ngspice.kit_cells(folder, netlist, KIT_CELLS)
     ngspice.run(folder, "pump", "\n".join(body), here["header"], netlist, includes)
@@ -185,8 +183,47 @@ def pump(here):
     _, down = read_wrdata(folder / "pump_down.dat", 1)
     _, off = read_wrdata(folder / "pump_off.dat", 1)
     sourced, sunk = up - off, off - down
-    t, v_up, v_dn = read_wrdata(folder / "overlap.dat", 2)
-    return {"vout": vout, "up": sourced, "down": sunk, "leak": -off}, overlap(t, v_up, v_dn, vdd, 2 * period)
+    t, v_up, v_dn, *into = read_wrdata(folder / "overlap.dat", 2 + len(PAIRS))
+    overlap_s = overlap(t, v_up, v_dn, vdd, 2 * period)
+    charges = dict(zip(PAIRS, (cycle_charge(t, current, period) for current in into)))
+    held_up = float(np.interp(HELD_V, vout, sourced))
+    held_down = float(np.interp(HELD_V, vout, sunk))
+    up_gain, down_gain, extra = pulse_transfer(charges, held_up, held_down, overlap_s)
+    pulses = {"up_gain": up_gain, "down_gain": down_gain, "charge": extra}
+    return {"vout": vout, "up": sourced, "down": sunk, "leak": -off}, overlap_s, pulses
+
+
+def _pulse_pairs(vdd, netlist, period):
+    """A PFD and pump for each div offset in PAIRS, output held, sharing ref and div sources."""
+    lines = [f"vref refsrc 0 pulse(0 {vdd} 1n {EDGE_S} {EDGE_S} {period / 2:.5e} {period:.5e})"]
+    for name, late in PAIRS.items():
+        lines += ["", f"* div {late * 1e12:+.0f} ps from ref",
+                  f"vdd{name} vdd{name} 0 {vdd}", *_bias(name, f"vdd{name}"),
+                  *_controls(vdd, {"en": 1, **_pump_codes(), "rstb": 1}, name),
+                  f"v{name}div {name}divsrc 0 pulse(0 {vdd} {1e-9 + late:.5e} {EDGE_S} {EDGE_S} "
+                  f"{period / 2:.5e} {period:.5e})",
+                  f"r{name}ref refsrc {name}refb 200", f"r{name}div {name}divsrc {name}divb 200",
+                  f"x{name}refinv {name}ref {name}refb vdd{name} 0 sg13g2_inv_4",
+                  f"x{name}divinv {name}div {name}divb vdd{name} 0 sg13g2_inv_4",
+                  _instance(f"x{name}pfd", netlist, "pfd",
+                            {"vdd": f"vdd{name}", "vss": "0", "ref": f"{name}ref", "div": f"{name}div",
+                             "rstb": f"{name}rstb", "up": f"{name}up", "upb": f"{name}upb",
+                             "dn": f"{name}dn", "dnb": f"{name}dnb"}),
+                  _instance(f"x{name}pump", netlist, "cp",
+                            {**_pump_nets(name, f"vdd{name}", f"{name}out"), "up": f"{name}up",
+                             "upb": f"{name}upb", "dn": f"{name}dn", "dnb": f"{name}dnb"}),
+                  f"v{name}out {name}out 0 {HELD_V}"]
+    return lines
+
+
+def pulse_transfer(charges, held_up, held_down, overlap_s):
+    """Pulse currents as shares of the DC ones and the charge that switching adds to a cycle,
+    from the charge of a cycle at coincident edges and with div late and early by PULSE_S."""
+    up = (charges["late"] - charges["t"]) / PULSE_S
+    down = (charges["t"] - charges["early"]) / PULSE_S
+    if up <= 0 or down <= 0:
+        raise SimulationError(f"the pulse pairs give {up * 1e6:.0f} uA up and {down * 1e6:.0f} uA down")
+    return up / held_up, down / held_down, charges["t"] - (up - down) * overlap_s
 
 
 def overlap(t, up, down, vdd, after):
@@ -203,6 +240,17 @@ def overlap(t, up, down, vdd, after):
     if end <= start:
         raise SimulationError("UP and DN pulses do not overlap")
     return float(end - start)
+
+
+def cycle_charge(t, current, period):
+    """Charge into the held output over the last whole reference cycle of the run, which
+    starts half a period before a reference edge so it holds one whole pulse pair."""
+    start = 1e-9 + period * np.floor((t[-1] - 1e-9 - period / 2) / period) - period / 2
+    if start < 1e-9 + period:
+        raise SimulationError("the transient holds no whole cycle after the first")
+    inside = (t >= start) & (t <= start + period)
+    grid = np.concatenate(([start], t[inside], [start + period]))
+    return float(np.trapezoid(np.interp(grid, t, current), grid))
 
 
 # ------------------------------------------------------------------ filter
@@ -364,7 +412,8 @@ def measure(here, divides=DIVIDES):
     labels = [(divide, where) for divide in divides for where in ("lock", "low", "high")]
     vtunes = [windows[divide][where][0] for divide, where in labels]
 
-    charge, overlap_s = pump(here)
+    charge, overlap_s, pulses = pump(here)
+    pulse_charge = pulses["charge"]
     if np.min(charge["up"]) <= 0 or np.min(charge["down"]) <= 0:
         raise SimulationError("a pump source gives no current somewhere in its sweep")
     responses = filter_ac(here, vtunes)
@@ -375,15 +424,15 @@ def measure(here, divides=DIVIDES):
         part, misfit = fit_filter(response)
         part.buffer_offset = response["offset"]
         worst_fit = max(worst_fit, misfit)
-        up = float(np.interp(vtune, charge["vout"], charge["up"]))
-        down = float(np.interp(vtune, charge["vout"], charge["down"]))
+        up = pulses["up_gain"] * float(np.interp(vtune, charge["vout"], charge["up"]))
+        down = pulses["down_gain"] * float(np.interp(vtune, charge["vout"], charge["down"]))
         if min(up, down) < PUMP_FLOOR_A:
             raise SimulationError(f"N{divide} {where}: the pump gives {up * 1e6:.0f} and {down * 1e6:.0f} uA")
         kvco = windows[divide][where][1]
         if kvco <= 0:
             raise SimulationError(f"N{divide} {where}: the band's slope is not positive at {vtune:.3f} V")
         loops.append(Loop(icp_up=up, icp_dn=down, kvco=kvco, divide=divide, vtune=vtune, filter=part,
-                          reference_hz=REFERENCE_HZ, overlap_s=overlap_s,
+                          reference_hz=REFERENCE_HZ, overlap_s=overlap_s, pulse_charge=pulse_charge,
                           frequency=response["frequency"], z_bypassed=response["z_bypassed"],
                           z_engaged=response["z_engaged"], label=f"N{divide} {where}",
                           extra={"band": curves[divide][0], "reached": windows[divide][where][2]}))
@@ -400,6 +449,9 @@ def measure(here, divides=DIVIDES):
         "icp_ua":            first.icp * 1e6,
         "icp_mismatch_pct":  100 * (first.icp_up - first.icp_dn) / first.icp,
         "overlap_ps":        overlap_s * 1e12,
+        "pulse_charge_fc":   pulse_charge * 1e15,
+        "pulse_gain_up":     pulses["up_gain"],
+        "pulse_gain_down":   pulses["down_gain"],
         "kvco_mhz_per_v":    first.kvco / 1e6,
         "kvco_ratio":        max(kvcos) / min(kvcos),
         "gain_spread":       max(products) / min(products),
@@ -415,4 +467,4 @@ def measure(here, divides=DIVIDES):
     for loop in lock:
         figures[f"vtune_n{loop.divide}_v"] = loop.vtune
         figures[f"band_n{loop.divide}"] = loop.extra["band"]
-    return Plant(loops, curves, charge, swing, overlap_s, figures)
+    return Plant(loops, curves, charge, swing, overlap_s, pulse_charge, figures)

@@ -273,7 +273,9 @@ loads.
   lock, is stepped by 280 ps, runs bypassed, and a source standing in for
   LCK raises engage at cycle 100. It runs 200 cycles and compares the model
   cycle by cycle.
-* ``model`` measures the pump current, the PFD's reset overlap, the filter's
+* ``model`` measures the pump current, the PFD's reset overlap, the pump's
+  pulse currents and switching charge (PFD and pump with div coincident with
+  ref and 150 ps either side, output held), the filter's
   transimpedance in both modes (one .ac run with the varactor load), Kvco at
   both channels' lock points and at the ends of the lock window, and the
   noise of every source, then runs the model. Its rows are taken at the
@@ -314,8 +316,9 @@ decks and the model. Each open item of the specification is listed in
 * The counter's first div edge comes 1.0 to 1.1 ns after its release, so
   after a wake div leads the reference by about 0.8 of a period, and most of
   the relock time goes to pulling that in (``relock`` bench).
-* The model and the transistors differ by more than 20% of the step in the
-  settle run at some corners (``settle`` bench, model_error_pct).
+* At slow the transistors settle 21 ps late in the settle run and the model
+  6 ps late (``settle`` bench), which the model's pump, measured with its
+  output held, does not explain.
 * The varactors leave second-harmonic ripple on vtune while the tank runs,
   so the lock voltage in the loop differs from a bench that holds vtune
   through a source.

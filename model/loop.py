@@ -7,8 +7,10 @@
         from the pump output to vtune, rational(engaged) its numerator and denominator
         in s (highest power first)
     Loop(icp_up, icp_dn, kvco, divide, vtune, filter, reference_hz=192e6,
-         overlap_s=200e-12, frequency=None, z_bypassed=None, z_engaged=None, label="")
-        one operating point: pump currents in A, Kvco in Hz/V, the lock voltage, and
+         overlap_s=200e-12, pulse_charge=0.0, frequency=None, z_bypassed=None,
+         z_engaged=None, label="")
+        one operating point: pump currents in A, Kvco in Hz/V, the lock voltage, the
+        charge that switching adds to every PFD cycle (C, into the filter), and
         the measured .ac transimpedance (complex ohm against frequency in Hz); without
         it the filter's component values are used
     open_loop(loop, f, engaged=True, gain=1.0)     G(f), complex
@@ -85,6 +87,7 @@ class Loop:
     filter: Filter
     reference_hz: float = 192e6
     overlap_s: float = 200e-12
+    pulse_charge: float = 0.0
     frequency: np.ndarray | None = None
     z_bypassed: np.ndarray | None = None
     z_engaged: np.ndarray | None = None

@@ -18,7 +18,8 @@ throughout), sharing the varactors' charge with C4 as the switches do. phase_ste
 delays the first div edge by that many seconds beyond the loop's static offset, and
 frequency_step moves the oscillator off N times the reference at the lock voltage (Hz).
 The PFD is tri-state: both sources stay on for loop.overlap_s after the later edge,
-UP delivers loop.icp_up and DN loop.icp_dn.
+UP delivers loop.icp_up and DN loop.icp_dn. The pump's switching charge
+(loop.pulse_charge) lands on the pump node at the end of every pulse pair.
 """
 
 from dataclasses import dataclass
@@ -117,10 +118,11 @@ def _phi2(x):
 # ------------------------------------------------------------------ static offset
 def static_offset(loop):
     """div edge minus reference edge at which the charge of a cycle sums to zero (s)."""
-    up, down, overlap = loop.icp_up, loop.icp_dn, loop.overlap_s
-    if down >= up:
-        return overlap * (down - up) / up
-    return -overlap * (up - down) / down
+    up, down = loop.icp_up, loop.icp_dn
+    excess = (up - down) * loop.overlap_s + loop.pulse_charge
+    if excess <= 0:
+        return -excess / up
+    return -excess / down
 
 
 # ------------------------------------------------------------------ simulation
@@ -174,6 +176,8 @@ def simulate(loop, cycles, phase_step=0.0, frequency_step=0.0, engage_cycle=None
         if reset_at is not None and t >= reset_at:
             up = down = False
             reset_at = None
+            if pumping:
+                x[1] += loop.pulse_charge / loop.filter.c2
         if t >= ref_index * period:
             if engage_cycle is not None and ref_index == engage_cycle and not engaged:
                 x = _engage(loop, x)

@@ -114,6 +114,15 @@ def test_settles_to_the_static_offset_of_the_mismatch():
     assert errors[-1] == pytest.approx(-21.05e-12, abs=0.2e-12)
 
 
+def test_switching_charge_moves_the_static_offset():
+    # 400 uA both ways, 200 ps overlap, 8 fC taken out every cycle: UP runs 20 ps longer
+    loop = plan_loop(overlap_s=200e-12, pulse_charge=-8e-15)
+
+    assert timing.static_offset(loop) == pytest.approx(20e-12, abs=0.01e-12)
+    errors = timing.simulate(loop, 400, phase_step=50e-12)
+    assert errors[-1] == pytest.approx(20e-12, abs=0.2e-12)
+
+
 def test_engage_in_lock_carries_the_capacitors_across():
     loop = plan_loop()
 
@@ -196,6 +205,36 @@ def test_overlap_of_two_pulses():
     down = np.where((t > 6.05e-9) & (t < 6.25e-9), 1.2, 0.0)
 
     assert plant.overlap(t, up, down, 1.2, 5e-9) == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_cycle_charge_takes_the_last_whole_cycle():
+    period = 1 / REFERENCE_HZ
+    t = np.linspace(0, 1e-9 + 4 * period, 40001)
+    current = np.zeros_like(t)
+    for k, amps in enumerate((1e-3, 2e-3, 3e-3, 4e-3)):
+        current[(t > 1e-9 + k * period) & (t < 1e-9 + k * period + 100e-12)] = amps
+
+    assert plant.cycle_charge(t, current, period) * 1e15 == pytest.approx(400, rel=2e-3)
+
+
+def test_pulse_transfer_recovers_currents_and_switching_charge():
+    # pulses deliver 90% of 300 uA up and 95% of 320 uA down, 250 ps overlap, 4 fC lost a cycle
+    up, down, overlap_s, lost = 0.9 * 300e-6, 0.95 * 320e-6, 250e-12, -4e-15
+    at_zero = (up - down) * overlap_s + lost
+    charges = {"t": at_zero, "late": at_zero + up * plant.PULSE_S, "early": at_zero - down * plant.PULSE_S}
+
+    up_gain, down_gain, extra = plant.pulse_transfer(charges, 300e-6, 320e-6, overlap_s)
+
+    assert up_gain == pytest.approx(0.9, rel=1e-9)
+    assert down_gain == pytest.approx(0.95, rel=1e-9)
+    assert extra == pytest.approx(lost, abs=1e-20)
+
+
+def test_pulse_transfer_with_a_dead_source_fails():
+    charges = {"t": 0.0, "late": 0.0, "early": -50e-15}
+
+    with pytest.raises(SimulationError):
+        plant.pulse_transfer(charges, 300e-6, 300e-6, 250e-12)
 
 
 def test_overlap_without_a_pulse_fails():

@@ -50,7 +50,7 @@ run shared the machine for its first 50 minutes. The check decks run with
 | Phase error of the pump-off control after ten cycles (ps) | 91.1 | 80.9 | 86.4 | | `cycles`, schematic |
 | Phase error over the last 20 of 200 cycles, settle run (ps) | 10.1 | 21.3 | 3.4 | at most 50 | `settle`, schematic, behavioural oscillator |
 | Phase step at the start of the settle run (ps) | 272.0 | 268.7 | 273.2 | at least 250 | `settle`, schematic, behavioural oscillator |
-| Model against the settle run (% of the step) | 8.6 | 25.2 | 17.3 | at most 20, unmet at slow | `settle`, model against schematic |
+| Model against the settle run (% of the step) | 6.4 | 18.7 | 17.6 | at most 20 | `settle`, model against schematic |
 | Phase hit at the switch to engaged (ps) | -0.85 | -1.63 | 1.97 | | `settle`, schematic |
 | Phase margin, engaged, worst of both channels and window ends (deg) | 56.0 | 50.3 | 56.8 | at least 45 | `model`, model |
 | Bandwidth, engaged, point nearest a limit (MHz) | 1.48 | 2.58 | 1.31 | 1.2 to 3.2 | `model`, model |
@@ -67,8 +67,11 @@ run shared the machine for its first 50 minutes. The check decks run with
 The hold, standby and filter figures are from block runs that gate no row
 (`signoff sim` of those decks, and `make filter-ac`). Phase noise by source
 and the buffer's in-band cost are in the datasheet, section 5. The model
-misses the settle run by 25% of the step at slow, which
-`doc/attempts/model_corners_1.rst` and `model_corners_2.rst` describe.
+met the settle run within 20% of the step at every corner only once it took
+the pump's pulse currents and switching charge from pulse pairs, as
+`doc/attempts/model_corners_1.rst` to `model_corners_3.rst` describe; those
+three figures come from `signoff sim signoff/solaf.toml settle --corner C`
+runs of the schematic, not from the CI run.
 
 The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
 PFD held in reset, is stepped by about 280 ps when the PFD is released, and
