@@ -64,7 +64,7 @@ Cell          Transistors  Operating    Standby     Operating current from
 ============  ===========  ===========  ==========  ======================================
 bias          12           0.12 mA      122 uA      bias runs of the pump check
 pfd           102          0.06 mA      3.1 uA      ``benches/cp_check.spice`` (70 uW)
-cp            84           0.66 mA      593 uA      ``benches/cp_check.spice``
+cp            102          0.65 mA      569 uA      ``benches/cp_check.spice``
 sampler       23           0.03 mA      20 uA       ``benches/pfdcp_check.spice``
 loopfilter    28           20 uA        3.1 uA      ``benches/filter_ac.spice`` (preset)
 adaptive      33           0.28 mA      0.00 uA     ``benches/filter_ac.spice``
@@ -74,11 +74,11 @@ counter       79           0.11 mA      20 uA       ``benches/divider_check.spic
 outbuf        14           4.3 mA       0.29 uA     ``outbuf_mirror`` deck
 ============  ===========  ===========  ==========  ======================================
 
-The IP holds 450 transistors in all, the leaves above and two kit inverters
+The IP holds 468 transistors in all, the leaves above and two kit inverters
 in ``solaf_top`` that make holdb and engageb. Kit cells of the PFD, pump and
-sampler are counted by their transistors. The whole IP draws 792 uA in
+sampler are counted by their transistors. The whole IP draws 768 uA in
 standby. The bias cell stays on, and its figure includes the reference
-currents that it sources into the other blocks. The pump draws 593 uA of
+currents that it sources into the other blocks. The pump draws 569 uA of
 it, because its sources keep running into the dump node while en is low, so
 that the pump reaches full current within about 2 ns of en rising.
 
@@ -309,10 +309,13 @@ decks and the model. Each open item of the specification is listed in
 * The PFD's reset overlap is 210 ps at tt, 298 ps at slow and 157 ps at fast
   (``make check-cp_check``), above the 250 ps planned at slow, because an
   overlap set by gate delays spreads by 1.9 over the corners.
-* The DN switches are both open for 6 to 12 ps a cycle, and DN reaches 1% of
-  its final current 3.8 to 4.9 ns after en rises (UP in 1.8 to 2.2 ns).
-* The pump draws 0.59 mA while disabled, because its sources run into the
-  dump node.
+* The pump draws 0.57 to 0.58 mA while disabled, because its sources run
+  into the dump node.
+* While a long UP-only or DN-only pulse lasts, the pump's dump amplifiers
+  draw up to about 0.6 mA more through their boost tails. Below about
+  0.45 V on out the NMOS boost can't act, and near 0.9 V at slow the PMOS
+  boost has little headroom, so the dump node follows out less closely at
+  the ends of the lock window (scratch runs of the pump check only).
 * The counter's first div edge comes 1.0 to 1.1 ns after its release, so
   after a wake div leads the reference by about 0.8 of a period, and most of
   the relock time goes to pulling that in (``relock`` bench).

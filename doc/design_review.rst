@@ -186,14 +186,18 @@ and the run or test that shows it. Figures are from schematic runs.
        currents took about 105 ns to settle after cp_en rose, and the
        cycles run measured that start-up kick.
      - The bias stays on while the pump is disabled, and en steers both
-       sources to the dump node. Every transistor bench enables the pump
-       with the PFD held in reset before the step, and the cycles bench
-       takes its correction against a control run whose pump stays off.
-     - ``make check-cp_check CORNER=tt|slow|fast``: UP within 1% in 1.86,
-       2.22 and 1.79 ns (tt, slow, fast), DN within 2% in 0.4 to 1.5 ns but
-       within 1% only after 3.8 to 4.9 ns. The ``cycles`` bench with its
-       control run, and ``tests/test_drivers.py`` (overshoot and wrong-sign
-       cases).
+       sources to the dump node. While exactly one source is steered to
+       out, boost tails of about 0.3 mA are switched into both dump
+       amplifiers so that the dump node stays near out, and the amplifiers'
+       standing tails hang on copies of pbias and nbias filtered through
+       100 kOhm. Every transistor bench enables the pump with the PFD held
+       in reset before the step, and the cycles bench takes its correction
+       against a control run whose pump stays off.
+     - ``make check-cp_check CORNER=tt|slow|fast``: UP within 1% in 1.61,
+       1.82 and 1.55 ns and DN in 1.53, 1.14 and 1.54 ns (tt, slow, fast),
+       checked out to 12 ns, with at most 0.4% of drift from 6 to 12 ns.
+       The ``cycles`` bench with its control run, and
+       ``tests/test_drivers.py`` (overshoot and wrong-sign cases).
    * - T2
      - The oscillator was voltage-limited with its tail in triode, and
        thin-oxide devices saw up to 1.59 V.
@@ -215,10 +219,13 @@ and the run or test that shows it. Figures are from schematic runs.
      - The UP and DN drivers differed by one stage, leaving both switches
        of a pair open for 36 to 47 ps at every turn-off.
      - The pump drives all four switch gates through equal three-stage
-       paths, and the PFD hands each pair over one stage apart.
-     - ``make check-cp_check``: the UP switches are never both open. The DN
-       switches are still both open for 6 to 12 ps a cycle, so T4 is only
-       partly closed (datasheet, section 6).
+       paths, and the PFD hands each pair over one stage apart. The last
+       stages of the dump gates are skewed (UP pull-up 6.3 um, DN pull-down
+       1.2 um), so each dump switch opens after its out switch has closed
+       and closes before it opens.
+     - ``make check-cp_check``: the switches of a pair overlap by 20.0,
+       34.0 and 11.5 ps on the UP side and 4.5, 15.7 and 5.2 ps on the DN
+       side (tt, slow, fast), and are never both open.
    * - T5
      - The hold switch's PMOS junction leaked 0.5 nA at 105 C, so C1 would
        drift about 90 mV in 10 ms of standby.

@@ -245,6 +245,33 @@ schematic runs at the corner named.
    so the planned 150 to 250 ps cannot hold at every corner. The pump's
    check deck measures 157 to 298 ps.
 
+6.16 DN current sagging after enable
+   With one source steered to out, the other ran into the dump node alone,
+   and the 32 uA dump amplifiers let the node reach a rail in about 5 ns.
+   The idle UP array and its cascode left saturation, their gate charge
+   lifted pbias by about 20 mV, and the DN reference carried that to nbias,
+   so DN sagged 12 to 16% for tens of ns. Boost tails now switch into both
+   dump amplifiers while exactly one source is steered to out, and the
+   standing tails hang on filtered copies of the bias. A filter between
+   pbias and the DN reference also worked but put a resistor's noise in the
+   loop band, and boost tails switched on UP or DN alone moved the charge
+   at coincident edges to -7 fC.
+
+6.17 DN switches both open at a hand-over
+   The PFD hands dn and dnb over at the same moment, and the DN out and
+   dump gates had drivers of equal strength, so their crossings came 0 to
+   5 ps apart and both switches were open for 6 to 11 ps. The dump gates'
+   last stages are now skewed, and the UP pull-up was trimmed so that the
+   charge lost at the UP and DN edges stays balanced.
+
+6.18 Switch timing run from an arbitrary PFD state
+   The check deck's PFD flops took their state from the operating point,
+   and one driver variant started with an extra DN edge, so the timing
+   measures read the wrong pulse. rstb now holds the PFD in reset for the
+   first 0.5 ns. Summing a sampled both-open product also missed windows
+   shorter than a time step, so the crossings are interpolated at each
+   edge.
+
 7. Whole loop
 =============
 

@@ -22,11 +22,12 @@ C {ipin.sym} -200 -1300 0 0 {name=p11 lab=trim1}
 C {ipin.sym} -200 -1270 0 0 {name=p12 lab=trim0}
 C {ipin.sym} -200 -1240 0 0 {name=p13 lab=gain1}
 C {ipin.sym} -200 -1210 0 0 {name=p14 lab=gain0}
-C {iopin.sym} 3500 -300 0 0 {name=p15 lab=out}
+C {iopin.sym} 4300 -300 0 0 {name=p15 lab=out}
 T {switch drivers} 100 -1650 0 0 0.4 0.4 {}
-T {Each gate is driven through the same three stages. The PFD hands over each pair one stage apart,
-so that the dump switch of a source closes before its out switch opens and opens after it closes.
-en low steers both sources to dump, so the bias stays on and the pump is ready as en rises.} 100 -1780 0 0 0.25 0.25 {}
+T {Each gate is driven through the same three stages. The PFD hands each pair over at once, and the
+dump-gate drivers are skewed so that a dump switch opens after its out switch closes and closes before
+it opens (make before break on both edges). en low steers both sources to dump, so the bias stays on
+and the pump is ready as en rises.} 100 -1800 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -1550 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -1550 2 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 -1550 0 0 {name=l2 sig_type=std_logic lab=enb}
@@ -36,15 +37,29 @@ C {lab_pin.sym} 240 -1380 2 0 {name=l4 sig_type=std_logic lab=enb}
 N 360 -1400 460 -1400 {lab=upoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1400 660 -1400 {lab=upoffb}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 700 -1400 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 -1400 0 0 {name=l5 sig_type=std_logic lab=gup}
-T {UP dump gate} 760 -1430 0 0 0.25 0.25 {}
+C {lab_pin.sym} 600 -1400 0 0 {name=l232 sig_type=std_logic lab=upoffb}
+N 660 -1400 680 -1400 {lab=upoffb}
+N 680 -1430 680 -1400 {lab=upoffb}
+N 680 -1400 680 -1370 {lab=upoffb}
+N 680 -1430 700 -1430 {lab=upoffb}
+N 680 -1370 700 -1370 {lab=upoffb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=6.3u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -1460 0 0 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -1430 0 0 {name=l234 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -1370 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 -1340 0 0 {name=l236 sig_type=std_logic lab=vss}
+N 740 -1400 780 -1400 {lab=gup}
+C {lab_pin.sym} 780 -1400 0 0 {name=l5 sig_type=std_logic lab=gup}
+T {UP dump gate. inv_8 pull-down, pull-up cut to 6.3u so the dump switch opens late
+and the charge UP loses at its edges balances DN's over the corners} 800 -1460 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
 N 360 -1250 460 -1250 {lab=upon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1250 660 -1250 {lab=uponb}
+C {lab_pin.sym} 600 -1250 0 0 {name=l242 sig_type=std_logic lab=uponb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 700 -1250 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 -1250 0 0 {name=l8 sig_type=std_logic lab=gupb}
 T {UP out gate, low while UP} 760 -1280 0 0 0.25 0.25 {}
@@ -54,6 +69,7 @@ C {lab_pin.sym} 240 -1030 2 0 {name=l10 sig_type=std_logic lab=enb}
 N 360 -1050 460 -1050 {lab=dnon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1050 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1050 660 -1050 {lab=dnonb}
+C {lab_pin.sym} 600 -1050 0 0 {name=l243 sig_type=std_logic lab=dnonb}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 -1050 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 -1050 0 0 {name=l11 sig_type=std_logic lab=gdn}
 T {DN out gate, high while DN} 760 -1080 0 0 0.25 0.25 {}
@@ -63,9 +79,22 @@ C {lab_pin.sym} 240 -880 2 0 {name=l13 sig_type=std_logic lab=en}
 N 360 -900 460 -900 {lab=dnoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -900 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -900 660 -900 {lab=dnoffb}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 -900 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 -900 0 0 {name=l14 sig_type=std_logic lab=gdnb}
-T {DN dump gate} 760 -930 0 0 0.25 0.25 {}
+C {lab_pin.sym} 600 -900 0 0 {name=l237 sig_type=std_logic lab=dnoffb}
+N 660 -900 680 -900 {lab=dnoffb}
+N 680 -930 680 -900 {lab=dnoffb}
+N 680 -900 680 -870 {lab=dnoffb}
+N 680 -930 700 -930 {lab=dnoffb}
+N 680 -870 700 -870 {lab=dnoffb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -960 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -930 0 0 {name=l239 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -870 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 -840 0 0 {name=l241 sig_type=std_logic lab=vss}
+N 740 -900 780 -900 {lab=gdnb}
+C {lab_pin.sym} 780 -900 0 0 {name=l14 sig_type=std_logic lab=gdnb}
+T {DN dump gate. inv_4 pull-up, 1.2u pull-down, so the dump switch opens
+after the out switch has closed at every corner} 800 -960 0 0 0.25 0.25 {}
 T {reference and gain} 0 150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l15 sig_type=std_logic lab=ib}
@@ -314,67 +343,143 @@ C {lab_pin.sym} 2120 80 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {DN source, 49 unit fingers of 4u/1u. UP at code 8 runs 2 % above DN at mid-rail to offset
 the charge that UP loses into dump while both its switches are closed at each edge.} 1900 120 0 0 0.25 0.25 {}
 T {dump amplifier} 3000 -1100 0 0 0.4 0.4 {}
-T {Two unity-gain OTAs of opposite input type drive dump together, so one of them follows out over the lock range.} 3000 -1150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -950 0 0 {name=M47 l=1u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Two unity-gain OTAs of opposite input type drive dump together, so one of them follows out over the lock range.
+While exactly one source is steered to out, the boost tails add about 0.3 mA to each OTA so that dump stays
+near out, and the idle source keeps its cascode and does not kick the mirror gates.} 3000 -1180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -950 0 0 {name=M47 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -980 0 0 {name=l138 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3080 -950 2 0 {name=l139 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3080 -950 2 0 {name=l139 sig_type=std_logic lab=pbota}
 C {lab_pin.sym} 3120 -950 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3120 -920 0 0 {name=l141 sig_type=std_logic lab=ptail}
-T {4 UP fingers, 32 uA tail} 3150 -980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -800 0 0 {name=M48 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 UP fingers, 16 uA tail} 3150 -980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -800 0 0 {name=M48 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 0 {name=l142 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 3080 -800 2 0 {name=l143 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3120 -800 0 0 {name=l144 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3120 -770 0 0 {name=l145 sig_type=std_logic lab=pd1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -800 0 1 {name=M49 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -800 0 1 {name=M49 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -830 2 0 {name=l146 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 3320 -800 0 0 {name=l147 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3280 -800 2 0 {name=l148 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3280 -770 2 0 {name=l149 sig_type=std_logic lab=dump}
-T {PMOS pair, lower range} 3350 -830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -650 0 0 {name=M50 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS pair, lower range. Wide, so the boosted tail still
+leaves the tail node headroom} 3350 -830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -650 0 0 {name=M50 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -680 0 0 {name=l150 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 3080 -650 2 0 {name=l151 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 3120 -650 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -620 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -650 0 1 {name=M51 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -650 0 1 {name=M51 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3280 -680 2 0 {name=l154 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3320 -650 0 0 {name=l155 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 3280 -650 2 0 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 -620 2 0 {name=l157 sig_type=std_logic lab=vss}
-T {mirror load} 3350 -680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -450 0 0 {name=M45 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, sized for the boosted tail} 3350 -680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -450 0 0 {name=M45 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -480 0 0 {name=l158 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3080 -450 2 0 {name=l159 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 3120 -450 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3120 -420 0 0 {name=l161 sig_type=std_logic lab=nd1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -450 0 1 {name=M46 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -450 0 1 {name=M46 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -480 2 0 {name=l162 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3320 -450 0 0 {name=l163 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 3280 -450 2 0 {name=l164 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3280 -420 2 0 {name=l165 sig_type=std_logic lab=dump}
-T {mirror load} 3350 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M43 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, sized for the boosted tail} 3350 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=M43 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -330 0 0 {name=l166 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 3080 -300 2 0 {name=l167 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3120 -300 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -270 0 0 {name=l169 sig_type=std_logic lab=ntail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 1 {name=M44 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 1 {name=M44 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3280 -330 2 0 {name=l170 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3320 -300 0 0 {name=l171 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3280 -300 2 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 -270 2 0 {name=l173 sig_type=std_logic lab=ntail}
-T {NMOS pair, upper range} 3350 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -150 0 0 {name=M42 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, upper range. Wide for the boosted tail, as above} 3350 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -150 0 0 {name=M42 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -180 0 0 {name=l174 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 3080 -150 2 0 {name=l175 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3080 -150 2 0 {name=l175 sig_type=std_logic lab=nbota}
 C {lab_pin.sym} 3120 -150 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -120 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {4 DN fingers, 32 uA tail} 3150 -120 0 0 0.25 0.25 {}
+T {2 DN fingers, 16 uA tail} 3150 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3400 -150 0 0 {name=C1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -180 0 0 {name=l178 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3400 -120 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {2 pF holds dump through UP-only or DN-only pulses} 3300 -60 0 0 0.25 0.25 {}
+T {dump boost} 3600 -1680 0 0 0.4 0.4 {}
+T {The select is taken from the dump gates, which are off the PFD-to-out path} 3600 -1720 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1600 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=gup}
+N 3740 -1600 3820 -1600 {lab=bupb}
+C {lab_pin.sym} 3780 -1600 0 0 {name=l247 sig_type=std_logic lab=bupb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1600 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3900 -1600 0 0 {name=l245 sig_type=std_logic lab=bup}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1480 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3660 -1480 2 0 {name=l248 sig_type=std_logic lab=gdnb}
+N 3740 -1480 3820 -1480 {lab=bdn}
+C {lab_pin.sym} 3780 -1480 0 0 {name=l249 sig_type=std_logic lab=bdn}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1480 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3900 -1480 0 0 {name=l251 sig_type=std_logic lab=bdnb}
+C {sg13g2_pr/rhigh.sym} 3600 -1200 0 0 {name=R1 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -1230 0 0 {name=l252 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3600 -1170 0 0 {name=l253 sig_type=std_logic lab=pbota}
+C {sg13g2_pr/rhigh.sym} 3800 -1200 0 0 {name=R2 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 -1230 0 0 {name=l254 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3800 -1170 0 0 {name=l255 sig_type=std_logic lab=nbota}
+T {100 k each. The tails hang on these filtered copies of pbias and nbias, so the swing of
+ptail and ntail does not reach the mirror gates of the sources} 3850 -1230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -950 0 0 {name=M60 l=0.5u w=256u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -980 0 0 {name=l256 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3680 -950 2 0 {name=l257 sig_type=std_logic lab=pbota}
+C {lab_pin.sym} 3720 -950 0 0 {name=l258 sig_type=std_logic lab=vdd}
+T {UP boost tail, about 0.3 mA. Short, as its accuracy does not matter} 3750 -990 0 0 0.25 0.25 {}
+N 3720 -920 3720 -900 {lab=pgate}
+N 3720 -900 3720 -880 {lab=pgate}
+N 3720 -900 3870 -900 {lab=pgate}
+N 3870 -900 3870 -880 {lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -850 0 0 {name=M61 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -850 2 0 {name=l259 sig_type=std_logic lab=bdn}
+C {lab_pin.sym} 3720 -850 0 0 {name=l260 sig_type=std_logic lab=vdd}
+N 3720 -820 3720 -780 {lab=pxa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -750 0 0 {name=M62 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -750 2 0 {name=l261 sig_type=std_logic lab=bupb}
+C {lab_pin.sym} 3720 -750 0 0 {name=l262 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 -720 0 0 {name=l263 sig_type=std_logic lab=ptail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3850 -850 0 0 {name=M63 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3830 -850 2 0 {name=l264 sig_type=std_logic lab=bup}
+C {lab_pin.sym} 3870 -850 0 0 {name=l265 sig_type=std_logic lab=vdd}
+N 3870 -820 3870 -780 {lab=pxb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3850 -750 0 0 {name=M64 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3830 -750 2 0 {name=l266 sig_type=std_logic lab=bdnb}
+C {lab_pin.sym} 3870 -750 0 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3870 -720 0 0 {name=l268 sig_type=std_logic lab=ptail}
+T {on while UP alone (left) or DN alone (right) is on} 3900 -790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -350 0 0 {name=M66 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -380 0 0 {name=l269 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 3680 -350 2 0 {name=l270 sig_type=std_logic lab=bup}
+C {lab_pin.sym} 3720 -350 0 0 {name=l271 sig_type=std_logic lab=vss}
+N 3720 -320 3720 -280 {lab=nxa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -250 0 0 {name=M67 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -250 2 0 {name=l272 sig_type=std_logic lab=bdnb}
+C {lab_pin.sym} 3720 -250 0 0 {name=l273 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3850 -350 0 0 {name=M68 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3870 -380 0 0 {name=l274 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 3830 -350 2 0 {name=l275 sig_type=std_logic lab=bdn}
+C {lab_pin.sym} 3870 -350 0 0 {name=l276 sig_type=std_logic lab=vss}
+N 3870 -320 3870 -280 {lab=nxb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3850 -250 0 0 {name=M69 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3830 -250 2 0 {name=l277 sig_type=std_logic lab=bupb}
+C {lab_pin.sym} 3870 -250 0 0 {name=l278 sig_type=std_logic lab=vss}
+N 3720 -220 3720 -200 {lab=ngate}
+N 3720 -200 3720 -180 {lab=ngate}
+N 3720 -200 3870 -200 {lab=ngate}
+N 3870 -200 3870 -220 {lab=ngate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -150 0 0 {name=M65 l=0.5u w=128u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -150 2 0 {name=l279 sig_type=std_logic lab=nbota}
+C {lab_pin.sym} 3720 -150 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 -120 0 0 {name=l281 sig_type=std_logic lab=vss}
+T {DN boost tail, about 0.3 mA} 3750 -110 0 0 0.25 0.25 {}
 T {bias decoupling} 1000 550 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 700 0 0 {name=C8 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 0 {name=l180 sig_type=std_logic lab=vdd}

@@ -61,11 +61,14 @@ run shared the machine for its first 50 minutes. The check decks run with
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
 | C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic |
 | Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic |
-| Standby supply current (uA) | 792 | | | | `standby`, schematic |
+| Standby supply current (uA) | 768 | | | | `standby`, schematic |
+| Pump enable, UP / DN within 1% of their current (ns) | 1.61 / 1.53 | 1.82 / 1.14 | 1.55 / 1.54 | planned at most 2 | `make check-cp_check`, schematic |
+| Pump switches of a pair both open, UP / DN (ps, negative is overlap) | -20.0 / -4.5 | -34.0 / -15.7 | -11.5 / -5.2 | at most 0 | `make check-cp_check`, schematic |
+| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain codes 0 and 1 (%) | 3.96 | 6.12 | 3.59 | at most 8 | `make check-cp_check`, schematic |
 | Zero, second pole and third pole of the filter | 418 kHz, 6.93 MHz, 30.2 MHz | | | | `make filter-ac`, schematic |
 
-The hold, standby and filter figures are from block runs that gate no row
-(`signoff sim` of those decks, and `make filter-ac`). Phase noise by source
+The hold, standby, pump and filter figures are from block runs that gate no row
+(`signoff sim` of those decks, `make check-cp_check` and `make filter-ac`). Phase noise by source
 and the buffer's in-band cost are in the datasheet, section 5. The model
 met the settle run within 20% of the step at every corner only once it took
 the pump's pulse currents and switching charge from pulse pairs, as
