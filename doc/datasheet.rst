@@ -193,21 +193,21 @@ output through its own transfer, and jitter is integrated from 10 kHz to
 40 MHz over both sidebands.
 
 The following table gives the jitter of each source in fs with the adaptive
-section engaged and the pump at gain code 0. The figures come from the
-``model`` bench runs at each corner (``signoff sim signoff/solaf.toml model
---corner C``), with the split by source taken from the same runs' noise
-files by ``model.noise.figures``, which the bench now prints.
+section engaged and the pump at gain code 0. The figures are the ``model``
+bench's at each corner in the CI run of ``signoff run``, with noise from
+schematic .noise runs and the oscillator's sensitivity from a transient of
+charge kicks.
 
 =====================  ======  =====  =====  =====
 Source                 Budget  tt     slow   fast
 =====================  ======  =====  =====  =====
-Pump and PFD           300     347    443    286
+Pump and PFD           300     345    441    284
 Oscillator (estimate)  250     195    194    356
 R1 and R3              150     73     86     63
 Buffer, engaged        150     97     125    80
 Reference              100     83     91     79
-Divider                        46     51     45
-Total                  460     427    517    477
+Divider                        47     51     45
+Total                  460     425    516    476
 =====================  ======  =====  =====  =====
 
 The pump's part is over its budget at tt and slow. Most of it is white noise
@@ -225,9 +225,9 @@ engaged loop with and without the buffer's noise, and the bypassed loop.
 =======================================  =====  =====  =====
 Figure                                   tt     slow   fast
 =======================================  =====  =====  =====
-Total, engaged (ps)                      0.427  0.517  0.477
-Engaged without the buffer's noise (ps)  0.416  0.502  0.470
-Bypassed (ps)                            0.406  0.479  0.470
+Total, engaged (ps)                      0.425  0.516  0.476
+Engaged without the buffer's noise (ps)  0.414  0.500  0.469
+Bypassed (ps)                            0.404  0.477  0.469
 Buffer's share of L(f) at 1 MHz (dB)     0.21   0.23   0.10
 =======================================  =====  =====  =====
 

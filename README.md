@@ -24,9 +24,8 @@ runs (no block is drawn yet) with kit models, junction areas and estimated
 wire loads, and the model figures take their parts from such runs. The bench
 figures come from one run of `.ci/run` on a clean clone, which runs `signoff
 run signoff/solaf.toml` in full on 8 cores. It ended SIGNOFF OPEN with every
-failing item on the pending list, and took 91 minutes of wall time and 298
-minutes of CPU, of which the whole-loop bench took 58. A second whole-loop
-run shared the machine for its first 50 minutes. The check decks run with
+failing item on the pending list, and took 76 minutes of wall time and 296
+minutes of CPU, of which the whole-loop bench took 45. The check decks run with
 `make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
@@ -41,23 +40,23 @@ run shared the machine for its first 50 minutes. The check decks run with
 | Output duty cycle, 8 mismatch samples (%) | 49.64 to 50.31 | 49.60 to 50.36 | 49.65 to 50.43 | 48 to 52 | `outbuf`, schematic |
 | Largest buffer device voltage, 8 samples (V) | 1.20 | 1.18 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
 | Phase step at the start of the whole-loop run (ps) | 279.4 | | | at least 250 | `loop`, schematic |
-| Phase error over the last 20 reference cycles of the whole loop (ps) | 16.1 | | | at most 50 | `loop`, schematic, fixed length |
-| Model against the whole loop (% of the step) | 6.7 | | | at most 20 | `loop`, model against schematic |
-| Supply power in lock (mW) | 11.23 | | | at most 36 | `loop`, schematic |
-| CPU time of the whole-loop bench (min, one core) | 58.4 | | | aim 30 | `loop`, schematic |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 14.8 | | | at most 50 | `loop`, schematic, fixed length |
+| Model against the whole loop (% of the step) | 5.5 | | | at most 20 | `loop`, model against schematic |
+| Supply power in lock (mW) | 11.22 | | | at most 36 | `loop`, schematic |
+| CPU time of the whole-loop bench (min, one core) | 45.1 | | | aim 30 | `loop`, schematic |
 | Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, schematic |
-| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 35.5 | 37.1 | 29.2 | at least 10 | `cycles`, schematic |
+| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 35.1 | 37.8 | 29.0 | at least 10 | `cycles`, schematic |
 | Phase error of the pump-off control after ten cycles (ps) | 91.1 | 80.9 | 86.4 | | `cycles`, schematic |
-| Phase error over the last 20 of 200 cycles, settle run (ps) | 10.1 | 21.3 | 3.4 | at most 50 | `settle`, schematic, behavioural oscillator |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 8.6 | 18.7 | 2.4 | at most 50 | `settle`, schematic, behavioural oscillator |
 | Phase step at the start of the settle run (ps) | 272.0 | 268.7 | 273.2 | at least 250 | `settle`, schematic, behavioural oscillator |
-| Model against the settle run (% of the step) | 6.4 | 18.7 | 17.6 | at most 20 | `settle`, model against schematic |
-| Phase hit at the switch to engaged (ps) | -0.85 | -1.63 | 1.97 | | `settle`, schematic |
-| Phase margin, engaged, worst of both channels and window ends (deg) | 56.0 | 50.3 | 56.8 | at least 45 | `model`, model |
-| Bandwidth, engaged, point nearest a limit (MHz) | 1.48 | 2.58 | 1.31 | 1.2 to 3.2 | `model`, model |
-| Closed-loop 3 dB bandwidth at that point (MHz) | 2.41 | 4.74 | 2.06 | | `model`, model |
-| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.427 | 0.518 | 0.477 | at most 1.5 at tt | `model`, model, oscillator estimated |
-| Jitter of the adaptive buffer (fs) | 96.6 | 124.8 | 80.0 | | `model`, model |
-| Relock after 10 ms of standby at 105 C (ns) | 1453 | 1625 | 1323 | at most 2000 | `relock`, model from schematic block runs |
+| Model against the settle run (% of the step) | 5.8 | 18.9 | 16.9 | at most 20 | `settle`, model against schematic |
+| Phase hit at the switch to engaged (ps) | -0.73 | -1.58 | 2.37 | | `settle`, schematic |
+| Phase margin, engaged, worst of both channels and window ends (deg) | 56.0 | 50.4 | 56.8 | at least 45 | `model`, model |
+| Bandwidth, engaged, point nearest a limit (MHz) | 1.48 | 2.57 | 1.31 | 1.2 to 3.2 | `model`, model |
+| Closed-loop 3 dB bandwidth at that point (MHz) | 2.41 | 4.72 | 2.06 | | `model`, model |
+| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.425 | 0.516 | 0.476 | at most 1.5 at tt | `model`, model, oscillator estimated |
+| Jitter of the adaptive buffer (fs) | 96.5 | 125.0 | 80.0 | | `model`, model |
+| Relock after 10 ms of standby at 105 C (ns) | 1500 | 1745 | 1344 | at most 2000 | `relock`, model from schematic block runs |
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
 | C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic |
 | Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic |
@@ -72,9 +71,7 @@ The hold, standby, pump and filter figures are from block runs that gate no row
 and the buffer's in-band cost are in the datasheet, section 5. The model
 met the settle run within 20% of the step at every corner only once it took
 the pump's pulse currents and switching charge from pulse pairs, as
-`doc/attempts/model_corners_1.rst` to `model_corners_3.rst` describe; those
-three figures come from `signoff sim signoff/solaf.toml settle --corner C`
-runs of the schematic, not from the CI run.
+`doc/attempts/model_corners_1.rst` to `model_corners_3.rst` describe.
 
 The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
 PFD held in reset, is stepped by about 280 ps when the PFD is released, and
