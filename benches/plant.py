@@ -194,7 +194,7 @@ def pump(here):
 
 
 def _pulse_pairs(vdd, netlist, period):
-    """A PFD and pump for each div offset in PAIRS, output held, sharing ref and div sources."""
+    """A PFD and pump for each div offset in PAIRS, output held, all on one reference source."""
     lines = [f"vref refsrc 0 pulse(0 {vdd} 1n {EDGE_S} {EDGE_S} {period / 2:.5e} {period:.5e})"]
     for name, late in PAIRS.items():
         lines += ["", f"* div {late * 1e12:+.0f} ps from ref",
