@@ -309,8 +309,9 @@ decks and the model. Each open item of the specification is listed in
 * The PFD's reset overlap is 210 ps at tt, 298 ps at slow and 157 ps at fast
   (``make check-cp_check``), above the 250 ps planned at slow, because an
   overlap set by gate delays spreads by 1.9 over the corners.
-* The pump draws 0.57 to 0.58 mA while disabled, because its sources run
-  into the dump node.
+* The pump draws 0.57 to 0.58 mA while disabled over the three corners
+  (``make check-cp_check``, schematic), because its sources run into the
+  dump node.
 * While a long UP-only or DN-only pulse lasts, the pump's dump amplifiers
   draw up to about 0.6 mA more through their boost tails. Below about
   0.45 V on out the NMOS boost can't act, and near 0.9 V at slow the PMOS
