@@ -258,11 +258,17 @@ and the run or test that shows it. Figures are from schematic runs.
        its 30 ns run at tt, slow and fast).
    * - T9
      - The schematics had no wires.
-     - The pfd, cp, loopfilter, vco and outbuf leaves are drawn with the
-       signal flow left to right, matched pairs mirrored and wires on the
-       signal path. The other five follow with the layout.
-     - ``xschem/*.sch``; each redrawn netlist was compared with the
-       circuit that was simulated.
+     - Every leaf is drawn with the signal flow left to right, matched
+       pairs mirrored, mirrors grouped and wires on the signal path. The
+       counter reads in count order, one row for the divide by 3, one for
+       the divide by 5 and one for the modulus control, with every TSPC
+       flip-flop drawn alike. The prescaler's four CML latches sit in one
+       row with their pairs mirrored and the clock rails wired under them.
+       The adaptive section reads bias, buffer amplifier, output stage, RC
+       pole and switches, with its two folded branches as mirrored columns.
+     - ``xschem/*.sch``. Each redrawn netlist has the same sorted device
+       lines as the one simulated before, and netgen matched the two
+       uniquely (bias, sampler, adaptive, prescaler and counter).
    * - T10
      - The output buffer's 200 to 1 mirror spread its current from 3.5 to
        5.1 mA under mismatch.
