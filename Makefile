@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist loop tuning bench loop-standin filter-ac test ci clean
+.PHONY: all setup netlist loop tuning bench loop-standin filter-ac layout pictures test ci clean
 
 all: netlist
 
@@ -79,6 +79,30 @@ loop-standin: setup $(REAL:%=build/netlist/%.spice)
 	    SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_DIR=$(abspath $(STANDIN)) \
 	    SIGNOFF_HEADER=$(abspath $(STANDIN)/header.spice) SIGNOFF_NETLIST=$(abspath $(STANDIN)/cells.spice) \
 	    $(PYTHON) benches/run.py loop
+
+# ------------------------------------------------------------------ layouts
+# Each script writes its GDS into the folder it runs in.
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null \
+	    || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no GDS from $<"; tail -20 build/layout/$*.log; exit 1; }
+	@if [ $* = cp ]; then $(PYTHON) layout/gds_markers.py $@ || { rm -f $@; exit 1; }; fi
+
+# Magic leaves the rhigh marker layers out of the GDS
+build/layout/cp.gds: layout/gds_markers.py $(VENV)/ready
+
+# pictures of the built layouts for the documents
+pictures: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------ tests
 test: setup

@@ -42,7 +42,8 @@ C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 340 260 0 0 {name=x3 VDD=vdd VSS=vss pref
 N 420 260 510 260 {lab=resetb}
 C {lab_pin.sym} 470 260 1 0 {name=l11 sig_type=std_logic lab=resetb}
 T {low while both flops are set, or while rstb holds both flops in standby} 250 330 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 550 260 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 550 260 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {inv_2 trims the overlap to the drawn wiring} 480 300 0 0 0.2 0.2 {}
 N 590 260 660 260 {lab=resetm}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 260 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 N 740 260 820 260 {lab=resetd}
@@ -65,39 +66,17 @@ C {lab_pin.sym} 840 -220 2 0 {name=l17 sig_type=std_logic lab=qup}
 C {lab_pin.sym} 840 -180 2 0 {name=l18 sig_type=std_logic lab=resetd}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 -200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 N 960 -200 1300 -200 {lab=upb}
-C {lab_pin.sym} 840 -40 2 0 {name=l19 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 840 0 2 0 {name=l20 sig_type=std_logic lab=resetd}
+C {lab_pin.sym} 840 -40 2 0 {name=l19 sig_type=std_logic lab=resetd}
+C {lab_pin.sym} 840 0 2 0 {name=l20 sig_type=std_logic lab=qdn}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 -20 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+T {qdn on the input next to vss: dn rises later, after dnb falls, which trims the overlap} 760 20 0 0 0.2 0.2 {}
 N 960 -20 1060 -20 {lab=dnbx}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -20 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 N 1140 -20 1300 -20 {lab=dn}
-C {lab_pin.sym} 840 80 2 0 {name=l21 sig_type=std_logic lab=qdnb}
-C {lab_pin.sym} 840 120 2 0 {name=l22 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 840 80 2 0 {name=l21 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 840 120 2 0 {name=l22 sig_type=std_logic lab=qdnb}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 900 100 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
 N 960 100 1060 100 {lab=dnx}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 100 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
-T {wider, so the DN pulse ends as soon as UP's} 1150 130 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 100 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+T {qdnb on B, the PMOS at the output, and a light inv_1 load: dnb falls before dn rises, so the DN out switch closes before its dump switch opens} 900 150 0 0 0.2 0.2 {}
 N 1140 100 1300 100 {lab=dnb}
-T {wire loads} 0 650 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 770 0 0 {name=l23 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 100 830 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 250 800 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 250 770 0 0 {name=l25 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 250 830 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l27 sig_type=std_logic lab=resetb}
-C {lab_pin.sym} 400 830 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 550 800 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 550 770 0 0 {name=l29 sig_type=std_logic lab=up}
-C {lab_pin.sym} 550 830 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 800 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 770 0 0 {name=l31 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 700 830 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 850 800 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 770 0 0 {name=l33 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 850 830 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 0 {name=l35 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1000 830 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {to the pump} 1050 750 0 0 0.25 0.25 {}

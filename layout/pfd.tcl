@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------ pfd.tcl
+# PFD layout from kit standard cells
+
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load pfd -silent
+snap internal
+
+# ------------------------------------------------------------------ drawing helpers
+proc um {value} { return "[format %.3f $value]um" }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# One cut with its landing, centred on x y
+proc via {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 runs vertically and reaches 0.15 um past each end, so both vias
+# get their 0.05 um end enclosure. A short one grows to 0.75 um for the
+# Metal2 minimum area.
+proc riser {x y1 y2} {
+    set low  [expr {min($y1, $y2) - 0.15}]
+    set high [expr {max($y1, $y2) + 0.15}]
+    set short [expr {0.75 - ($high - $low)}]
+    if {$short > 0} {
+        set low  [expr {$low - $short / 2}]
+        set high [expr {$high + $short / 2}]
+    }
+    paint_box metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}
+
+proc track {y x1 x2} {
+    paint_box metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+}
+
+proc jumper {y x1 x2} {
+    paint_box metal2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+}
+
+# Pin of a placed cell: name -> {x y} in the top cell. Row 1 is flipped
+# about its top rail, so its pins mirror about y = 2 * row height, and a
+# mirrored cell's pins mirror about its middle.
+proc pin {inst name} {
+    global origin pins row_height
+    lassign $origin($inst) cell x0 row width mirrored
+    lassign $pins($cell,$name) x y
+    if {$row == 1} { set y [expr {2 * $row_height - $y}] }
+    if {$mirrored} { set x [expr {$width - $x}] }
+    return [list [expr {$x0 + $x}] $y]
+}
+
+# Via from a pin to Metal2, a riser to height y and a via to the Metal3 track there
+proc drop {inst name y} {
+    lassign [pin $inst $name] x py
+    via m2c $x $py
+    riser $x $py $y
+    via m3c $x $y
+    return $x
+}
+
+proc net_on_track {y args} {
+    set xs {}
+    foreach {inst name} $args { lappend xs [drop $inst $name $y] }
+    track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Jumper on Metal2 at the first pin's height, then a riser to the second pin
+proc link {from fromname to toname} {
+    lassign [pin $from $fromname] x1 y1
+    lassign [pin $to $toname] x2 y2
+    via m2c $x1 $y1
+    via m2c $x2 $y2
+    jumper $y1 $x1 $x2
+    riser $x2 $y1 $y2
+}
+
+proc port_on_metal2 {name inst pinname} {
+    lassign [pin $inst $pinname] x y
+    via m2c $x $y
+    riser $x $y $y
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c metal2
+    port make
+}
+
+# ------------------------------------------------------------------ via points on the kit cells' Metal1 pins
+# Each point leaves 0.05 um of Metal1 beyond the cut along one axis of the pin.
+array set pins {
+    sg13g2_dfrbp_1,D        {0.43   1.48}
+    sg13g2_dfrbp_1,RESET_B  {2.45   1.74}
+    sg13g2_dfrbp_1,CLK      {6.72   1.68}
+    sg13g2_dfrbp_1,Q_N      {11.53  1.06}
+    sg13g2_dfrbp_1,Q        {13.345 1.04}
+    sg13g2_inv_1,A          {0.4675 1.685}
+    sg13g2_inv_1,Y          {0.97   1.61}
+    sg13g2_inv_1,Ylow       {0.97   0.90}
+    sg13g2_inv_2,A          {0.445  1.685}
+    sg13g2_inv_2,Y          {1.30   1.685}
+    sg13g2_a21oi_1,B1       {0.46   1.61}
+    sg13g2_a21oi_1,A1       {1.45   1.61}
+    sg13g2_a21oi_1,A2       {1.94   1.69}
+    sg13g2_a21oi_1,Y        {0.965  1.02}
+    sg13g2_nor2_1,A         {0.515  1.685}
+    sg13g2_nor2_1,B         {1.4125 1.685}
+    sg13g2_nor2_1,Y         {1.41   2.70}
+    sg13g2_nand2_1,A        {1.435  1.685}
+    sg13g2_nand2_1,B        {0.475  1.685}
+    sg13g2_nand2_1,Y        {0.96   2.55}
+    sg13g2_nand2_1,Ylow     {0.96   1.21}
+}
+
+# ------------------------------------------------------------------ placement
+# Two rows on a shared vdd rail: the ref flop with the reset path and the UP
+# gates below, the div flop with the DN gates above, flipped. Both flops are
+# mirrored, so RESET_B sits next to the reset gate and short of the Q pins.
+# The kit cells carry their own well and substrate ties under the rails, and
+# fill cells keep the rails and the well whole where row 1 is short.
+set row_height 3.78
+set placement {
+    0 x1  sg13g2_dfrbp_1  13.92 1
+    0 x11 sg13g2_inv_1    1.44  0
+    0 x3  sg13g2_a21oi_1  2.40  0
+    0 x4  sg13g2_inv_2    1.92  0
+    0 x14 sg13g2_inv_2    1.92  0
+    0 x12 sg13g2_inv_1    1.44  0
+    0 x6  sg13g2_nor2_1   1.92  0
+    0 x5  sg13g2_nand2_1  1.92  0
+    1 x2  sg13g2_dfrbp_1  13.92 1
+    1 x8  sg13g2_nand2_1  1.92  0
+    1 x10 sg13g2_inv_1    1.44  0
+    1 x9  sg13g2_nor2_1   1.92  0
+    1 x13 sg13g2_inv_1    1.44  0
+    1 f1  sg13g2_fill_8   3.84  0
+    1 f2  sg13g2_fill_4   1.92  0
+    1 f3  sg13g2_fill_1   0.48  0
+}
+set next(0) 0.0
+set next(1) 0.0
+foreach {row inst cell width mirrored} $placement {
+    set x $next($row)
+    set xref [expr {$mirrored ? $x + $width : $x}]
+    set yref [expr {$row * 2 * $row_height}]
+    set orientation [lindex {{0 h} {v 180}} $row $mirrored]
+    box [um $xref] [um $yref] [um $xref] [um $yref]
+    getcell $cell $orientation child 0 0
+    identify $inst
+    set origin($inst) [list $cell $x $row $width $mirrored]
+    set next($row) [expr {$x + $width}]
+}
+set row_width $next(0)
+
+# ------------------------------------------------------------------ supply straps
+# Metal2 over both vss rails, joined by a Metal3 bar beyond the left edge
+foreach yrail [list 0.0 [expr {2 * $row_height}]] {
+    paint_box metal2 -0.8 [expr {$yrail - 0.2}] $row_width [expr {$yrail + 0.2}]
+    paint_box m2c 0.1 [expr {$yrail - 0.15}] [expr {$row_width - 0.1}] [expr {$yrail + 0.15}]
+    paint_box m3c -0.75 [expr {$yrail - 0.15}] -0.45 [expr {$yrail + 0.15}]
+}
+paint_box metal3 -0.8 -0.2 -0.4 [expr {2 * $row_height + 0.2}]
+box [um 1.0] -0.2um [um 2.0] 0.2um
+label vss c metal2
+port make
+
+# Metal3 over the shared vdd rail, with via stacks clear of the risers that cross it
+paint_box metal3 0.0 [expr {$row_height - 0.2}] $row_width [expr {$row_height + 0.2}]
+foreach xstack {1.45 4.5 9.0 12.5 15.5 19.0 24.5 26.2} {
+    set x1 [expr {$xstack - 0.4}]
+    set x2 [expr {$xstack + 0.4}]
+    paint_box metal2 [expr {$x1 - 0.05}] [expr {$row_height - 0.15}] [expr {$x2 + 0.05}] [expr {$row_height + 0.15}]
+    paint_box m2c $x1 [expr {$row_height - 0.15}] $x2 [expr {$row_height + 0.15}]
+    paint_box m3c $x1 [expr {$row_height - 0.15}] $x2 [expr {$row_height + 0.15}]
+}
+box [um 4.1] [um [expr {$row_height - 0.2}]] [um 4.9] [um [expr {$row_height + 0.2}]]
+label vdd c metal3
+port make
+
+# D of both flops is tied high by one riser through the vdd rail
+lassign [pin x1 D] dx dy1
+lassign [pin x2 D] dx dy2
+via m2c $dx $dy1
+via m2c $dx $dy2
+via m2c $dx $row_height
+riser $dx $dy1 $dy2
+
+# ------------------------------------------------------------------ tracks
+# Metal3 tracks run over the rows and Metal2 risers cross them. Inputs in
+# the column of a nor2 output meet their track from the side away from it.
+
+# The load on resetb sets the reset overlap, by about 10 ps a femtofarad at
+# slow, so its track keeps 0.75 um from qup's. Its height trims the overlap.
+net_on_track 1.30 x3 Y x1 RESET_B x4 A
+riser [lindex [pin x1 RESET_B] 0] [lindex [pin x1 RESET_B] 1] [lindex [pin x2 RESET_B] 1]
+via m2c {*}[pin x2 RESET_B]
+
+net_on_track 2.05 x1 Q   x3 A1 x5 A
+net_on_track 2.80 x1 Q_N x6 A
+
+net_on_track 6.52 x2 Q   x8 B  x3 A2
+net_on_track 6.95 x2 Q_N x9 B
+
+net_on_track 1.30 x14 Y  x12 A x5 B
+net_on_track 4.90 x14 Y  x8 A
+
+net_on_track 0.70 x12 Ylow x6 B
+net_on_track 6.10 x12 Ylow x9 A
+
+# ------------------------------------------------------------------ short nets on Metal2
+link x11 Y x3 B1
+link x4 Y x14 A
+link x8 Ylow x10 A
+link x9 Y x13 A
+
+# ------------------------------------------------------------------ ports
+port_on_metal2 ref  x1  CLK
+port_on_metal2 div  x2  CLK
+port_on_metal2 rstb x11 A
+port_on_metal2 up   x6  Y
+port_on_metal2 upb  x5  Y
+port_on_metal2 dn   x10 Y
+port_on_metal2 dnb  x13 Y
+
+# ------------------------------------------------------------------ checks and output
+select top cell
+drc catchup
+set errors [drc list count total]
+puts "pfd: $errors Magic DRC errors"
+foreach {why boxes} [drc listall why] { puts "drc: $why: [llength $boxes] at [lrange $boxes 0 2]" }
+gds write pfd.gds
+if {$errors > 0} { exit 1 }
+quit -noprompt
