@@ -500,34 +500,3 @@ C {sg13g2_pr/cap_cmim.sym} 1300 900 0 0 {name=C17 model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 1300 870 0 0 {name=l228 sig_type=std_logic lab=vcnr}
 C {lab_pin.sym} 1300 930 0 0 {name=l229 sig_type=std_logic lab=vss}
 T {1 pF each keeps switch kickback off the mirror and cascode gates} 1000 980 0 0 0.25 0.25 {}
-T {wire loads} 2000 550 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 670 0 0 {name=l188 sig_type=std_logic lab=nsu}
-C {lab_pin.sym} 2100 730 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 700 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2250 670 0 0 {name=l190 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 2250 730 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2400 670 0 0 {name=l192 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2400 730 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 700 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2550 670 0 0 {name=l194 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2550 730 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 700 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2700 670 0 0 {name=l196 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 2700 730 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2850 700 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2850 670 0 0 {name=l198 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2850 730 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 700 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 670 0 0 {name=l200 sig_type=std_logic lab=gupb}
-C {lab_pin.sym} 3000 730 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3150 700 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3150 670 0 0 {name=l202 sig_type=std_logic lab=gup}
-C {lab_pin.sym} 3150 730 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3300 700 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3300 670 0 0 {name=l204 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 3300 730 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3450 700 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3450 670 0 0 {name=l206 sig_type=std_logic lab=gdnb}
-C {lab_pin.sym} 3450 730 0 0 {name=l207 sig_type=std_logic lab=vss}
