@@ -20,6 +20,7 @@ MODES = {
     "relock": ("relock", "run"),
     "logic":  ("logic", "run"),
     "model":  ("modelbench", "run"),
+    "pfdcp":  ("pfdcp", "run"),
 }
 
 # modes that no corner bears on
