@@ -82,6 +82,42 @@ currents that it sources into the other blocks. The pump draws 569 uA of
 it, because its sources keep running into the dump node while en is low, so
 that the pump reaches full current within about 2 ns of en rising.
 
+The PFD and the pump are drawn in Magic from scripts in ``layout/``, on
+kit devices and kit standard cells with every wire placed by the script.
+Both pass the kit's DRC and match their schematics in LVS, and their
+netlists are extracted with capacitance only. The table below gives their
+size from ``signoff run signoff/pfd.toml`` and ``signoff run
+signoff/cp.toml`` in the clean-clone CI run of section 6. Every port is a
+labelled pin in the top cell, with the schematic's name.
+
+======  =============  ===============  =======================================
+Cell    Area (um2)     Wiring (fF)      Floorplan
+======  =============  ===============  =======================================
+pfd     223.4          64.4             two rows of kit cells on a shared vdd
+                                        rail, flip-flops mirrored
+cp      45446          3030             PMOS rows in one n-well, NMOS rows
+                                        below, a metal3 line for each net
+                                        between them, MIM and rhigh at the side
+======  =============  ===============  =======================================
+
+The pump's UP source and its trim bits form one row of 60 PMOS fingers of
+12 um by 1 um, each bit's fingers mirrored about the centre, with a dummy
+at each end and its own n-tap ring. The DN sink is one row of 49 NMOS
+fingers of 4 um with two dummies in a p-tap ring. The dump amplifier's
+input pairs are interdigitated. The extracted PFD replaces its schematic in
+every bench of ``signoff/solaf.toml``. The extracted pump does not yet,
+because its switch drivers reach the switches through the channel of
+metal3 lines and swallow the short pulses of coincident edges at slow
+(``doc/failures.rst``, 6.21), so the loop benches still run the pump's
+schematic, now without estimated wire loads.
+
+.. image:: layout_pfd.png
+
+.. image:: layout_cp.png
+
+The pictures are written from the built GDS by ``layout/png.py`` (``make
+pictures``).
+
 4. Operation
 ============
 
@@ -201,13 +237,13 @@ charge kicks.
 =====================  ======  =====  =====  =====
 Source                 Budget  tt     slow   fast
 =====================  ======  =====  =====  =====
-Pump and PFD           300     345    441    284
-Oscillator (estimate)  250     195    194    356
-R1 and R3              150     73     86     63
-Buffer, engaged        150     97     125    80
-Reference              100     83     91     79
-Divider                        47     51     45
-Total                  460     425    516    476
+Pump and PFD           300     333    451    288
+Oscillator (estimate)  250     188    197    362
+R1 and R3              150     71     87     64
+Buffer, engaged        150     94     127    81
+Reference              100     85     90     79
+Divider                        48     50     44
+Total                  460     412    526    483
 =====================  ======  =====  =====  =====
 
 The pump's part is over its budget at tt and slow. Most of it is white noise
@@ -225,13 +261,13 @@ engaged loop with and without the buffer's noise, and the bypassed loop.
 =======================================  =====  =====  =====
 Figure                                   tt     slow   fast
 =======================================  =====  =====  =====
-Total, engaged (ps)                      0.425  0.516  0.476
-Engaged without the buffer's noise (ps)  0.414  0.500  0.469
-Bypassed (ps)                            0.404  0.477  0.469
+Total, engaged (ps)                      0.412  0.526  0.483
+Engaged without the buffer's noise (ps)  0.401  0.510  0.476
+Bypassed (ps)                            0.391  0.488  0.476
 Buffer's share of L(f) at 1 MHz (dB)     0.21   0.23   0.10
 =======================================  =====  =====  =====
 
-The buffer adds 7 to 15 fs to the total and under 0.25 dB in band. Most of
+The buffer adds 7 to 16 fs to the total and under 0.25 dB in band. Most of
 the change from bypassed to engaged comes from the engaged loop's lower
 margin rather than from the buffer's own noise.
 
@@ -241,9 +277,9 @@ margin rather than from the buffer's own noise.
 ==========
 
 The figures are in the table of results of the README, each with the run
-that made it. The benches behind them are set up as follows, and every one
-runs on the schematics with kit models, junction areas and estimated wire
-loads.
+that made it. The benches behind them are set up as follows. Every one
+runs with kit models on the extracted PFD and on the schematics of the other
+leaves, with junction areas and estimated wire loads (none on the pump).
 
 * ``tuning`` sweeps the adaptive buffer's input to find the range over which
   its output follows within 10 mV. Two settling runs give the tank's bias,
@@ -280,6 +316,22 @@ loads.
   both channels' lock points and at the ends of the lock window, and the
   noise of every source, then runs the model. Its rows are taken at the
   worst of those points.
+* ``pfdcp`` runs the PFD, pump, sampler, filter and adaptive section on
+  transistors with the oscillator disabled through en, so the varactors
+  still load vtune. Band runs of its own give the lowest and highest lock
+  voltage that the band search allows at the corner, and short oscillator
+  runs about each give Kvco. At each it finds the div offset at which the
+  pump's net charge per cycle is zero, trims as the sequencer does (the
+  sampler's majority sign at that offset, one code a step, stop at the first
+  reversal) and reads the vtune ripple at 192 MHz engaged and bypassed. The
+  spur is 20 log10(Kvco A / 2 fref) for a ripple of amplitude A. It runs 8
+  mismatch samples at each corner and prints the worse lock voltage.
+* ``pfd`` and ``cp`` (``signoff/pfd.toml``, ``signoff/cp.toml``) run each
+  drawn block alone on its extracted netlist. The PFD drives the pump's
+  input gates from coincident ref and div edges and gives the time that UP
+  and DN are both high. The pump is fed 20 uA, with out held at 0.3, 0.6 and
+  0.9 V at gain code 01 and trim code 8, and gives the largest difference of
+  UP and DN over their mean.
 * ``relock`` takes C1's droop from a 10 ms standby run at 105 C, the
   oscillator's and pump's start from their own runs and the wake sequence of
   the logic, and runs the model bypassed to 50 ps of phase error.
@@ -304,11 +356,17 @@ decks and the model. Each open item of the specification is listed in
   window's upper part needs a gate bias that, with the swing, passes 1.32 V
   at the fast corner. The pump runs at gain code 0 (300 uA) so that Icp
   times Kvco stays near the budget. At 1.75 times that product the margin
-  falls to 37 deg at slow (``model`` bench), so the loop-gain calibration
+  falls to 38 deg at slow (``model`` bench), so the loop-gain calibration
   that the plan allows for is still needed there.
-* The PFD's reset overlap is 210 ps at tt, 298 ps at slow and 157 ps at fast
-  (``make check-cp_check``), above the 250 ps planned at slow, because an
+* The drawn PFD's reset overlap is 208.6 ps at tt, 296.2 ps at slow and
+  152.7 ps at fast (``pfd`` bench, extracted), above the 250 ps planned at
+  slow and within 2% of the 150 to 300 ps row at both extremes, because an
   overlap set by gate delays spreads by 1.9 over the corners.
+* After trim, three of eight mismatch samples at slow keep 28 to 44 ps of
+  static offset, and one at tt 27 ps (``pfdcp`` bench), against 25 ps. The
+  trim stops where the sampler's sign reverses, which lies 20 to 40 ps
+  toward div late in those samples, and the kept code is one step past it
+  (``doc/failures.rst``, 6.22).
 * The pump draws 0.57 to 0.58 mA while disabled over the three corners
   (``make check-cp_check``, schematic), because its sources run into the
   dump node.
@@ -328,4 +386,7 @@ decks and the model. Each open item of the specification is listed in
   through a source.
 * The whole-loop run takes longer than 30 minutes of CPU (the table of
   results in the README gives the figure).
-* Nothing is drawn yet.
+* The pump is drawn but is not yet simulated from its layout in the loop
+  benches (section 3). Its schematic carries no estimated wire loads, so
+  the loop benches see a pump with less wiring than the drawn one.
+* Blocks other than the PFD and the pump are not drawn.

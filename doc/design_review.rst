@@ -85,7 +85,7 @@ The findings below come from the first review of the plan.
      - ``model`` bench at every corner: the rows take the worst of both
        channels and both window ends, and the bench prints the margin and
        crossover at 0.65 and 1.75 times each lock point's Icp times Kvco.
-       The low end holds (56.7 deg or more), the high end does not (37 deg
+       The low end holds (57.0 deg or more), the high end does not (38.1 deg
        at slow), so the case stays pending (``review_r6_gain``).
    * - R7
      - A tuning bench on a bare tank misses 30 to 40 fF a side of prescaler
@@ -163,7 +163,10 @@ on the pending list.
      - The pfdcp bench runs at the lowest and highest lock voltages that
        the band search allows at each corner, trims at each and reports the
        worst offset and spur.
-     - pfdcp bench, not built yet (pending ``review_s4_lock_voltage``).
+     - ``pfdcp`` bench at tt, slow and fast under 8 mismatch samples: it
+       finds both ends of the lock window from its own band runs, trims at
+       each and prints vlock_low_v, vlock_high_v, offset_low_ps,
+       offset_high_ps, spur_low_dbc and spur_high_dbc beside the worst.
 
 3. Review of the first transistor loop
 ======================================

@@ -122,6 +122,23 @@ schematic runs at the corner named.
    which skewed the duty cycle to 47.6 % for the first 3 ns. The bench counts
    crossings from 4 ns on.
 
+4.5 Zero-charge search in the pfdcp bench
+   At slow, two mismatch samples stopped with no zero-charge offset found
+   within five runs. A secant step through runs a few picoseconds apart
+   followed the 0.2 to 1 fC of scatter in each run's charge. The search now
+   takes its slope from two runs 20 ps apart and ends with a line fit
+   through every run of that trim code.
+
+4.6 Ripple read low on a pure sine
+   Removing a straight line before the Fourier sum took part of the
+   fundamental, so a known ripple read 0.8 dB low in the tests. Drift,
+   fundamental and harmonics are now fitted together.
+
+4.7 Time-step tolerance lost after reset
+   The pfdcp bench set trtol inside its control commands, where reset drops
+   it, and a 50 ps maximum step then left the charge 0.44 fC off a fine-step
+   reference. The option is now an .option line of the deck.
+
 5. Prescaler and counter
 ========================
 
@@ -272,6 +289,42 @@ schematic runs at the corner named.
    shorter than a time step, so the crossings are interpolated at each
    edge.
 
+6.19 Reset overlap of the first drawn PFD
+   The first layout, one row of cells, gave 341 ps of overlap at tt on its
+   extracted netlist, because the resetb and qup wires ran about 30 um
+   (14 fF each) and the kit cells' own wiring is not in their schematic.
+   Two rows share the vdd rail with the flip-flops mirrored, so RESET_B sits
+   beside the a21oi, and the delay chain was retuned (x4 inv_2, x13 inv_1).
+   Gate delays spread about 1.94 to 1 from slow to fast against a window of
+   2 to 1, so the extracted overlap of 152.7 to 296.2 ps keeps only 1 to 2%
+   at each end.
+
+6.20 DN switches both open after the wire loads went
+   With the estimated wire loads gone from the PFD, an inv_2 trial for x10
+   left DN's out and dump switches both open for 9.8 ps. qdn now drives
+   input B of x8 (the NMOS next to vss), qdnb input B of x9 (the PMOS at the
+   output), and x13 is an inv_1.
+
+6.21 Drawn pump swallows the pulses of coincident edges
+   On the extracted pump at slow the coincident-edge pulse never reached
+   the UP switches (gup and gupb did not cross mid-supply), and a 300 ps
+   pulse from ideal sources brought uponb only to 0.79 V. Each driver net
+   goes down to its own metal3 line in the channel between the PMOS and
+   NMOS rows and back, so net2 carries 19 fF, upoffb 55 fF and gup 93 fF,
+   which the kit's X1 gates charge in about 100 ps each at slow. The pump
+   is not put back into the loop benches until the drivers sit beside the
+   switches with local wires, or their first stages are sized up.
+
+6.22 Trim settles on the sampler's decision point
+   In the pfdcp bench of the CI run three of eight samples at slow kept 28
+   to 44 ps of offset after trim, and one at tt 27 ps. In the worst, the
+   untrimmed offset of -18 ps at the low lock voltage became +44 ps: the
+   trim stepped down three codes, because the sampler's majority sign
+   reverses only 20 to 40 ps toward div late, and the logic keeps the code
+   at which the reversal is seen, one step (up to 20 ps there) past it. Not mended yet: a matched copy of the sampler's data delay in
+   its clock path would centre it, and a finer trim step would halve the
+   second part.
+
 7. Whole loop
 =============
 
@@ -393,6 +446,17 @@ schematic runs at the corner named.
    device now uses its signed cycle mean, and tp and tn are fitted as one
    sensitivity half a cycle apart.
 
+9.7 Model offset with the drawn PFD
+   Once the extracted PFD replaced its schematic and the pump lost its
+   estimated wire loads, the pulse pairs at tt gave the pump +8.7 fC a cycle
+   at coincident edges (-12.9 fC at slow before), and the model settled
+   32 ps from zero where the settle run's transistors settled 7 ps from it.
+   The model's error against the settle run rose to 16.6, 20.1 and 18.2% at
+   tt, slow and fast, over the 20% of the row at slow. The pulse pairs hold
+   the pump's output at 0.6 V and read the eighth cycle after start, while
+   the loop's pump runs into the filter. Which of the two the pump's bias
+   and dump nodes follow was not isolated. Not mended yet.
+
 10. Control logic
 =================
 
@@ -410,4 +474,36 @@ schematic runs at the corner named.
 10.3 Restart counted only mismatching windows
    A drift out of reach gave alternating errors of one and two counts, which
    kept LCK low without a restart. Every window without lock now counts.
+
+11. Layout
+==========
+
+11.1 Stale cell merged into the pump
+   Magic's load read a cp.mag left in the run folder by a debugging save,
+   and merged it into every later run until the GDS reached 4.7 GB. The
+   script deletes cp.mag before it loads the cell.
+
+11.2 Ports missing from the extraction
+   Labels made on a zero-size box gave only the text layer and no pin, so
+   the extracted subcircuit had no ports. Each port is now labelled on a
+   painted area and made a port.
+
+11.3 Via regions that give no cut
+   A via region 0.1 um wide gives no cut in Magic, silently, and LVS showed
+   standard-cell pins open. Every via region is at least 0.2 um square.
+
+11.4 rhigh not seen as a device
+   Magic writes rhigh without the EXTBlock and nSD layers, so the kit's deck
+   found no resistor. layout/gds_markers.py adds them to the GDS.
+
+11.5 Extra NMOS in the DN array
+   The right DN dummy had source and drain on nsd and its gate on vss, and
+   LVS counts such a dummy as a device. The whole dummy is tied to nsd.
+
+11.6 DRC of the first drafts
+   Small metal1 pads (M1.d), via1 on the 0.16 um poly-contact metal (V1.c,
+   V1.c1), latch-up spacing in the 32 um PMOS (LU.a), metal2 stubs under
+   minimum area and via1 and via2 without their 0.05 um enclosure at the
+   rail stacks. The poly contacts are strapped, metal1 patches carry the
+   vias, an n-tap ring surrounds XM35 and XM60, and the stubs are 0.75 um.
 
