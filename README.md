@@ -29,8 +29,12 @@ their parts from such runs. The bench figures come from one run of
 `.ci/run` on a clean clone of commit 3809267, which runs `signoff run` in
 full on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
 cores. The PFD and pump configurations ended SIGNOFF PASS. The synthesizer's
-ended SIGNOFF FAIL, because the model's error against the settle run rose to
-20.1% at slow, which was then added to the pending list. The hold, standby
+ended SIGNOFF FAIL (exit 1), because the model's error against the settle run
+rose to 20.1% at slow, which was then added to the pending list; every other
+failing item was on it, and all three planted faults were caught. The run
+took 126 minutes of wall time and 529 minutes of CPU, of which the
+whole-loop bench took 57 and the 24 pfdcp runs 137. The state with that row
+added was not put through a second full run. The hold, standby
 and pump-check rows come from runs made before the PFD and pump were drawn.
 The check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
