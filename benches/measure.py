@@ -167,3 +167,17 @@ def overlap(bands):
     narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
     share = shared / narrower
     return float(np.min(np.where(in_order, share, -np.abs(share))))
+
+
+def cycle_charge(t, current, start, period):
+    """Charge of CURRENT over one period from START, ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.size < 3 or t.shape != current.shape or not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
+        raise ValueError("current trace is empty or garbled")
+    if start < t[0] or start + period > t[-1]:
+        raise ValueError(f"cycle from {start * 1e9:.3f} ns lies outside the run")
+    inside = (t > start) & (t < start + period)
+    grid = np.concatenate(([start], t[inside], [start + period]))
+    values = np.interp(grid, t, current)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))

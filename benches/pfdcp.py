@@ -12,6 +12,7 @@ import numpy as np
 import measure
 import plant
 import tuning
+from measure import cycle_charge
 from ngspice import SimulationError, kit_cells, read_wrdata
 
 REFERENCE_HZ   = 192e6
@@ -41,20 +42,6 @@ KVCO_DELTA_V     = 0.03
 
 
 # ------------------------------------------------------------------ measurement
-def cycle_charge(t, current, start, period=PERIOD_S):
-    """Charge of CURRENT over one period from START, ends interpolated."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if t.size < 3 or t.shape != current.shape or not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
-        raise ValueError("current trace is empty or garbled")
-    if start < t[0] or start + period > t[-1]:
-        raise ValueError(f"cycle from {start * 1e9:.3f} ns lies outside the run")
-    inside = (t > start) & (t < start + period)
-    grid = np.concatenate(([start], t[inside], [start + period]))
-    values = np.interp(grid, t, current)
-    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
-
-
 def zero_offset(offsets, charges):
     """Div offset at which a cycle's net charge is zero, from a line through the points,
     and the slope of that line. The charge must rise as div lags, since a later div
@@ -175,7 +162,7 @@ def read_run(path, vdd, cycles, offset):
         if len(ref_edges) != cycles or len(div_edges) != cycles:
             raise ValueError(f"{len(ref_edges)} ref and {len(div_edges)} div edges, sent {cycles} each")
         last = FIRST_EDGE_S + (cycles - 1) * PERIOD_S
-        charge = cycle_charge(t, current, last - PERIOD_S / 2)
+        charge = cycle_charge(t, current, last - PERIOD_S / 2, PERIOD_S)
         sign = majority(*reads(t, sample, ref_edges, vdd, SAMPLED))
         amplitude = ripple(t, vtune, last + PERIOD_S / 2 - RIPPLE_CYCLES * PERIOD_S, RIPPLE_CYCLES)
     except ValueError as error:

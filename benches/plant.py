@@ -37,6 +37,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
 from measure import crossings
+from measure import cycle_charge as charge_from
 import ngspice
 import tuning
 from ngspice import SimulationError, read_wrdata
@@ -248,9 +249,7 @@ def cycle_charge(t, current, period):
     start = 1e-9 + period * np.floor((t[-1] - 1e-9 - period / 2) / period) - period / 2
     if start < 1e-9 + period:
         raise SimulationError("the transient holds no whole cycle after the first")
-    inside = (t >= start) & (t <= start + period)
-    grid = np.concatenate(([start], t[inside], [start + period]))
-    return float(np.trapezoid(np.interp(grid, t, current), grid))
+    return charge_from(t, current, start, period)
 
 
 # ------------------------------------------------------------------ filter

@@ -87,14 +87,14 @@ def test_cycle_charge_of_a_pulse():
     t = uneven_time(2 * PERIOD_S, step=1e-12)
     current = np.where((t > 1.0e-9) & (t < 1.01e-9), 300e-6, 0.0)
 
-    assert cycle_charge(t, current, 0.5e-9) == pytest.approx(3e-15, rel=0.02)
-    assert cycle_charge(t, -current, 0.5e-9) == pytest.approx(-3e-15, rel=0.02)
+    assert cycle_charge(t, current, 0.5e-9, PERIOD_S) == pytest.approx(3e-15, rel=0.02)
+    assert cycle_charge(t, -current, 0.5e-9, PERIOD_S) == pytest.approx(-3e-15, rel=0.02)
 
 
 def test_cycle_charge_outside_the_run_fails():
     t = uneven_time(PERIOD_S)
     with pytest.raises(ValueError):
-        cycle_charge(t, np.zeros_like(t), 0.5 * PERIOD_S)
+        cycle_charge(t, np.zeros_like(t), 0.5 * PERIOD_S, PERIOD_S)
 
 
 def test_zero_offset_of_a_line():
