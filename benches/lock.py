@@ -28,7 +28,6 @@ PUMP_ON_S       = 5e-9      # pump enabled while the PFD is held in reset
 RELEASE_S       = 25e-9     # counter reset released once the tank has settled from its start
 RELEASE_PHASE   = 0.3       # PFD released this share of a period after the anchoring div edge
 STEPS_PER_CYCLE = 50
-BANDS           = list(range(16))
 VTUNE_MID       = 0.575     # middle of the buffer's swing
 VTUNE_DELTA     = 0.1
 TRIM            = 8
@@ -162,8 +161,8 @@ def lock_point(here, divide=DIVIDE):
     else:
         guesses = tuning.nodesets(here)
         tank = settled_tank(guesses)
-    middle = 1e9 * tuning.oscillate(here, [(band, VTUNE_MID) for band in BANDS], "search", guesses)
-    band = BANDS[int(np.argmin(abs(middle - target)))]
+    middle = tuning.near_channels(here, VTUNE_MID, guesses, [target], "search")
+    band = min(middle, key=lambda code: abs(middle[code] - target))
     low, high = VTUNE_MID - VTUNE_DELTA, VTUNE_MID + VTUNE_DELTA
     f_low, f_high = 1e9 * tuning.oscillate(here, [(band, low), (band, high)], "slope", guesses)
     kvco = (f_high - f_low) / (high - low)
@@ -215,16 +214,17 @@ def start_up(here, band, vtune, divide=DIVIDE, cycles=CONTROL_CYCLES, name="cont
 
 
 # ------------------------------------------------------------------ lock transient
-def transient(here, divide, step, length):
+def transient(here, divide, step, length, point=None):
     """Enable the pump with the PFD in reset, release the PFD so that its first div edge
     comes STEP after its first reference edge, and run LENGTH from the release. The control
-    run is the same circuit with the pump off and the PFD in reset, for ten cycles."""
+    run is the same circuit with the pump off and the PFD in reset, for ten cycles. POINT
+    is a lock point as lock_point gives it, found here when None."""
     folder = here["folder"]
     vdd = here["vdd"]
     period = 1 / REFERENCE_HZ
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
 
-    band, vtune, kvco, tank = lock_point(here, divide)
+    band, vtune, kvco, tank = point or lock_point(here, divide)
 
     # A short run trims vtune onto N times the reference at the counter's release, where the
     # tank still sits a few megahertz from the tuning runs' reading. The control run at the
@@ -305,7 +305,14 @@ def against_control(result, cycles=CYCLES):
 # ------------------------------------------------------------------ benches
 def run(here):
     vdd = here["vdd"]
-    result = transient(here, DIVIDE, STEP_S, RUN_S)
+
+    # The model's plant gives the lock point too, so the oscillator is searched once.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
+    measured = plant.measure(here, divides=(DIVIDE,))
+    loop = measured.at(DIVIDE, "lock")
+    plant_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
+    tank = None if os.environ.get("SOLAF_STANDINS") else settled_tank(measured.start)
+    result = transient(here, DIVIDE, STEP_S, RUN_S, (loop.extra["band"], loop.vtune, loop.kvco, tank))
     ten = against_control(result)
     ref_edges = result["ref_edges"]
     errors = measure.phase_errors(ref_edges, result["div_edges"])
@@ -323,12 +330,8 @@ def run(here):
 
     # The model runs the loop measured at this corner from the same first div edge, with the
     # frequency error that the control run shows at the preset vtune.
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
-    loop = plant.measure(here, divides=(DIVIDE,)).at(DIVIDE, "lock")
     modelled = model_time.simulate(loop, len(errors), frequency_step=result["control_hz"] - DIVIDE * REFERENCE_HZ,
                                    engage_cycle=0, start=model_time.Start(delay=float(errors[0])))
-    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
     try:
         model_error = measure.model_error(errors, modelled, errors[0])
     except ValueError as error:
@@ -349,7 +352,7 @@ def run(here):
         "model_phase_error_ps": abs(measure.worst(modelled[-LAST_CYCLES:])) * 1e12,
         "model_kvco_mhz_per_v": loop.kvco / 1e6,
         "model_icp_ua":         loop.icp * 1e6,
-        "model_cpu_min":        model_cpu / 60,
+        "plant_cpu_min":        plant_cpu / 60,
         **result["setup"],
     }
 

@@ -37,7 +37,6 @@ SHIFT_GUESS_S  = -8e-12     # offset a code up, for the first step only (tt)
 
 # oscillator runs
 WINDOW_OFFSETS_V = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
-FIRST_BANDS      = [0, 5, 10, 15]
 KVCO_DELTA_V     = 0.03
 
 
@@ -410,34 +409,6 @@ def trim_point(pump, vlock, guess=None, slope=None):
 
 
 # ------------------------------------------------------------------ lock voltages
-def _middles(here, bands, middle, guesses, name):
-    found = tuning.oscillate(here, [(band, middle) for band in bands], name, guesses)
-    return dict(zip(bands, 1e9 * found))
-
-
-def band_middles(here, middle, guesses):
-    """Mid-swing frequencies of the bands that the search can keep for either channel and
-    of their neighbours. A few codes spread over the bank place the channels, then the
-    codes around each are run. Codes fall in frequency as they rise."""
-    middles = _middles(here, FIRST_BANDS, middle, guesses, "bands_first")
-    for attempt in range(3):
-        codes = np.array(sorted(middles))
-        frequencies = np.array([middles[code] for code in codes])
-        if np.any(np.diff(frequencies) >= 0):
-            raise SimulationError("band frequencies do not fall as the code rises")
-        wanted = set()
-        for channel in CHANNELS_GHZ:
-            guess = int(np.clip(round(np.interp(-channel * 1e9, -frequencies, codes)), 0, 15))
-            nearest = min(middles, key=lambda code: abs(middles[code] - channel * 1e9))
-            for centre in (guess, nearest):
-                wanted |= {code for code in (centre - 1, centre, centre + 1) if 0 <= code <= 15}
-        missing = sorted(wanted - set(middles))
-        if not missing:
-            return middles
-        middles.update(_middles(here, missing, middle, guesses, f"bands_{attempt}"))
-    raise SimulationError("the codes around the channels did not settle in three runs")
-
-
 def landing(middles, channel_hz):
     """tuning.landing on the codes around the nearest band, which match the whole bank's
     answer while codes are monotonic in frequency."""
@@ -458,7 +429,7 @@ def lock_voltages(here):
     guesses = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in operating.items()
                         if node not in ("tp", "tn")) + "\n"
     guesses += f".param kick={tuning.KICK_PP_C}\n.ic v(tp)={here['vdd'] / 2} v(tn)={here['vdd'] / 2}\n"
-    middles = band_middles(here, middle, guesses)
+    middles = tuning.near_channels(here, middle, guesses, [channel * 1e9 for channel in CHANNELS_GHZ])
 
     reaches = {}
     for channel in CHANNELS_GHZ:

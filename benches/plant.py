@@ -12,6 +12,7 @@
     Plant.pulse_charge      charge per cycle at coincident edges beyond the pulse currents (C)
     Plant.swing             (low, high) of the adaptive buffer in V, as tuning.swing gives
     Plant.figures           plant figures for printing (name: number)
+    Plant.start             the oscillator runs' nodesets and settled start (tuning.nodesets)
 
 Every part comes from the corner's netlists through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 The pump (bias, trim code 8, gain code GAIN, 300 uA) gives UP and DN from DC sweeps of its output,
@@ -77,6 +78,7 @@ class Plant:
     overlap_s: float
     pulse_charge: float
     figures: dict = field(default_factory=dict)
+    start: str = ""             # the oscillator's nodesets and settled start, as tuning.nodesets gives them
 
     def at(self, divide, where="lock"):
         for loop in self.loops:
@@ -361,9 +363,9 @@ def oscillator(here, divides):
     if np.any(np.diff(vtunes) <= 0):
         raise SimulationError(f"the buffer's swing {low:.3f} to {high:.3f} V is too narrow for the curve")
     guesses = tuning.nodesets(here)
-    centres = 1e9 * tuning.oscillate(here, [(band, middle) for band in range(16)], "search", guesses)
+    centres = tuning.near_channels(here, middle, guesses, [divide * REFERENCE_HZ for divide in divides], "search")
 
-    picked = {divide: int(np.argmin(np.abs(centres - divide * REFERENCE_HZ))) for divide in divides}
+    picked = {divide: min(centres, key=lambda band: abs(centres[band] - divide * REFERENCE_HZ)) for divide in divides}
     bands = sorted(set(picked.values()))
     others = [v for k, v in enumerate(vtunes) if k != centre]
     points = [(band, v) for band in bands for v in others]
@@ -376,7 +378,7 @@ def oscillator(here, divides):
         if np.any(np.diff(curve) <= 0):
             raise SimulationError(f"band {band}: frequency does not rise with vtune")
         curves[divide] = (band, vtunes, curve)
-    return (low, high), middle, curves
+    return (low, high), middle, curves, guesses
 
 
 def lock_window(vtunes, curve, middle, target):
@@ -405,7 +407,7 @@ def lock_window(vtunes, curve, middle, target):
 
 # ------------------------------------------------------------------ bench entry
 def measure(here, divides=DIVIDES):
-    swing, middle, curves = oscillator(here, divides)
+    swing, middle, curves, guesses = oscillator(here, divides)
     windows = {divide: lock_window(vtunes, curve, middle, divide * REFERENCE_HZ)
                for divide, (band, vtunes, curve) in curves.items()}
     labels = [(divide, where) for divide in divides for where in ("lock", "low", "high")]
@@ -466,4 +468,4 @@ def measure(here, divides=DIVIDES):
     for loop in lock:
         figures[f"vtune_n{loop.divide}_v"] = loop.vtune
         figures[f"band_n{loop.divide}"] = loop.extra["band"]
-    return Plant(loops, curves, charge, swing, overlap_s, pulse_charge, figures)
+    return Plant(loops, curves, charge, swing, overlap_s, pulse_charge, figures, guesses)

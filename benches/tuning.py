@@ -10,6 +10,7 @@ import ngspice
 from ngspice import SimulationError, read_wrdata
 
 BANDS          = range(16)
+FIRST_BANDS    = [0, 5, 10, 15]   # codes that place the channels in the bank
 TARGET_GHZ     = 5.8
 CHANNELS_GHZ   = (5.76, 5.952)
 RESOLUTION_HZ  = 5.6e6
@@ -330,6 +331,32 @@ def kvco(curves, vtunes):
     middle = curves[:, vtunes.size // 2]
     band = int(np.argmin(np.abs(middle - TARGET_GHZ)))
     return band, 1e3 * np.gradient(curves[band], vtunes)[vtunes.size // 2]
+
+
+def near_channels(here, middle, guesses, channels_hz, name="bands"):
+    """Mid-swing frequencies in Hz of the bands that the search can keep for each channel
+    and of their neighbours. A few codes spread over the bank place the channels, then the
+    codes around each are run. Codes fall in frequency as they rise."""
+    def measured(codes, label):
+        return dict(zip(codes, 1e9 * oscillate(here, [(code, middle) for code in codes], label, guesses)))
+
+    middles = measured(FIRST_BANDS, f"{name}_first")
+    for attempt in range(3):
+        codes = np.array(sorted(middles))
+        frequencies = np.array([middles[code] for code in codes])
+        if np.any(np.diff(frequencies) >= 0):
+            raise SimulationError("band frequencies do not fall as the code rises")
+        wanted = set()
+        for channel in channels_hz:
+            guess = int(np.clip(round(np.interp(-channel, -frequencies, codes)), 0, 15))
+            nearest = min(middles, key=lambda code: abs(middles[code] - channel))
+            for centre in (guess, nearest):
+                wanted |= {code for code in (centre - 1, centre, centre + 1) if 0 <= code <= 15}
+        missing = sorted(wanted - set(middles))
+        if not missing:
+            return middles
+        middles.update(measured(missing, f"{name}_{attempt}"))
+    raise SimulationError("the codes around the channels did not settle in three runs")
 
 
 def landing(middles, channel, resolution=RESOLUTION_HZ / 1e9):

@@ -328,11 +328,13 @@ def test_control_that_changes_sign_fails(here, monkeypatch):
 # ------------------------------------------------------------------ whole-loop bench
 SPEC_LOOP = Loop(icp_up=400e-6, icp_dn=400e-6, kvco=140e6, divide=30, vtune=0.6,
                  filter=Filter(r1=6.8e3, c1=56e-12, c2=2.2e-12, r3=2e3, c3=2.7e-12, cvar=1e-12,
-                               r4=2e3, c4=2.7e-12))
+                               r4=2e3, c4=2.7e-12), extra={"band": 11})
 LOOP_CYCLES = 39           # whole cycles that fit in 40 periods after the release
 
 
 class Measured:
+    start = NODESETS
+
     def at(self, divide, where="lock"):
         assert (divide, where) == (30, "lock")
         return SPEC_LOOP

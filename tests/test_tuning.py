@@ -245,3 +245,39 @@ def test_start_takes_a_trimmed_kick_when_the_settling_run_gives_one():
     lines = start({"centre": 0.76, "swing": 1.3, "kick": 3.2e-13, "nodes": {}})
 
     assert re.search(r"^\.param kick=3\.2e-13$", lines, re.M)
+
+
+# ------------------------------------------------------------------ near_channels
+def scripted_bank(step_mhz, monkeypatch, calls):
+    """Bank falling STEP_MHZ a code from 6.3 GHz at mid-swing, counted by run."""
+    import tuning
+
+    def oscillate(here, points, name, guesses=""):
+        calls.append([band for band, _ in points])
+        return np.array([6.3 - step_mhz * 1e-3 * band for band, _ in points])
+
+    monkeypatch.setattr(tuning, "oscillate", oscillate)
+    return tuning
+
+
+@pytest.mark.parametrize("channels", [(5.76e9, 5.952e9), (5.952e9, 5.76e9)])
+def test_near_channels_holds_each_channel_and_its_neighbours(monkeypatch, channels):
+    calls = []
+    tuning = scripted_bank(45, monkeypatch, calls)
+
+    middles = tuning.near_channels({}, 0.58, "", channels)
+
+    for channel in channels:
+        nearest = int(round((6.3e9 - channel) / 45e6))
+        assert {nearest - 1, nearest, nearest + 1} <= set(middles)
+    assert middles[12] == pytest.approx(6.3e9 - 12 * 45e6)
+    assert len(middles) < 16
+    assert calls[0] == tuning.FIRST_BANDS
+
+
+def test_near_channels_refuses_a_bank_that_rises(monkeypatch):
+    calls = []
+    tuning = scripted_bank(-45, monkeypatch, calls)
+
+    with pytest.raises(SimulationError, match="do not fall"):
+        tuning.near_channels({}, 0.58, "", [5.76e9])
