@@ -343,6 +343,7 @@ def run(here):
     return {
         "step_ps":              ten["step_ps"],
         "phase_error_ps":       abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
+        "last_drift_ps":        (errors[-1] - errors[-LAST_CYCLES]) * 1e12,
         "model_error_pct":      model_error,
         "power_mw":             power * 1e3,
         "slips":                slips,

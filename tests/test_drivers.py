@@ -354,6 +354,8 @@ def test_loop_figures(here, monkeypatch, modelled):
 
     assert figures["step_ps"] == pytest.approx(280, abs=0.05)
     assert figures["phase_error_ps"] == pytest.approx(280 * 0.95 ** (LOOP_CYCLES - 20), abs=0.05)
+    assert figures["last_drift_ps"] == pytest.approx(280 * (0.95 ** (LOOP_CYCLES - 1) - 0.95 ** (LOOP_CYCLES - 20)),
+                                                     abs=0.05)
     assert figures["power_mw"] == pytest.approx(1e3 * 1.2 * SUPPLY_A, rel=1e-9)
     assert figures["slips"] == 0
     assert figures["error_reduction_pct"] == pytest.approx(100 * (1 - 0.95 ** 10), abs=0.01)
