@@ -508,6 +508,8 @@ def run(here):
         "offset_untrimmed_signed_ps": untrimmed * 1e12,
         "spur_dbc":                   max(spurs.values()),
         "spur_bypassed_dbc":          max(bypassed.values()),
+        "trim_end_codes":             sum(point["code"] in (0, 15) for point in points.values()),
+        "trim_spare_codes":           min(min(point["code"], 15 - point["code"]) for point in points.values()),
     })
     for where, point in points.items():
         figures.update({
