@@ -522,6 +522,21 @@ def run(here):
     finally:
         pump.close()
 
+    figures = summarize(locks, points)
+    figures.update({
+        "swing_low_v":        locks["swing"][0],
+        "swing_high_v":       locks["swing"][1],
+        "pump_runs":          pump.runs,
+        "oscillator_cpu_min": oscillator_cpu / 60,
+        "cpu_min":            (_cpu() - before) / 60,
+    })
+    return figures
+
+
+def summarize(locks, points):
+    """Worst offsets and spurs over the lock voltages, then the figures at each."""
+    if sorted(points) != ["high", "low"]:
+        raise SimulationError(f"trim points at {sorted(points)}, need low and high")
     figures = {}
     try:
         untrimmed = worst(point["untrimmed"] for point in points.values())
@@ -552,11 +567,4 @@ def run(here):
             f"ripple_{where}_uv":          point["engaged_ripple"] * 1e6,
             f"ripple_bypassed_{where}_uv": point["bypassed_ripple"] * 1e6,
         })
-    figures.update({
-        "swing_low_v":        locks["swing"][0],
-        "swing_high_v":       locks["swing"][1],
-        "pump_runs":          pump.runs,
-        "oscillator_cpu_min": oscillator_cpu / 60,
-        "cpu_min":            (_cpu() - before) / 60,
-    })
     return figures

@@ -314,6 +314,14 @@ def settle_cycle(errors, limit=LIMIT_S):
     return int(outside[-1] + 1) if outside.size else 0
 
 
+def slowest(times):
+    """Index of the point that takes longest to relock."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("relock times are missing or not finite")
+    return int(np.argmax(times))
+
+
 def run(here):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     wake_cycles, close_cycles = sequence()
@@ -346,7 +354,7 @@ def run(here):
         relock = model_time.simulate(loop, RUN_CYCLES, engage_cycle=None, start=start)
         errors[loop.label] = relock
         times.append(first_edge + settle_cycle(relock) * period)
-    worst = int(np.argmax(times))
+    worst = slowest(times)
 
     # control with the pump held off, so the loop can't act
     start = model_time.Start(c1_error=c1_error(loops[worst].filter, *drifts[worst]), delay=delay,

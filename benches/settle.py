@@ -205,6 +205,14 @@ def engage_hit(errors, index, cycles=HIT_CYCLES):
     return measure.worst(errors[index:index + cycles] - errors[index - 1])
 
 
+def last_error(errors, cycles=LAST_CYCLES):
+    """Largest phase error over the last CYCLES, unsigned."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise ValueError(f"{errors.size} cycles, need the last {cycles}")
+    return abs(measure.worst(errors[-cycles:]))
+
+
 def plot(path, times, errors, engage_s, modelled=None, control=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -260,12 +268,12 @@ def run(here):
     if here["name"] == "tt":
         plot(here["folder"] / "lock_settle_tt.png", times, errors, engage_s, modelled, control)
     return {
-        "phase_error_ps":       abs(measure.worst(errors[-LAST_CYCLES:])) * 1e12,
+        "phase_error_ps":       last_error(errors) * 1e12,
         "step_ps":              errors[0] * 1e12,
         "model_error_pct":      measure.model_error(errors, modelled, errors[0]),
         "engage_hit_ps":        engage_hit(errors, engage_index) * 1e12,
         "last_drift_ps":        (errors[-1] - errors[-LAST_CYCLES]) * 1e12,
-        "model_phase_error_ps": abs(measure.worst(modelled[-LAST_CYCLES:])) * 1e12,
+        "model_phase_error_ps": last_error(modelled) * 1e12,
         "control_error_ps":     control["errors"][-1] * 1e12,
         "loop_error_ps":        errors[CONTROL_CYCLES - 1] * 1e12,
         "band":                 fit["band"],
