@@ -39,23 +39,25 @@ def pump_point(untrimmed, trimmed, engaged, bypassed, code=6):
 
 # untrimmed, trimmed, engaged ripple and bypassed ripple at each end
 OFFSET_CASES = {
-    "low worse":  ((-18e-12, 1.2e-12, 60e-6, 240e-6), (11e-12, -0.4e-12, 20e-6, 90e-6)),
-    "high worse": ((11e-12, -0.4e-12, 20e-6, 90e-6), (-18e-12, 1.2e-12, 60e-6, 240e-6)),
-    "signs flipped": ((18e-12, -1.2e-12, 60e-6, 240e-6), (-11e-12, 0.4e-12, 20e-6, 90e-6)),
+    "low worse":       ((-18e-12,  1.2e-12, 60e-6, 240e-6), ( 11e-12, -0.4e-12, 20e-6,  90e-6)),
+    "high worse":      (( 11e-12, -0.4e-12, 20e-6,  90e-6), (-18e-12,  1.2e-12, 60e-6, 240e-6)),
+    "signs flipped":   (( 18e-12, -1.2e-12, 60e-6, 240e-6), (-11e-12,  0.4e-12, 20e-6,  90e-6)),
+    "trim worse high": ((-18e-12,  0.4e-12, 20e-6, 240e-6), ( 11e-12, -1.2e-12, 60e-6,  90e-6)),
 }
 
 
 @pytest.mark.parametrize("low, high", OFFSET_CASES.values(), ids=OFFSET_CASES.keys())
 def test_offsets_are_the_worst_of_each_kind(low, high):
     points = {"low": pump_point(*low), "high": pump_point(*high)}
-    worse = low if abs(low[0]) > abs(high[0]) else high
+    untrimmed = max(low[0], high[0], key=abs)
+    trimmed = max(low[1], high[1], key=abs)
 
     figures = summarize(lock_ends(140e6, 140e6), points)
 
-    assert figures["offset_untrimmed_signed_ps"] == pytest.approx(worse[0] * 1e12)
-    assert figures["offset_untrimmed_ps"] == pytest.approx(abs(worse[0]) * 1e12)
-    assert figures["offset_signed_ps"] == pytest.approx(worse[1] * 1e12)
-    assert figures["offset_ps"] == pytest.approx(abs(worse[1]) * 1e12)
+    assert figures["offset_untrimmed_signed_ps"] == pytest.approx(untrimmed * 1e12)
+    assert figures["offset_untrimmed_ps"] == pytest.approx(abs(untrimmed) * 1e12)
+    assert figures["offset_signed_ps"] == pytest.approx(trimmed * 1e12)
+    assert figures["offset_ps"] == pytest.approx(abs(trimmed) * 1e12)
     for where, values in (("low", low), ("high", high)):
         assert figures[f"offset_untrimmed_{where}_ps"] == pytest.approx(values[0] * 1e12)
         assert figures[f"offset_{where}_ps"] == pytest.approx(values[1] * 1e12)
@@ -64,12 +66,11 @@ def test_offsets_are_the_worst_of_each_kind(low, high):
 @pytest.mark.parametrize("low, high", OFFSET_CASES.values(), ids=OFFSET_CASES.keys())
 def test_spur_is_taken_at_the_worse_lock_voltage(low, high):
     points = {"low": pump_point(*low), "high": pump_point(*high)}
-    worse = low if low[2] > high[2] else high
 
     figures = summarize(lock_ends(140e6, 140e6), points)
 
-    assert figures["spur_dbc"] == pytest.approx(sideband_dbc(140e6, worse[2]), abs=0.01)
-    assert figures["spur_bypassed_dbc"] == pytest.approx(sideband_dbc(140e6, worse[3]), abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(sideband_dbc(140e6, max(low[2], high[2])), abs=0.01)
+    assert figures["spur_bypassed_dbc"] == pytest.approx(sideband_dbc(140e6, max(low[3], high[3])), abs=0.01)
     for where, values in (("low", low), ("high", high)):
         assert figures[f"spur_{where}_dbc"] == pytest.approx(sideband_dbc(140e6, values[2]), abs=0.01)
         assert figures[f"ripple_{where}_uv"] == pytest.approx(values[2] * 1e6)
