@@ -66,6 +66,10 @@ HELD_V           = 0.6
 PULSE_S          = 150e-12    # div offset of the pulse pairs, about half the settle run's step
 PAIRS            = {"t": 0.0, "late": PULSE_S, "early": -PULSE_S}
 OVERLAP_STEP_S   = 2e-12
+# Between the pulses nothing moves, so the step is left to the truncation error there. At
+# tt a 10 ps ceiling moved the overlap by 0.3 ps and each pair's charge by under 0.06 fC
+# against a 2 ps one, at a quarter of the CPU time.
+PULSE_MAX_STEP_S = 10e-12
 
 
 # ------------------------------------------------------------------ results
@@ -176,7 +180,7 @@ def pump(here):
     for state, values in states.items():
         body += [f"alter vs{name} dc = {vdd * value}" for name, value in values.items()]
         body += [f"dc vsout 0.1 {vdd - 0.1:.3f} {SWEEP_STEP_V}", f"wrdata {folder / f'pump_{state}.dat'} i(vsout)"]
-    body += [f"tran {OVERLAP_STEP_S} {stop:.5e} 0 {OVERLAP_STEP_S}",
+    body += [f"tran {OVERLAP_STEP_S} {stop:.5e} 0 {PULSE_MAX_STEP_S}",
              f"wrdata {folder / 'overlap.dat'} v(tup) v(tdn) " + " ".join(f"i(v{name}out)" for name in PAIRS),
              ".endc"]
     includes = ngspice.kit_cells(folder, netlist, KIT_CELLS)
