@@ -364,28 +364,56 @@ def first_slope(pump, vlock, code):
         raise SimulationError(f"{vlock:.3f} V, code {code}: {error}") from None
 
 
+def bracketed(reads, offset, tolerance=OFFSET_TOL_S):
+    """The sampler's sign at OFFSET where earlier reads at the same lock voltage decide it,
+    else None. READS are (offset, sign) pairs. A later div reads lag, so a lead read at or
+    after OFFSET, or a lag read at or before it, holds for OFFSET too."""
+    if any(sign > 0 and read >= offset + tolerance for read, sign in reads):
+        return 1
+    if any(sign < 0 and read <= offset - tolerance for read, sign in reads):
+        return -1
+    return None
+
+
 def trim_point(pump, vlock, guess=None, slope=None):
     """Untrimmed and trimmed offsets at one lock voltage, trimmed as the sequencer trims:
     the sampler's sign at each code's settled offset, one code a step, stop at the first
-    reversal. Offsets are at the PFD's pins."""
+    reversal. Offsets are at the PFD's pins. A code on the way gets one run, whose charge
+    gives its zero-charge offset, where the reads already made decide the sign there; the
+    start code and the kept code are settled in full."""
     if slope is None:
         guess, slope = first_slope(pump, vlock, TRIM_START)
     settled = {}
 
+    def predicted(code):
+        # the next code's offset, from the shift of the last step
+        base = min(settled, key=lambda other: abs(other - code))
+        before = base - (code - base)
+        shift = settled[base]["zero"] - settled[before]["zero"] if before in settled else SHIFT_GUESS_S * (code - base)
+        return settled[base]["zero"] + shift
+
+    def full(code, start):
+        zero, found = settle(pump, vlock, code, start, slope)
+        settled[code] = {"zero": zero, "sign": found["sign"], "skew": found["skew"], "ripple": found["ripple"],
+                         "full": True}
+
     def sign_at(code):
         if code in settled:
             return settled[code]["sign"]
-        if settled:
-            # the next code's offset, from the shift of the last step
-            base = min(settled, key=lambda other: abs(other - code))
-            before = base - (code - base)
-            shift = settled[base]["zero"] - settled[before]["zero"] if before in settled else SHIFT_GUESS_S * (code - base)
-            start = settled[base]["zero"] + shift
+        if not settled:
+            full(code, guess)
+            return settled[code]["sign"]
+        start = predicted(code)
+        found = pump.run(vlock, code, start)
+        zero = start - found["charge"] / slope
+        reads = [(run["offset"], run["sign"]) for run in pump.history if run["vlock"] == vlock and not run["engaged"]]
+        sign = found["sign"] if abs(zero - start) <= OFFSET_TOL_S else bracketed(reads, zero)
+        if sign is None:
+            full(code, zero)
         else:
-            start = guess
-        zero, found = settle(pump, vlock, code, start, slope)
-        settled[code] = {"zero": zero, "sign": found["sign"], "skew": found["skew"], "ripple": found["ripple"]}
-        return found["sign"]
+            settled[code] = {"zero": zero, "sign": sign, "skew": found["skew"], "ripple": found["ripple"],
+                             "full": abs(zero - start) <= OFFSET_TOL_S}
+        return settled[code]["sign"]
 
     try:
         visited, kept = trim_search(sign_at)
@@ -393,6 +421,8 @@ def trim_point(pump, vlock, guess=None, slope=None):
         raise SimulationError(f"{vlock:.3f} V: {error}") from None
     if kept not in settled:
         sign_at(kept)
+    if not settled[kept]["full"]:
+        full(kept, settled[kept]["zero"])
     try:
         check_trim_direction([(code, point["zero"]) for code, point in settled.items()])
     except ValueError as error:

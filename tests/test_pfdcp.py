@@ -308,3 +308,70 @@ def test_settle_through_scattered_charge():
 
     assert zero == pytest.approx(25e-12, abs=3e-12)
     assert abs(found["offset"] - zero) <= 1.5e-12
+
+
+# ------------------------------------------------------------------ trim on a scripted pump
+class TrimPump:
+    """Charge lines whose zero moves SHIFT a code from ZERO at code 8, and a sampler that
+    reads lead for div offsets before DECISION."""
+
+    def __init__(self, zero, shift, decision, slope=0.3e-3):
+        self.zero, self.shift, self.decision, self.slope = zero, shift, decision, slope
+        self.history = []
+
+    def zero_at(self, code):
+        return self.zero + self.shift * (code - 8)
+
+    def run(self, vlock, code, offset, engaged=False):
+        found = {"vlock": vlock, "code": code, "offset": offset, "engaged": engaged,
+                 "charge": self.slope * (offset - self.zero_at(code)),
+                 "sign": 1 if offset < self.decision else -1, "skew": 2e-12, "ripple": 1e-5}
+        self.history.append(found)
+        return found
+
+
+def test_bracketed_sign_from_earlier_reads():
+    from pfdcp import bracketed
+
+    reads = [(0.0, 1), (10e-12, 1), (30e-12, -1)]
+
+    assert bracketed(reads, 5e-12) == 1
+    assert bracketed(reads, 40e-12) == -1
+    assert bracketed(reads, 20e-12) is None
+    assert bracketed(reads, 9.5e-12) is None
+    assert bracketed([], 0.0) is None
+
+
+@pytest.mark.parametrize("zero, shift, decision", [
+    (30e-12, -7e-12, 0.0),      # div late, trim steps up through four codes
+    (-25e-12, -6e-12, 2e-12),   # div early, trim steps down
+    (12e-12, -5e-12, -1e-12),
+])
+def test_trim_point_keeps_the_sequencer_code(zero, shift, decision):
+    from pfdcp import trim_point, trim_search
+
+    pump = TrimPump(zero, shift, decision)
+
+    point = trim_point(pump, 0.5)
+
+    exact = lambda code: 1 if pump.zero_at(code) < decision else -1
+    visited, kept = trim_search(exact)
+    assert point["code"] == kept
+    assert [code for code, _ in point["visited"]] == [code for code, _ in visited]
+    assert point["untrimmed"] == pytest.approx(zero + 2e-12, abs=1.5e-12)
+    assert point["trimmed"] == pytest.approx(pump.zero_at(kept) + 2e-12, abs=1.5e-12)
+    last = [run for run in pump.history if run["code"] == kept][-1]
+    assert abs(last["offset"] - pump.zero_at(kept)) <= 1.5e-12
+
+
+def test_trim_point_reads_each_passing_code_once():
+    from pfdcp import trim_point
+
+    pump = TrimPump(40e-12, -7e-12, 0.0)
+
+    point = trim_point(pump, 0.5)
+
+    passing = [code for code, _ in point["visited"]][1:-1]
+    assert passing
+    for code in passing:
+        assert sum(run["code"] == code for run in pump.history) == 1
