@@ -93,10 +93,10 @@ build/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null \
 	    || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no GDS from $<"; tail -20 build/layout/$*.log; exit 1; }
-	@if [ $* = cp ]; then $(PYTHON) layout/gds_markers.py $@ || { rm -f $@; exit 1; }; fi
+	@if [ $* = cp ] || [ $* = pfd ]; then $(PYTHON) layout/gds_markers.py $@ || { rm -f $@; exit 1; }; fi
 
-# Magic leaves the rhigh marker layers out of the GDS
-build/layout/cp.gds: layout/gds_markers.py $(VENV)/ready
+# Magic leaves the rhigh and rppd marker layers out of the GDS
+build/layout/cp.gds build/layout/pfd.gds: layout/gds_markers.py $(VENV)/ready
 
 # pictures of the built layouts for the documents
 pictures: $(LAYOUTS:%=doc/layout_%.png)

@@ -33,8 +33,16 @@ proc riser {x y1 y2} {
     paint_box metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
 }
 
+# A short track grows to 0.75 um for the Metal3 minimum area
 proc track {y x1 x2} {
-    paint_box metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+    set low  [expr {min($x1, $x2) - 0.15}]
+    set high [expr {max($x1, $x2) + 0.15}]
+    set short [expr {0.75 - ($high - $low)}]
+    if {$short > 0} {
+        set low  [expr {$low - $short / 2}]
+        set high [expr {$high + $short / 2}]
+    }
+    paint_box metal3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
 }
 
 proc jumper {y x1 x2} {
@@ -78,6 +86,17 @@ proc link {from fromname to toname} {
     riser $x2 $y1 $y2
 }
 
+# Ylow of one inverter to A of the next. The jumper stops at the riser, so
+# it keeps its spacing to the next cell's Ylow via.
+proc chain_link {from to} {
+    lassign [pin $from Ylow] x1 y1
+    lassign [pin $to A] x2 y2
+    via m2c $x1 $y1
+    via m2c $x2 $y2
+    paint_box metal2 [expr {$x1 - 0.15}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y1 + 0.1}]
+    riser $x2 $y1 $y2
+}
+
 proc port_on_metal2 {name inst pinname} {
     lassign [pin $inst $pinname] x y
     via m2c $x $y
@@ -100,6 +119,8 @@ array set pins {
     sg13g2_inv_1,Ylow       {0.97   0.90}
     sg13g2_inv_2,A          {0.445  1.685}
     sg13g2_inv_2,Y          {1.30   1.685}
+    sg13g2_inv_8,A          {1.65   1.7175}
+    sg13g2_inv_8,Y          {3.40   1.685}
     sg13g2_a21oi_1,B1       {0.46   1.61}
     sg13g2_a21oi_1,A1       {1.45   1.61}
     sg13g2_a21oi_1,A2       {1.94   1.69}
@@ -121,22 +142,33 @@ array set pins {
 # fill cells keep the rails and the well whole where row 1 is short.
 set row_height 3.78
 set placement {
-    0 x1  sg13g2_dfrbp_1  13.92 1
-    0 x11 sg13g2_inv_1    1.44  0
-    0 x3  sg13g2_a21oi_1  2.40  0
-    0 x4  sg13g2_inv_2    1.92  0
-    0 x14 sg13g2_inv_2    1.92  0
-    0 x12 sg13g2_inv_1    1.44  0
-    0 x6  sg13g2_nor2_1   1.92  0
-    0 x5  sg13g2_nand2_1  1.92  0
-    1 x2  sg13g2_dfrbp_1  13.92 1
-    1 x8  sg13g2_nand2_1  1.92  0
-    1 x10 sg13g2_inv_1    1.44  0
-    1 x9  sg13g2_nor2_1   1.92  0
-    1 x13 sg13g2_inv_1    1.44  0
-    1 f1  sg13g2_fill_8   3.84  0
-    1 f2  sg13g2_fill_4   1.92  0
-    1 f3  sg13g2_fill_1   0.48  0
+    0 x1    sg13g2_dfrbp_1  13.92 1
+    0 x11   sg13g2_inv_1    1.44  0
+    0 x3    sg13g2_a21oi_1  2.40  0
+    0 x4    sg13g2_inv_2    1.92  0
+    0 x14   sg13g2_inv_8    4.80  0
+    0 x12   sg13g2_inv_1    1.44  0
+    0 xcup1 sg13g2_inv_1    1.44  0
+    0 xcup2 sg13g2_inv_1    1.44  0
+    0 xcup3 sg13g2_inv_1    1.44  0
+    0 xcup4 sg13g2_inv_1    1.44  0
+    0 xcup5 sg13g2_inv_1    1.44  0
+    0 x6    sg13g2_nor2_1   1.92  0
+    0 x5    sg13g2_nand2_1  1.92  0
+    1 x2    sg13g2_dfrbp_1  13.92 1
+    1 x8    sg13g2_nand2_1  1.92  0
+    1 x10   sg13g2_inv_1    1.44  0
+    1 xcdn1 sg13g2_inv_1    1.44  0
+    1 xcdn2 sg13g2_inv_1    1.44  0
+    1 xcdn3 sg13g2_inv_1    1.44  0
+    1 xcdn4 sg13g2_inv_1    1.44  0
+    1 xcdn5 sg13g2_inv_1    1.44  0
+    1 f0    sg13g2_fill_1   0.48  0
+    1 x9    sg13g2_nor2_1   1.92  0
+    1 x13   sg13g2_inv_1    1.44  0
+    1 f1    sg13g2_fill_8   3.84  0
+    1 f2    sg13g2_fill_8   3.84  0
+    1 f3    sg13g2_fill_2   0.96  0
 }
 set next(0) 0.0
 set next(1) 0.0
@@ -167,7 +199,7 @@ port make
 
 # Metal3 over the shared vdd rail, with via stacks clear of the risers that cross it
 paint_box metal3 0.0 [expr {$row_height - 0.2}] $row_width [expr {$row_height + 0.2}]
-foreach xstack {1.45 4.5 9.0 12.5 15.5 19.0 24.5 26.2} {
+foreach xstack {1.45 4.5 9.0 12.5 15.5 22.2 27.5 30.0 33.0 35.5} {
     set x1 [expr {$xstack - 0.4}]
     set x2 [expr {$xstack + 0.4}]
     paint_box metal2 [expr {$x1 - 0.05}] [expr {$row_height - 0.15}] [expr {$x2 + 0.05}] [expr {$row_height + 0.15}]
@@ -190,19 +222,20 @@ riser $dx $dy1 $dy2
 # Metal3 tracks run over the rows and Metal2 risers cross them. Inputs in
 # the column of a nor2 output meet their track from the side away from it.
 
-# The load on resetb sets the reset overlap, by about 10 ps a femtofarad at
-# slow, so its track keeps 0.75 um from qup's. Its height trims the overlap.
-net_on_track 1.30 x3 Y x1 RESET_B x4 A
+net_on_track 1.30 x1 RESET_B x14 Y x12 A x5 B
 riser [lindex [pin x1 RESET_B] 0] [lindex [pin x1 RESET_B] 1] [lindex [pin x2 RESET_B] 1]
 via m2c {*}[pin x2 RESET_B]
 
-net_on_track 2.05 x1 Q   x3 A1 x5 A
-net_on_track 2.80 x1 Q_N x6 A
+net_on_track 2.05 x1 Q   x3 A1
+net_on_track 2.80 x1 Q_N xcup1 A
+net_on_track 2.80 xcup4 Y x6 A
+net_on_track 2.05 xcup5 Y x5 A
 
-net_on_track 6.52 x2 Q   x8 B  x3 A2
-net_on_track 6.95 x2 Q_N x9 B
+net_on_track 6.52 x2 Q   x3 A2
+net_on_track 6.95 x2 Q_N xcdn1 A
+net_on_track 6.95 xcdn4 Y x9 B
+net_on_track 6.10 xcdn5 Y x8 B
 
-net_on_track 1.30 x14 Y  x12 A x5 B
 net_on_track 4.90 x14 Y  x8 A
 
 net_on_track 0.70 x12 Ylow x6 B
@@ -210,9 +243,72 @@ net_on_track 6.10 x12 Ylow x9 A
 
 # ------------------------------------------------------------------ short nets on Metal2
 link x11 Y x3 B1
-link x4 Y x14 A
+link x3 Y x4 A
 link x8 Ylow x10 A
+foreach side {up dn} {
+    foreach stage {1 2 3 4} {
+        chain_link xc$side$stage xc$side[expr {$stage + 1}]
+    }
+}
 link x9 Y x13 A
+
+# ------------------------------------------------------------------ reset delay
+# R1 and R2 stand upright past the row ends, joined at their lower heads,
+# with the MIM beside them. resetm and rc reach them on their own Metal3
+# tracks, clear of the row tracks.
+set resistor_x [expr {$row_width + 1.45}]
+set resistor_pitch 1.4
+set resistor_y $row_height
+set resistor_length 4.9
+set head [expr {$resistor_length / 2.0 + 0.24}]
+foreach name {R1 R2} offset {0 1} {
+    set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $resistor_length bar 0 guard 0]
+    getcell $cell child 0 0 parent [um [expr {$resistor_x + $offset * $resistor_pitch}]] [um $resistor_y]
+    identify $name
+}
+set second_x [expr {$resistor_x + $resistor_pitch}]
+jumper [expr {$resistor_y - $head}] $resistor_x $second_x
+
+set resetm_y 4.40
+set x [drop x4 Y $resetm_y]
+track $resetm_y $x $resistor_x
+via m3c $resistor_x $resetm_y
+riser $resistor_x $resetm_y [expr {$resistor_y + $head}]
+
+set rc_y 3.21
+set mim_x [expr {$second_x + 2.6}]
+set mim_y 5.90
+set x [drop x14 A $rc_y]
+track $rc_y $x $mim_x
+via m3c $second_x $rc_y
+riser $second_x $rc_y [expr {$resistor_y + $head}]
+
+# MIM top plate on rc through a TopMetal1 tab, bottom plate on vss
+set mim_size 2.0
+set cell [magic::gencell_makecell sg13g2::cap_cmim w $mim_size l $mim_size]
+getcell $cell child 0 0 parent [um $mim_x] [um $mim_y]
+identify C1
+set tab_y 2.9
+paint_box metal6 [expr {$mim_x - 1.5}] [expr {$tab_y - 1.0}] [expr {$mim_x + 1.5}] [expr {$tab_y + 1.0}]
+paint_box metal6 [expr {$mim_x - 0.82}] $tab_y [expr {$mim_x + 0.82}] [expr {$mim_y - 0.82}]
+paint_box via5   [expr {$mim_x - 0.5}] [expr {$tab_y - 0.5}] [expr {$mim_x + 0.5}] [expr {$tab_y + 0.5}]
+paint_box metal5 [expr {$mim_x - 0.7}] [expr {$tab_y - 0.7}] [expr {$mim_x + 0.7}] [expr {$tab_y + 0.7}]
+foreach n {3 4} {
+    paint_box metal$n [expr {$mim_x - 0.15}] [expr {$rc_y - 0.25}] [expr {$mim_x + 0.15}] [expr {$rc_y + 0.25}]
+    paint_box via$n [expr {$mim_x - 0.1}] [expr {$rc_y - 0.1}] [expr {$mim_x + 0.1}] [expr {$rc_y + 0.1}]
+}
+paint_box metal5 [expr {$mim_x - 0.15}] [expr {$rc_y - 0.25}] [expr {$mim_x + 0.15}] [expr {$rc_y + 0.25}]
+
+set vss_y [expr {2 * $row_height}]
+set vss_x [expr {$mim_x + 2.2}]
+paint_box metal2 $row_width [expr {$vss_y - 0.2}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.2}]
+paint_box metal5 $mim_x [expr {$mim_y + 0.5}] [expr {$vss_x + 0.3}] [expr {$mim_y + 1.1}]
+paint_box metal5 [expr {$vss_x - 0.3}] [expr {$mim_y + 0.5}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.25}]
+via m3c $vss_x $vss_y
+foreach n {3 4} {
+    paint_box metal$n [expr {$vss_x - 0.15}] [expr {$vss_y - 0.25}] [expr {$vss_x + 0.15}] [expr {$vss_y + 0.25}]
+    paint_box via$n [expr {$vss_x - 0.1}] [expr {$vss_y - 0.1}] [expr {$vss_x + 0.1}] [expr {$vss_y + 0.1}]
+}
 
 # ------------------------------------------------------------------ ports
 port_on_metal2 ref  x1  CLK
