@@ -135,11 +135,13 @@ array set pins {
 }
 
 # ------------------------------------------------------------------ placement
-# Two rows on a shared vdd rail: the ref flop with the reset path and the UP
-# gates below, the div flop with the DN gates above, flipped. Both flops are
-# mirrored, so RESET_B sits next to the reset gate and short of the Q pins.
-# The kit cells carry their own well and substrate ties under the rails, and
-# fill cells keep the rails and the well whole where row 1 is short.
+# Two rows on a shared vdd rail: the ref flop with the reset path, the UP
+# chain and the UP gates below, the div flop with the DN chain and gates
+# above, flipped. Both flops are mirrored, so RESET_B and Q_N face the cells
+# they feed. The kit cells carry their own well and substrate ties under the
+# rails, and fill cells keep the rails and the well whole where row 1 is
+# short. f0 moves the DN chain clear of the qdn and clear risers that cross
+# row 1 from below.
 set row_height 3.78
 set placement {
     0 x1    sg13g2_dfrbp_1  13.92 1
@@ -153,22 +155,26 @@ set placement {
     0 xcup3 sg13g2_inv_1    1.44  0
     0 xcup4 sg13g2_inv_1    1.44  0
     0 xcup5 sg13g2_inv_1    1.44  0
+    0 xcup6 sg13g2_inv_1    1.44  0
+    0 xcup7 sg13g2_inv_1    1.44  0
     0 x6    sg13g2_nor2_1   1.92  0
     0 x5    sg13g2_nand2_1  1.92  0
     1 x2    sg13g2_dfrbp_1  13.92 1
     1 x8    sg13g2_nand2_1  1.92  0
     1 x10   sg13g2_inv_1    1.44  0
+    1 f0    sg13g2_fill_2   0.96  0
     1 xcdn1 sg13g2_inv_1    1.44  0
     1 xcdn2 sg13g2_inv_1    1.44  0
     1 xcdn3 sg13g2_inv_1    1.44  0
     1 xcdn4 sg13g2_inv_1    1.44  0
     1 xcdn5 sg13g2_inv_1    1.44  0
-    1 f0    sg13g2_fill_1   0.48  0
+    1 xcdn6 sg13g2_inv_1    1.44  0
+    1 xcdn7 sg13g2_inv_1    1.44  0
     1 x9    sg13g2_nor2_1   1.92  0
     1 x13   sg13g2_inv_1    1.44  0
     1 f1    sg13g2_fill_8   3.84  0
     1 f2    sg13g2_fill_8   3.84  0
-    1 f3    sg13g2_fill_2   0.96  0
+    1 f3    sg13g2_fill_1   0.48  0
 }
 set next(0) 0.0
 set next(1) 0.0
@@ -199,7 +205,7 @@ port make
 
 # Metal3 over the shared vdd rail, with via stacks clear of the risers that cross it
 paint_box metal3 0.0 [expr {$row_height - 0.2}] $row_width [expr {$row_height + 0.2}]
-foreach xstack {1.45 4.5 9.0 12.5 15.5 22.2 27.5 30.0 33.0 35.5} {
+foreach xstack {1.45 4.5 9.0 12.5 15.5 22.2 27.5 30.0 33.0 35.5 38.5} {
     set x1 [expr {$xstack - 0.4}]
     set x2 [expr {$xstack + 0.4}]
     paint_box metal2 [expr {$x1 - 0.05}] [expr {$row_height - 0.15}] [expr {$x2 + 0.05}] [expr {$row_height + 0.15}]
@@ -228,13 +234,13 @@ via m2c {*}[pin x2 RESET_B]
 
 net_on_track 2.05 x1 Q   x3 A1
 net_on_track 2.80 x1 Q_N xcup1 A
-net_on_track 2.80 xcup4 Y x6 A
-net_on_track 2.05 xcup5 Y x5 A
+net_on_track 2.80 xcup6 Y x6 A
+net_on_track 2.05 xcup7 Y x5 A
 
 net_on_track 6.52 x2 Q   x3 A2
 net_on_track 6.95 x2 Q_N xcdn1 A
-net_on_track 6.95 xcdn4 Y x9 B
-net_on_track 6.10 xcdn5 Y x8 B
+net_on_track 6.95 xcdn6 Y x9 B
+net_on_track 5.35 xcdn7 Y x8 B
 
 net_on_track 4.90 x14 Y  x8 A
 
@@ -246,42 +252,44 @@ link x11 Y x3 B1
 link x3 Y x4 A
 link x8 Ylow x10 A
 foreach side {up dn} {
-    foreach stage {1 2 3 4} {
+    foreach stage {1 2 3 4 5 6} {
         chain_link xc$side$stage xc$side[expr {$stage + 1}]
     }
 }
 link x9 Y x13 A
 
 # ------------------------------------------------------------------ reset delay
-# R1 and R2 stand upright past the row ends, joined at their lower heads,
+# R1 to R3 stand upright past the row ends, joined head to head in turn,
 # with the MIM beside them. resetm and rc reach them on their own Metal3
 # tracks, clear of the row tracks.
-set resistor_x [expr {$row_width + 1.45}]
 set resistor_pitch 1.4
 set resistor_y $row_height
-set resistor_length 4.9
+set resistor_length 4.0
 set head [expr {$resistor_length / 2.0 + 0.24}]
-foreach name {R1 R2} offset {0 1} {
+set top_head    [expr {$resistor_y + $head}]
+set bottom_head [expr {$resistor_y - $head}]
+foreach name {R1 R2 R3} offset {0 1 2} {
+    set resistor($name) [expr {$row_width + 1.45 + $offset * $resistor_pitch}]
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $resistor_length bar 0 guard 0]
-    getcell $cell child 0 0 parent [um [expr {$resistor_x + $offset * $resistor_pitch}]] [um $resistor_y]
+    getcell $cell child 0 0 parent [um $resistor($name)] [um $resistor_y]
     identify $name
 }
-set second_x [expr {$resistor_x + $resistor_pitch}]
-jumper [expr {$resistor_y - $head}] $resistor_x $second_x
+jumper $bottom_head $resistor(R1) $resistor(R2)
+jumper $top_head    $resistor(R2) $resistor(R3)
 
 set resetm_y 4.40
 set x [drop x4 Y $resetm_y]
-track $resetm_y $x $resistor_x
-via m3c $resistor_x $resetm_y
-riser $resistor_x $resetm_y [expr {$resistor_y + $head}]
+track $resetm_y $x $resistor(R1)
+via m3c $resistor(R1) $resetm_y
+riser $resistor(R1) $resetm_y $top_head
 
 set rc_y 3.21
-set mim_x [expr {$second_x + 2.6}]
+set mim_x [expr {$resistor(R3) + 2.6}]
 set mim_y 5.90
 set x [drop x14 A $rc_y]
 track $rc_y $x $mim_x
-via m3c $second_x $rc_y
-riser $second_x $rc_y [expr {$resistor_y + $head}]
+via m3c $resistor(R3) $rc_y
+riser $resistor(R3) $rc_y $bottom_head
 
 # MIM top plate on rc through a TopMetal1 tab, bottom plate on vss
 set mim_size 2.0
