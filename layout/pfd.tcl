@@ -307,6 +307,7 @@ foreach n {3 4} {
 }
 paint_box metal5 [expr {$mim_x - 0.15}] [expr {$rc_y - 0.25}] [expr {$mim_x + 0.15}] [expr {$rc_y + 0.25}]
 
+# bottom plate down to the upper vss strap
 set vss_y [expr {2 * $row_height}]
 set vss_x [expr {$mim_x + 2.2}]
 paint_box metal2 $row_width [expr {$vss_y - 0.2}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.2}]
