@@ -321,9 +321,36 @@ schematic runs at the corner named.
    untrimmed offset of -18 ps at the low lock voltage became +44 ps: the
    trim stepped down three codes, because the sampler's majority sign
    reverses only 20 to 40 ps toward div late, and the logic keeps the code
-   at which the reversal is seen, one step (up to 20 ps there) past it. Not mended yet: a matched copy of the sampler's data delay in
-   its clock path would centre it, and a finer trim step would halve the
-   second part.
+   at which the reversal is seen, one step (up to 20 ps there) past it. The
+   sampler is now a symmetric arbiter (6.25), and the trim step is finer.
+
+6.23 Reset delay from an RC alone
+   The first rppd-MIM reset delay spread 1.72 to 1 on the extracted layout
+   (202.6, 263.8 and 349.5 ps at fast, tt and slow). rppd and MIM both move
+   about 10% toward their worst case at slow, so the RC alone spreads about
+   1.5 to 1, and the a21oi, driver, sense and gating stages around it added
+   about 110 ps at tt that spread 2 to 1. Each output now takes its flop's
+   Q_N through seven inverters, so the set path slows with the gates at
+   slow, and the sense gate is an inv_8, whose gate capacitance falls at
+   slow where the MIM rises. The extracted overlap is 198.0, 219.4 and
+   238.6 ps at fast, tt and slow.
+
+6.24 Leftover link across the reset RC
+   A Metal2 link from the old reset chain (x4 Y to x14 A) stayed in the
+   layout script and shorted resetm to rc, so LVS found the rppd with both
+   ends on one net and the extracted overlap fell to 136.2 ps at fast. The
+   link was removed.
+
+6.25 Arbiter built from small kit cells
+   The first symmetric arbiter, with buf_2 input buffers and a nand2_1
+   latch, decided 2.5 and 5.1 ps from zero in two mismatch samples at tt,
+   and with buf_8 and nand2_2 the sigma over 8 samples was still 2.1 ps.
+   Most of it came from the two input buffers, because the kit draws a 2 nm
+   gate-length error for every transistor whatever its width, so each stage
+   at 0.13 um keeps about 1.5% of its delay as mismatch. The buffers are now
+   drawn from transistors with a 3 um first stage and a 6 um second stage,
+   and the latch from 4 um devices. The sigma of the decision point over 8
+   samples is 0.56 ps at tt and 0.75 ps at slow (schematic).
 
 7. Whole loop
 =============
@@ -507,3 +534,9 @@ schematic runs at the corner named.
    rail stacks. The poly contacts are strapped, metal1 patches carry the
    vias, an n-tap ring surrounds XM35 and XM60, and the stubs are 0.75 um.
 
+
+11.7 Jumpers between abutted inverters
+   A Metal2 jumper from one inv_1's Y pin to the next cell's A pin in the
+   PFD's set path ran 0.15 um past its riser, which left 0.2025 um to the
+   next cell's via against the 0.21 um Metal2 spacing (M2.b). The links now
+   leave from the Ylow pin and stop at their riser.
