@@ -25,13 +25,13 @@ N -860 -200 -860 -150 {lab=clk}
 N -860 -250 -820 -250 {lab=clk}
 N -860 -150 -820 -150 {lab=clk}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -250 0 0 {name=M1 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4.5 um, thresholds matched
-without slowing the pin edge} -770 -270 0 0 0.2 0.2 {}
+T {4.5 um, 1.5 times M2 puts
+the threshold near mid-rail} -770 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} -780 -280 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -250 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {3 um, sets the first
-stage's threshold} -770 -170 0 0 0.2 0.2 {}
+T {3 um, as large as the pin
+edge allows, for matching} -770 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -780 -120 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 -150 0 1 {name=l6 sig_type=std_logic lab=vss}
 N -780 -220 -780 -200 {lab=refm}
