@@ -104,12 +104,23 @@ C {lab_pin.sym} 140 -160 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 140 -260 140 -240 {lab=gref}
 N 140 -240 140 -220 {lab=gref}
 N 140 -240 300 -240 {lab=gref}
-N 300 -240 470 -240 {lab=gref}
+N 300 -240 460 -240 {lab=gref}
 C {lab_pin.sym} 300 -240 3 1 {name=l28 sig_type=std_logic lab=gref}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 560 -240 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-T {dummy, loads gref as x10 loads gdiv} 500 -330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 470 -220 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 650 -240 0 1 {name=l30 sig_type=std_logic lab=qrefb}
+N 460 -290 460 -240 {lab=gref}
+N 460 -240 460 -190 {lab=gref}
+N 460 -290 480 -290 {lab=gref}
+N 460 -190 480 -190 {lab=gref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -290 0 0 {name=M21 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -320 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -290 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -190 0 0 {name=M22 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -160 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -190 0 1 {name=l60 sig_type=std_logic lab=vss}
+N 520 -260 520 -240 {lab=gref_dummy}
+N 520 -240 520 -220 {lab=gref_dummy}
+C {lab_pin.sym} 520 -240 0 1 {name=l61 sig_type=std_logic lab=gref_dummy}
+T {0.42 um each, as the input inverter behind
+the D pin of x10, to give gref the load of gdiv} 560 -270 0 0 0.2 0.2 {}
 N -1000 200 -940 200 {lab=d}
 N -940 200 -860 200 {lab=d}
 N -860 250 -860 200 {lab=d}
@@ -190,38 +201,83 @@ N 140 240 300 240 {lab=gdiv}
 N 300 240 470 240 {lab=gdiv}
 C {lab_pin.sym} 300 240 1 1 {name=l56 sig_type=std_logic lab=gdiv}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 560 240 2 1 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-T {matches x9, so gdiv carries the
-same load as gref} 500 320 0 0 0.2 0.2 {}
+T {captures the grant about 1 ns after ref} 500 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 470 220 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 650 240 0 1 {name=l58 sig_type=std_logic lab=qb}
 T {capture clock} -880 -760 0 0 0.4 0.4 {}
 N -940 -200 -940 -560 {lab=clk}
-N -940 -560 -880 -560 {lab=clk}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -840 -560 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-N -800 -560 -760 -560 {lab=late1}
-N -760 -560 -720 -560 {lab=late1}
-C {lab_pin.sym} -760 -560 3 1 {name=lx1 sig_type=std_logic lab=late1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -680 -560 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-N -640 -560 -600 -560 {lab=late2}
-N -600 -560 -560 -560 {lab=late2}
-C {lab_pin.sym} -600 -560 3 1 {name=lx2 sig_type=std_logic lab=late2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -520 -560 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-T {three delay cells put the capture about 1 ns after ref,
-after the latch resolves and before div falls} -880 -660 0 0 0.2 0.2 {}
-N -480 -560 240 -560 {lab=capture}
+N -940 -560 -900 -560 {lab=clk}
+N -900 -610 -900 -560 {lab=clk}
+N -900 -560 -900 -510 {lab=clk}
+N -900 -610 -880 -610 {lab=clk}
+N -900 -510 -880 -510 {lab=clk}
+T {a slow pull-down through R1 puts the capture about 1 ns after ref,
+after the latch resolves and before div falls} -880 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -610 0 0 {name=M23 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.42 um, refills C7 fast} -830 -630 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 -640 0 1 {name=lx6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -840 -610 0 1 {name=lx7 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -510 0 0 {name=M24 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.42 um, small next to R1} -830 -530 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 -480 0 1 {name=lx8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -840 -510 0 1 {name=lx9 sig_type=std_logic lab=vss}
+N -840 -580 -560 -580 {lab=ramp}
+N -840 -540 -720 -540 {lab=pulldown}
+N -720 -540 -650 -540 {lab=pulldown}
+C {lab_pin.sym} -720 -540 3 1 {name=lx1 sig_type=std_logic lab=pulldown}
+C {sg13g2_pr/rppd.sym} -620 -540 3 0 {name=R1 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {16 k in the pull-down only, so C7 starts
+full at every edge whatever the duty cycle} -660 -645 0 0 0.2 0.2 {}
+N -590 -540 -560 -540 {lab=ramp}
+N -560 -580 -560 -560 {lab=ramp}
+N -560 -560 -560 -540 {lab=ramp}
+N -560 -560 -480 -560 {lab=ramp}
+N -480 -560 -400 -560 {lab=ramp}
+C {lab_pin.sym} -480 -560 3 1 {name=lx2 sig_type=std_logic lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} -560 -510 0 0 {name=C7 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {57 fF, well above
+the gates of M25, M26} -540 -520 0 0 0.2 0.2 {}
+C {lab_pin.sym} -560 -480 0 0 {name=lx18 sig_type=std_logic lab=vss}
+N -400 -610 -400 -560 {lab=ramp}
+N -400 -560 -400 -510 {lab=ramp}
+N -400 -610 -380 -610 {lab=ramp}
+N -400 -510 -380 -510 {lab=ramp}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -610 0 0 {name=M25 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.64 um, drives the flop clock,
+small to limit the crowbar current} -330 -640 0 0 0.2 0.2 {}
+C {lab_pin.sym} -340 -640 0 1 {name=lx10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -340 -610 0 1 {name=lx11 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -510 0 0 {name=M26 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.42 um, balances M25} -330 -530 0 0 0.2 0.2 {}
+C {lab_pin.sym} -340 -480 0 1 {name=lx12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -340 -510 0 1 {name=lx13 sig_type=std_logic lab=vss}
+N -340 -580 -340 -560 {lab=capture}
+N -340 -560 -340 -540 {lab=capture}
+N -340 -560 240 -560 {lab=capture}
 N 240 -560 440 -560 {lab=capture}
 C {lab_pin.sym} 240 -560 3 1 {name=lx3 sig_type=std_logic lab=capture}
-N 440 -560 440 -260 {lab=capture}
-N 440 -260 470 -260 {lab=capture}
-N 440 -260 440 260 {lab=capture}
+N 440 -560 440 260 {lab=capture}
 N 440 260 470 260 {lab=capture}
 N -940 200 -940 560 {lab=d}
-N -940 560 -880 560 {lab=d}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -840 560 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -800 560 0 1 {name=lx4 sig_type=std_logic lab=late_dummy}
-T {dummy, gives d the load that x5 puts on clk} -880 590 0 0 0.2 0.2 {}
-T {capture flops} 480 -400 0 0 0.4 0.4 {}
-C {lab_pin.sym} 650 -260 0 1 {name=lx5 sig_type=std_logic lab=qref}
+N -940 560 -900 560 {lab=d}
+N -900 610 -900 560 {lab=d}
+N -900 560 -900 510 {lab=d}
+N -900 610 -880 610 {lab=d}
+N -900 510 -880 510 {lab=d}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 610 2 1 {name=M27 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches M23} -830 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 640 0 1 {name=lx14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -840 610 0 1 {name=lx15 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 510 2 1 {name=M28 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches M24} -830 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 480 0 1 {name=lx16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -840 510 0 1 {name=lx17 sig_type=std_logic lab=vss}
+N -840 580 -840 560 {lab=late_dummy}
+N -840 560 -840 540 {lab=late_dummy}
+N -840 560 -760 560 {lab=late_dummy}
+C {lab_pin.sym} -760 560 0 1 {name=lx4 sig_type=std_logic lab=late_dummy}
+T {dummy, gives d the load that M23 and M24 put on clk} -880 670 0 0 0.2 0.2 {}
+T {capture flop} 480 -400 0 0 0.4 0.4 {}
 N 650 260 760 260 {lab=q}
 T {q is high when div came first,
 and holds for the reference cycle} 500 380 0 0 0.2 0.2 {}
@@ -245,7 +301,7 @@ T {matches C3} -290 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -160 840 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} -160 810 0 0 {name=lc9 sig_type=std_logic lab=capture}
 C {lab_pin.sym} -160 870 0 0 {name=lc10 sig_type=std_logic lab=vss}
-T {to both flops} -130 790 0 0 0.2 0.2 {}
+T {to the flop} -130 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=lc11 sig_type=std_logic lab=q}
 C {lab_pin.sym} 0 870 0 0 {name=lc12 sig_type=std_logic lab=vss}
