@@ -349,8 +349,20 @@ schematic runs at the corner named.
    gate-length error for every transistor whatever its width, so each stage
    at 0.13 um keeps about 1.5% of its delay as mismatch. The buffers are now
    drawn from transistors with a 3 um first stage and a 6 um second stage,
-   and the latch from 4 um devices. The sigma of the decision point over 8
-   samples is 0.56 ps at tt and 0.75 ps at slow (schematic).
+   and the latch from 4 um devices. With the capture path of 6.26 the
+   decision point lies 0.32 to 0.65 ps from zero at the three corners, and
+   its sigma over 8 samples at slow is 1.29 ps (schematic, sampler check
+   deck).
+
+6.26 Capture delay that depended on the previous cycle
+   The first RC capture delay was an inverter driving a 22 k rppd into a
+   57 fF MIM, so the resistor set both edges. Its time constant of about
+   1.4 ns left the capacitor only about 83% recharged after the 2.6 ns low
+   half of ref, so a steady clock captured at 1.06 ns at tt while a first
+   edge from a full capacitor captured at 1.27 ns (1.67 ns at slow). The
+   resistor now sits in the pull-down only, so the PMOS refills the MIM
+   within a few hundred picoseconds, and with 16 k the capture comes 0.79,
+   1.04 and 1.38 ns after ref at fast, tt and slow.
 
 7. Whole loop
 =============
