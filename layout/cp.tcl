@@ -51,17 +51,24 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------ routing bus
-# One metal3 line a net below the PMOS rows, bias lines kept apart from the
-# switch drives by static trim and gain lines. Every terminal drops a metal4
+# One metal3 line a net below the PMOS rows. Every terminal drops a metal4
 # line straight onto its net's line, so no two metal4 lines may share an x
-# where their heights overlap.
+# where their heights overlap. A line runs only as far as its own taps, so the
+# switch quad's lines share heights with bias lines that end before it.
 set power_nets {vdd vss}
-set heavy_nets {nsu nsd ncu ncd out dump ptail ntail net10 net15}
+set heavy_nets {nsu nsd ncu ncd out dump ptail ntail net10 net15 out2 dump2 ncd2}
 set bus_nets {
-    nsu ncu net7 net8 net10 net11 net12 ptail pbota
-    vdd nd1 pd1 out dump pbias nbias vcp vcpr vcn vcnr nbota gate0 gate1 gate2 gate3
-    trim0 gup trim1 gupb trim2 gdnb trim3 bup gain0 bupb gain1 bdn en bdnb vss
-    gdn up upb dn dnb enb net1 net2 net3 net4 uponb dnonb upoffb dnoffb
+    nsu ncu out2 dump2
+    gupb upoffb gdn gup dnoffb gdnb
+    net7 net8 net10 net11 spare1 spare4
+    ncd2 vss2
+    net12 ptail pbota spare2 spare3 spare5
+    bupb2 bdn2 bup2 bdnb2 uponb upoff dnonb dnoff upon dnon
+    vdd nd1 pd1 out dump
+    pbias nbias vcp vcpr vcn vcnr
+    up upb dn dnb en enb
+    nbota gate0 gate1 gate2 gate3 trim0 trim1 trim2 trim3
+    bup gain0 bupb gain1 bdn bdnb vss
     net13 net14 net15 ntail ncd nsd net9 net5 net6 ib
 }
 array set bus_y {}
@@ -83,6 +90,23 @@ foreach net [lreverse $bus_nets] {
 }
 set bus_top $y
 
+# The switch quad and its drivers sit right of every other tap, where only
+# their own lines and the shared ones run. The DN switches and the NMOS of the
+# discrete last stages form a row in the bus under the PMOS half, and the kit
+# stages two rows below it. Each row lies over lines that end before it, and
+# spare heights add room where those are too few.
+proc fit_between {upper lower below above} {
+    global bus_y bus_h
+    set top [expr {$bus_y($upper) - $bus_h($upper) / 2.0 - 0.21}]
+    set bottom [expr {$bus_y($lower) + $bus_h($lower) / 2.0 + 0.21}]
+    set y [expr {($top + $bottom - $above + $below) / 2.0}]
+    if {$y + $above > $top || $y - $below < $bottom} { error "no room between $upper and $lower" }
+    return $y
+}
+set quad_y   [fit_between gdnb ncd2 2.35 2.2]
+set first_y  [fit_between vss2 bupb2 0.25 4.25]
+set second_y [fit_between dump up 0.25 4.03]
+
 proc tap_width {net} {
     global power_nets heavy_nets
     if {$net in $power_nets || $net in $heavy_nets} { return 0.6 }
@@ -102,9 +126,18 @@ proc m4_free {x w y1 y2 {space 0.25}} {
     return 1
 }
 
+# searched from the left, or from the right while pick_right is set
+set pick_right 0
+
 proc m4_pick {xlo xhi w y1 y2} {
-    for {set x [expr {$xlo + $w / 2.0}]} {$x <= $xhi - $w / 2.0} {set x [expr {$x + 0.05}]} {
-        set x [on_grid $x]
+    global pick_right
+    set count [expr {int(floor(($xhi - $xlo - $w) / 0.05))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        if {$pick_right} {
+            set x [on_grid [expr {$xhi - $w / 2.0 - $i * 0.05}]]
+        } else {
+            set x [on_grid [expr {$xlo + $w / 2.0 + $i * 0.05}]]
+        }
         if {[m4_free $x $w $y1 $y2]} { return $x }
     }
     error "no metal4 track between $xlo and $xhi at $y1"
@@ -127,8 +160,23 @@ proc drop {net x y w} {
     cut 3 $x $yb [expr {max($w - 0.1, 0.2)}]
 }
 
+# While ring_y is set, a vdd terminal on metal3 goes straight down to the
+# n-well ring's metal1 at that height instead of to the bus.
+set ring_y ""
+
+proc ring_tap {x y} {
+    global ring_y
+    rect metal3 [expr {$x - 0.15}] [expr {$ring_y - 0.25}] [expr {$x + 0.15}] $y
+    stack $x $ring_y 1 3
+}
+
 # a terminal on metalN, somewhere in xlo..xhi at height y, taken to the bus
 proc tap {net layer xlo xhi y {count 1}} {
+    global ring_y
+    if {$net eq "vdd" && $layer == 3 && $ring_y ne ""} {
+        ring_tap [expr {($xlo + $xhi) / 2.0}] $y
+        return
+    }
     set w [tap_width $net]
     set span [expr {($xhi - $xlo) / double($count)}]
     for {set i 0} {$i < $count} {incr i} {
@@ -168,8 +216,12 @@ proc tap_pin {net x y {x1 ""}} {
 # 1.6 um and wider, below it on extended metal2 strips for narrower ones.
 set devices 0
 
+# devices listed in gate_below take their gate from below (wide fingers only)
+set gate_below {}
+set drain_apart 0
+
 proc mos {name type x y wf l nf d g s {margin 1.0}} {
-    global devices
+    global devices gate_below
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
         guard 0 viagate 0 topc 1 botc 1]
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
@@ -181,17 +233,24 @@ proc mos {name type x y wf l nf d g s {margin 1.0}} {
     set xn [expr {$x + $nf * $pitch / 2.0}]
     set half [expr {$wf / 2.0}]
 
-    # gate straps over the poly contacts, the lower one only to give its pads area
+    # gate straps over the poly contacts, one tapped and the other only to give its pads area
     set yg [expr {$y + $half + 0.22}]
-    rect metal1 [expr {$x0 - $margin}] [expr {$yg - 0.08}] [expr {$xn + $margin}] [expr {$y + $half + 0.65}]
-    rect metal1 [expr {$x0 - 0.2}] [expr {$y - $half - 0.3}] [expr {$xn + 0.2}] [expr {$y - $half - 0.14}]
+    if {$name in $gate_below} {
+        rect metal1 [expr {$x0 - 0.2}] [expr {$yg - 0.08}] [expr {$xn + 0.2}] [expr {$y + $half + 0.3}]
+        rect metal1 [expr {$x0 - $margin}] [expr {$y - $half - 0.65}] [expr {$xn + $margin}] [expr {$y - $half - 0.14}]
+        set ytap [expr {$y - $half - 0.45}]
+    } else {
+        rect metal1 [expr {$x0 - $margin}] [expr {$yg - 0.08}] [expr {$xn + $margin}] [expr {$y + $half + 0.65}]
+        rect metal1 [expr {$x0 - 0.2}] [expr {$y - $half - 0.3}] [expr {$xn + 0.2}] [expr {$y - $half - 0.14}]
+        set ytap [expr {$y + $half + 0.45}]
+    }
 
     # contacts of very narrow fingers are too small alone (Metal1 area)
     if {$wf < 0.6} {
         rect metal1 [expr {$x0 - 0.45}] [expr {$y - 0.105}] [expr {$x0 + 0.15}] [expr {$y + 0.105}]
         rect metal1 [expr {$xn - 0.15}] [expr {$y - 0.105}] [expr {$xn + 0.45}] [expr {$y + 0.105}]
     }
-    tap $g 1 [expr {$x0 - $margin}] [expr {$xn + $margin}] [expr {$y + $half + 0.45}]
+    tap $g 1 [expr {$x0 - $margin}] [expr {$xn + $margin}] $ytap
 
     if {$wf >= 1.6} {
         set yd [expr {$y + $wf / 4.0}]
@@ -215,7 +274,11 @@ proc mos {name type x y wf l nf d g s {margin 1.0}} {
     rect metal3 [expr {$x0 - $margin}] [expr {$yd - $bh / 2.0}] [expr {$xn + $margin}] [expr {$yd + $bh / 2.0}]
     rect metal3 [expr {$x0 - $margin}] [expr {$ys - $bh / 2.0}] [expr {$xn + $margin}] [expr {$ys + $bh / 2.0}]
     set taps [expr {$nf >= 8 ? 2 : 1}]
+    # drains drop at the far end from the gate in the switch quad, to keep them apart
+    global drain_apart pick_right
+    set pick_right $drain_apart
     tap $d 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $yd $taps
+    set pick_right 0
     tap $s 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $ys $taps
     return [expr {$xn + $margin}]
 }
@@ -394,25 +457,6 @@ proc std_row {x y cells} {
     return $x
 }
 
-# ------------------------------------------------------------------ switch drivers
-std_row -56.0 -20.0 {
-    {x1  sg13g2_inv_1   {A en Y enb}}
-    {x2  sg13g2_nor2_1  {A upb B enb Y net1}}
-    {x4  sg13g2_inv_2   {A net1 Y upoffb}}
-    {x3  sg13g2_nand2_1 {A up B en Y net2}}
-    {x5  sg13g2_inv_2   {A net2 Y uponb}}
-    {x7  sg13g2_inv_8   {A uponb Y gupb}}
-    {x8  sg13g2_nor2_1  {A dnb B enb Y net3}}
-    {x10 sg13g2_inv_2   {A net3 Y dnonb}}
-    {x12 sg13g2_inv_4   {A dnonb Y gdn}}
-    {x9  sg13g2_nand2_1 {A dn B en Y net4}}
-    {x11 sg13g2_inv_2   {A net4 Y dnoffb}}
-    {x15 sg13g2_inv_1   {A gup Y bupb}}
-    {x14 sg13g2_inv_1   {A bupb Y bup}}
-    {x16 sg13g2_inv_1   {A gdnb Y bdn}}
-    {x17 sg13g2_inv_1   {A bdn Y bdnb}}
-}
-
 # ------------------------------------------------------------------ PMOS rows
 set p0  [expr {$bus_top + 3.0}]
 set yp1 [expr {$p0 + 8.5}]
@@ -430,8 +474,6 @@ set x [mos_row 0.0 $yp1 {
     {xm26  pmos 0.3  0.13 1  gate1 trim1  vdd}
     {xm27  pmos 0.3  0.13 1  gate2 trim2  vdd}
     {xm28  pmos 0.3  0.13 1  gate3 trim3  vdd}
-    {xm56  pmos 0.9  0.13 7  gup   upoffb vdd}
-    {xm58  pmos 1.12 0.13 4  gdnb  dnoffb vdd}
     {xm47  pmos 12   1    2  ptail pbota  vdd}
     {xm48a pmos 8    0.5  2  pd1   out    ptail}
     {xm49a pmos 8    0.5  2  dump  dump   ptail}
@@ -447,8 +489,6 @@ set x [mos_row 0.0 $yp1 {
     {xm62  pmos 2    0.13 4  ptail bupb   net11}
     {xm63  pmos 2    0.13 4  net12 bup    net10}
     {xm64  pmos 2    0.13 4  ptail bdnb   net12}
-    {xm33  pmos 4    0.13 10 out   gupb   ncu}
-    {xm34  pmos 4    0.13 10 dump  gup    ncu}
 }]
 set p_right $x
 
@@ -486,6 +526,69 @@ set x [mos_row [expr {$axn + 4.5}] $yp2 {
 }]
 ring n [expr {$axn + 3.0}] [expr {$yp2 - 17.2}] $x [expr {$yp2 + 17.5}] vdd
 set p_right [expr {max($p_right, $x)}]
+
+# ------------------------------------------------------------------ switch quad and drivers
+# Every stage of the switch drivers sits right of the other taps, the kit
+# stages in two rows inside the bus, so each driver net stays a few um long.
+set xq [expr {$p_right + 4.0}]
+set first_shift 1.2
+set row_right [std_row $xq $second_y {
+    {x1  sg13g2_inv_1   {A en Y enb}}
+    {x3  sg13g2_nand2_1 {A up B en Y upon}}
+    {x5  sg13g2_inv_2   {A upon Y uponb}}
+    {x2  sg13g2_nor2_1  {A upb B enb Y upoff}}
+    {x8  sg13g2_nor2_1  {A dnb B enb Y dnon}}
+    {x10 sg13g2_inv_2   {A dnon Y dnonb}}
+    {x9  sg13g2_nand2_1 {A dn B en Y dnoff}}
+}]
+set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first_y {
+    {x7  sg13g2_inv_8   {A uponb Y gupb}}
+    {x12 sg13g2_inv_4   {A dnonb Y gdn}}
+    {x15 sg13g2_inv_1   {A upoff Y bupb2}}
+    {x16 sg13g2_inv_1   {A dnoff Y bdn2}}
+    {x4  sg13g2_inv_2   {A upoff Y upoffb}}
+    {x11 sg13g2_inv_2   {A dnoff Y dnoffb}}
+    {x14 sg13g2_inv_1   {A bupb2 Y bup2}}
+    {x17 sg13g2_inv_1   {A bdn2 Y bdnb2}}
+}])}]
+
+
+lappend gate_below xm33 xm34 xm56 xm58
+set drain_apart 1
+set ring_y [expr {$bus_top + 2.2}]
+set x [mos_row $xq [expr {$bus_top + 5.5}] {
+    {xm33 pmos 4    0.13 10 out2 gupb   ncu}
+    {xm34 pmos 4    0.13 10 dump2 gup   ncu}
+    {xm56 pmos 2.1  0.13 3  gup  upoffb vdd}
+    {xm58 pmos 2.24 0.13 2  gdnb dnoffb vdd}
+}]
+set ring_y ""
+set quad_right $x
+set quad_right [expr {max($quad_right, [mos_row $xq $quad_y {
+    {xm38 nmos 1.6  0.13 10 out2 gdn    ncd2}
+    {xm39 nmos 1.6  0.13 10 dump2 gdnb  ncd2}
+    {xm57 nmos 2.96 0.13 2  gup  upoffb vss2}
+    {xm59 nmos 1.2  0.13 1  gdnb dnoffb vss2}
+}])}]
+set drain_apart 0
+
+# substrate tie under vss2 for the NMOS half of the quad (latch-up spacing)
+set tie_y $bus_y(vss2)
+rect psd $xq [expr {$tie_y - 0.2}] $quad_right [expr {$tie_y + 0.2}]
+rect metal1 $xq [expr {$tie_y - 0.2}] $quad_right [expr {$tie_y + 0.2}]
+rect psc [expr {$xq + 0.12}] [expr {$tie_y - 0.08}] [expr {$quad_right - 0.12}] [expr {$tie_y + 0.08}]
+for {set xt [expr {$xq + 1.0}]} {$xt < $quad_right - 0.5} {set xt [expr {$xt + 4.0}]} {
+    stack $xt $tie_y 1 3
+}
+set bus_lo(vss2) [expr {min($bus_lo(vss2), $xq + 0.5)}]
+
+# the quad's own lines join the shared ones right of the rows
+set xj [expr {max($quad_right, $row_right) + 0.5}]
+foreach net {out dump ncd vss bupb bdn bup bdnb} {
+    tap $net 3 $xj [expr {$xj + 6.0}] $bus_y(${net}2)
+    set bus_hi(${net}2) [expr {max($bus_hi(${net}2), $xj + 6.0)}]
+}
+set p_right [expr {max($p_right, $x)}]
 set p_top [expr {$yp2 + 18.5}]
 ring n -3.0 [expr {$bus_top + 2.0}] [expr {$p_right + 2.0}] [expr {$p_top + 1.0}] vdd
 rect nwell -4.0 [expr {$bus_top + 1.0}] [expr {$p_right + 3.0}] [expr {$p_top + 2.0}]
@@ -494,12 +597,12 @@ rect nwell -4.0 [expr {$bus_top + 1.0}] [expr {$p_right + 3.0}] [expr {$p_top + 
 # filtered bias copies in a row above the PMOS rows
 set c0 [expr {$p_top + 9.0}]
 set cy [expr {$c0 + 13.0}]
-mim xc10 vdd   vcp   14.0  $cy 26
-mim xc16 vdd   vcpr  44.0  $cy 26
-mim xc8  vdd   pbias 74.0  $cy 26
-mim xc9  nbias vss   104.0 $cy 26
-mim xc11 vcn   vss   134.0 $cy 26
-mim xc17 vcnr  vss   164.0 $cy 26
+mim xc10 vdd   vcp   0.0   $cy 26
+mim xc16 vdd   vcpr  28.0  $cy 26
+mim xc8  vdd   pbias 56.0  $cy 26
+mim xc9  nbias vss   84.0  $cy 26
+mim xc11 vcn   vss   112.0 $cy 26
+mim xc17 vcnr  vss   140.0 $cy 26
 
 # dump capacitor and the bias filter resistors left of the PMOS well
 set cy [expr {$bus_top + 27.5}]
@@ -510,9 +613,7 @@ ring p -16.5 [expr {$cy - 17.5}] -6.5 [expr {$cy + 17.5}] vss
 
 # ------------------------------------------------------------------ NMOS rows
 # pump switches above their cascode, bias mirrors, gain branches, trim gates
-set x [mos_row 0.0 -15.4 {
-    {xm38 nmos 1.6  0.13 10 out    gdn    ncd}
-    {xm39 nmos 1.6  0.13 10 dump   gdnb   ncd}
+set x [mos_row 17.8 -15.4 {
     {xm1  nmos 1    2    2  ib     ib     vss}
     {xm2  nmos 1    2    3  pbias  ib     vss}
     {xm3  nmos 1    2    1  net5   ib     vss}
@@ -527,8 +628,6 @@ set x [mos_row 0.0 -15.4 {
     {xm30 nmos 2    0.13 1  pbias  trim1  gate1}
     {xm31 nmos 2    0.13 1  pbias  trim2  gate2}
     {xm32 nmos 2    0.13 1  pbias  trim3  gate3}
-    {xm57 nmos 0.74 0.13 8  gup    upoffb vss}
-    {xm59 nmos 0.6  0.13 2  gdnb   dnoffb vss}
 }]
 set n_right $x
 
@@ -579,6 +678,7 @@ ring p -3.0 [expr {$yn3 - 9.0}] [expr {$n_right + 2.0}] -11.5 vss top
 # ------------------------------------------------------------------ bus lines and ports
 # each line runs only as far as its own taps
 foreach net $bus_nets {
+    if {![info exists bus_lo($net)]} continue
     set h2 [expr {$bus_h($net) / 2.0}]
     rect metal3 [expr {$bus_lo($net) - 0.5}] [expr {$bus_y($net) - $h2}] \
         [expr {max($bus_hi($net), $bus_lo($net) + 2.0) + 0.5}] [expr {$bus_y($net) + $h2}]

@@ -35,6 +35,7 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1400 0 0 {name=x2 VDD=vdd VSS=vss pre
 C {lab_pin.sym} 240 -1420 2 0 {name=l3 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 240 -1380 2 0 {name=l4 sig_type=std_logic lab=enb}
 N 360 -1400 460 -1400 {lab=upoff}
+C {lab_pin.sym} 410 -1400 0 0 {name=l300 sig_type=std_logic lab=upoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1400 660 -1400 {lab=upoffb}
 C {lab_pin.sym} 600 -1400 0 0 {name=l232 sig_type=std_logic lab=upoffb}
@@ -43,10 +44,10 @@ N 680 -1430 680 -1400 {lab=upoffb}
 N 680 -1400 680 -1370 {lab=upoffb}
 N 680 -1430 700 -1430 {lab=upoffb}
 N 680 -1370 700 -1370 {lab=upoffb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=6.3u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=6.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -1460 0 0 {name=l233 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -1430 0 0 {name=l234 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -1370 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -1340 0 0 {name=l236 sig_type=std_logic lab=vss}
 N 740 -1400 780 -1400 {lab=gup}
@@ -57,6 +58,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
 N 360 -1250 460 -1250 {lab=upon}
+C {lab_pin.sym} 410 -1250 0 0 {name=l301 sig_type=std_logic lab=upon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1250 660 -1250 {lab=uponb}
 C {lab_pin.sym} 600 -1250 0 0 {name=l242 sig_type=std_logic lab=uponb}
@@ -67,6 +69,7 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss pre
 C {lab_pin.sym} 240 -1070 2 0 {name=l9 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 240 -1030 2 0 {name=l10 sig_type=std_logic lab=enb}
 N 360 -1050 460 -1050 {lab=dnon}
+C {lab_pin.sym} 410 -1050 0 0 {name=l302 sig_type=std_logic lab=dnon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1050 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1050 660 -1050 {lab=dnonb}
 C {lab_pin.sym} 600 -1050 0 0 {name=l243 sig_type=std_logic lab=dnonb}
@@ -77,6 +80,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -900 0 0 {name=x9 VDD=vdd VSS=vss pre
 C {lab_pin.sym} 240 -920 2 0 {name=l12 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 240 -880 2 0 {name=l13 sig_type=std_logic lab=en}
 N 360 -900 460 -900 {lab=dnoff}
+C {lab_pin.sym} 410 -900 0 0 {name=l303 sig_type=std_logic lab=dnoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -900 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -900 660 -900 {lab=dnoffb}
 C {lab_pin.sym} 600 -900 0 0 {name=l237 sig_type=std_logic lab=dnoffb}
@@ -85,10 +89,10 @@ N 680 -930 680 -900 {lab=dnoffb}
 N 680 -900 680 -870 {lab=dnoffb}
 N 680 -930 700 -930 {lab=dnoffb}
 N 680 -870 700 -870 {lab=dnoffb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -960 0 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -930 0 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -870 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -840 0 0 {name=l241 sig_type=std_logic lab=vss}
 N 740 -900 780 -900 {lab=gdnb}
@@ -408,15 +412,16 @@ C {lab_pin.sym} 3400 -180 0 0 {name=l178 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3400 -120 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {2 pF holds dump through UP-only or DN-only pulses} 3300 -60 0 0 0.25 0.25 {}
 T {dump boost} 3600 -1680 0 0 0.4 0.4 {}
-T {The select is taken from the dump gates, which are off the PFD-to-out path} 3600 -1720 0 0 0.25 0.25 {}
+T {The select is taken from the first stages of the dump-gate drivers, off the PFD-to-out path,
+so the dump gates carry no load beyond their switches} 3600 -1720 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1600 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=upoff}
 N 3740 -1600 3820 -1600 {lab=bupb}
 C {lab_pin.sym} 3780 -1600 0 0 {name=l247 sig_type=std_logic lab=bupb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1600 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3900 -1600 0 0 {name=l245 sig_type=std_logic lab=bup}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1480 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 3660 -1480 2 0 {name=l248 sig_type=std_logic lab=gdnb}
+C {lab_pin.sym} 3660 -1480 2 0 {name=l248 sig_type=std_logic lab=dnoff}
 N 3740 -1480 3820 -1480 {lab=bdn}
 C {lab_pin.sym} 3780 -1480 0 0 {name=l249 sig_type=std_logic lab=bdn}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1480 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
