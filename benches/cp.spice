@@ -10,9 +10,16 @@ vdd     vdd     0  {vdd}
 vss     vss     0  0
 
 * ------------------------------------------------------------------ bias
-* The bias block is not part of this bench. An ideal 20 uA, the bias block's
-* nominal ib_cp, feeds ib in its place, into the same mirror as on the chip.
-iref    vdd     ib  20u
+* The bias cell feeds ib from ib_cp, as on the chip. Diodes stand in for the
+* other bias consumers.
+.subckt consumer ib vss
+xdiode ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ends
+xbias   vdd vss ib ib_buf ib_vco ib_cml ib_out bias
+xload1  ib_buf vss consumer
+xload2  ib_vco vss consumer
+xload3  ib_cml vss consumer
+xload4  ib_out vss consumer
 
 * ------------------------------------------------------------------ controls
 * en high, gain code 1 (the reset value), trim code 8, through 1 k each

@@ -531,7 +531,7 @@ set p_right [expr {max($p_right, $x)}]
 # Every stage of the switch drivers sits right of the other taps, the kit
 # stages in two rows inside the bus, so each driver net stays a few um long.
 set xq [expr {$p_right + 4.0}]
-set first_shift 1.2
+set first_shift 1.5
 set row_right [std_row $xq $second_y {
     {x1  sg13g2_inv_1   {A en Y enb}}
     {x3  sg13g2_nand2_1 {A up B en Y upon}}
@@ -544,8 +544,8 @@ set row_right [std_row $xq $second_y {
 set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first_y {
     {x7  sg13g2_inv_8   {A uponb Y gupb}}
     {x12 sg13g2_inv_4   {A dnonb Y gdn}}
-    {x15 sg13g2_inv_1   {A upoff Y bupb2}}
-    {x16 sg13g2_inv_1   {A dnoff Y bdn2}}
+    {x15 sg13g2_inv_1   {A gup Y bupb2}}
+    {x16 sg13g2_inv_1   {A gdnb Y bdn2}}
     {x4  sg13g2_inv_2   {A upoff Y upoffb}}
     {x11 sg13g2_inv_2   {A dnoff Y dnoffb}}
     {x14 sg13g2_inv_1   {A bupb2 Y bup2}}

@@ -412,16 +412,16 @@ C {lab_pin.sym} 3400 -180 0 0 {name=l178 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3400 -120 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {2 pF holds dump through UP-only or DN-only pulses} 3300 -60 0 0 0.25 0.25 {}
 T {dump boost} 3600 -1680 0 0 0.4 0.4 {}
-T {The select is taken from the first stages of the dump-gate drivers, off the PFD-to-out path,
-so the dump gates carry no load beyond their switches} 3600 -1720 0 0 0.25 0.25 {}
+T {The select is taken from the dump gates, which are off the PFD-to-out path. Taken two stages
+earlier it moved the charge at coincident edges from -5 to -10 fC at slow} 3600 -1720 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1600 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=upoff}
+C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=gup}
 N 3740 -1600 3820 -1600 {lab=bupb}
 C {lab_pin.sym} 3780 -1600 0 0 {name=l247 sig_type=std_logic lab=bupb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1600 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3900 -1600 0 0 {name=l245 sig_type=std_logic lab=bup}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1480 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 3660 -1480 2 0 {name=l248 sig_type=std_logic lab=dnoff}
+C {lab_pin.sym} 3660 -1480 2 0 {name=l248 sig_type=std_logic lab=gdnb}
 N 3740 -1480 3820 -1480 {lab=bdn}
 C {lab_pin.sym} 3780 -1480 0 0 {name=l249 sig_type=std_logic lab=bdn}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1480 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
