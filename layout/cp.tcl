@@ -419,10 +419,11 @@ array set pins {
     sg13g2_inv_8   {{Y 3.4 1.685} {A 1.65 1.7175}}
     sg13g2_nand2_1 {{Y 0.96 2.6} {A 1.435 1.685} {B 0.475 1.685}}
     sg13g2_nor2_1  {{Y 1.41 2.9 2.3} {A 0.515 1.685} {B 1.4125 1.685}}
+    sg13g2_nor2_2  {{Y 1.935 2.55} {A 0.94 1.685} {B 1.96 1.685}}
 }
 array set cell_width {
     sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_inv_4 2.88 sg13g2_inv_8 4.8
-    sg13g2_nand2_1 1.92 sg13g2_nor2_1 1.92
+    sg13g2_nand2_1 1.92 sg13g2_nor2_1 1.92 sg13g2_nor2_2 2.88
 }
 
 proc std_row {x y cells} {
@@ -531,13 +532,13 @@ set p_right [expr {max($p_right, $x)}]
 # Every stage of the switch drivers sits right of the other taps, the kit
 # stages in two rows inside the bus, so each driver net stays a few um long.
 set xq [expr {$p_right + 4.0}]
-set first_shift 1.5
+set first_shift 0.3
 set row_right [std_row $xq $second_y {
     {x1  sg13g2_inv_1   {A en Y enb}}
     {x3  sg13g2_nand2_1 {A up B en Y upon}}
-    {x5  sg13g2_inv_2   {A upon Y uponb}}
-    {x2  sg13g2_nor2_1  {A upb B enb Y upoff}}
-    {x8  sg13g2_nor2_1  {A dnb B enb Y dnon}}
+    {x5  sg13g2_inv_4   {A upon Y uponb}}
+    {x2  sg13g2_nor2_2  {A upb B enb Y upoff}}
+    {x8  sg13g2_nor2_2  {A dnb B enb Y dnon}}
     {x10 sg13g2_inv_2   {A dnon Y dnonb}}
     {x9  sg13g2_nand2_1 {A dn B en Y dnoff}}
 }]
@@ -546,7 +547,7 @@ set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first
     {x12 sg13g2_inv_4   {A dnonb Y gdn}}
     {x15 sg13g2_inv_1   {A gup Y bupb2}}
     {x16 sg13g2_inv_1   {A gdnb Y bdn2}}
-    {x4  sg13g2_inv_2   {A upoff Y upoffb}}
+    {x4  sg13g2_inv_4   {A upoff Y upoffb}}
     {x11 sg13g2_inv_2   {A dnoff Y dnoffb}}
     {x14 sg13g2_inv_1   {A bupb2 Y bup2}}
     {x17 sg13g2_inv_1   {A bdn2 Y bdnb2}}

@@ -24,6 +24,8 @@ C {ipin.sym} -200 -1240 0 0 {name=p13 lab=gain1}
 C {ipin.sym} -200 -1210 0 0 {name=p14 lab=gain0}
 C {iopin.sym} 4300 -300 0 0 {name=p15 lab=out}
 T {switch drivers} 100 -1650 0 0 0.4 0.4 {}
+T {The NOR first stages are X2 because an X1 NOR's series pull-up left upoff short of the rail
+in a 300 ps pulse at slow once drawn. The inverters before the UP last stages are X4 for their load.} 100 -1620 0 0 0.25 0.25 {}
 T {Each gate is driven through the same three stages. The PFD hands each pair over at once, and the
 dump-gate drivers are skewed so that a dump switch opens after its out switch closes and closes before
 it opens (make before break on both edges). en low steers both sources to dump, so the bias stays on
@@ -31,12 +33,12 @@ and the pump is ready as en rises.} 100 -1800 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -1550 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -1550 2 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 -1550 0 0 {name=l2 sig_type=std_logic lab=enb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 -1400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1420 2 0 {name=l3 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 240 -1380 2 0 {name=l4 sig_type=std_logic lab=enb}
 N 360 -1400 460 -1400 {lab=upoff}
 C {lab_pin.sym} 410 -1400 0 0 {name=l300 sig_type=std_logic lab=upoff}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1400 660 -1400 {lab=upoffb}
 C {lab_pin.sym} 600 -1400 0 0 {name=l232 sig_type=std_logic lab=upoffb}
 N 660 -1400 680 -1400 {lab=upoffb}
@@ -59,13 +61,13 @@ C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
 N 360 -1250 460 -1250 {lab=upon}
 C {lab_pin.sym} 410 -1250 0 0 {name=l301 sig_type=std_logic lab=upon}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1250 660 -1250 {lab=uponb}
 C {lab_pin.sym} 600 -1250 0 0 {name=l242 sig_type=std_logic lab=uponb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 700 -1250 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 -1250 0 0 {name=l8 sig_type=std_logic lab=gupb}
 T {UP out gate, low while UP} 760 -1280 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1070 2 0 {name=l9 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 240 -1030 2 0 {name=l10 sig_type=std_logic lab=enb}
 N 360 -1050 460 -1050 {lab=dnon}
