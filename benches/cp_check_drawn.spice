@@ -171,7 +171,13 @@ let q_drawn     = qdrawn*1e15
 set qcycle_schematic_fc = $&q_schematic
 set qcycle_drawn_fc     = $&q_drawn
 
-* 10-90 % edges of every driver net of the drawn pump, the slower of rise and fall
+* Lowest and highest level of every driver net over the pulse pair, then its 10-90 %
+* edge, the slower of rise and fall. A net that stops short of either level fails.
+let tstop = tref2 + 1.5n
+foreach net upoff upoffb gup upon uponb gupb dnon dnonb gdn dnoff dnoffb gdnb
+  meas tran lowest_$net  min v(xcp2.xpump.$net) from=$&tref2 to=$&tstop
+  meas tran highest_$net max v(xcp2.xpump.$net) from=$&tref2 to=$&tstop
+end
 foreach net upoff upoffb gup upon uponb gupb dnon dnonb gdn dnoff dnoffb gdnb
   meas tran r10_$net when v(xcp2.xpump.$net)=$low  rise=1 from=$&tref2
   meas tran r90_$net when v(xcp2.xpump.$net)=$high rise=1 from=$&tref2

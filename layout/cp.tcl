@@ -595,9 +595,8 @@ ring n -3.0 [expr {$bus_top + 2.0}] [expr {$p_right + 2.0}] [expr {$p_top + 1.0}
 rect nwell -4.0 [expr {$bus_top + 1.0}] [expr {$p_right + 3.0}] [expr {$p_top + 2.0}]
 
 # ------------------------------------------------------------------ capacitors and resistors
-# filtered bias copies in a row above the PMOS rows
-set c0 [expr {$p_top + 9.0}]
-set cy [expr {$c0 + 13.0}]
+# bias decoupling laid over the PMOS rows, which use no metal above Metal4
+set cy [expr {$yp2 + 2.0}]
 mim xc10 vdd   vcp   0.0   $cy 26
 mim xc16 vdd   vcpr  28.0  $cy 26
 mim xc8  vdd   pbias 56.0  $cy 26
@@ -605,9 +604,8 @@ mim xc9  nbias vss   84.0  $cy 26
 mim xc11 vcn   vss   112.0 $cy 26
 mim xc17 vcnr  vss   140.0 $cy 26
 
-# dump capacitor and the bias filter resistors left of the PMOS well
+# bias filter resistors left of the PMOS well
 set cy [expr {$bus_top + 27.5}]
-mim xc1 dump vss -36.0 $cy 37
 rhigh xr1 pbias pbota -14.0 $cy 31
 rhigh xr2 nbias nbota -9.0  $cy 31
 ring p -16.5 [expr {$cy - 17.5}] -6.5 [expr {$cy + 17.5}] vss
@@ -675,6 +673,9 @@ set x [mos_row [expr {$bxn + 3.5}] $yn3 {
 }]
 set n_right [expr {max($n_right, $x)}]
 ring p -3.0 [expr {$yn3 - 9.0}] [expr {$n_right + 2.0}] -11.5 vss top
+
+# dump capacitor over the NMOS rows
+mim xc1 dump vss 20.0 -17.0 37
 
 # ------------------------------------------------------------------ bus lines and ports
 # each line runs only as far as its own taps
