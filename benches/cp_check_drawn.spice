@@ -178,7 +178,9 @@ foreach net upoff upoffb gup upon uponb gupb dnon dnonb gdn dnoff dnoffb gdnb
   meas tran lowest_$net  min v(xcp2.xpump.$net) from=$&tref2 to=$&tstop
   meas tran highest_$net max v(xcp2.xpump.$net) from=$&tref2 to=$&tstop
 end
+* The results are cleared first, so a net whose measures fail leaves no stale figure.
 foreach net upoff upoffb gup upon uponb gupb dnon dnonb gdn dnoff dnoffb gdnb
+  unlet rise fall slower
   meas tran r10_$net when v(xcp2.xpump.$net)=$low  rise=1 from=$&tref2
   meas tran r90_$net when v(xcp2.xpump.$net)=$high rise=1 from=$&tref2
   meas tran f90_$net when v(xcp2.xpump.$net)=$high fall=1 from=$&tref2

@@ -532,7 +532,7 @@ set p_right [expr {max($p_right, $x)}]
 # Every stage of the switch drivers sits right of the other taps, the kit
 # stages in two rows inside the bus, so each driver net stays a few um long.
 set xq [expr {$p_right + 4.0}]
-set first_shift 0.3
+set first_shift 2.1
 set row_right [std_row $xq $second_y {
     {x1  sg13g2_inv_1   {A en Y enb}}
     {x3  sg13g2_nand2_1 {A up B en Y upon}}
@@ -547,7 +547,7 @@ set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first
     {x12 sg13g2_inv_4   {A dnonb Y gdn}}
     {x15 sg13g2_inv_1   {A gup Y bupb2}}
     {x16 sg13g2_inv_1   {A gdnb Y bdn2}}
-    {x4  sg13g2_inv_4   {A upoff Y upoffb}}
+    {x4  sg13g2_inv_2   {A upoff Y upoffb}}
     {x11 sg13g2_inv_2   {A dnoff Y dnoffb}}
     {x14 sg13g2_inv_1   {A bupb2 Y bup2}}
     {x17 sg13g2_inv_1   {A bdn2 Y bdnb2}}
@@ -569,7 +569,7 @@ set quad_right [expr {max($quad_right, [mos_row $xq $quad_y {
     {xm38 nmos 1.6  0.13 10 out2 gdn    ncd2}
     {xm39 nmos 1.6  0.13 10 dump2 gdnb  ncd2}
     {xm57 nmos 2.96 0.13 2  gup  upoffb vss2}
-    {xm59 nmos 1.2  0.13 1  gdnb dnoffb vss2}
+    {xm59 nmos 1.8  0.13 1  gdnb dnoffb vss2}
 }])}]
 set drain_apart 0
 

@@ -25,7 +25,8 @@ C {ipin.sym} -200 -1210 0 0 {name=p14 lab=gain0}
 C {iopin.sym} 4300 -300 0 0 {name=p15 lab=out}
 T {switch drivers} 100 -1650 0 0 0.4 0.4 {}
 T {The NOR first stages are X2 because an X1 NOR's series pull-up left upoff short of the rail
-in a 300 ps pulse at slow once drawn. The inverters before the UP last stages are X4 for their load.} 100 -1620 0 0 0.25 0.25 {}
+in a 300 ps pulse at slow once drawn. x5 is X4 for the inv_8 it drives. x4 stays X2, so upoff
+is not loaded further.} 100 -1620 0 0 0.25 0.25 {}
 T {Each gate is driven through the same three stages. The PFD hands each pair over at once, and the
 dump-gate drivers are skewed so that a dump switch opens after its out switch closes and closes before
 it opens (make before break on both edges). en low steers both sources to dump, so the bias stays on
@@ -38,7 +39,7 @@ C {lab_pin.sym} 240 -1420 2 0 {name=l3 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 240 -1380 2 0 {name=l4 sig_type=std_logic lab=enb}
 N 360 -1400 460 -1400 {lab=upoff}
 C {lab_pin.sym} 410 -1400 0 0 {name=l300 sig_type=std_logic lab=upoff}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1400 660 -1400 {lab=upoffb}
 C {lab_pin.sym} 600 -1400 0 0 {name=l232 sig_type=std_logic lab=upoffb}
 N 660 -1400 680 -1400 {lab=upoffb}
@@ -94,13 +95,13 @@ N 680 -870 700 -870 {lab=dnoffb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -960 0 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -930 0 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -870 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -840 0 0 {name=l241 sig_type=std_logic lab=vss}
 N 740 -900 780 -900 {lab=gdnb}
 C {lab_pin.sym} 780 -900 0 0 {name=l14 sig_type=std_logic lab=gdnb}
-T {DN dump gate. inv_4 pull-up, 1.2u pull-down, so the dump switch opens
-after the out switch has closed at every corner} 800 -960 0 0 0.25 0.25 {}
+T {DN dump gate. inv_4 pull-up, 1.8u pull-down, so the dump switch opens
+after the out switch has closed at every corner and gdnb still falls within a pulse once drawn} 800 -960 0 0 0.25 0.25 {}
 T {reference and gain} 0 150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l15 sig_type=std_logic lab=ib}
