@@ -104,8 +104,8 @@ proc fit_between {upper lower below above} {
     return $y
 }
 set quad_y   [fit_between gdnb ncd2 2.35 2.2]
-set first_y  [fit_between vss2 bupb2 0.25 4.25]
-set second_y [fit_between dump up 0.25 4.03]
+set drive_row_y  [fit_between vss2 bupb2 0.25 4.25]
+set input_row_y [fit_between dump up 0.25 4.03]
 
 proc tap_width {net} {
     global power_nets heavy_nets
@@ -463,7 +463,7 @@ set p0  [expr {$bus_top + 3.0}]
 set yp1 [expr {$p0 + 8.5}]
 set yp2 [expr {$yp1 + 24.9}]
 
-# bias mirrors, trim switches, dump amplifier, boost tail, pump switches
+# bias mirrors, trim switches, dump amplifier, boost tail
 set x [mos_row 0.0 $yp1 {
     {xm8   pmos 1    0.5  1  vcp   vcp    vdd}
     {xm53  pmos 1    0.5  1  vcpr  vcpr   vdd}
@@ -529,11 +529,12 @@ ring n [expr {$axn + 3.0}] [expr {$yp2 - 17.2}] $x [expr {$yp2 + 17.5}] vdd
 set p_right [expr {max($p_right, $x)}]
 
 # ------------------------------------------------------------------ switch quad and drivers
-# Every stage of the switch drivers sits right of the other taps, the kit
-# stages in two rows inside the bus, so each driver net stays a few um long.
+# The kit stages go first, as their pins cannot move. The first stages sit in
+# the lower row and the stages that drive the quad in the upper one.
 set xq [expr {$p_right + 4.0}]
-set first_shift 2.1
-set row_right [std_row $xq $second_y {
+# The upper row is offset so that no two pins of the rows share a metal4 column.
+set drive_shift 2.1
+set row_right [std_row $xq $input_row_y {
     {x1  sg13g2_inv_1   {A en Y enb}}
     {x3  sg13g2_nand2_1 {A up B en Y upon}}
     {x5  sg13g2_inv_4   {A upon Y uponb}}
@@ -542,7 +543,7 @@ set row_right [std_row $xq $second_y {
     {x10 sg13g2_inv_2   {A dnon Y dnonb}}
     {x9  sg13g2_nand2_1 {A dn B en Y dnoff}}
 }]
-set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first_y {
+set row_right [expr {max($row_right, [std_row [expr {$xq + $drive_shift}] $drive_row_y {
     {x7  sg13g2_inv_8   {A uponb Y gupb}}
     {x12 sg13g2_inv_4   {A dnonb Y gdn}}
     {x15 sg13g2_inv_1   {A gup Y bupb2}}
@@ -553,7 +554,7 @@ set row_right [expr {max($row_right, [std_row [expr {$xq + $first_shift}] $first
     {x17 sg13g2_inv_1   {A bdn2 Y bdnb2}}
 }])}]
 
-
+# switch quad, PMOS half in the well and NMOS half in the bus below it
 lappend gate_below xm33 xm34 xm56 xm58
 set drain_apart 1
 set ring_y [expr {$bus_top + 2.2}]
@@ -611,7 +612,7 @@ rhigh xr2 nbias nbota -9.0  $cy 31
 ring p -16.5 [expr {$cy - 17.5}] -6.5 [expr {$cy + 17.5}] vss
 
 # ------------------------------------------------------------------ NMOS rows
-# pump switches above their cascode, bias mirrors, gain branches, trim gates
+# bias mirrors, gain branches, trim gates
 set x [mos_row 17.8 -15.4 {
     {xm1  nmos 1    2    2  ib     ib     vss}
     {xm2  nmos 1    2    3  pbias  ib     vss}
