@@ -561,7 +561,7 @@ set ring_y [expr {$bus_top + 2.2}]
 set x [mos_row $xq [expr {$bus_top + 5.5}] {
     {xm33 pmos 4    0.13 10 out2 gupb   ncu}
     {xm34 pmos 4    0.13 10 dump2 gup   ncu}
-    {xm56 pmos 2.1  0.13 3  gup  upoffb vdd}
+    {xm56 pmos 1.8  0.13 3  gup  upoffb vdd}
     {xm58 pmos 2.24 0.13 2  gdnb dnoffb vdd}
 }]
 set ring_y ""

@@ -47,7 +47,7 @@ N 680 -1430 680 -1400 {lab=upoffb}
 N 680 -1400 680 -1370 {lab=upoffb}
 N 680 -1430 700 -1430 {lab=upoffb}
 N 680 -1370 700 -1370 {lab=upoffb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=6.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=5.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -1460 0 0 {name=l233 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -1430 0 0 {name=l234 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,8 +55,9 @@ C {lab_pin.sym} 740 -1370 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -1340 0 0 {name=l236 sig_type=std_logic lab=vss}
 N 740 -1400 780 -1400 {lab=gup}
 C {lab_pin.sym} 780 -1400 0 0 {name=l5 sig_type=std_logic lab=gup}
-T {UP dump gate. inv_8 pull-down, pull-up cut to 6.3u so the dump switch opens late
-and the charge UP loses at its edges balances DN's over the corners} 800 -1460 0 0 0.25 0.25 {}
+T {UP dump gate. inv_8 pull-down, pull-up cut to 5.4u so the dump switch opens late
+and the charge UP loses at its edges balances DN's over the corners. At 6.3u the drawn
+pump had both UP switches open for 0.75 ps at fast} 800 -1460 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
