@@ -24,6 +24,9 @@ C {ipin.sym} -200 -1240 0 0 {name=p13 lab=gain1}
 C {ipin.sym} -200 -1210 0 0 {name=p14 lab=gain0}
 C {iopin.sym} 4300 -300 0 0 {name=p15 lab=out}
 T {switch drivers} 100 -1650 0 0 0.4 0.4 {}
+T {The NOR first stages are X2 because an X1 NOR's series pull-up left upoff short of the rail
+in a 300 ps pulse at slow once drawn. x5 is X4 for the inv_8 it drives. x4 stays X2, so upoff
+is not loaded further.} 100 -1620 0 0 0.25 0.25 {}
 T {Each gate is driven through the same three stages. The PFD hands each pair over at once, and the
 dump-gate drivers are skewed so that a dump switch opens after its out switch closes and closes before
 it opens (make before break on both edges). en low steers both sources to dump, so the bias stays on
@@ -31,10 +34,11 @@ and the pump is ready as en rises.} 100 -1800 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 -1550 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 -1550 2 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 -1550 0 0 {name=l2 sig_type=std_logic lab=enb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 -1400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1420 2 0 {name=l3 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 240 -1380 2 0 {name=l4 sig_type=std_logic lab=enb}
 N 360 -1400 460 -1400 {lab=upoff}
+C {lab_pin.sym} 410 -1400 0 0 {name=l300 sig_type=std_logic lab=upoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1400 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1400 660 -1400 {lab=upoffb}
 C {lab_pin.sym} 600 -1400 0 0 {name=l232 sig_type=std_logic lab=upoffb}
@@ -43,30 +47,33 @@ N 680 -1430 680 -1400 {lab=upoffb}
 N 680 -1400 680 -1370 {lab=upoffb}
 N 680 -1430 700 -1430 {lab=upoffb}
 N 680 -1370 700 -1370 {lab=upoffb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=6.3u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1430 0 0 {name=M56 l=0.13u w=5.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -1460 0 0 {name=l233 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -1430 0 0 {name=l234 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1370 0 0 {name=M57 l=0.13u w=5.92u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -1370 0 0 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -1340 0 0 {name=l236 sig_type=std_logic lab=vss}
 N 740 -1400 780 -1400 {lab=gup}
 C {lab_pin.sym} 780 -1400 0 0 {name=l5 sig_type=std_logic lab=gup}
-T {UP dump gate. inv_8 pull-down, pull-up cut to 6.3u so the dump switch opens late
-and the charge UP loses at its edges balances DN's over the corners} 800 -1460 0 0 0.25 0.25 {}
+T {UP dump gate. inv_8 pull-down, pull-up cut to 5.4u so the dump switch opens late
+and the charge UP loses at its edges balances DN's over the corners. At 6.3u the drawn
+pump had both UP switches open for 0.75 ps at fast} 800 -1460 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
 N 360 -1250 460 -1250 {lab=upon}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 410 -1250 0 0 {name=l301 sig_type=std_logic lab=upon}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 500 -1250 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1250 660 -1250 {lab=uponb}
 C {lab_pin.sym} 600 -1250 0 0 {name=l242 sig_type=std_logic lab=uponb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 700 -1250 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 -1250 0 0 {name=l8 sig_type=std_logic lab=gupb}
 T {UP out gate, low while UP} 760 -1280 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1070 2 0 {name=l9 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 240 -1030 2 0 {name=l10 sig_type=std_logic lab=enb}
 N 360 -1050 460 -1050 {lab=dnon}
+C {lab_pin.sym} 410 -1050 0 0 {name=l302 sig_type=std_logic lab=dnon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -1050 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -1050 660 -1050 {lab=dnonb}
 C {lab_pin.sym} 600 -1050 0 0 {name=l243 sig_type=std_logic lab=dnonb}
@@ -77,6 +84,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -900 0 0 {name=x9 VDD=vdd VSS=vss pre
 C {lab_pin.sym} 240 -920 2 0 {name=l12 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 240 -880 2 0 {name=l13 sig_type=std_logic lab=en}
 N 360 -900 460 -900 {lab=dnoff}
+C {lab_pin.sym} 410 -900 0 0 {name=l303 sig_type=std_logic lab=dnoff}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 -900 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
 N 540 -900 660 -900 {lab=dnoffb}
 C {lab_pin.sym} 600 -900 0 0 {name=l237 sig_type=std_logic lab=dnoffb}
@@ -85,16 +93,16 @@ N 680 -930 680 -900 {lab=dnoffb}
 N 680 -900 680 -870 {lab=dnoffb}
 N 680 -930 700 -930 {lab=dnoffb}
 N 680 -870 700 -870 {lab=dnoffb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -930 0 0 {name=M58 l=0.13u w=4.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -960 0 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -930 0 0 {name=l239 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -870 0 0 {name=M59 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -870 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -840 0 0 {name=l241 sig_type=std_logic lab=vss}
 N 740 -900 780 -900 {lab=gdnb}
 C {lab_pin.sym} 780 -900 0 0 {name=l14 sig_type=std_logic lab=gdnb}
-T {DN dump gate. inv_4 pull-up, 1.2u pull-down, so the dump switch opens
-after the out switch has closed at every corner} 800 -960 0 0 0.25 0.25 {}
+T {DN dump gate. inv_4 pull-up, 1.8u pull-down, so the dump switch opens
+after the out switch has closed at every corner and gdnb still falls within a pulse once drawn} 800 -960 0 0 0.25 0.25 {}
 T {reference and gain} 0 150 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l15 sig_type=std_logic lab=ib}
@@ -408,7 +416,8 @@ C {lab_pin.sym} 3400 -180 0 0 {name=l178 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 3400 -120 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {2 pF holds dump through UP-only or DN-only pulses} 3300 -60 0 0 0.25 0.25 {}
 T {dump boost} 3600 -1680 0 0 0.4 0.4 {}
-T {The select is taken from the dump gates, which are off the PFD-to-out path} 3600 -1720 0 0 0.25 0.25 {}
+T {The select is taken from the dump gates, which are off the PFD-to-out path. Taken two stages
+earlier it moved the charge at coincident edges from -5 to -10 fC at slow} 3600 -1720 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3700 -1600 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3660 -1600 2 0 {name=l246 sig_type=std_logic lab=gup}
 N 3740 -1600 3820 -1600 {lab=bupb}
