@@ -33,6 +33,7 @@ MAX_STEP_S     = 50e-12
 PROBE_SPAN_S   = 20e-12     # second div offset of the first slope
 OFFSET_TOL_S   = 1.5e-12    # sampler read this near the zero, about three times the loop's jitter
 SETTLE_RUNS    = 5
+SLOPE_SPAN_S   = 8e-12      # least spread of offsets for a slope of their own
 SHIFT_GUESS_S  = -8e-12     # offset a code up, for the first step only (tt)
 
 # oscillator runs
@@ -328,15 +329,31 @@ class Pump:
 
 
 # ------------------------------------------------------------------ offset and trim
-def settle(pump, vlock, code, guess, slope):
-    """Div offset (at the sources) of zero net charge at CODE, by Newton steps from GUESS
-    on a fixed SLOPE, and the run within OFFSET_TOL_S of it. A secant through two close
-    runs would follow the tenths of a femtocoulomb by which the charge of a run is off."""
+def local_slope(runs, slope):
+    """Slope of a line through RUNS at one code once they span SLOPE_SPAN_S, else SLOPE.
+    The charge bends near zero offset, where the reset overlap alone drives the pump, so
+    the first slope can be off by two there. A secant through two close runs would follow
+    the tenths of a femtocoulomb by which the charge of a run is off, hence the span."""
+    offsets = [run["offset"] for run in runs]
+    if len(runs) < 2 or np.ptp(offsets) < SLOPE_SPAN_S:
+        return slope
+    try:
+        _, fitted = zero_offset(offsets, [run["charge"] for run in runs])
+    except ValueError:
+        return slope
+    return fitted if slope / 3 < fitted < 3 * slope else slope
+
+
+def settle(pump, vlock, code, guess, slope, runs=()):
+    """Div offset (at the sources) of zero net charge at CODE, by Newton steps from GUESS,
+    and the run within OFFSET_TOL_S of it. RUNS already made at this code join the line
+    that gives the slope."""
     offset = guess
-    runs = []
+    runs = list(runs)
     for _ in range(SETTLE_RUNS):
         found = pump.run(vlock, code, offset)
         runs.append(found)
+        slope = local_slope(runs, slope)
         step = -found["charge"] / slope
         if abs(step) <= OFFSET_TOL_S:
             return offset + step, found
@@ -392,8 +409,14 @@ def trim_point(pump, vlock, guess=None, slope=None):
         shift = settled[base]["zero"] - settled[before]["zero"] if before in settled else SHIFT_GUESS_S * (code - base)
         return settled[base]["zero"] + shift
 
+    def runs_at(code=None):
+        return [run for run in pump.history
+                if run["vlock"] == vlock and not run["engaged"] and code in (None, run["code"])]
+
     def full(code, start):
-        zero, found = settle(pump, vlock, code, start, slope)
+        nonlocal slope
+        zero, found = settle(pump, vlock, code, start, slope, runs_at(code))
+        slope = local_slope(runs_at(code), slope)
         settled[code] = {"zero": zero, "sign": found["sign"], "skew": found["skew"], "ripple": found["ripple"],
                          "full": True}
 
@@ -406,8 +429,14 @@ def trim_point(pump, vlock, guess=None, slope=None):
         start = predicted(code)
         found = pump.run(vlock, code, start)
         zero = start - found["charge"] / slope
-        reads = [(run["offset"], run["sign"]) for run in pump.history if run["vlock"] == vlock and not run["engaged"]]
-        sign = found["sign"] if abs(zero - start) <= OFFSET_TOL_S else bracketed(reads, zero)
+        if abs(zero - start) <= OFFSET_TOL_S:
+            sign = found["sign"]
+        else:
+            # The true zero lies between the run and half as far again past the estimate
+            # for a slope up to 1.5 times too steep, so the sign must hold over all of it.
+            reads = [(run["offset"], run["sign"]) for run in runs_at()]
+            ends = {bracketed(reads, start), bracketed(reads, zero + 0.5 * (zero - start))}
+            sign = ends.pop() if len(ends) == 1 else None
         if sign is None:
             full(code, zero)
         else:

@@ -315,16 +315,22 @@ class TrimPump:
     """Charge lines whose zero moves SHIFT a code from ZERO at code 8, and a sampler that
     reads lead for div offsets before DECISION."""
 
-    def __init__(self, zero, shift, decision, slope=0.3e-3):
+    def __init__(self, zero, shift, decision, slope=0.3e-3, near=None):
         self.zero, self.shift, self.decision, self.slope = zero, shift, decision, slope
+        self.near = slope if near is None else near
         self.history = []
+
+    def charge(self, offset, code):
+        # slope NEAR about the zero, SLOPE beyond about 10 ps from it
+        x = offset - self.zero_at(code)
+        return self.slope * x - (self.slope - self.near) * 10e-12 * math.tanh(x / 10e-12)
 
     def zero_at(self, code):
         return self.zero + self.shift * (code - 8)
 
     def run(self, vlock, code, offset, engaged=False):
         found = {"vlock": vlock, "code": code, "offset": offset, "engaged": engaged,
-                 "charge": self.slope * (offset - self.zero_at(code)),
+                 "charge": self.charge(offset, code),
                  "sign": 1 if offset < self.decision else -1, "skew": 2e-12, "ripple": 1e-5}
         self.history.append(found)
         return found
@@ -375,3 +381,28 @@ def test_trim_point_reads_each_passing_code_once():
     assert passing
     for code in passing:
         assert sum(run["code"] == code for run in pump.history) == 1
+
+
+@pytest.mark.parametrize("zero, shift, decision", [(30e-12, -7e-12, 0.0), (-20e-12, -9e-12, 1e-12)])
+def test_trim_point_on_a_charge_that_bends_near_zero(zero, shift, decision):
+    from pfdcp import trim_point, trim_search
+
+    pump = TrimPump(zero, shift, decision, slope=0.3e-3, near=0.12e-3)
+
+    point = trim_point(pump, 0.5)
+
+    visited, kept = trim_search(lambda code: 1 if pump.zero_at(code) < decision else -1)
+    assert point["code"] == kept
+    assert point["trimmed"] == pytest.approx(pump.zero_at(kept) + 2e-12, abs=1.5e-12)
+    assert len(pump.history) <= 3 * len(visited) + 2
+
+
+def test_local_slope_needs_a_span():
+    from pfdcp import local_slope
+
+    close = [{"offset": 0.0, "charge": 0.0}, {"offset": 3e-12, "charge": 0.9e-15}]
+    wide = close + [{"offset": 12e-12, "charge": 1.8e-15}]
+
+    assert local_slope(close, 0.3e-3) == 0.3e-3
+    assert local_slope(wide, 0.3e-3) == pytest.approx(0.15e-3, rel=0.3)
+    assert local_slope(wide, 2e-3) == 2e-3
