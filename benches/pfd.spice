@@ -34,15 +34,15 @@ rrstb   rstbsrc rstb    1k
 xdut    vdd vss ref div rstb up upb dn dnb pfd
 
 * ------------------------------------------------------------------ pump's gate drivers
-* The first gates of the pump's switch drivers with en high, each followed by its inv_2.
+* The first gates of the pump's switch drivers with en high, each followed by its second stage.
 ven     enh     0  {vdd}
 ren     enh     en      1k
 renb    vss     enb     1k
 xupon   uponx   up      en      vddl vss sg13g2_nand2_1
-xupoff  upoffx  upb     enb     vddl vss sg13g2_nor2_1
+xupoff  upoffx  upb     enb     vddl vss sg13g2_nor2_2
 xdnoff  dnoffx  dn      en      vddl vss sg13g2_nand2_1
-xdnon   dnonx   dnb     enb     vddl vss sg13g2_nor2_1
-xuponb  uponb   uponx   vddl vss sg13g2_inv_2
+xdnon   dnonx   dnb     enb     vddl vss sg13g2_nor2_2
+xuponb  uponb   uponx   vddl vss sg13g2_inv_4
 xupoffb upoffb  upoffx  vddl vss sg13g2_inv_2
 xdnoffb dnoffb  dnoffx  vddl vss sg13g2_inv_2
 xdnonb  dnonb   dnonx   vddl vss sg13g2_inv_2

@@ -305,3 +305,145 @@ and the run or test that shows it. Figures are from schematic runs.
        sum to two; a loss soon after engage counts toward the search
        restart.
      - ``logic`` bench case half_count_error.
+
+4. Findings of the review of the drawn blocks
+=============================================
+
+A third review read the drawn PFD and pump, their extracted netlists, the
+model, the bench drivers and the logic, and ran short block runs. A
+reading of the plan with its fixes followed (X rows). The table below keeps
+the rows that the drawn blocks, the trim and the CI budget answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The drawn pump's switch drivers were wired through a 64-net metal3
+       channel (up to 93 fF a net), so at slow a coincident-edge pulse
+       never moved the UP switches and the extracted pump netted -25 fC a
+       cycle.
+     - high
+     - The switch quad, its last stages and the kit driver stages sit
+       together beside the channel on local lines, with X2 NOR first
+       stages (failures 6.21 and 6.27). The planned spine is not drawn: the
+       cell is 34,870 um2 with 3,074 fF of wiring, gup, gdnb and gupb carry
+       19.2, 13.1 and 11.2 fF, and nine of the twelve driver nets take over
+       90 ps from 10 to 90% at slow (``review_w1_pump_spine`` in
+       ``signoff/pending``).
+     - ``make check-cp_check_drawn CORNER=tt|slow|fast``, extracted pump
+       beside its schematic: every driver net swings rail to rail, the
+       charge a cycle at coincident edges is -1.64, -1.92 and -1.43 fC
+       against -4.22, -5.01 and -4.14 fC for the schematic, and no pair is
+       both open (least margin 0.34 ps, UP rise at fast).
+       ``signoff run signoff/cp.toml``: SIGNOFF PASS, UP-finger fault
+       caught.
+   * - W2
+     - The offset and spur rows ran on a pump schematic without wiring.
+     - high
+     - The pump's layout key is in ``signoff/solaf.toml`` beside the PFD's,
+       so pfdcp, cycles, settle, model, relock and the whole-loop run
+       simulate both extracted blocks.
+     - Every row of ``signoff/solaf.toml`` in CI (README, section 1).
+   * - W3
+     - The sampler, a sense amplifier against a DC reference, decided
+       about 14 ps off at slow, and the trim step of 10.8 to 14.8 ps a code
+       let the kept code sit one large step past the reversal.
+     - high
+     - A symmetric arbiter: ref and div through matched transistor
+       buffers into a cross-coupled NAND latch, a metastability filter,
+       and a flop clocked about 1 ns after ref through an rppd-MIM delay,
+       whose output the logic reads. The trim step is unchanged at 1.81 to
+       1.86% a code (``review_w3_trim_step``).
+     - ``make check-sampler_check CORNER=tt|slow|fast``: decision point
+       -0.43, -0.65 and -0.32 ps on the bit the logic reads, and
+       ``signoff sim signoff/solaf.toml sampler --corner slow --samples 8``:
+       -2.69 to +0.79 ps, sigma 1.29 ps (schematic). ``pfdcp`` bench for
+       the offset after trim.
+   * - W4
+     - The drawn PFD's reset overlap sat within 2% of both ends of 150 to
+       300 ps, because gate delays spread 1.9 to 1 over the corners.
+     - high
+     - The reset delay is an rppd-MIM RC sensed by an inv_8, and each
+       output takes its flop's Q_N through seven inverters, so the set path
+       slows with the gates at slow.
+     - ``signoff run signoff/pfd.toml`` (extracted): 219.4, 238.6 and 198.0 ps
+       at tt, slow and fast, and 189.6 to 264.4 ps over 8 mismatch samples
+       at each corner (stretch row reset_overlap_mismatch, 180 to 270 ps).
+   * - W11
+     - Five wrong figure-pickers passed the tests, and the spur tests built
+       their input from the inverse of the formula under test.
+     - serious
+     - The pickers of the pfdcp, settle and relock benches are small
+       functions with tests of unequal values in both orders, and the spur
+       is checked against the sideband of a synthesised FM carrier.
+     - ``tests/test_pickers.py`` and ``tests/test_fm_spur.py``. Each of the
+       five wrong pickers, planted by hand in a scratch copy, failed at
+       least one test.
+   * - W12
+     - The pump's block bench fed an ideal 20 uA, and the whole-loop
+       bench printed no drift over its last cycles.
+     - medium
+     - The pump's block bench takes its reference from the bias cell,
+       whose schematic ``signoff/cp.toml`` includes. The loop bench prints
+       last_drift_ps beside its error.
+     - ``signoff run signoff/cp.toml``; ``loop`` bench.
+   * - W13
+     - The pump drew 569 uA in standby, its sources running into the dump
+       node.
+     - medium
+     - Not built: the sources still run into the dump node in standby
+       (``review_w13_standby``).
+     - ``make check-cp_check_drawn``: 569, 585 and 573 uA at tt, slow and
+       fast (extracted).
+   * - W14
+     - The clean-clone CI took 126 minutes against CI's 120.
+     - high
+     - CI_W14_FIX
+     - CI_W14_COVER
+   * - X1
+     - A dump gate derived from its out gate through an inverter breaks
+       before it makes.
+     - medium
+     - Each switch gate has its own last stage, three stages from the PFD on
+       the out and dump paths alike, skewed so that dump closes before out
+       opens.
+     - ``make check-cp_check_drawn``: both-open times -7.6 to -54.4 ps at
+       tt and slow, -0.34 to -22.8 ps at fast (extracted).
+   * - X2
+     - A NAND-latch arbiter holds its decision only while both inputs are
+       high, so a flop clocked at the reference edge reads it while it
+       resolves.
+     - high
+     - A flop clocked 0.79 to 1.38 ns after ref (fast to slow) captures the
+       latch through a metastability filter and holds the bit for the
+       cycle.
+     - The sampler check deck measures the decision point on that flop's
+       output as the logic's first synchroniser reads it.
+   * - X4
+     - Cascode gates parked at a rail come back slowly at a wake.
+     - medium
+     - The cascodes are not parked on a held copy of their bias yet
+       (``review_w13_standby``). The logic raises cp_en four logic clocks
+       (83 ns) before
+       pfd_rstb (``rtl/solaf_sequencer.sv``, WAKE_HOLD).
+     - ``make check-cp_check_drawn``: UP and DN within 1% of their current
+       2.51 and 2.34 ns after en at slow (extracted), well inside the
+       83 ns. A wake with the logic is not simulated.
+   * - X5
+     - The fixes as first written cost more CPU than CI has.
+     - high
+     - In the pfdcp bench a code on the trim's way gets one run, whose
+       charge gives its zero-charge offset, and the sampler's reads already
+       made decide its sign there; only the start and kept codes are
+       settled in full. The plant's pulse pairs run on a 10 ps step
+       ceiling, the band search runs only the codes near the channels, and
+       the loop bench takes its lock point from the plant.
+     - ``tests/test_pfdcp.py`` (trim on a scripted pump keeps the
+       sequencer's code with one run a passing code); CPU table in the
+       README.

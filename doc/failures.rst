@@ -313,7 +313,11 @@ schematic runs at the corner named.
    NMOS rows and back, so net2 carries 19 fF, upoffb 55 fF and gup 93 fF,
    which the kit's X1 gates charge in about 100 ps each at slow. The pump
    is not put back into the loop benches until the drivers sit beside the
-   switches with local wires, or their first stages are sized up.
+   switches with local wires, or their first stages are sized up. The
+   switch quad, its last stages and the kit driver stages now sit together
+   beside the channel on lines that run only there, so the driver nets
+   carry 3.9 to 19.2 fF, and at slow the drawn pump nets -1.9 fC a cycle
+   against -5.0 fC for its schematic (``make check-cp_check_drawn``).
 
 6.22 Trim settles on the sampler's decision point
    In the pfdcp bench of the CI run three of eight samples at slow kept 28
@@ -363,6 +367,24 @@ schematic runs at the corner named.
    resistor now sits in the pull-down only, so the PMOS refills the MIM
    within a few hundred picoseconds, and with 16 k the capture comes 0.79,
    1.04 and 1.38 ns after ref at fast, tt and slow.
+
+6.27 X1 NOR first stages in the drawn pump
+   With its wiring, the series pull-up of the X1 NOR in the UP dump path
+   left upoff short of the rail within a pulse at slow, so gup never rose
+   and the drawn pump netted -28 fC a cycle against -10 fC for its
+   schematic. An X4 inverter after that NOR kept upoff short at tt as well,
+   and a 1.2 um DN dump pull-down left gdnb short of vss at tt and fast.
+   Both NOR first stages are X2, the inverter after the UP NOR stays X2 and
+   the DN dump pull-down is 1.8 um, so every driver net swings rail to
+   rail at every corner. The UP dump pull-up was then cut from 6.3 to
+   5.4 um, because the faster dump path had left both UP switches open for
+   0.75 ps at fast.
+
+6.28 Boost selects taken from the first stages
+   Taking the boost selects from upoff and dnoff, two stages before the
+   dump gates, took load off those gates but moved the schematic's charge
+   at coincident edges from -5.4 to -9.9 fC a cycle at slow. The selects
+   come from the dump gates again, at about 2 fF more on gup and gdnb.
 
 7. Whole loop
 =============
@@ -552,3 +574,11 @@ schematic runs at the corner named.
    PFD's set path ran 0.15 um past its riser, which left 0.2025 um to the
    next cell's via against the 0.21 um Metal2 spacing (M2.b). The links now
    leave from the Ylow pin and stop at their riser.
+
+11.8 Rows inside the routing bus
+   The kit rows' rail taps put 0.5 um metal3 pads outside the rails, and the
+   gate tap of the widened M57 reached above its row, so LVS found vss on
+   enb, bupb and bdn and dump on upoffb. The DN switches in the bus also
+   stood more than 20 um from a substrate tie (LU.b). Each row in the bus
+   is now fitted between two lines with its pads, taps and n-well counted,
+   and a substrate tie strip runs under the quad's vss line.

@@ -169,7 +169,7 @@ The following table gives where each part of the design lives.
 | `benches/pfd.spice`, `benches/cp.spice` | Block decks of the PFD's reset overlap and the pump's current mismatch |
 | `layout/pfd.tcl`, `layout/cp.tcl` | Magic scripts that draw the PFD and the pump (`make layout`) |
 | `layout/gds_markers.py`, `layout/png.py` | The rhigh marker layers Magic leaves out, and the layout pictures (`make pictures`) |
-| `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME CORNER=...`, `make filter-ac`) |
+| `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME CORNER=...`, `make filter-ac`); `cp_check_drawn` runs the extracted pump beside its schematic after `signoff extract signoff/cp.toml cp`, and `sampler_check` also runs under signoff with mismatch (`signoff sim signoff/solaf.toml sampler --samples 8`) |
 | `benches/standins.spice` | Behavioural stand-ins for any leaf, bench use only (`make loop-standin REAL="pfd cp"`) |
 | `signoff/solaf.toml` | Cells, benches and faults, including the locked limits |
 | `signoff/pfd.toml`, `signoff/cp.toml` | The drawn PFD and pump, each with its block row and the locked limits |
