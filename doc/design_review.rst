@@ -404,8 +404,13 @@ the rows that the drawn blocks, the trim and the CI budget answer.
    * - W14
      - The clean-clone CI took 126 minutes against CI's 120.
      - high
-     - CI_W14_FIX
-     - CI_W14_COVER
+     - The plant's pulse pairs run on a 10 ps step ceiling (a quarter of
+       their CPU), the band search runs only the codes near the channels,
+       the whole-loop bench takes its lock point from the plant, the pfdcp
+       trim runs a passing code once (X5), and the drawn blocks are signed
+       off on one core each beside the synthesizer. Each bench's time-out
+       follows its CPU time with every core busy.
+     - The clean-clone CI run and its CPU table (README, section 1).
    * - X1
      - A dump gate derived from its out gate through an inverter breaks
        before it makes.
