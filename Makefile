@@ -98,6 +98,13 @@ build/layout/%.gds: layout/%.tcl
 # Magic leaves the rhigh and rppd marker layers out of the GDS
 build/layout/cp.gds build/layout/pfd.gds: layout/gds_markers.py $(VENV)/ready
 
+# the drawn pump's netlist for the loop benches, fingers merged
+layout: build/layout/cp.merged.spice
+
+build/layout/cp.merged.spice: build/layout/cp.gds layout/merge_fingers.py signoff/cp.toml
+	signoff extract signoff/cp.toml cp
+	python3 layout/merge_fingers.py build/extracted/cp.spice > $@.tmp && mv $@.tmp $@
+
 # pictures of the built layouts for the documents
 pictures: $(LAYOUTS:%=doc/layout_%.png)
 
