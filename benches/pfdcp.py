@@ -32,7 +32,7 @@ EDGE_S         = 50e-12
 MAX_STEP_S     = 50e-12
 PROBE_SPAN_S   = 20e-12     # second div offset of the first slope
 OFFSET_TOL_S   = 1.5e-12    # sampler read this near the zero, about three times the loop's jitter
-SETTLE_RUNS    = 5
+SETTLE_RUNS    = 3          # Newton steps before a line through the runs takes over
 SLOPE_SPAN_S   = 8e-12      # least spread of offsets for a slope of their own
 SHIFT_GUESS_S  = -8e-12     # offset a code up, for the first step only (tt)
 
