@@ -35,10 +35,10 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------ benches
-loop tuning: setup netlist
+loop tuning: setup netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-bench: setup netlist
+bench: setup netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block check decks (make check-filter_ac, check-cp_check CORNER=slow, ...)

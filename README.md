@@ -136,7 +136,8 @@ make test
 `make setup` makes a Python environment in `build/venv` (NumPy, SciPy,
 Matplotlib, pytest, cocotb, KLayout's Python module), and both commands call it. `make ci` runs what CI runs:
 every netlist from the schematics, the drawn blocks from their scripts
-(`make layout`, Magic), the tests, `signoff run` in full on
+(`make layout`, Magic, which also writes the drawn pump's extracted netlist
+with its parallel fingers merged for the loop benches), the tests, `signoff run` in full on
 `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml`, and a print
 of `signoff/pending`. The layouts need Magic, Netgen and KLayout besides the
 tools above.
@@ -168,7 +169,8 @@ The following table gives where each part of the design lives.
 | `benches/outbuf.spice`, `benches/hold_leak.spice`, `benches/standby_check.spice`, `benches/outbuf_mirror.spice` | Decks run by `signoff` |
 | `benches/pfd.spice`, `benches/cp.spice` | Block decks of the PFD's reset overlap and the pump's current mismatch |
 | `layout/pfd.tcl`, `layout/cp.tcl` | Magic scripts that draw the PFD and the pump (`make layout`) |
-| `layout/gds_markers.py`, `layout/png.py` | The rhigh marker layers Magic leaves out, and the layout pictures (`make pictures`) |
+| `layout/gds_markers.py`, `layout/png.py` | The rhigh and rppd marker layers Magic leaves out, and the layout pictures (`make pictures`) |
+| `layout/merge_fingers.py` | The drawn pump's extracted netlist with parallel fingers as one device with m, which every loop bench simulates |
 | `benches/*_check.spice`, `benches/filter_ac.spice` | Block check decks (`make check-NAME CORNER=...`, `make filter-ac`); `cp_check_drawn` runs the extracted pump beside its schematic after `signoff extract signoff/cp.toml cp`, and `sampler_check` also runs under signoff with mismatch (`signoff sim signoff/solaf.toml sampler --samples 8`) |
 | `benches/standins.spice` | Behavioural stand-ins for any leaf, bench use only (`make loop-standin REAL="pfd cp"`) |
 | `signoff/solaf.toml` | Cells, benches and faults, including the locked limits |
