@@ -11,7 +11,7 @@
 SOLAF is a charge-pump PLL for IHP SG13G2 at 1.2 V. A 192 MHz reference and
 a divider of 30 or 31 give 5.76 and 5.952 GHz from a complementary LC
 oscillator whose 4-bit MIM bank and MOS varactors cover 5.72 to 5.98 GHz. A
-tri-state PFD drives a current-steering pump of 400 uA into a passive
+tri-state PFD drives a current-steering pump of 300 uA into a passive
 third-order filter (R1 6.8 k, C1 56 pF, C2 2.2 pF, R3 4.7 k, C3 0.82 pF).
 Once LCK rises, the varactors are moved from the third pole to a unity-gain
 buffer followed by R4 (2 k) and C4 (2.4 pF), which adds a fourth pole at
@@ -36,8 +36,8 @@ div_rstb                        in         counter reset, low holds div low
 pfd_rstb                        in         PFD reset, low holds UP and DN low
 s                               in         swallow count (0 gives N = 30, 1 gives 31)
 band3 .. band0                  in         MIM bank code, higher code is lower frequency
-trim3 .. trim0                  in         UP source trim, 2 % steps, code 8 nominal
-gain1, gain0                    in         pump current 300, 400, 500, 600 uA (01 = 400)
+trim3 .. trim0                  in         UP source trim, about 1.85 % steps, code 8 nominal
+gain1, gain0                    in         pump current 300, 400, 500, 600 uA (00 = 300)
 cp_en                           in         pump enable
 vco_en                          in         oscillator, dividers, buffer and output enable
 hold                            in         opens the C1 switch (standby)
@@ -55,17 +55,17 @@ The following table gives each leaf with its transistor count, its supply
 current in operation and its supply current in standby. The operating
 currents are from each block's own check deck at the typical corner, and the
 standby currents from the ``standby`` deck (``benches/standby_check.spice``,
-``signoff sim signoff/solaf.toml standby --corner tt``), which holds every
-block in its standby state with the reference running. All are schematic
-runs.
+``signoff sim signoff/solaf.toml standby --corner tt``, extracted PFD and
+pump), which holds every block in its standby state with the reference
+running. The other runs are schematic.
 
 ============  ===========  ===========  ==========  ======================================
 Cell          Transistors  Operating    Standby     Operating current from
 ============  ===========  ===========  ==========  ======================================
 bias          12           0.12 mA      122 uA      bias runs of the pump check
-pfd           102          0.06 mA      3.1 uA      ``benches/cp_check.spice`` (70 uW)
+pfd           130          0.08 mA      3.5 uA      ``benches/cp_check.spice``
 cp            102          0.65 mA      569 uA      ``benches/cp_check.spice``
-sampler       23           0.03 mA      20 uA       ``benches/pfdcp_check.spice``
+sampler       62           0.06 mA      38 uA       ``benches/sampler_check.spice``
 loopfilter    28           20 uA        3.1 uA      ``benches/filter_ac.spice`` (preset)
 adaptive      33           0.28 mA      0.00 uA     ``benches/filter_ac.spice``
 vco           28           1.3 mA       24 uA       tail of 1.25 mA set by its mirror
@@ -74,13 +74,15 @@ counter       79           0.11 mA      20 uA       ``benches/divider_check.spic
 outbuf        14           4.3 mA       0.29 uA     ``outbuf_mirror`` deck
 ============  ===========  ===========  ==========  ======================================
 
-The IP holds 468 transistors in all, the leaves above and two kit inverters
+The IP holds 535 transistors in all, the leaves above and two kit inverters
 in ``solaf_top`` that make holdb and engageb. Kit cells of the PFD, pump and
-sampler are counted by their transistors. The whole IP draws 768 uA in
+sampler are counted by their transistors. The whole IP draws 786 uA in
 standby. The bias cell stays on, and its figure includes the reference
 currents that it sources into the other blocks. The pump draws 569 uA of
-it, because its sources keep running into the dump node while en is low, so
-that the pump reaches full current within about 2 ns of en rising.
+it, because its sources keep running into the dump node while en is low,
+and the sampler 38 uA, because its buffers follow the running reference.
+The cut of the pump's sources at their cascodes that the plan asks for is
+not built.
 
 The PFD and the pump are drawn in Magic from scripts in ``layout/``, on
 kit devices and kit standard cells with every wire placed by the script.
@@ -93,23 +95,37 @@ labelled pin in the top cell, with the schematic's name.
 ======  =============  ===============  =======================================
 Cell    Area (um2)     Wiring (fF)      Floorplan
 ======  =============  ===============  =======================================
-pfd     223.4          64.4             two rows of kit cells on a shared vdd
-                                        rail, flip-flops mirrored
-cp      45446          3030             PMOS rows in one n-well, NMOS rows
-                                        below, a metal3 line for each net
-                                        between them, MIM and rhigh at the side
+pfd     401.4          100.7            two rows of kit cells on a shared vdd
+                                        rail, flip-flops mirrored, the reset
+                                        RC (three rppd and one MIM) at the end
+cp      34870          3074             PMOS rows in one n-well, NMOS rows
+                                        below, a metal3 line for each bias and
+                                        control net between them, the switch
+                                        quad with its drivers at the right,
+                                        MIMs over the rows
 ======  =============  ===============  =======================================
 
-The pump's UP source and its trim bits form one row of 60 PMOS fingers of
+The PFD's reset delay is an rppd-MIM RC sensed by an inv_8, whose gate
+capacitance falls at slow where the MIM rises, and each output takes its
+flop's Q_N through seven inverters, so that the set path slows with the
+gates at slow. The extracted overlap is 219.3, 238.5 and 197.9 ps at tt,
+slow and fast, and 189.6 to 264.3 ps over 8 mismatch samples at each
+corner. The PFD is about 180 ps slower from the reference edge to its later
+output than the first drawing (664 ps at slow).
+
+The pump's UP source and its trim bits form one row of PMOS fingers of
 12 um by 1 um, each bit's fingers mirrored about the centre, with a dummy
-at each end and its own n-tap ring. The DN sink is one row of 49 NMOS
-fingers of 4 um with two dummies in a p-tap ring. The dump amplifier's
-input pairs are interdigitated. The extracted PFD replaces its schematic in
-every bench of ``signoff/solaf.toml``. The extracted pump does not yet,
-because its switch drivers reach the switches through the channel of
-metal3 lines and swallow the short pulses of coincident edges at slow
-(``doc/failures.rst``, 6.21), so the loop benches still run the pump's
-schematic, now without estimated wire loads.
+at each end and its own n-tap ring. The DN sink is one row of NMOS fingers
+of 4 um with two dummies in a p-tap ring. The switch quad, its discrete
+last stages and the kit driver stages sit together at the right of the
+channel on lines that run only there, so the driver nets carry 3.9 to
+19.2 fF and swing rail to rail at every corner. The planned spine, with
+the arrays above and below the quad in about 8,000 um2, is not drawn yet
+(``signoff/pending``). Both extracted blocks replace their schematics in
+every bench of ``signoff/solaf.toml``. Magic writes each finger of the pump
+as its own transistor (410 in all), so ``layout/merge_fingers.py`` merges
+fingers that share all four nets into one device with m (112 in all, every
+wiring capacitor kept), and the benches simulate that netlist.
 
 .. image:: layout_pfd.png
 
@@ -193,7 +209,7 @@ Addr  Name      Access       Fields                                             
 2     TRIM0     read/write   [3:0] trim code, [4] trim valid, channel 0              0x08
 3     BAND1     read/write   [3:0] band code of channel 1                            0x08
 4     TRIM1     read/write   [3:0] trim code, [4] trim valid, channel 1              0x08
-5     GAIN      read/write   [1:0] pump current 300, 400, 500, 600 uA                0x01
+5     GAIN      read/write   [1:0] pump current 300, 400, 500, 600 uA                0x00
 6     STATUS    read, write  [0] lock, [1] band at an end code, [2] trim at an end   0x00
                 1 to clear   code (both of the active channel), [3] calibration
                              failed, [4] write refused
@@ -230,23 +246,23 @@ output through its own transfer, and jitter is integrated from 10 kHz to
 
 The following table gives the jitter of each source in fs with the adaptive
 section engaged and the pump at gain code 0. The figures are the ``model``
-bench's at each corner in the CI run of ``signoff run``, with noise from
-schematic .noise runs and the oscillator's sensitivity from a transient of
-charge kicks.
+bench's at each corner in the clean-clone CI run of commit 994eb18, with
+noise from .noise runs (extracted PFD and pump, the other leaves schematic)
+and the oscillator's sensitivity from a transient of charge kicks.
 
 =====================  ======  =====  =====  =====
 Source                 Budget  tt     slow   fast
 =====================  ======  =====  =====  =====
-Pump and PFD           300     333    451    288
-Oscillator (estimate)  250     188    197    362
-R1 and R3              150     71     87     64
-Buffer, engaged        150     94     127    81
-Reference              100     85     90     79
-Divider                        48     50     44
-Total                  460     412    526    483
+Pump and PFD           300     365    392    332
+Oscillator (estimate)  250     203    193    373
+R1 and R3              150     75     86     65
+Buffer, engaged        150     100    125    82
+Reference              100     80     92     77
+Divider                        45     52     44
+Total                  460     445    474    518
 =====================  ======  =====  =====  =====
 
-The pump's part is over its budget at tt and slow. Most of it is white noise
+The pump's part is over its budget at every corner. Most of it is white noise
 of the bias mirrors, and scaling it by the overlap's share overstates it,
 because the bias noise is band-limited and its true share lies between the
 square of the overlap's share and the share itself. The oscillator's part is
@@ -261,13 +277,13 @@ engaged loop with and without the buffer's noise, and the bypassed loop.
 =======================================  =====  =====  =====
 Figure                                   tt     slow   fast
 =======================================  =====  =====  =====
-Total, engaged (ps)                      0.412  0.526  0.483
-Engaged without the buffer's noise (ps)  0.401  0.510  0.476
-Bypassed (ps)                            0.391  0.488  0.476
-Buffer's share of L(f) at 1 MHz (dB)     0.21   0.23   0.10
+Total, engaged (ps)                      0.445  0.474  0.518
+Engaged without the buffer's noise (ps)  0.434  0.457  0.511
+Bypassed (ps)                            0.424  0.437  0.511
+Buffer's share of L(f) at 1 MHz (dB)     0.21   0.28   0.09
 =======================================  =====  =====  =====
 
-The buffer adds 7 to 16 fs to the total and under 0.25 dB in band. Most of
+The buffer adds 7 to 17 fs to the total and under 0.3 dB in band. Most of
 the change from bypassed to engaged comes from the engaged loop's lower
 margin rather than from the buffer's own noise.
 
@@ -278,8 +294,8 @@ margin rather than from the buffer's own noise.
 
 The figures are in the table of results of the README, each with the run
 that made it. The benches behind them are set up as follows. Every one
-runs with kit models on the extracted PFD and on the schematics of the other
-leaves, with junction areas and estimated wire loads (none on the pump).
+runs with kit models on the extracted PFD and pump and on the schematics of
+the other leaves, with junction areas and estimated wire loads.
 
 * ``tuning`` sweeps the adaptive buffer's input to find the range over which
   its output follows within 10 mV. Two settling runs give the tank's bias,
@@ -292,8 +308,9 @@ leaves, with junction areas and estimated wire loads (none on the pump).
 * ``outbuf`` runs the oscillator into the output buffer with 50 fF a side and
   takes the duty cycle of outp minus outn at its zero crossing over 12
   cycles, for 8 mismatch samples at each corner.
-* ``loop`` runs every leaf on transistors at typical. Short runs of its own
-  find the band and vtune for 5.76 GHz. The pump is enabled with the PFD held
+* ``loop`` runs every leaf on transistors at typical. The model's plant,
+  measured first, gives the band and vtune for 5.76 GHz, and a short run of
+  the whole netlist trims vtune onto the channel. The pump is enabled with the PFD held
   in reset, the counter is released at 25 ns, and the PFD is released with
   the reference placed 280 ps ahead of the div edges. The run goes on for
   0.6 us with the adaptive section engaged, which is a fixed length, so the
@@ -323,15 +340,25 @@ leaves, with junction areas and estimated wire loads (none on the pump).
   runs about each give Kvco. At each it finds the div offset at which the
   pump's net charge per cycle is zero, trims as the sequencer does (the
   sampler's majority sign at that offset, one code a step, stop at the first
-  reversal) and reads the vtune ripple at 192 MHz engaged and bypassed. The
+  reversal) and reads the vtune ripple at 192 MHz engaged and bypassed. A
+  code on the way gets one run, whose charge gives its zero-charge offset,
+  and the sampler's reads already made decide its sign there, where they
+  bracket it from the run to half again past that offset; the start and
+  kept codes are settled in full. The
   spur is 20 log10(Kvco A / 2 fref) for a ripple of amplitude A. It runs 8
   mismatch samples at each corner and prints the worse lock voltage.
 * ``pfd`` and ``cp`` (``signoff/pfd.toml``, ``signoff/cp.toml``) run each
   drawn block alone on its extracted netlist. The PFD drives the pump's
-  input gates from coincident ref and div edges and gives the time that UP
-  and DN are both high. The pump is fed 20 uA, with out held at 0.3, 0.6 and
-  0.9 V at gain code 01 and trim code 8, and gives the largest difference of
-  UP and DN over their mean.
+  first gate stages from coincident ref and div edges and gives the time
+  that UP and DN are both high, nominal and over 8 mismatch samples a
+  corner. The pump takes its reference from the bias cell's schematic,
+  with out held at 0.3, 0.6 and 0.9 V at gain code 01 and trim code 8, and
+  gives the largest difference of UP and DN over their mean.
+* ``sampler`` (``benches/sampler_check.spice``, also ``make
+  check-sampler_check``) bisects the div offset at which the bit that the
+  logic reads changes, with ref and div through 200 ohm and kit inverters
+  and the PFD's clock pins as load, and reads that bit through a kit flop
+  clocked as the logic's first synchroniser. It gates no row.
 * ``relock`` takes C1's droop from a 10 ms standby run at 105 C, the
   oscillator's and pump's start from their own runs and the wake sequence of
   the logic, and runs the model bypassed to 50 ps of phase error.
@@ -352,41 +379,45 @@ decks and the model. Each open item of the specification is listed in
 
 * Kvco is about 200 MHz/V at the band centre against the 140 MHz/V planned,
   and it spreads by 1.85 to 1.90 over the lock window against the 1.3
-  planned (``tuning`` bench). The varactor section whose step would fill the
-  window's upper part needs a gate bias that, with the swing, passes 1.32 V
-  at the fast corner. The pump runs at gain code 0 (300 uA) so that Icp
-  times Kvco stays near the budget. At 1.75 times that product the margin
-  falls to 38 deg at slow (``model`` bench), so the loop-gain calibration
-  that the plan allows for is still needed there.
-* The drawn PFD's reset overlap is 208.6 ps at tt, 296.2 ps at slow and
-  152.7 ps at fast (``pfd`` bench, extracted), above the 250 ps planned at
-  slow and within 2% of the 150 to 300 ps row at both extremes, because an
-  overlap set by gate delays spreads by 1.9 over the corners.
-* After trim, three of eight mismatch samples at slow keep 28 to 44 ps of
-  static offset, and one at tt 27 ps (``pfdcp`` bench), against 25 ps. The
-  trim stops where the sampler's sign reverses, which lies 20 to 40 ps
-  toward div late in those samples, and the kept code is one step past it
-  (``doc/failures.rst``, 6.22).
-* The pump draws 0.57 to 0.58 mA while disabled over the three corners
-  (``make check-cp_check``, schematic), because its sources run into the
+  planned (``tuning`` bench). The pump runs at gain code 0 (300 uA) so that
+  Icp times Kvco stays near the budget. At 1.75 times that product the
+  margin falls to 36.9 deg at slow (``model`` bench), so the loop-gain
+  calibration that the plan allows for is still needed there.
+* After trim, one of eight mismatch samples at slow keeps 25.2 ps of static
+  offset against 25 ps (``pfdcp`` bench). The sampler decides within 3 ps of
+  zero, but one trim code moves the offset by 15 to 25 ps at slow and the
+  logic keeps the code at which it sees the reversal, so the offset after
+  trim can lie anywhere within one step of zero.
+* The whole-loop run holds trim code 8, so its last cycles carry the
+  untrimmed static offset, about 40 ps at typical (``loop`` bench, 44.8 ps
+  over the last 20 cycles against the 50 ps row).
+* At slow the transistors settle 12.6 ps from zero in the settle run and
+  the model 25.4 ps (``settle`` bench), because the model's pump takes its
+  switching charge from pulse pairs read inside the pump's own settling.
+* The drawn pump is the first floorplan with its switch quad and drivers
+  moved beside the channel, 34,870 um2 with 3,074 fF of wiring against the
+  plan's spine of about 8,000 um2 and 400 fF. Three driver nets carry 11 to
+  19 fF, nine of twelve take over 90 ps from 10 to 90% at slow, and the
+  pump reaches 1% of its current 2.5 ns after en at slow (``make
+  check-cp_check_drawn``, extracted).
+* The pump draws 0.57 mA while disabled, because its sources run into the
   dump node.
 * While a long UP-only or DN-only pulse lasts, the pump's dump amplifiers
   draw up to about 0.6 mA more through their boost tails. Below about
   0.45 V on out the NMOS boost can't act, and near 0.9 V at slow the PMOS
   boost has little headroom, so the dump node follows out less closely at
   the ends of the lock window (scratch runs of the pump check only).
+* The PFD takes 465, 664 and 330 ps at tt, slow and fast from the later
+  input edge to its later output, about 180 ps more than the first drawing,
+  because of the seven inverters in each output path (block runs of
+  ``benches/pfd.spice`` on the extracted PFD).
 * The counter's first div edge comes 1.0 to 1.1 ns after its release, so
   after a wake div leads the reference by about 0.8 of a period, and most of
   the relock time goes to pulling that in (``relock`` bench).
-* At slow the transistors settle 21 ps late in the settle run and the model
-  6 ps late (``settle`` bench), which the model's pump, measured with its
-  output held, does not explain.
 * The varactors leave second-harmonic ripple on vtune while the tank runs,
   so the lock voltage in the loop differs from a bench that holds vtune
   through a source.
-* The whole-loop run takes longer than 30 minutes of CPU (the table of
-  results in the README gives the figure).
-* The pump is drawn but is not yet simulated from its layout in the loop
-  benches (section 3). Its schematic carries no estimated wire loads, so
-  the loop benches see a pump with less wiring than the drawn one.
+* The whole-loop run takes 58 minutes of CPU with every core busy, and the
+  settle, cycles, pfdcp and relock benches miss their CPU aims (README,
+  section 1).
 * Blocks other than the PFD and the pump are not drawn.

@@ -349,7 +349,12 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - The pump's layout key is in ``signoff/solaf.toml`` beside the PFD's,
        so pfdcp, cycles, settle, model, relock and the whole-loop run
        simulate both extracted blocks.
-     - Every row of ``signoff/solaf.toml`` in CI (README, section 1).
+     - Every row of ``signoff/solaf.toml`` in the clean-clone CI run of
+       commit 994eb18: offset after trim 6.9 to 22.2, 4.5 to 25.2 and 7.0
+       to 14.6 ps at tt, slow and fast (unmet at slow, pending), spur
+       -110.4, -112.3 and -97.2 dBc at worst, every row met before still
+       met except model_corners, which was pending and rose to 23.7% at
+       slow.
    * - W3
      - The sampler, a sense amplifier against a DC reference, decided
        about 14 ps off at slow, and the trim step of 10.8 to 14.8 ps a code
@@ -372,9 +377,10 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - The reset delay is an rppd-MIM RC sensed by an inv_8, and each
        output takes its flop's Q_N through seven inverters, so the set path
        slows with the gates at slow.
-     - ``signoff run signoff/pfd.toml`` (extracted): 219.4, 238.6 and 198.0 ps
-       at tt, slow and fast, and 189.6 to 264.4 ps over 8 mismatch samples
-       at each corner (stretch row reset_overlap_mismatch, 180 to 270 ps).
+     - ``signoff run signoff/pfd.toml`` in the clean-clone CI run
+       (extracted): 219.3, 238.5 and 197.9 ps at tt, slow and fast, and
+       189.6 to 264.3 ps over 8 mismatch samples at each corner (stretch
+       row reset_overlap_mismatch, 180 to 270 ps).
    * - W11
      - Five wrong figure-pickers passed the tests, and the spur tests built
        their input from the inverse of the formula under test.
@@ -410,7 +416,9 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        trim runs a passing code once (X5), and the drawn blocks are signed
        off on one core each beside the synthesizer. Each bench's time-out
        follows its CPU time with every core busy.
-     - The clean-clone CI run and its CPU table (README, section 1).
+     - The clean-clone CI run of commit 994eb18 took 72 minutes of wall
+       time on 8 cores, the setup included, with the extracted pump in
+       every loop bench (README, section 1, with the CPU of each bench).
    * - X1
      - A dump gate derived from its out gate through an inverter breaks
        before it makes.

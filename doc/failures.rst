@@ -326,7 +326,9 @@ schematic runs at the corner named.
    trim stepped down three codes, because the sampler's majority sign
    reverses only 20 to 40 ps toward div late, and the logic keeps the code
    at which the reversal is seen, one step (up to 20 ps there) past it. The
-   sampler is now a symmetric arbiter (6.25), and the trim step is finer.
+   sampler is now a symmetric arbiter (6.25). The step is not finer yet,
+   so one sample at slow still keeps 25.2 ps (``doc/attempts``,
+   offset_trimmed_2).
 
 6.23 Reset delay from an RC alone
    The first rppd-MIM reset delay spread 1.72 to 1 on the extracted layout

@@ -20,91 +20,126 @@ third-order loop.
 ## 1. Results
 
 The table below gives every figure measured so far. The PFD and the pump
-are drawn. Every bench that holds the PFD simulates its extracted netlist
-(capacitance only). The other leaves run as schematics with kit models,
-junction areas and estimated wire loads, except the pump, whose schematic
-has lost its estimated loads with the drawing but whose extracted netlist is
-not in the loop benches yet (datasheet, section 3). The model figures take
-their parts from such runs. The bench figures come from one run of
-`.ci/run` on a clean clone of commit 3809267, which runs `signoff run` in
-full on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
-cores. The PFD and pump configurations ended SIGNOFF PASS. The synthesizer's
-ended SIGNOFF FAIL (exit 1), because the model's error against the settle run
-rose to 20.1% at slow, which was then added to the pending list; every other
-failing item was on it, and all three planted faults were caught. The run
-took 126 minutes of wall time and 529 minutes of CPU, of which the
-whole-loop bench took 57 and the 24 pfdcp runs 137. The state with that row
-added was not put through a second full run. The hold, standby
-and pump-check rows come from runs made before the PFD and pump were drawn.
-The check decks run with `make check-NAME CORNER=tt|slow|fast`.
+are drawn, and every bench of the synthesizer simulates both from their
+extracted netlists (capacitance only), the pump's parallel fingers merged
+into devices with m. The other leaves run as schematics with kit models,
+junction areas and estimated wire loads. The model figures take their parts
+from such runs. The bench figures come from one run of `.ci/run` on a clean
+clone of commit 994eb18 with an empty HOME, which ran `signoff run` in full
+on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
+cores. It took 72 minutes of wall time and exited 0: the PFD and pump
+configurations ended SIGNOFF PASS, and the synthesizer's SIGNOFF OPEN with
+21 of 28 rows met, every failing row on the pending list, and all three
+planted faults caught. The block runs that gate no row are named in the last
+column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest band frequency (GHz) | 5.446 | 5.281 | 5.601 | at most 5.72 | `tuning`, schematic |
 | Highest band frequency (GHz) | 6.227 | 6.094 | 6.344 | at least 5.98 | `tuning`, schematic |
-| Least overlap of adjacent codes | 0.605 | 0.561 | 0.657 | at least 0.3333 | `tuning`, schematic |
+| Least overlap of adjacent codes | 0.605 | 0.561 | 0.656 | at least 0.3333 | `tuning`, schematic |
 | Oscillator gain at mid-swing (MHz/V) | 199 | 212 | 176 | planned 140 | `tuning`, schematic |
 | Oscillator gain spread over the lock window | 1.90 | 1.88 | 1.85 | planned 1.3, unmet | `tuning`, schematic |
-| Tank swing, differential peak-to-peak (V) | 1.26 | 1.13 | 1.37 | planned about 1.3 | `tuning`, schematic |
+| Tank swing, differential peak-to-peak (V) | 1.26 | 1.14 | 1.37 | planned about 1.3 | `tuning`, schematic |
 | Largest voltage on a thin-oxide device (V) | 1.24 | 1.20 | 1.29 | at most 1.32 at fast | `tuning`, schematic |
 | Output duty cycle, 8 mismatch samples (%) | 49.64 to 50.30 | 49.58 to 50.35 | 49.65 to 50.41 | 48 to 52 | `outbuf`, schematic |
 | Largest buffer device voltage, 8 samples (V) | 1.20 | 1.17 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
-| Phase step at the start of the whole-loop run (ps) | 279.4 | | | at least 250 | `loop`, schematic, extracted PFD |
-| Phase error over the last 20 reference cycles of the whole loop (ps) | 30.6 | | | at most 50 | `loop`, schematic, extracted PFD, fixed length |
-| Model against the whole loop (% of the step) | 14.2 | | | at most 20 | `loop`, model against schematic |
-| Supply power in lock (mW) | 11.22 | | | at most 36 | `loop`, schematic, extracted PFD |
-| CPU time of the whole-loop bench (min, one core) | 57.0 | | | aim 30 | `loop`, schematic, extracted PFD |
-| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, schematic, extracted PFD |
-| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 37.0 | 43.7 | 30.7 | at least 10 | `cycles`, schematic, extracted PFD |
-| Phase error of the pump-off control after ten cycles (ps) | 91.1 | 80.9 | 86.4 | | `cycles`, schematic, extracted PFD |
-| Phase error over the last 20 of 200 cycles, settle run (ps) | 7.3 | 1.8 | 5.7 | at most 50 | `settle`, schematic, extracted PFD, behavioural oscillator |
-| Phase step at the start of the settle run (ps) | 271.9 | 268.8 | 273.1 | at least 250 | `settle`, schematic, extracted PFD, behavioural oscillator |
-| Model against the settle run (% of the step) | 16.6 | 20.1 | 18.2 | at most 20, unmet at slow | `settle`, model against schematic |
-| Phase hit at the switch to engaged (ps) | -0.82 | -0.49 | 0.91 | | `settle`, schematic, extracted PFD |
-| Phase margin, engaged, worst of both channels and window ends (deg) | 55.2 | 51.0 | 56.6 | at least 45 | `model`, model |
-| Bandwidth, engaged, point nearest a limit (MHz) | 1.57 | 2.50 | 1.29 | 1.2 to 3.2 | `model`, model |
-| Closed-loop 3 dB bandwidth at that point (MHz) | 2.57 | 4.58 | 2.02 | | `model`, model |
-| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.412 | 0.526 | 0.483 | at most 1.5 at tt | `model`, model, oscillator estimated |
-| Jitter of the adaptive buffer (fs) | 93.7 | 126.7 | 80.9 | | `model`, model |
-| Relock after 10 ms of standby at 105 C (ns) | 1443 | 1620 | 1307 | at most 2000 | `relock`, model from block runs, extracted PFD |
+| Phase step at the start of the whole-loop run (ps) | 279.8 | | | at least 250 | `loop`, extracted PFD and pump |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 44.8 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
+| Drift of the phase error over those 20 cycles (ps) | 5.0 | | | | `loop`, extracted PFD and pump |
+| Model against the whole loop (% of the step) | 9.0 | | | at most 20 | `loop`, model against extracted blocks |
+| Supply power in lock (mW) | 11.32 | | | at most 36 | `loop`, extracted PFD and pump |
+| CPU time of the whole-loop bench (min, one core, every core busy) | 58.3 | | | aim 30 | `loop`, plant 6.6 and transients 51.8 |
+| Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, extracted PFD and pump |
+| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 37.5 | 50.8 | 30.3 | at least 10 | `cycles`, extracted PFD and pump |
+| Phase error of the pump-off control after ten cycles (ps) | 91.3 | 81.1 | 86.5 | | `cycles`, extracted PFD and pump |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 21.6 | 12.6 | 3.9 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Phase step at the start of the settle run (ps) | 284.0 | 283.7 | 282.9 | at least 250 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Model against the settle run (% of the step) | 3.6 | 23.7 | 18.7 | at most 20, unmet at slow | `settle`, model against extracted blocks |
+| Phase hit at the switch to engaged (ps) | -1.64 | -0.92 | 1.89 | | `settle`, extracted PFD and pump |
+| Phase margin, engaged, worst of both channels and window ends (deg) | 56.7 | 50.2 | 56.3 | at least 45 | `model`, model |
+| Bandwidth, engaged, point nearest a limit (MHz) | 1.39 | 2.59 | 1.25 | 1.2 to 3.2 | `model`, model |
+| Closed-loop 3 dB bandwidth at that point (MHz) | 2.25 | 4.76 | 1.95 | | `model`, model |
+| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.445 | 0.474 | 0.518 | at most 1.5 at tt | `model`, model, oscillator estimated |
+| Jitter of the adaptive buffer (fs) | 99.7 | 124.5 | 82.5 | | `model`, model |
+| Relock after 10 ms of standby at 105 C (ns) | 1443 | 1557 | 1333 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
-| C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic |
-| Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic |
-| Standby supply current (uA) | 768 | | | | `standby`, schematic |
-| Pump enable, UP / DN within 1% of their current (ns) | 1.61 / 1.53 | 1.82 / 1.14 | 1.55 / 1.54 | planned at most 2 | `make check-cp_check`, schematic |
-| Pump switches of a pair both open, UP / DN (ps, negative is overlap) | -20.0 / -4.5 | -34.0 / -15.7 | -11.5 / -5.2 | at most 0 | `make check-cp_check`, schematic |
-| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain codes 0 and 1 (%) | 3.96 | 6.12 | 3.59 | at most 8 | `make check-cp_check`, schematic |
-| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 3.4 to 27.1 | 11.4 to 44.4 | 5.0 to 18.5 | at most 25, unmet | `pfdcp`, extracted PFD, pump schematic |
-| Static phase offset before trim, same samples (ps) | 15.8 to 39.0 | 21.6 to 39.8 | 11.7 to 39.0 | | `pfdcp`, extracted PFD, pump schematic |
-| Reference spur, engaged, worst of 8 samples (dBc) | -104.5 | -107.8 | -101.1 | at most -45 (stretch -50) | `pfdcp`, extracted PFD, pump schematic |
-| Reference spur, bypassed, worst of 8 samples (dBc) | -91.2 | -91.7 | -90.3 | | `pfdcp`, extracted PFD, pump schematic |
-| Lowest and highest lock voltage that the band search allows (V) | 0.41, 0.72 | 0.36, 0.69 | 0.44, 0.76 | | `pfdcp`, schematic oscillator |
-| CPU time of one pfdcp sample (min, one core) | 4.8 to 5.9 | 4.5 to 6.9 | 5.7 to 6.5 | aim 3 | `pfdcp` |
-| PFD reset overlap, coincident edges into the pump's input gates (ps) | 208.6 | 296.2 | 152.7 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
-| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.95 | 5.77 | 3.25 | at most 8 | `cp` in `signoff/cp.toml`, extracted |
-| Drawn PFD: area (um2), wiring capacitance (fF) | 223.4, 64.4 | | | | `signoff/pfd.toml` lvs and pex |
-| Drawn pump: area (um2), wiring capacitance (fF) | 45446, 3030 | | | | `signoff/cp.toml` lvs and pex |
+| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 6.9 to 22.2 | 4.5 to 25.2 | 7.0 to 14.6 | at most 25, unmet at slow | `pfdcp`, extracted PFD and pump |
+| Static phase offset before trim, same samples (ps) | 28.5 to 42.5 | 22.0 to 42.9 | 26.5 to 43.3 | | `pfdcp`, extracted PFD and pump |
+| Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -112.3 | -97.2 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
+| Reference spur, bypassed, worst of 8 samples (dBc) | -97.4 | -97.3 | -86.8 | | `pfdcp`, extracted PFD and pump |
+| Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 5 | | `pfdcp`, extracted PFD and pump |
+| PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
+| PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
+| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.96 | 6.12 | 3.21 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
+| Drawn PFD: area (um2), wiring capacitance (fF) | 401.4, 100.7 | | | | `signoff/pfd.toml` lvs and pex |
+| Drawn pump: area (um2), wiring capacitance (fF) | 34870, 3074 | | | planned about 8000, 400 | `signoff/cp.toml` lvs and pex |
+| Pump charge a cycle at coincident edges, drawn against schematic (fC) | -1.64 / -4.22 | -1.92 / -5.01 | -1.43 / -4.14 | | `make check-cp_check_drawn` |
+| Pump switches of a pair both open, least margin (ps, negative is overlap) | -7.6 | -18.4 | -0.34 | at most 0 | `make check-cp_check_drawn`, extracted |
+| Pump enable, UP / DN within 1% of their current (ns) | 2.07 / 1.61 | 2.51 / 2.34 | 1.69 / 1.54 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
+| Sampler decision point on the bit the logic reads (ps) | -0.43 | -0.65 | -0.32 | planned within 3 of zero | `make check-sampler_check`, schematic |
+| Sampler decision point, 8 mismatch samples (ps) | | -2.69 to +0.79, sigma 1.29 | | planned sigma under 2 | `signoff sim signoff/solaf.toml sampler --samples 8`, schematic |
+| Standby supply current of the IP, of it the pump (uA) | 786, 569 | | | pump planned under 50, unmet | `signoff sim signoff/solaf.toml standby`, extracted PFD and pump |
+| C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic, before the PFD and pump were drawn |
+| Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic, before the PFD and pump were drawn |
 | Zero, second pole and third pole of the filter | 418 kHz, 6.93 MHz, 30.2 MHz | | | | `make filter-ac`, schematic |
 
-The hold, standby, pump and filter figures are from block runs that gate no row
-(`signoff sim` of those decks, `make check-cp_check` and `make filter-ac`). Phase noise by source
-and the buffer's in-band cost are in the datasheet, section 5. The model
-met the settle run within 20% of the step at every corner once it took
-the pump's pulse currents and switching charge from pulse pairs, as
-`doc/attempts/model_corners_1.rst` to `model_corners_3.rst` describe. With
-the extracted PFD and the pump's schematic without wire loads, the pulse
-pairs give the pump +8.7 fC a cycle at coincident edges at tt, and the model
-settles 32 ps from zero where the transistors settle 7 ps from it, so its
-error rose to 16.6, 20.1 and 18.2% at tt, slow and fast.
+The pump-check, sampler and standby figures are from block runs of the
+drawn pump, the arbiter and the IP at commit 994eb18 that gate no row, and
+the hold and filter figures from earlier runs of cells that have not
+changed since. Phase noise by source and the
+buffer's in-band cost are in the datasheet, section 5.
+
+The offset after trim misses 25 ps in one sample at slow (25.2 ps). The
+sampler now decides within 3 ps of zero, so what is left is the trim step:
+the logic keeps the code at which it sees the sampler's sign reverse, and
+one code moves the offset by 15 to 25 ps at slow, against the 5 to 8 ps
+planned (`doc/attempts/offset_trimmed_1.rst` and `offset_trimmed_2.rst`).
+The model's error against the settle run is 23.7% at slow, where the
+transistors settle 12.6 ps from zero and the model 25.4 ps. Both stand in
+`signoff/pending` with the drawn pump's misses against its plan (size,
+driver nets, enable time and standby current).
+
+The table below gives the CPU time of each bench in that run, one core a
+run with all 8 cores busy, from the figures that the benches print
+(cpu_min) or, where a bench prints none, from its run folder's times. The
+time-out of each bench in `signoff/solaf.toml` holds at least twice the
+longest run. The synthesizer's rows took 61 minutes (the whole-loop bench
+set the length) and its faults' reruns 11 more, while the PFD and pump
+configurations ran on one core each beside it (about 18 and 2 minutes).
+
+| Bench | Runs in CI | CPU a run (min) | Sum (min) | Aim a run (min) | Time-out (min) |
+|---|---|---|---|---|---|
+| loop | 1 | 58.3 (plant 6.6, transients 51.8) | 58.3 | 40 | 120 |
+| pfdcp | 24 | 4.2 to 7.9 | 143.9 | 2.5 | 30 |
+| settle | 3 | 24.1 to 24.8 | 73.2 | 12 | 70 |
+| cycles | 3 | 21.8 to 24.8 | 69.8 | 10 | 60 |
+| model | 3 | 9.2 to 10.4 | 29.0 | 10 | 45 |
+| relock | 3 | 8.7 to 9.4 | 27.3 | 5 | 45 |
+| tuning | 3 | 3.7 to 5.7 (wall) | 14.0 | 10 | 30 |
+| outbuf | 24 | under 1 | about 3 | 1 | default |
+| logic | 1 | 0.3 (wall) | 0.3 | 1 | 10 |
+| R1 fault, model at each corner | 3 | about 10 | about 30 | | 45 |
+| bank-bit fault, tuning at each corner | 3 | about 5 | about 15 | | 30 |
+| search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
+
+The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
+which cut them from about 8 to 2 CPU minutes at every bench that measures
+the plant, the band search runs only the codes near the channels, the
+whole-loop bench takes its lock point from the plant, and the pfdcp trim
+runs a passing code once. The drawn blocks cost back much of that: the
+symmetric sampler holds 62 transistors where the first held 23, the PFD's
+set path 28 more, and a pfdcp pump run takes about 20 s where it took 14 s.
+The whole-loop, settle, cycles, pfdcp and relock benches miss their aims
+(`loop_cpu_time` in `signoff/pending`).
 
 The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
 PFD held in reset, is stepped by about 280 ps when the PFD is released, and
 runs 0.6 us with every leaf on transistors and the adaptive section engaged.
-The run has a fixed length, so its error is still settling at its end. The
-settle run starts bypassed, and a source standing in for LCK switches engage
-at cycle 100, as the second plot below shows. The whole-loop bench's CPU
-time misses the 30 minutes aimed at, which `doc/attempts/loop_cpu_time.rst`
-explains.
+The run has a fixed length and holds trim code 8, so its last cycles carry
+the untrimmed static offset, about 40 ps at typical. The settle run starts
+bypassed, and a source standing in for LCK switches engage
+at cycle 100, as the second plot below shows.
 
 ![Lock transient of the whole loop at typical](doc/plots/lock_tt.png)
 
@@ -115,9 +150,8 @@ explains.
 The plots are written by the benches themselves (`benches/lock.py`,
 `benches/settle.py` and `benches/tuning.py`) into their run folders at the typical corner, and copied
 here. The oscillator's gain came out near 200 MHz/V, so the pump runs at
-gain code 0 (300 uA). The static offset after trim misses 25 ps in
-some mismatch samples at tt and slow, and the logic's flow is not built
-yet. Each stands in `signoff/pending` with its reason.
+gain code 0 (300 uA). The logic's flow is not built yet, and stands in
+`signoff/pending` with the other open items.
 
 
 ## 2. Use
