@@ -331,9 +331,10 @@ class Pump:
 # ------------------------------------------------------------------ offset and trim
 def local_slope(runs, slope):
     """Slope of a line through RUNS at one code once they span SLOPE_SPAN_S, else SLOPE.
-    The charge bends near zero offset, where the reset overlap alone drives the pump, so
-    the first slope can be off by two there. A secant through two close runs would follow
-    the tenths of a femtocoulomb by which the charge of a run is off, hence the span."""
+    The first slope comes from two runs 20 ps apart at code 8 and was seen at about half
+    the slope near another code's zero, where Newton steps on it dithered by 4 to 9 ps.
+    A secant through two close runs would follow the tenths of a femtocoulomb by which
+    the charge of a run is off, hence the span."""
     offsets = [run["offset"] for run in runs]
     if len(runs) < 2 or np.ptp(offsets) < SLOPE_SPAN_S:
         return slope
