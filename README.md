@@ -117,11 +117,17 @@ configurations ran on one core each beside it (about 18 and 2 minutes).
 | model | 3 | 9.2 to 10.4 | 29.0 | 10 | 45 |
 | relock | 3 | 8.7 to 9.4 | 27.3 | 5 | 45 |
 | tuning | 3 | 3.7 to 5.7 (wall) | 14.0 | 10 | 30 |
-| outbuf | 24 | under 1 | about 3 | 1 | default |
+| outbuf | 24 | under 1 | about 3 | 1 | signoff's default |
 | logic | 1 | 0.3 (wall) | 0.3 | 1 | 10 |
 | R1 fault, model at each corner | 3 | about 10 | about 30 | | 45 |
 | bank-bit fault, tuning at each corner | 3 | about 5 | about 15 | | 30 |
 | search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
+
+A second clean-clone run, of commit a123c61, which changes no circuit or
+bench, gave the same figures, exited 0 and took 56 minutes of wall time. Its
+CPU times were lower by up to 1.7 (loop 42.9, pfdcp 4.0 to 5.4 a sample,
+settle 13.9 to 14.4, cycles 12.7 to 13.8, model 5.6 to 6.2 and relock 5.8 to
+6.3 minutes), so the table above, the slower of the two, sets the time-outs.
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
