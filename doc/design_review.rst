@@ -416,9 +416,10 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        trim runs a passing code once (X5), and the drawn blocks are signed
        off on one core each beside the synthesizer. Each bench's time-out
        follows its CPU time with every core busy.
-     - The clean-clone CI run of commit 994eb18 took 72 minutes of wall
-       time on 8 cores, the setup included, with the extracted pump in
-       every loop bench (README, section 1, with the CPU of each bench).
+     - The clean-clone CI runs of commits 994eb18 and a123c61 took 72 and
+       56 minutes of wall time on 8 cores, the setup included, with the
+       extracted pump in every loop bench (README, section 1, with the CPU
+       of each bench).
    * - X1
      - A dump gate derived from its out gate through an inverter breaks
        before it makes.
