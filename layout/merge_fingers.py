@@ -2,10 +2,10 @@
 # ------------------------------------------------------------------ merge_fingers.py
 # Parallel fingers of an extracted netlist as one device
 """Magic writes every finger of a drawn array as its own transistor, so the drawn pump
-simulates about 410 devices where its schematic has about 130 with m. Fingers that share
-all four nets (drain and source either way round), model, width and length become one device with m set to their count and
-the mean of their junction areas and perimeters, which keeps every junction and every
-wiring capacitor. A transistor whose four terminals sit on one net is dropped, since it
+simulates about 410 devices where its schematic has about 100 with m. Fingers that share
+all four nets (drain and source either way round), model, width and length become one
+device with m set to their count and the mean of their junction areas and perimeters,
+which keeps every junction and every wiring capacitor. A transistor whose four terminals sit on one net is dropped, since it
 carries no current and its junctions are shorted. The kit scales threshold and mobility
 mismatch with m, so only the fixed width and length errors of the merged fingers move
 together.
@@ -57,9 +57,10 @@ def merge(lines):
                 slot = len(out)
                 out.append(None)
         entry = devices[key]
-        entry["count"] += int(number(params.get("m", "1")))
+        count = int(number(params.get("m", "1")))
+        entry["count"] += count
         for junction in JUNCTIONS:
-            entry["sums"][junction] += number(params.get(junction, "0"))
+            entry["sums"][junction] += count * number(params.get(junction, "0"))
 
     merged = []
     for (nets, model, _), entry in devices.items():

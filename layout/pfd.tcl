@@ -19,29 +19,28 @@ proc via {layer x y} {
     paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Metal2 runs vertically and reaches 0.15 um past each end, so both vias
-# get their 0.05 um end enclosure. A short one grows to 0.75 um for the
-# Metal2 minimum area.
-proc riser {x y1 y2} {
-    set low  [expr {min($y1, $y2) - 0.15}]
-    set high [expr {max($y1, $y2) + 0.15}]
+# A wire reaches 0.15 um past each end, so both vias get their 0.05 um end
+# enclosure, and a short one grows to 0.75 um for the metal minimum area.
+proc extent {a b} {
+    set low  [expr {min($a, $b) - 0.15}]
+    set high [expr {max($a, $b) + 0.15}]
     set short [expr {0.75 - ($high - $low)}]
     if {$short > 0} {
         set low  [expr {$low - $short / 2}]
         set high [expr {$high + $short / 2}]
     }
+    return [list $low $high]
+}
+
+# Metal2 runs vertically
+proc riser {x y1 y2} {
+    lassign [extent $y1 $y2] low high
     paint_box metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
 }
 
-# A short track grows to 0.75 um for the Metal3 minimum area
+# Metal3 runs horizontally
 proc track {y x1 x2} {
-    set low  [expr {min($x1, $x2) - 0.15}]
-    set high [expr {max($x1, $x2) + 0.15}]
-    set short [expr {0.75 - ($high - $low)}]
-    if {$short > 0} {
-        set low  [expr {$low - $short / 2}]
-        set high [expr {$high + $short / 2}]
-    }
+    lassign [extent $x1 $x2] low high
     paint_box metal3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
 }
 

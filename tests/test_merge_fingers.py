@@ -53,3 +53,15 @@ def test_shorted_dummy_is_dropped():
 def test_netlist_without_a_readable_transistor_fails(lines):
     with pytest.raises(ValueError):
         merge(lines)
+
+
+def test_devices_that_already_carry_m_weigh_their_junctions_by_it():
+    lines = [".subckt cp a g b",
+             "X0 a g b b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u m=3",
+             "X1 a g b b sg13_lv_nmos ad=5p pd=1u as=1p ps=1u w=1u l=1u",
+             ".ends cp"]
+
+    found = devices(merge(lines))
+
+    assert found["X0"]["m"] == "4"
+    assert number(found["X0"]["ad"]) == pytest.approx((3 * 1e-12 + 5e-12) / 4)
