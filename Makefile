@@ -98,6 +98,9 @@ build/layout/%.gds: layout/%.tcl
 # Magic leaves the rhigh and rppd marker layers out of the GDS
 build/layout/cp.gds build/layout/pfd.gds: layout/gds_markers.py $(VENV)/ready
 
+# the pump's script takes every device size from its schematic netlist
+build/layout/cp.gds: build/netlist/cp.spice
+
 # the drawn pump's netlist for the loop benches, fingers merged
 layout: build/layout/cp.merged.spice
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ cp.tcl
-# Charge pump layout on kit devices and standard cells
+# Charge pump drawn as a symmetric spine
 
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -7,6 +7,53 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.
 file delete -force cp.mag
 load cp -silent
 snap internal
+
+# ------------------------------------------------------------------ schematic netlist
+# Every device takes its nets, w, l and ng from the schematic netlist, so a change
+# of size needs no edit here. The script runs in build/layout.
+set netlist_path [file normalize [file join [pwd] .. netlist cp.spice]]
+array set dev {}
+set netlist_order {}
+set handle [open $netlist_path]
+foreach line [split [read $handle] \n] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] < 4 || ![string match -nocase x* [lindex $words 0]]} continue
+    set name [string tolower [lindex $words 0]]
+    set params [dict create m 1 ng 1]
+    set plain {}
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+            dict set params $key $value
+        } else {
+            lappend plain $word
+        }
+    }
+    dict set params model [lindex $plain end]
+    dict set params nets [lrange $plain 0 end-1]
+    set dev($name) $params
+    lappend netlist_order $name
+}
+close $handle
+if {![llength $netlist_order]} { error "no devices in $netlist_path" }
+
+# SPICE value in um
+proc in_um {text} {
+    if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $text -> value unit]} { error "no value: $text" }
+    switch -- [string tolower $unit] {
+        u       { return [expr {$value * 1.0}] }
+        n       { return [expr {$value * 1e-3}] }
+        ""      { return [expr {$value * 1e6}] }
+        default { error "unit of $text" }
+    }
+}
+
+proc devnet {name pin} {
+    global dev
+    set nets [dict get $dev($name) nets]
+    return [lindex $nets [dict get {d 0 g 1 s 2 b 3 a 0 c 1} $pin]]
+}
+
+set placed {}
 
 # ------------------------------------------------------------------ drawing helpers
 # 5 nm manufacturing grid
@@ -23,6 +70,15 @@ proc rect {layer x1 y1 x2 y2} {
     set s $grid_per_um
     box values [expr {round($x1 * $s)}] [expr {round($y1 * $s)}] [expr {round($x2 * $s)}] [expr {round($y2 * $s)}]
     paint $layer
+}
+
+# Metal3 that belongs to a net is recorded, and any two nets that come too
+# close are refused before the GDS is written.
+set m3_shapes {}
+proc m3 {net x1 y1 x2 y2} {
+    global m3_shapes
+    lappend m3_shapes [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    rect metal3 $x1 $y1 $x2 $y2
 }
 
 # cut region of w by h, metal 0.05 um wider and at least 0.5 um tall (area)
@@ -44,68 +100,36 @@ proc stack {x y from to {w 0.2}} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y $w }
 }
 
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
+# ------------------------------------------------------------------ lines
+# A line is a metal3 track of one net, drawn at the end from its leftmost to its
+# rightmost tap. The shared bus below the PMOS rows holds one line a net. The
+# switch quad keeps its own short lines beside its devices, and those of its
+# nets that leave it join their bus line through a riser in the joint column.
+array set line_y   {}
+array set line_h   {}
+array set line_net {}
+array set line_lo  {}
+array set line_hi  {}
+set line_keys {}
+
+proc line {key net y h} {
+    global line_y line_h line_net line_keys
+    set line_y($key) $y
+    set line_h($key) $h
+    set line_net($key) $net
+    lappend line_keys $key
 }
 
-# ------------------------------------------------------------------ routing bus
-# One metal3 line a net below the PMOS rows. Every terminal drops a metal4
-# line straight onto its net's line, so no two metal4 lines may share an x
-# where their heights overlap. A line runs only as far as its own taps, so the
-# switch quad's lines share heights with bias lines that end before it.
+# taps go to the line that route names for a net, or else to the bus line
+array set route {}
+proc key_of {net} {
+    global route
+    if {[info exists route($net)]} { return $route($net) }
+    return $net
+}
+
 set power_nets {vdd vss}
-set heavy_nets {nsu nsd ncu ncd out dump ptail ntail net10 net15 out2 dump2 ncd2}
-set bus_nets {
-    nsu ncu out2 dump2
-    gupb upoffb gdn gup dnoffb gdnb
-    net7 net8 net10 net11 spare1 spare4
-    ncd2 vss2
-    net12 ptail pbota spare2 spare3 spare5
-    bupb2 bdn2 bup2 bdnb2 uponb upoff dnonb dnoff upon dnon
-    vdd nd1 pd1 out dump
-    pbias nbias vcp vcpr vcn vcnr
-    up upb dn dnb en enb
-    nbota gate0 gate1 gate2 gate3 trim0 trim1 trim2 trim3
-    bup gain0 bupb gain1 bdn bdnb vss
-    net13 net14 net15 ntail ncd nsd net9 net5 net6 ib
-}
-array set bus_y {}
-array set bus_lo {}
-array set bus_hi {}
-array set bus_h {}
-set y 0.0
-foreach net [lreverse $bus_nets] {
-    if {$net in $power_nets} {
-        set h 2.0
-    } elseif {$net in $heavy_nets} {
-        set h 0.8
-    } else {
-        set h 0.4
-    }
-    set bus_y($net) [expr {$y + $h / 2.0}]
-    set bus_h($net) $h
-    set y [expr {$y + $h + 0.4}]
-}
-set bus_top $y
-
-# The switch quad and its drivers sit right of every other tap, where only
-# their own lines and the shared ones run. The DN switches and the NMOS of the
-# discrete last stages form a row in the bus under the PMOS half, and the kit
-# stages two rows below it. Each row lies over lines that end before it, and
-# spare heights add room where those are too few.
-proc fit_between {upper lower below above} {
-    global bus_y bus_h
-    set top [expr {$bus_y($upper) - $bus_h($upper) / 2.0 - 0.21}]
-    set bottom [expr {$bus_y($lower) + $bus_h($lower) / 2.0 + 0.21}]
-    set y [expr {($top + $bottom - $above + $below) / 2.0}]
-    if {$y + $above > $top || $y - $below < $bottom} { error "no room between $upper and $lower" }
-    return $y
-}
-set quad_y   [fit_between gdnb ncd2 2.35 2.2]
-set drive_row_y  [fit_between vss2 bupb2 0.25 4.25]
-set input_row_y [fit_between dump up 0.25 4.03]
+set heavy_nets {nsu nsd ncu ncd out dump ptail ntail}
 
 proc tap_width {net} {
     global power_nets heavy_nets
@@ -113,13 +137,23 @@ proc tap_width {net} {
     return 0.3
 }
 
-# ------------------------------------------------------------------ metal4 lines
+proc reach {key x w} {
+    global line_lo line_hi
+    if {![info exists line_lo($key)]} {
+        set line_lo($key) $x
+        set line_hi($key) $x
+    }
+    set line_lo($key) [expr {min($line_lo($key), $x - $w / 2.0)}]
+    set line_hi($key) [expr {max($line_hi($key), $x + $w / 2.0)}]
+}
+
+# ------------------------------------------------------------------ metal4 risers
 set m4_lines {}
 
 proc m4_free {x w y1 y2 {space 0.25}} {
     global m4_lines
-    foreach line $m4_lines {
-        lassign $line lx lw ly1 ly2
+    foreach riser $m4_lines {
+        lassign $riser lx lw ly1 ly2
         if {$y2 + 0.4 < $ly1 || $y1 - 0.4 > $ly2} continue
         if {abs($x - $lx) < ($w + $lw) / 2.0 + $space} { return 0 }
     }
@@ -143,107 +177,172 @@ proc m4_pick {xlo xhi w y1 y2} {
     error "no metal4 track between $xlo and $xhi at $y1"
 }
 
-# metal4 from a via3 landing at (x, y) to the net's bus line
-proc drop {net x y w} {
-    global m4_lines bus_y bus_lo bus_hi
-    set yb $bus_y($net)
+# metal4 from a via3 landing at (x, y) to the line
+proc drop {key x y w} {
+    global m4_lines line_y
+    if {![info exists line_y($key)]} { error "no line for $key" }
+    set yb $line_y($key)
     set y1 [expr {min($y, $yb) - 0.2}]
     set y2 [expr {max($y, $yb) + 0.2}]
     lappend m4_lines [list $x $w $y1 $y2]
-    if {![info exists bus_lo($net)]} {
-        set bus_lo($net) $x
-        set bus_hi($net) $x
-    }
-    set bus_lo($net) [expr {min($bus_lo($net), $x - $w / 2.0)}]
-    set bus_hi($net) [expr {max($bus_hi($net), $x + $w / 2.0)}]
+    reach $key $x $w
     rect metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
     cut 3 $x $yb [expr {max($w - 0.1, 0.2)}]
 }
 
-# While ring_y is set, a vdd terminal on metal3 goes straight down to the
-# n-well ring's metal1 at that height instead of to the bus.
-set ring_y ""
-
-proc ring_tap {x y} {
-    global ring_y
-    rect metal3 [expr {$x - 0.15}] [expr {$ring_y - 0.25}] [expr {$x + 0.15}] $y
-    stack $x $ring_y 1 3
+proc drop_span {key y} {
+    global line_y
+    if {![info exists line_y($key)]} { error "no line for $key" }
+    return [list [expr {min($y, $line_y($key)) - 0.2}] [expr {max($y, $line_y($key)) + 0.2}]]
 }
 
-# a terminal on metalN, somewhere in xlo..xhi at height y, taken to the bus
-proc tap {net layer xlo xhi y {count 1}} {
-    global ring_y
-    if {$net eq "vdd" && $layer == 3 && $ring_y ne ""} {
-        ring_tap [expr {($xlo + $xhi) / 2.0}] $y
-        return
+# how far a tap may look beyond its terminal's ends
+set jog_reach 4.0
+
+proc m3_free {net x1 y1 x2 y2} {
+    global m3_shapes
+    foreach shape $m3_shapes {
+        lassign $shape other a1 b1 a2 b2
+        if {$other eq $net} continue
+        if {$x2 + 0.22 <= $a1 || $x1 - 0.22 >= $a2 || $y2 + 0.22 <= $b1 || $y1 - 0.22 >= $b2} continue
+        return 0
     }
+    return 1
+}
+
+# A terminal of net on metalN, somewhere in xlo..xhi at height y, taken to its
+# line. A crowded device takes a track up to 4 um beyond its ends, through a
+# metal3 jog at the terminal's height.
+proc tap {net layer xlo xhi y {count 1}} {
+    set key [key_of $net]
     set w [tap_width $net]
     set span [expr {($xhi - $xlo) / double($count)}]
+    set stacks {}
     for {set i 0} {$i < $count} {incr i} {
         set lo [expr {$xlo + $i * $span}]
-        if {[catch {m4_pick $lo [expr {$lo + $span}] $w {*}[drop_span $net $y]} x]} {
-            set x [m4_pick $xlo $xhi $w {*}[drop_span $net $y]]
+        set anchor ""
+        if {[catch {m4_pick $lo [expr {$lo + $span}] $w {*}[drop_span $key $y]} x]} {
+            set x ""
+            for {set more 0.0} {$more <= $::jog_reach + 1e-6} {set more [expr {$more + 0.5}]} {
+                foreach side {left right} {
+                    if {$side eq "left"} {
+                        set a [expr {$xlo - $more}]
+                        set b [expr {$xlo + ($xhi - $xlo) / 2.0}]
+                    } else {
+                        set a [expr {$xlo + ($xhi - $xlo) / 2.0}]
+                        set b [expr {$xhi + $more}]
+                    }
+                    if {[catch {m4_pick $a $b $w {*}[drop_span $key $y]} found]} continue
+                    set inside [on_grid [expr {min(max($found, $xlo + $w / 2.0 + 0.05), $xhi - $w / 2.0 - 0.05)}]]
+                    set crowded 0
+                    foreach other $stacks { if {abs($other - $inside) < $w + 0.3} { set crowded 1 } }
+                    if {$crowded} continue
+                    if {abs($found - $inside) < 0.01 || [m3_free $net [expr {min($found, $inside) - 0.25}] [expr {$y - 0.25}] \
+                            [expr {max($found, $inside) + 0.25}] [expr {$y + 0.25}]]} {
+                        set x $found
+                        set anchor $inside
+                        break
+                    }
+                }
+                if {$x ne ""} break
+            }
+            if {$x eq ""} { error "no metal4 track near $xlo..$xhi at $y for $net" }
         }
+        lappend stacks [expr {$anchor eq "" ? $x : $anchor}]
         if {$layer == 5} {
             cut 4 $x $y [expr {$w - 0.1}]
         } else {
-            if {$layer < 3} { stack $x $y $layer 3 [expr {$w - 0.1}] }
+            if {$layer < 3} {
+                set at [expr {$anchor eq "" ? $x : $anchor}]
+                stack $at $y $layer 3 [expr {$w - 0.1}]
+                m3 $net [expr {$at - $w / 2.0}] [expr {$y - 0.25}] [expr {$at + $w / 2.0}] [expr {$y + 0.25}]
+            }
+            if {$anchor ne "" && abs($anchor - $x) >= 0.01} {
+                m3 $net [expr {min($x, $anchor) - $w / 2.0}] [expr {$y - 0.25}] [expr {max($x, $anchor) + $w / 2.0}] [expr {$y + 0.25}]
+            }
             cut 3 $x $y [expr {$w - 0.1}]
         }
-        drop $net $x $y $w
+        drop $key $x $y $w
     }
-}
-
-proc drop_span {net y} {
-    global bus_y
-    return [list [expr {min($y, $bus_y($net)) - 0.2}] [expr {max($y, $bus_y($net)) + 0.2}]]
 }
 
 # a standard-cell pin at (x, y), optionally moved to x1 on metal2 first
 proc tap_pin {net x y {x1 ""}} {
+    set key [key_of $net]
     if {$x1 eq ""} { set x1 $x }
-    if {![m4_free $x1 0.2 {*}[drop_span $net $y] 0.22]} { error "metal4 at $x1 taken for $net" }
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set x1 [on_grid $x1]
+    if {![m4_free $x1 0.2 {*}[drop_span $key $y] 0.22]} { error "metal4 at $x1 taken for $net" }
     cut 1 $x $y
     rect metal2 [expr {min($x, $x1) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x1) + 0.2}] [expr {$y + 0.2}]
     via 2 $x1 $y
+    m3 $net [expr {$x1 - 0.15}] [expr {$y - 0.25}] [expr {$x1 + 0.15}] [expr {$y + 0.25}]
     cut 3 $x1 $y
-    drop $net $x1 $y 0.2
+    drop $key $x1 $y 0.2
+}
+
+# a quad line joined to the line of its net by a riser somewhere in xlo..xhi
+proc join_line {key xlo xhi} {
+    global line_net line_y
+    set net $line_net($key)
+    set w [tap_width $net]
+    set y $line_y($key)
+    set x [m4_pick $xlo $xhi $w {*}[drop_span $net $y]]
+    cut 3 $x $y [expr {max($w - 0.1, 0.2)}]
+    reach $key $x $w
+    drop $net $x $y $w
 }
 
 # ------------------------------------------------------------------ transistors
 # Strips of a finger row alternate drain (even) and source (odd). Drains and
 # sources are gathered by metal3 bars, inside the diffusion for fingers of
-# 1.6 um and wider, below it on extended metal2 strips for narrower ones.
+# 1.6 um and wider, beside it on extended metal2 strips for narrower ones. The
+# gate strap lies on the side named by side, and the narrow fingers' bars on
+# the other. A device may be drawn with fold times its fingers, each 1/fold as
+# wide, which keeps its width and length.
 set devices 0
 
-# devices listed in gate_below take their gate from below (wide fingers only)
-set gate_below {}
-set drain_apart 0
+proc finger_width {name {fold 1}} {
+    global dev
+    set params $dev($name)
+    set width [expr {[in_um [dict get $params w]] / [dict get $params ng] / $fold}]
+    if {abs($width * 200.0 - round($width * 200.0)) > 1e-6} { error "$name: fingers of $width um are off the grid" }
+    return $width
+}
 
-proc mos {name type x y wf l nf d g s {margin 1.0}} {
-    global devices gate_below
+proc mos {name x y side margin fold} {
+    global devices dev placed drain_apart pick_right
+    if {![info exists dev($name)]} { error "$name is not in the schematic" }
+    lassign [dict get $dev($name) nets] d g s b
+    set model [dict get $dev($name) model]
+    set type [expr {[string match *pmos $model] ? "pmos" : "nmos"}]
+    set l  [in_um [dict get $dev($name) l]]
+    set nf [expr {[dict get $dev($name) ng] * [dict get $dev($name) m] * $fold}]
+    set wf [finger_width $name $fold]
+    set x [on_grid $x]
+    set y [on_grid $y]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
         guard 0 viagate 0 topc 1 botc 1]
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify [string toupper $name]
     incr devices
+    lappend placed $name
 
     set pitch [expr {$l + 0.38}]
     set x0 [expr {$x - $nf * $pitch / 2.0}]
     set xn [expr {$x + $nf * $pitch / 2.0}]
     set half [expr {$wf / 2.0}]
+    set dir [expr {$side eq "above" ? 1 : -1}]
 
-    # gate straps over the poly contacts, one tapped and the other only to give its pads area
-    set yg [expr {$y + $half + 0.22}]
-    if {$name in $gate_below} {
-        rect metal1 [expr {$x0 - 0.2}] [expr {$yg - 0.08}] [expr {$xn + 0.2}] [expr {$y + $half + 0.3}]
-        rect metal1 [expr {$x0 - $margin}] [expr {$y - $half - 0.65}] [expr {$xn + $margin}] [expr {$y - $half - 0.14}]
-        set ytap [expr {$y - $half - 0.45}]
-    } else {
-        rect metal1 [expr {$x0 - $margin}] [expr {$yg - 0.08}] [expr {$xn + $margin}] [expr {$y + $half + 0.65}]
-        rect metal1 [expr {$x0 - 0.2}] [expr {$y - $half - 0.3}] [expr {$xn + 0.2}] [expr {$y - $half - 0.14}]
-        set ytap [expr {$y + $half + 0.45}]
-    }
+    # gate strap over the poly contacts of one side, a short strap on the other for area
+    set near [expr {$y + $dir * ($half + 0.14)}]
+    set far  [expr {$y + $dir * ($half + 0.65)}]
+    rect metal1 [expr {$x0 - $margin}] [expr {min($near, $far)}] [expr {$xn + $margin}] [expr {max($near, $far)}]
+    set near [expr {$y - $dir * ($half + 0.14)}]
+    set far  [expr {$y - $dir * ($half + 0.3)}]
+    rect metal1 [expr {$x0 - 0.2}] [expr {min($near, $far)}] [expr {$xn + 0.2}] [expr {max($near, $far)}]
+    set ytap [expr {$y + $dir * ($half + 0.45)}]
 
     # contacts of very narrow fingers are too small alone (Metal1 area)
     if {$wf < 0.6} {
@@ -257,73 +356,110 @@ proc mos {name type x y wf l nf d g s {margin 1.0}} {
         set ys [expr {$y - $wf / 4.0}]
         set bh 0.5
         for {set k 0} {$k <= $nf} {incr k} {
-            set xk [expr {$x0 + $k * $pitch}]
-            cut 2 $xk [expr {$k % 2 ? $ys : $yd}] 0.2 0.3
+            cut 2 [expr {$x0 + $k * $pitch}] [expr {$k % 2 ? $ys : $yd}] 0.2 0.3
         }
     } else {
-        set yd [expr {$y - $half - 0.7}]
-        set ys [expr {$y - $half - 1.5}]
+        set yd [expr {$y - $dir * ($half + 0.7)}]
+        set ys [expr {$y - $dir * ($half + 1.5)}]
         set bh 0.4
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$x0 + $k * $pitch}]
             set yk [expr {$k % 2 ? $ys : $yd}]
-            rect metal2 [expr {$xk - 0.1}] [expr {$yk - 0.2}] [expr {$xk + 0.1}] [expr {$y - $half + 0.2}]
+            set edge [expr {$y - $dir * ($half - 0.2)}]
+            rect metal2 [expr {$xk - 0.1}] [expr {min($yk, $edge) - ($dir > 0 ? 0.2 : 0)}] \
+                [expr {$xk + 0.1}] [expr {max($yk, $edge) + ($dir > 0 ? 0 : 0.2)}]
             cut 2 $xk $yk
         }
     }
-    rect metal3 [expr {$x0 - $margin}] [expr {$yd - $bh / 2.0}] [expr {$xn + $margin}] [expr {$yd + $bh / 2.0}]
-    rect metal3 [expr {$x0 - $margin}] [expr {$ys - $bh / 2.0}] [expr {$xn + $margin}] [expr {$ys + $bh / 2.0}]
+    m3 $d [expr {$x0 - $margin}] [expr {$yd - $bh / 2.0}] [expr {$xn + $margin}] [expr {$yd + $bh / 2.0}]
+    m3 $s [expr {$x0 - $margin}] [expr {$ys - $bh / 2.0}] [expr {$xn + $margin}] [expr {$ys + $bh / 2.0}]
     set taps [expr {$nf >= 8 ? 2 : 1}]
-    # drains drop at the far end from the gate in the switch quad, to keep them apart
-    global drain_apart pick_right
     set pick_right $drain_apart
     tap $d 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $yd $taps
     set pick_right 0
     tap $s 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $ys $taps
-    return [expr {$xn + $margin}]
+    return [list $x0 $xn [expr {$y - $half}] [expr {$y + $half}]]
+}
+set drain_apart 0
+
+proc mos_width {name margin fold} {
+    global dev
+    set l  [in_um [dict get $dev($name) l]]
+    set nf [expr {[dict get $dev($name) ng] * [dict get $dev($name) m] * $fold}]
+    return [expr {$nf * ($l + 0.38) + 2 * $margin}]
 }
 
-# a row of transistors left to right, centres on one line
-proc mos_row {x y specs} {
+# a row of transistors left to right, centres on one line; each spec is
+# {name ?margin? ?fold?}; names missing from the schematic are passed over
+proc mos_row {x y specs {gap 0.8}} {
+    global dev jog_reach
+    set jog_reach [expr {$gap / 2.0 - 0.25}]
     foreach spec $specs {
-        lassign $spec name type wf l nf d g s margin
-        if {$margin eq ""} { set margin 1.5 }
-        set pitch [expr {$l + 0.38}]
-        set cx [expr {$x + $margin + $nf * $pitch / 2.0}]
-        set x [expr {[mos $name $type $cx $y $wf $l $nf $d $g $s $margin] + 0.8}]
+        lassign $spec name margin fold
+        if {![info exists dev($name)]} continue
+        if {$margin eq ""} { set margin 1.0 }
+        if {$fold eq ""} { set fold 1 }
+        set width [mos_width $name $margin $fold]
+        mos $name [expr {$x + $width / 2.0}] $y $::row_side $margin $fold
+        set x [expr {$x + $width + $gap}]
     }
+    set jog_reach 4.0
     return $x
+}
+set row_side above
+
+# tallest finger of a row, for its height
+proc row_height {specs} {
+    global dev
+    set tallest 0.5
+    foreach spec $specs {
+        lassign $spec name margin fold
+        if {![info exists dev($name)]} continue
+        if {$fold eq ""} { set fold 1 }
+        set tallest [expr {max($tallest, [finger_width $name $fold])}]
+    }
+    return $tallest
 }
 
 # ------------------------------------------------------------------ matched arrays
 # One finger row with its own gate per finger: each gate rises on metal2 to a
 # metal3 line of its net above the row. strips and gates are lists of nets.
-proc finger_array {name type x y wf l strips gates} {
+# Taps go to their lines within tap_lo..tap_hi, where that is given.
+proc finger_array {name type x y wf l strips gates {tap_lo ""} {tap_hi ""}} {
+    global devices
+    set x [on_grid $x]
+    set y [on_grid $y]
     set nf [llength $gates]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
         guard 0 viagate 0 topc 1 botc 1]
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify [string toupper $name]
+    incr devices
 
     set pitch [expr {$l + 0.38}]
     set x0 [expr {$x - $nf * $pitch / 2.0}]
     set xn [expr {$x + $nf * $pitch / 2.0}]
     set half [expr {$wf / 2.0}]
+    if {$tap_lo eq ""} {
+        set tap_lo [expr {$x0 - 1.0}]
+        set tap_hi [expr {$xn + 1.0}]
+    }
 
     # gate lines
     set gate_nets [lsort -unique $gates]
-    array set line_y {}
+    array set line_at {}
     set yl [expr {$y + $half + 1.0}]
     foreach net $gate_nets {
-        set line_y($net) $yl
-        rect metal3 [expr {$x0 - 1.0}] [expr {$yl - 0.2}] [expr {$xn + 1.0}] [expr {$yl + 0.2}]
+        set line_at($net) $yl
+        m3 $net [expr {min($x0 - 1.0, $tap_lo)}] [expr {$yl - 0.2}] [expr {max($xn + 1.0, $tap_hi)}] [expr {$yl + 0.2}]
         set yl [expr {$yl + 0.8}]
     }
     set yg [expr {$y + $half + 0.22}]
     for {set j 0} {$j < $nf} {incr j} {
         set xf [expr {$x0 + ($j + 0.5) * $pitch}]
-        set yt $line_y([lindex $gates $j])
+        set yt $line_at([lindex $gates $j])
         rect metal1 [expr {$xf - 0.25}] [expr {$yg - 0.08}] [expr {$xf + 0.25}] [expr {$yg + 0.25}]
+        rect metal1 [expr {$xf - 0.25}] [expr {$y - $half - 0.38}] [expr {$xf + 0.25}] [expr {$y - $half - 0.14}]
         cut 1 $xf [expr {$yg + 0.06}]
         rect metal2 [expr {$xf - 0.15}] [expr {$yg - 0.1}] [expr {$xf + 0.15}] [expr {$yt + 0.2}]
         via 2 $xf $yt
@@ -337,7 +473,7 @@ proc finger_array {name type x y wf l strips gates} {
     set i 0
     foreach net $strip_nets {
         set bar($net) [expr {$y - $half + 0.5 + ($i + 0.5) * $step}]
-        rect metal3 [expr {$x0 - 1.0}] [expr {$bar($net) - 0.3}] [expr {$xn + 1.0}] [expr {$bar($net) + 0.3}]
+        m3 $net [expr {min($x0 - 1.0, $tap_lo)}] [expr {$bar($net) - 0.3}] [expr {max($xn + 1.0, $tap_hi)}] [expr {$bar($net) + 0.3}]
         incr i
     }
     for {set k 0} {$k <= $nf} {incr k} {
@@ -346,12 +482,50 @@ proc finger_array {name type x y wf l strips gates} {
     }
 
     foreach net $strip_nets {
-        tap $net 3 [expr {$x0 - 1.0}] [expr {$xn + 1.0}] $bar($net) 4
+        tap $net 3 $tap_lo $tap_hi $bar($net) [expr {$net in {vdd vss} ? 4 : 2}]
     }
     foreach net $gate_nets {
-        tap $net 3 [expr {$x0 - 1.0}] [expr {$xn + 1.0}] $line_y($net)
+        tap $net 3 $tap_lo $tap_hi $line_at($net)
     }
     return [list $x0 $xn [expr {$y - $half}] $yl]
+}
+
+# Two devices of one size that share their source, interdigitated ABBA
+# about the centre so that each sees the same gradient. Both must have an even
+# finger count.
+proc pair_array {a b type x y} {
+    global dev placed
+    foreach name [list $a $b] {
+        if {![info exists dev($name)]} { error "$name is not in the schematic" }
+        lappend placed $name
+    }
+    lassign [dict get $dev($a) nets] da ga sa
+    lassign [dict get $dev($b) nets] db gb sb
+    if {$sa ne $sb} { error "$a and $b share no source" }
+    set nf [dict get $dev($a) ng]
+    if {$nf != [dict get $dev($b) ng] || $nf % 2} { error "$a and $b need equal, even finger counts" }
+    set wf [finger_width $a]
+    set l [in_um [dict get $dev($a) l]]
+
+    # A B B A A B B A ..., each finger's drain strip its own device's
+    set gates {}
+    set strips [list $da]
+    for {set i 0} {$i < 2 * $nf} {incr i} {
+        set mine [expr {$i % 4 == 0 || $i % 4 == 3 ? "a" : "b"}]
+        lappend gates [set g$mine]
+        if {[lindex $strips end] eq $sa} {
+            lappend strips [set d$mine]
+        } else {
+            lappend strips $sa
+        }
+    }
+    return [finger_array [string toupper $a$b] $type $x $y $wf $l $strips $gates]
+}
+
+proc pair_width {a} {
+    global dev
+    set l [in_um [dict get $dev($a) l]]
+    return [expr {2 * [dict get $dev($a) ng] * ($l + 0.38) + 2.0}]
 }
 
 # ------------------------------------------------------------------ guard rings
@@ -376,38 +550,61 @@ proc ring {kind x1 y1 x2 y2 net {edge bottom}} {
     tap $net 1 [expr {$x1 + 1.0}] [expr {$x2 - 1.0}] $ye 2
 }
 
+# substrate or well tie strip along y, tapped at its ends
+proc tie {kind x1 x2 y net} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $cont [expr {$x1 + 0.12}] [expr {$y - 0.08}] [expr {$x2 - 0.12}] [expr {$y + 0.08}]
+    tap $net 1 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $y
+}
+
 # ------------------------------------------------------------------ MIM capacitors and resistors
-# The bottom plate leaves on a Metal5 tab at the lower left, the top plate on
-# a TopMetal1 tab at the lower right that comes down to Metal5 through TopVia1.
-proc mim {name top bottom cx cy size} {
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+# The bottom plate leaves on a Metal5 strip under the capacitor, the top plate
+# on a TopMetal1 tab at the lower right that comes down through TopVia1 to a
+# second Metal5 strip under the first. Either strip is tapped where a riser
+# finds room.
+proc mim {name cx cy} {
+    global dev placed
+    lassign [dict get $dev($name) nets] top bottom
+    set width  [in_um [dict get $dev($name) w]]
+    set length [in_um [dict get $dev($name) l]]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
     getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
     identify [string toupper $name]
-    set left  [expr {$cx - $size / 2.0}]
-    set right [expr {$cx + $size / 2.0}]
-    set low   [expr {$cy - $size / 2.0}]
+    lappend placed $name
+    set left  [expr {$cx - $width / 2.0}]
+    set right [expr {$cx + $width / 2.0}]
+    set low   [expr {$cy - $length / 2.0}]
 
     rect metal5 [expr {$left + 1.0}] [expr {$low - 2.6}] [expr {$cx - 1.0}] [expr {$low - 0.3}]
-    tap $bottom 5 [expr {$left + 1.0}] [expr {$cx - 1.0}] [expr {$low - 2.0}]
+    rect metal5 [expr {$left + 0.5}] [expr {$low - 2.6}] [expr {$right - 0.5}] [expr {$low - 1.4}]
+    tap $bottom 5 [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$low - 2.0}]
 
     rect metal6 [expr {$right - 4.0}] [expr {$low - 5.0}] [expr {$right - 1.0}] [expr {$low + 1.0}]
-    rect metal5 [expr {$cx + 1.0}] [expr {$low - 4.6}] [expr {$right - 1.5}] [expr {$low - 3.2}]
+    rect metal5 [expr {$left + 0.5}] [expr {$low - 4.6}] [expr {$right - 0.5}] [expr {$low - 3.2}]
     rect via5 [expr {$right - 3.0}] [expr {$low - 4.4}] [expr {$right - 2.0}] [expr {$low - 3.4}]
-    tap $top 5 [expr {$cx + 1.0}] [expr {$right - 1.5}] [expr {$low - 3.9}]
+    tap $top 5 [expr {$left + 0.5}] [expr {$right - 0.5}] [expr {$low - 3.9}]
 }
 
 # rhigh bar standing upright, its ends taken sideways on metal2
-proc rhigh {name a b cx cy l} {
-    set cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $l bar 0 guard 0]
+proc rhigh {name cx cy} {
+    global dev placed
+    lassign [dict get $dev($name) nets] a b
+    set l [in_um [dict get $dev($name) l]]
+    set w [in_um [dict get $dev($name) w]]
+    set cell [magic::gencell_makecell sg13g2::rhigh w $w l $l bar 0 guard 0]
     getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
     identify [string toupper $name]
+    lappend placed $name
     set end [expr {$l / 2.0 + 0.24}]
     set yt [expr {$cy + $end}]
     set yb [expr {$cy - $end}]
-    rect metal2 [expr {$cx - 0.2}] [expr {$yt - 0.2}] [expr {$cx + 4.0}] [expr {$yt + 0.2}]
-    tap $a 2 [expr {$cx + 0.8}] [expr {$cx + 4.0}] $yt
-    rect metal2 [expr {$cx - 4.0}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] [expr {$yb + 0.2}]
-    tap $b 2 [expr {$cx - 4.0}] [expr {$cx - 0.8}] $yb
+    rect metal2 [expr {$cx - 0.2}] [expr {$yt - 0.2}] [expr {$cx + 3.0}] [expr {$yt + 0.2}]
+    tap $a 2 [expr {$cx + 0.8}] [expr {$cx + 3.0}] $yt
+    rect metal2 [expr {$cx - 3.0}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] [expr {$yb + 0.2}]
+    tap $b 2 [expr {$cx - 3.0}] [expr {$cx - 0.8}] $yb
 }
 
 # ------------------------------------------------------------------ standard cells
@@ -419,21 +616,52 @@ array set pins {
     sg13g2_inv_8   {{Y 3.4 1.685} {A 1.65 1.7175}}
     sg13g2_nand2_1 {{Y 0.96 2.6} {A 1.435 1.685} {B 0.475 1.685}}
     sg13g2_nor2_1  {{Y 1.41 2.9 2.3} {A 0.515 1.685} {B 1.4125 1.685}}
-    sg13g2_nor2_2  {{Y 1.935 2.55} {A 0.94 1.685} {B 1.96 1.685}}
+    sg13g2_nor2_2  {{Y 1.935 2.55 2.75} {A 0.94 1.685} {B 1.96 1.685}}
 }
 array set cell_width {
     sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_inv_4 2.88 sg13g2_inv_8 4.8
     sg13g2_nand2_1 1.92 sg13g2_nor2_1 1.92 sg13g2_nor2_2 2.88
 }
+array set pin_order {
+    sg13g2_inv_1 {Y A} sg13g2_inv_2 {Y A} sg13g2_inv_4 {Y A} sg13g2_inv_8 {Y A}
+    sg13g2_nand2_1 {Y A B} sg13g2_nor2_1 {Y A B} sg13g2_nor2_2 {Y A B}
+}
 
-proc std_row {x y cells} {
-    global pins cell_width
+# pins of a kit cell instance and their nets, from the schematic
+proc cell_nets {name} {
+    global dev pin_order
+    set cell [dict get $dev($name) model]
+    if {![info exists pin_order($cell)]} { error "$name: no pin table for $cell" }
+    set nets {}
+    foreach port $pin_order($cell) net [dict get $dev($name) nets] { dict set nets $port $net }
+    return $nets
+}
+
+proc std_width {names} {
+    global dev cell_width
+    set x 0.0
+    foreach name $names {
+        if {![info exists dev($name)]} continue
+        set x [expr {$x + $cell_width([dict get $dev($name) model]) + 1.0}]
+    }
+    return $x
+}
+
+# A row of kit cells with a 1 um gap after each, where a rail may be tapped.
+# vss rail at y, vdd rail at y + 3.78.
+proc std_row {x y names {rail_taps 1}} {
+    global pins cell_width dev placed
+    set x [on_grid $x]
+    set y [on_grid $y]
     set x0 $x
     set gaps {}
-    foreach spec $cells {
-        lassign $spec name cell nets
+    foreach name $names {
+        if {![info exists dev($name)]} continue
+        set cell [dict get $dev($name) model]
+        set nets [cell_nets $name]
         getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
         identify $name
+        lappend placed $name
         foreach pin $pins($cell) {
             lassign $pin port px py jog
             set x1 [expr {$jog eq "" ? "" : $x + $jog}]
@@ -447,252 +675,567 @@ proc std_row {x y cells} {
     rect metal1 $x0 [expr {$y - 0.22}] [expr {$x - 1.0}] [expr {$y + 0.22}]
     rect metal1 $x0 [expr {$y + 3.56}] [expr {$x - 1.0}] [expr {$y + 4.0}]
     rect nwell [expr {$x0 - 0.24}] [expr {$y + 1.75}] [expr {$x - 0.76}] [expr {$y + 4.17}]
-    set rail vss
+    set done {}
     foreach gx [lrange $gaps 0 end-1] {
-        set yr [expr {$rail eq "vss" ? $y : $y + 3.78}]
-        if {[m4_free $gx 0.2 {*}[drop_span $rail $yr] 0.22]} {
-            tap_pin $rail $gx $yr
-            set rail [expr {$rail eq "vss" ? "vdd" : "vss"}]
+        foreach rail {vss vdd} {
+            if {[llength [lsearch -all $done $rail]] >= $rail_taps} continue
+            set yr [expr {$rail eq "vss" ? $y : $y + 3.78}]
+            if {[m4_free $gx 0.2 {*}[drop_span [key_of $rail] $yr] 0.22]} {
+                tap_pin $rail $gx $yr
+                lappend done $rail
+                break
+            }
         }
     }
     return $x
 }
 
-# ------------------------------------------------------------------ PMOS rows
-set p0  [expr {$bus_top + 3.0}]
-set yp1 [expr {$p0 + 8.5}]
-set yp2 [expr {$yp1 + 24.9}]
+# ------------------------------------------------------------------ common centroid
+# Fingers of the devices that share an array, mirrored about the centre with
+# a dummy at each end. A net with an odd count puts one finger at the centre.
+# Every device must have the array's finger size.
+proc centroid {names} {
+    global dev placed
+    set counts {}
+    set wf ""
+    foreach name $names {
+        set fingers [expr {[dict get $dev($name) ng] * [dict get $dev($name) m]}]
+        set width [finger_width $name]
+        if {$wf eq ""} { set wf $width } elseif {abs($wf - $width) > 1e-6} { error "$name: fingers of $width um in an array of $wf um" }
+        dict incr counts [devnet $name g] $fingers
+        lappend placed $name
+    }
+    # the largest count fills what the others leave
+    set main [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
+    set centre {}
+    set half_count 0
+    dict for {net count} $counts {
+        if {$count % 2} { lappend centre $net }
+        set half_count [expr {$half_count + $count / 2}]
+    }
+    set half [lrepeat $half_count $main]
+    dict for {net count} $counts {
+        if {$net eq $main} continue
+        set k [expr {$count / 2}]
+        for {set j 0} {$j < $k} {incr j} {
+            set slot [expr {int(($j + 0.5) * $half_count / double($k))}]
+            while {[lindex $half $slot] ne $main} { set slot [expr {($slot + 1) % $half_count}] }
+            lset half $slot $net
+        }
+    }
+    return [list [concat [lreverse $half] [lsort $centre] $half] $wf]
+}
 
-# bias mirrors, trim switches, dump amplifier, boost tail
-set x [mos_row 0.0 $yp1 {
-    {xm8   pmos 1    0.5  1  vcp   vcp    vdd}
-    {xm53  pmos 1    0.5  1  vcpr  vcpr   vdd}
-    {xm18  pmos 12   1    1  vcn   pbias  vdd}
-    {xm54  pmos 12   1    1  vcnr  pbias  vdd}
-    {xm9   pmos 12   1    5  net7  pbias  vdd}
-    {xm12  pmos 12   1    5  net8  pbias  vdd}
-    {xm25  pmos 0.3  0.13 1  gate0 trim0  vdd}
-    {xm26  pmos 0.3  0.13 1  gate1 trim1  vdd}
-    {xm27  pmos 0.3  0.13 1  gate2 trim2  vdd}
-    {xm28  pmos 0.3  0.13 1  gate3 trim3  vdd}
-    {xm47  pmos 12   1    2  ptail pbota  vdd}
-    {xm48a pmos 8    0.5  2  pd1   out    ptail}
-    {xm49a pmos 8    0.5  2  dump  dump   ptail}
-    {xm49b pmos 8    0.5  2  dump  dump   ptail}
-    {xm48b pmos 8    0.5  2  pd1   out    ptail}
-    {xm48c pmos 8    0.5  2  pd1   out    ptail}
-    {xm49c pmos 8    0.5  2  dump  dump   ptail}
-    {xm49d pmos 8    0.5  2  dump  dump   ptail}
-    {xm48d pmos 8    0.5  2  pd1   out    ptail}
-    {xm45  pmos 8    0.5  4  nd1   nd1    vdd}
-    {xm46  pmos 8    0.5  4  dump  nd1    vdd}
-    {xm61  pmos 2    0.13 4  net11 bdn    net10}
-    {xm62  pmos 2    0.13 4  ptail bupb   net11}
-    {xm63  pmos 2    0.13 4  net12 bup    net10}
-    {xm64  pmos 2    0.13 4  ptail bdnb   net12}
-}]
-set p_right $x
+proc source_array {names type x y dummy_gate drain source tap_lo tap_hi} {
+    global dev
+    lassign [centroid $names] inner wf
+    set l [in_um [dict get $dev([lindex $names 0]) l]]
+    set strips [list $source $source]
+    for {set k 1} {$k <= [llength $inner]} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : $source}]
+    }
+    set last [lindex $strips end]
+    set gates [concat [list $dummy_gate] $inner [list [expr {$last eq $source ? $dummy_gate : $drain}]]]
+    lappend strips $last
+    return [finger_array [string toupper [lindex $names 0]] $type $x $y $wf $l $strips $gates $tap_lo $tap_hi]
+}
 
-# UP source and trim bits: 43 + 1 + 2 + 4 + 8 fingers of 12 um, mirrored
-# about the centre, with a dummy at each end
-set half_up {}
-for {set d 1} {$d <= 28} {incr d} {
-    if {$d in {3 10 17 24}} {
-        lappend half_up gate3
-    } elseif {$d in {6 20}} {
-        lappend half_up gate2
-    } elseif {$d == 13} {
-        lappend half_up gate1
-    } else {
-        lappend half_up pbias
+proc array_width {names} {
+    global dev
+    set fingers 2
+    foreach name $names { incr fingers [expr {[dict get $dev($name) ng] * [dict get $dev($name) m]}] }
+    return [expr {$fingers * ([in_um [dict get $dev([lindex $names 0]) l]] + 0.38)}]
+}
+
+# ------------------------------------------------------------------ floorplan
+# The spine runs up the right side: the DN kit cells, the DN switch pair with
+# its cascode and last stages, the UP switch pair directly above it with out
+# and dump as short straps between them, then the UP last stages and kit
+# cells. Bias, trim gates and the dump amplifier lie left of the spine in a
+# PMOS and an NMOS band on either side of the shared bus, under the UP array
+# and over the DN array.
+
+# bias mirrors, trim switches and boost branches next to the bus; the dump
+# amplifier and the tall mirrors in the second rows
+set prow1 {xm8 xm53 xm18 xm54 xm25 xm26 xm27 xm28 xm9 xm12 xm47 xm61 xm62 xm63 xm64}
+set prow2 {{xm11 1.0 2} {xm14 1.0 2} {xm60 1.0 4}}
+set ppairs {{xm48 xm49} {xm45 xm46}}
+set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm17 xm15}
+set nrow2 {xm42 xm66 xm67 xm68 xm69 {xm65 1.0 2}}
+set npairs {{xm50 xm51} {xm43 xm44}}
+
+# the spine's own devices and cells
+set up_cells {x1 x3 x5 x7 x2 x4 x15 x14}
+set dn_cells {x8 x10 x12 x9 x11 x16 x17}
+set up_row   {{xm35 1.0 2} xm33 xm34 xm56}
+set up_nmos  {xm57}
+set dn_row   {xm40 xm38 xm39 xm59}
+set dn_pmos  {xm58}
+
+# UP source and its trim fingers share the drain nsu and finger size
+set up_array {}
+set dn_array {}
+foreach name $netlist_order {
+    set params $dev($name)
+    if {![string match sg13_lv_* [dict get $params model]]} continue
+    lassign [dict get $params nets] d g s b
+    if {$d eq "nsu" && $s eq "vdd"} { lappend up_array $name }
+    if {$d eq "nsd" && $s eq "vss"} { lappend dn_array $name }
+}
+
+# ------------------------------------------------------------------ spine nets
+# Lines of the quad and its drivers, from the bus up. Keys with a prefix are a
+# net's own short line in the spine, joined to its bus line or another line.
+set spine_dn_lines {
+    dn.vdd vdd heavy
+    dn.en en light
+    enb.dn enb light
+    dn dn light
+    dnb dnb light
+    dnon dnon light
+    dnoff dnoff light
+    dnonb dnonb light
+    dn.bdn bdn light
+    dn.bdnb bdnb light
+    dnoffb dnoffb light
+    gdn gdn light
+    gdnb gdnb light
+    dn.vcn vcn light
+    dn.vss vss heavy
+}
+set spine_mid_lines {
+    mid.nsd nsd heavy
+    ncd ncd heavy
+    mid.out out heavy
+    mid.dump dump heavy
+    ncu ncu heavy
+    mid.nsu nsu heavy
+}
+set spine_up_lines {
+    up.vdd vdd heavy
+    up.vcp vcp light
+    gupb gupb light
+    gup gup light
+    upoffb upoffb light
+    up.vss vss heavy
+    uponb uponb light
+    upon upon light
+    upoff upoff light
+    en en light
+    enb enb light
+    up up light
+    upb upb light
+    up.bupb bupb light
+    up.bup bup light
+}
+
+# ------------------------------------------------------------------ bus
+# nets of every device outside the spine, with the nets that the spine joins
+set spine_devices [concat $up_cells $dn_cells]
+foreach spec [concat $up_row $up_nmos $dn_row $dn_pmos] { lappend spine_devices [lindex $spec 0] }
+set bus_nets {}
+foreach name $netlist_order {
+    if {$name in $spine_devices} continue
+    foreach net [dict get $dev($name) nets] {
+        if {$net ni $bus_nets} { lappend bus_nets $net }
     }
 }
-set up_gates [concat vdd [lreverse $half_up] gate0 pbias $half_up vdd]
-set up_strips {vdd}
-for {set k 1} {$k < [llength $up_gates]} {incr k} {
-    lappend up_strips [expr {$k % 2 ? "vdd" : "nsu"}]
+foreach {key net weight} [concat $spine_dn_lines $spine_mid_lines $spine_up_lines] {
+    if {$key ne $net && $net ni $bus_nets && $net ni {en enb}} { lappend bus_nets $net }
 }
-lappend up_strips vdd
 
-set x [mos_row 0.0 $yp2 {
-    {xm11 pmos 20 0.25 1 pbias vcpr net7 4.0}
-    {xm14 pmos 20 0.25 1 nbias vcpr net8 4.0}
-}]
-set up_x [expr {$x + 3.5 + [llength $up_gates] * 1.38 / 2.0}]
-lassign [finger_array xm20 pmos $up_x $yp2 12 1 $up_strips $up_gates] ax0 axn ay0 ay1
-ring n [expr {$ax0 - 2.5}] [expr {$ay0 - 2.0}] [expr {$axn + 2.5}] [expr {$ay1 + 1.0}] vdd
-set x [mos_row [expr {$axn + 4.5}] $yp2 {
-    {xm35 pmos 20 0.25 10 ncu   vcp   nsu   6.0}
-    {xm60 pmos 32 0.5  8  net10 pbota vdd   6.0}
-}]
-ring n [expr {$axn + 3.0}] [expr {$yp2 - 17.2}] $x [expr {$yp2 + 17.5}] vdd
+# Lines that PMOS use sit near the top of the bus and those of NMOS near the
+# bottom, so most risers stay short.
+array set pull {}
+foreach name $netlist_order {
+    set model [dict get $dev($name) model]
+    set sign [expr {[string match *pmos $model] ? 1 : ([string match *nmos $model] ? -1 : 0)}]
+    foreach net [dict get $dev($name) nets] {
+        if {![info exists pull($net)]} { set pull($net) 0 }
+        set pull($net) [expr {$pull($net) + $sign}]
+    }
+}
+proc by_pull {a b} {
+    global pull
+    set pa [expr {[info exists pull($a)] ? $pull($a) : 0}]
+    set pb [expr {[info exists pull($b)] ? $pull($b) : 0}]
+    return [expr {$pa < $pb ? -1 : ($pa > $pb ? 1 : [string compare $a $b])}]
+}
+set bus_order [lsort -command by_pull $bus_nets]
+
+set y 0.0
+foreach net $bus_order {
+    if {$net in $power_nets} {
+        set h 1.2
+    } elseif {$net in $heavy_nets} {
+        set h 0.8
+    } else {
+        set h 0.4
+    }
+    line $net $net [expr {$y + $h / 2.0}] $h
+    set y [expr {$y + $h + 0.4}]
+}
+set bus_top $y
+
+# ------------------------------------------------------------------ PMOS band
+set row_side above
+set yp1 [expr {$bus_top + 2.5 + [row_height $prow1] / 2.0}]
+set x [mos_row 1.0 $yp1 $prow1 1.3]
+set p_right $x
+set yp2 [expr {$yp1 + [row_height $prow1] / 2.0 + 3.5 + [row_height [concat $prow2 $ppairs]] / 2.0}]
+# The second row and the UP array take vdd from a line of their own above the
+# row, so their risers need not pass the first row.
+set p_top [expr {$yp2 + [row_height [concat $prow2 $ppairs]] / 2.0 + 3.0}]
+line top.vdd vdd [expr {$p_top - 0.5}] 1.2
+set route(vdd) top.vdd
+set x [mos_row 1.0 $yp2 $prow2 3.0]
+foreach pair $ppairs {
+    lassign $pair a b
+    if {![info exists dev($a)]} continue
+    set width [pair_width $a]
+    pair_array $a $b pmos [expr {$x + $width / 2.0}] $yp2
+    set x [expr {$x + $width + 0.8}]
+}
+unset route(vdd)
 set p_right [expr {max($p_right, $x)}]
+set p_top [expr {$p_top + 1.0}]
 
-# ------------------------------------------------------------------ switch quad and drivers
-# The kit stages go first, as their pins cannot move. The first stages sit in
-# the lower row and the stages that drive the quad in the upper one.
-set xq [expr {$p_right + 4.0}]
-# The upper row is offset so that no two pins of the rows share a metal4 column.
-set drive_shift 2.1
-set row_right [std_row $xq $input_row_y {
-    {x1  sg13g2_inv_1   {A en Y enb}}
-    {x3  sg13g2_nand2_1 {A up B en Y upon}}
-    {x5  sg13g2_inv_4   {A upon Y uponb}}
-    {x2  sg13g2_nor2_2  {A upb B enb Y upoff}}
-    {x8  sg13g2_nor2_2  {A dnb B enb Y dnon}}
-    {x10 sg13g2_inv_2   {A dnon Y dnonb}}
-    {x9  sg13g2_nand2_1 {A dn B en Y dnoff}}
-}]
-set row_right [expr {max($row_right, [std_row [expr {$xq + $drive_shift}] $drive_row_y {
-    {x7  sg13g2_inv_8   {A uponb Y gupb}}
-    {x12 sg13g2_inv_4   {A dnonb Y gdn}}
-    {x15 sg13g2_inv_1   {A gup Y bupb2}}
-    {x16 sg13g2_inv_1   {A gdnb Y bdn2}}
-    {x4  sg13g2_inv_2   {A upoff Y upoffb}}
-    {x11 sg13g2_inv_2   {A dnoff Y dnoffb}}
-    {x14 sg13g2_inv_1   {A bupb2 Y bup2}}
-    {x17 sg13g2_inv_1   {A bdn2 Y bdnb2}}
-}])}]
+puts "bus top $bus_top, lines [llength $bus_order]; PMOS band right $p_right top $p_top"
 
-# switch quad, PMOS half in the well and NMOS half in the bus below it
-lappend gate_below xm33 xm34 xm56 xm58
+# ------------------------------------------------------------------ NMOS band
+set yn1 [expr {-2.5 - [row_height $nrow1] / 2.0 - 1.7}]
+set x [mos_row 1.0 $yn1 $nrow1 1.3]
+set n_right $x
+set nrow2_height [row_height [concat $nrow2 $npairs]]
+set yn2 [expr {$yn1 - [row_height $nrow1] / 2.0 - 4.5 - $nrow2_height / 2.0 - 1.7}]
+set n_bottom [expr {$yn2 - $nrow2_height / 2.0 - 3.0}]
+line bottom.vss vss [expr {$n_bottom + 0.5}] 1.2
+set route(vss) bottom.vss
+set x 1.0
+foreach pair $npairs {
+    lassign $pair a b
+    if {![info exists dev($a)]} continue
+    set width [pair_width $a]
+    pair_array $a $b nmos [expr {$x + $width / 2.0}] [expr {$yn2 - $nrow2_height / 2.0 + [finger_width $a] / 2.0}]
+    set x [expr {$x + $width + 0.8}]
+}
+set x [mos_row $x $yn2 $nrow2 3.0]
+unset route(vss)
+set n_right [expr {max($n_right, $x)}]
+set n_bottom [expr {$n_bottom - 1.0}]
+
+puts "NMOS band right $n_right bottom $n_bottom"
+
+# ------------------------------------------------------------------ spine
+# The joint column lies right of the spine. Each spine line that leaves the
+# spine drops there to the line of its net, and the bus runs on under the
+# spine to meet it.
+set joined {}
+foreach {key net weight} [concat $spine_dn_lines $spine_mid_lines $spine_up_lines] {
+    if {$key ne $net} { lappend joined $key }
+}
+set up_array_width [expr {[array_width $up_array] + 5.0}]
+set spine_x [expr {max($p_right, $n_right, $up_array_width) + 1.5}]
+
+proc spine_lines {specs y} {
+    foreach {key net weight} $specs {
+        set h [expr {$weight eq "heavy" ? 0.6 : 0.4}]
+        line $key $net [expr {$y + $h / 2.0}] $h
+        set y [expr {$y + $h + 0.42}]
+    }
+    return [expr {$y - 0.42}]
+}
+
+proc widest {specs} {
+    global dev
+    set widest 0.5
+    foreach spec $specs {
+        lassign $spec name margin fold
+        if {$fold eq ""} { set fold 1 }
+        if {[info exists dev($name)]} { set widest [expr {max($widest, [finger_width $name $fold])}] }
+    }
+    return $widest
+}
+
+# column widths: each UP device stands over its DN partner
+proc spec_width {spec} {
+    global dev
+    lassign $spec name margin fold
+    if {$margin eq ""} { set margin 1.0 }
+    if {$fold eq ""} { set fold 1 }
+    if {![info exists dev($name)]} { return 0.0 }
+    return [mos_width $name $margin $fold]
+}
+set columns {}
+foreach up [concat $up_row $up_nmos] dn [concat $dn_row $dn_pmos] {
+    lappend columns [expr {max([spec_width $up], [spec_width $dn]) + 1.0}]
+}
+set column_x {}
+set x $spine_x
+foreach width $columns {
+    lappend column_x [expr {$x + $width / 2.0}]
+    set x [expr {$x + $width}]
+}
+# the devices of the other type in each half sit apart, in a well or ring of their own
+set spine_right [expr {$x + 2.0}]
+lset column_x end [expr {[lindex $column_x end] + 2.0}]
+set joint_lo [expr {$spine_right + 0.5}]
+set joint_hi [expr {$joint_lo + 0.6 * [llength $joined] + 2.0}]
+
+proc place_column {specs y side first} {
+    global column_x dev
+    set i $first
+    foreach spec $specs {
+        lassign $spec name margin fold
+        if {$margin eq ""} { set margin 1.0 }
+        if {$fold eq ""} { set fold 1 }
+        if {[info exists dev($name)]} {
+            mos $name [lindex $column_x $i] $y $side $margin $fold
+        }
+        incr i
+    }
+}
+
+proc use_lines {specs} {
+    global route
+    foreach {key net weight} $specs { set route($net) $key }
+}
+
+# heights, from the bus up
+set y_dn_cells [expr {$bus_top + 2.5}]
+set y [spine_lines $spine_dn_lines [expr {$y_dn_cells + 4.3}]]
+set dn_half [expr {[widest [concat $dn_row $dn_pmos]] / 2.0}]
+set y_dn [expr {$y + 2.1 + $dn_half}]
+set dn_top [expr {$y_dn + $dn_half + 0.5}]
+set y [spine_lines $spine_mid_lines [expr {$dn_top + 0.3}]]
+set up_half [expr {[widest [concat $up_row $up_nmos]] / 2.0}]
+set y_up [expr {$y + 0.6 + $up_half}]
+set up_top [expr {$y_up + $up_half + 1.8}]
+set y [spine_lines $spine_up_lines [expr {$up_top + 0.2}]]
+set y_up_cells [expr {$y + 0.75}]
+set spine_top [expr {$y_up_cells + 4.2}]
+
+# ------------------------------------------------------------------ DN half of the spine
+# kit cells, with the gdn stage x12 under the DN out switch
+use_lines $spine_dn_lines
+set lead [std_width [lrange $dn_cells 0 [expr {[lsearch $dn_cells x12] - 1}]]]
+set x_dn_cells [expr {[lindex $column_x 1] - $lead - 1.4}]
+set dn_cells_right [std_row $x_dn_cells $y_dn_cells $dn_cells]
+
+# switches, cascode and last stages; out and dump rise to the straps between the pairs
+use_lines $spine_dn_lines
+use_lines $spine_mid_lines
+unset route(ncu) route(nsu)
 set drain_apart 1
-set ring_y [expr {$bus_top + 2.2}]
-set x [mos_row $xq [expr {$bus_top + 5.5}] {
-    {xm33 pmos 4    0.13 10 out2 gupb   ncu}
-    {xm34 pmos 4    0.13 10 dump2 gup   ncu}
-    {xm56 pmos 1.8  0.13 3  gup  upoffb vdd}
-    {xm58 pmos 2.24 0.13 2  gdnb dnoffb vdd}
-}]
-set ring_y ""
-set quad_right $x
-set quad_right [expr {max($quad_right, [mos_row $xq $quad_y {
-    {xm38 nmos 1.6  0.13 10 out2 gdn    ncd2}
-    {xm39 nmos 1.6  0.13 10 dump2 gdnb  ncd2}
-    {xm57 nmos 2.96 0.13 2  gup  upoffb vss2}
-    {xm59 nmos 1.8  0.13 1  gdnb dnoffb vss2}
-}])}]
+place_column $dn_row $y_dn below 0
+place_column $dn_pmos $y_dn below [llength $dn_row]
+set drain_apart 0
+array unset route
+
+# ------------------------------------------------------------------ UP half of the spine
+use_lines $spine_up_lines
+use_lines $spine_mid_lines
+unset route(ncd) route(nsd)
+set drain_apart 1
+place_column $up_row $y_up above 0
+place_column $up_nmos $y_up above [llength $up_row]
 set drain_apart 0
 
-# substrate tie under vss2 for the NMOS half of the quad (latch-up spacing)
-set tie_y $bus_y(vss2)
-rect psd $xq [expr {$tie_y - 0.2}] $quad_right [expr {$tie_y + 0.2}]
-rect metal1 $xq [expr {$tie_y - 0.2}] $quad_right [expr {$tie_y + 0.2}]
-rect psc [expr {$xq + 0.12}] [expr {$tie_y - 0.08}] [expr {$quad_right - 0.12}] [expr {$tie_y + 0.08}]
-for {set xt [expr {$xq + 1.0}]} {$xt < $quad_right - 0.5} {set xt [expr {$xt + 4.0}]} {
-    stack $xt $tie_y 1 3
-}
-set bus_lo(vss2) [expr {min($bus_lo(vss2), $xq + 0.5)}]
+# kit cells, with the gupb stage x7 over the UP out switch
+array unset route
+use_lines $spine_up_lines
+set lead [std_width [lrange $up_cells 0 [expr {[lsearch $up_cells x7] - 1}]]]
+set x_up_cells [expr {[lindex $column_x 1] - $lead - 2.4}]
+set up_cells_right [std_row $x_up_cells $y_up_cells $up_cells]
+array unset route
 
-# the quad's own lines join the shared ones right of the rows
-set xj [expr {max($quad_right, $row_right) + 0.5}]
-foreach net {out dump ncd vss bupb bdn bup bdnb} {
-    tap $net 3 $xj [expr {$xj + 6.0}] $bus_y(${net}2)
-    set bus_hi(${net}2) [expr {max($bus_hi(${net}2), $xj + 6.0)}]
-}
-set p_right [expr {max($p_right, $x)}]
-set p_top [expr {$yp2 + 18.5}]
-ring n -3.0 [expr {$bus_top + 2.0}] [expr {$p_right + 2.0}] [expr {$p_top + 1.0}] vdd
-rect nwell -4.0 [expr {$bus_top + 1.0}] [expr {$p_right + 3.0}] [expr {$p_top + 2.0}]
+puts "spine from $spine_x to $spine_right, top $spine_top"
 
-# ------------------------------------------------------------------ capacitors and resistors
-# bias decoupling laid over the PMOS rows, which use no metal above Metal4
-set cy [expr {$yp2 + 2.0}]
-mim xc10 vdd   vcp   0.0   $cy 26
-mim xc16 vdd   vcpr  28.0  $cy 26
-mim xc8  vdd   pbias 56.0  $cy 26
-mim xc9  nbias vss   84.0  $cy 26
-mim xc11 vcn   vss   112.0 $cy 26
-mim xc17 vcnr  vss   140.0 $cy 26
+# ------------------------------------------------------------------ source arrays
+# UP array over the PMOS band, its taps in the band's span
+set up_wf [finger_width [lindex $up_array 0]]
+set y_up_array [expr {$p_top + 3.0 + $up_wf / 2.0}]
+set up_left 1.0
+set width [array_width $up_array]
+set route(vdd) top.vdd
+lassign [source_array $up_array pmos [expr {$up_left + 2.5 + $width / 2.0}] $y_up_array vdd nsu vdd \
+    [expr {$up_left + 1.0}] [expr {min($joint_lo - 1.0, $up_left + 2.5 + $width)}]] ax0 axn ay0 ay1
+unset route(vdd)
+ring n [expr {$ax0 - 2.5}] [expr {$ay0 - 2.0}] [expr {$axn + 2.5}] [expr {$ay1 + 1.0}] vdd
+rect nwell [expr {$ax0 - 3.5}] [expr {$ay0 - 3.0}] [expr {$axn + 3.5}] [expr {$ay1 + 2.0}]
+set up_array_top [expr {$ay1 + 2.0}]
 
-# bias filter resistors left of the PMOS well
-set cy [expr {$bus_top + 27.5}]
-rhigh xr1 pbias pbota -14.0 $cy 31
-rhigh xr2 nbias nbota -9.0  $cy 31
-ring p -16.5 [expr {$cy - 17.5}] -6.5 [expr {$cy + 17.5}] vss
-
-# ------------------------------------------------------------------ NMOS rows
-# bias mirrors, gain branches, trim gates
-set x [mos_row 17.8 -15.4 {
-    {xm1  nmos 1    2    2  ib     ib     vss}
-    {xm2  nmos 1    2    3  pbias  ib     vss}
-    {xm3  nmos 1    2    1  net5   ib     vss}
-    {xm4  nmos 1    0.13 1  pbias  gain0  net5}
-    {xm5  nmos 1    2    2  net6   ib     vss}
-    {xm6  nmos 1    0.13 1  pbias  gain1  net6}
-    {xm7  nmos 1    2    1  vcp    ib     vss}
-    {xm52 nmos 1    2    1  vcpr   ib     vss}
-    {xm19 nmos 1    2    1  vcn    vcn    vss}
-    {xm55 nmos 1    2    1  vcnr   vcnr   vss}
-    {xm29 nmos 2    0.13 1  pbias  trim0  gate0}
-    {xm30 nmos 2    0.13 1  pbias  trim1  gate1}
-    {xm31 nmos 2    0.13 1  pbias  trim2  gate2}
-    {xm32 nmos 2    0.13 1  pbias  trim3  gate3}
-}]
-set n_right $x
-
-# dump amplifier and its boost tail, input pairs interdigitated
-set x [mos_row 0.0 -22.0 {
-    {xm50  nmos 4 0.5  4 pd1   pd1   vss 3.0}
-    {xm51  nmos 4 0.5  4 dump  pd1   vss 3.0}
-    {xm43a nmos 4 0.5  2 nd1   out   ntail 3.0}
-    {xm44a nmos 4 0.5  2 dump  dump  ntail 3.0}
-    {xm44b nmos 4 0.5  2 dump  dump  ntail 3.0}
-    {xm43b nmos 4 0.5  2 nd1   out   ntail 3.0}
-    {xm43c nmos 4 0.5  2 nd1   out   ntail 3.0}
-    {xm44c nmos 4 0.5  2 dump  dump  ntail 3.0}
-    {xm44d nmos 4 0.5  2 dump  dump  ntail 3.0}
-    {xm43d nmos 4 0.5  2 nd1   out   ntail 3.0}
-    {xm42  nmos 4 1    2 ntail nbota vss 3.0}
-    {xm66  nmos 1 0.13 4 ntail bup   net13 3.0}
-    {xm67  nmos 1 0.13 4 net13 bdnb  net15 3.0}
-    {xm68  nmos 1 0.13 4 ntail bdn   net14 3.0}
-    {xm69  nmos 1 0.13 4 net14 bupb  net15 3.0}
-    {xm15  nmos 4 1    5 net9  nbias vss 3.0}
-}]
-set n_right [expr {max($n_right, $x)}]
-
-# DN sink: 49 fingers of 4 um and a dummy at each end, the right one shorted
-# to nsd because the odd finger count leaves nsd on the last strip
-set dn_gates [concat vss [lrepeat 49 nbias] nsd]
-set dn_strips {vss}
-for {set k 1} {$k <= 50} {incr k} {
-    lappend dn_strips [expr {$k % 2 ? "vss" : "nsd"}]
-}
-lappend dn_strips nsd
-
-set yn3 -33.3
-set x [mos_row 0.0 $yn3 {
-    {xm17 nmos 12.8 0.5 1  nbias vcnr net9 5.0}
-    {xm40 nmos 12.8 0.5 10 ncd   vcn  nsd  5.0}
-}]
-set dn_x [expr {$x + 3.5 + [llength $dn_gates] * 1.38 / 2.0}]
-lassign [finger_array xm37 nmos $dn_x $yn3 4 1 $dn_strips $dn_gates] bx0 bxn by0 by1
+# DN array under the NMOS band
+set dn_wf [finger_width [lindex $dn_array 0]]
+set width [array_width $dn_array]
+set y_dn_array [expr {$n_bottom - 6.0 - $dn_wf / 2.0 - 0.8 * [llength [lsort -unique [lmap name $dn_array {devnet $name g}]]]}]
+set route(vss) bottom.vss
+lassign [source_array $dn_array nmos [expr {3.5 + $width / 2.0}] $y_dn_array vss nsd vss \
+    2.0 [expr {min($n_right, 3.5 + $width)}]] bx0 bxn by0 by1
+unset route(vss)
 ring p [expr {$bx0 - 2.5}] [expr {$by0 - 2.0}] [expr {$bxn + 2.5}] [expr {$by1 + 1.0}] vss top
-set x [mos_row [expr {$bxn + 3.5}] $yn3 {
-    {xm65 nmos 16 0.5 8 net15 nbota vss 5.0}
-}]
-set n_right [expr {max($n_right, $x)}]
-ring p -3.0 [expr {$yn3 - 9.0}] [expr {$n_right + 2.0}] -11.5 vss top
+set dn_array_bottom [expr {$by0 - 2.0}]
 
-# dump capacitor over the NMOS rows
-mim xc1 dump vss 20.0 -17.0 37
+puts "UP array $ax0..$axn top $up_array_top, DN array $bx0..$bxn bottom $dn_array_bottom"
 
-# ------------------------------------------------------------------ bus lines and ports
-# each line runs only as far as its own taps
-foreach net $bus_nets {
-    if {![info exists bus_lo($net)]} continue
-    set h2 [expr {$bus_h($net) / 2.0}]
-    rect metal3 [expr {$bus_lo($net) - 0.5}] [expr {$bus_y($net) - $h2}] \
-        [expr {max($bus_hi($net), $bus_lo($net) + 2.0) + 0.5}] [expr {$bus_y($net) + $h2}]
+# ------------------------------------------------------------------ wells and ties
+# PMOS band and UP array
+ring n -1.5 [expr {$bus_top + 0.8}] [expr {$p_right + 0.5}] [expr {$p_top + 0.2}] vdd
+set route(vdd) top.vdd
+tap vdd 1 0.0 [expr {$p_right - 1.0}] $p_top 2
+unset route(vdd)
+rect nwell -2.5 [expr {$bus_top + 0.2}] [expr {max($p_right, $axn + 2.5) + 1.5}] [expr {$up_array_top}]
+
+# NMOS band
+ring p -1.5 [expr {$n_bottom - 0.2}] [expr {$n_right + 0.5}] -0.8 vss top
+set route(vss) bottom.vss
+tap vss 1 0.0 [expr {$n_right - 1.0}] $n_bottom 2
+unset route(vss)
+
+# UP half of the spine: a well tie over the PMOS and a substrate tie over the NMOS
+proc column_span {first last} {
+    global column_x columns
+    set lo [expr {[lindex $column_x $first] - [lindex $columns $first] / 2.0}]
+    set hi [expr {[lindex $column_x $last] + [lindex $columns $last] / 2.0}]
+    return [list $lo $hi]
+}
+set up_pmos_last [expr {[llength $up_row] - 1}]
+lassign [column_span 0 $up_pmos_last] ulo uhi
+lassign [column_span [llength $up_row] end] nlo nhi
+set route(vdd) up.vdd
+set route(vss) up.vss
+set tie_y [expr {$y_up + $up_half + 1.3}]
+tie n [expr {$ulo + 0.3}] [expr {$uhi - 0.5}] $tie_y vdd
+tie p [expr {$nlo + 1.5}] [expr {$nhi - 0.3}] $tie_y vss
+rect nwell [expr {$ulo - 0.2}] [expr {$y_up - $up_half - 0.5}] [expr {$uhi + 0.3}] [expr {$tie_y + 0.6}]
+
+# DN half of the spine: the same under its devices
+set route(vdd) dn.vdd
+set route(vss) dn.vss
+set tie_y [expr {$y_dn - $dn_half - 1.3}]
+lassign [column_span 0 [expr {[llength $dn_row] - 1}]] dlo dhi
+lassign [column_span [llength $dn_row] end] plo phi
+tie p [expr {$dlo + 0.3}] [expr {$dhi - 0.5}] $tie_y vss
+tie n [expr {$plo + 1.5}] [expr {$phi - 0.3}] $tie_y vdd
+rect nwell [expr {$plo + 1.0}] [expr {$tie_y - 0.6}] [expr {$phi + 0.2}] [expr {$y_dn + $dn_half + 0.5}]
+array unset route
+
+# ------------------------------------------------------------------ resistors
+# bias filter resistors under the spine, beside the NMOS band, in a ring of their own
+set r_x [expr {$spine_x + 4.0}]
+set r_y [expr {-2.5 - [in_um [dict get $dev(xr1) l]] / 2.0 - 1.5}]
+foreach name {xr1 xr2} {
+    if {![info exists dev($name)]} continue
+    rhigh $name $r_x $r_y
+    set r_x [expr {$r_x + 8.0}]
+}
+set r_half [expr {[in_um [dict get $dev(xr1) l]] / 2.0 + 1.5}]
+ring p [expr {$spine_x + 0.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
+
+# ------------------------------------------------------------------ MIM capacitors
+# Those on vdd lie over the PMOS band and the UP array, the others over the
+# bus and the resistors, each group in shelves, largest first. None lies over
+# the spine's switching lines.
+proc shelves {caps top right} {
+    set rows {}
+    set row {}
+    set x 0.0
+    foreach cap [lsort -real -decreasing -index 2 $caps] {
+        lassign $cap name width length
+        if {$x + $width > $right && [llength $row]} {
+            lappend rows $row
+            set row {}
+            set x 0.0
+        }
+        lappend row [list $name $x $width $length]
+        set x [expr {$x + $width + 1.5}]
+    }
+    if {[llength $row]} { lappend rows $row }
+
+    # each shelf's capacitors stand on its floor, so their tabs share a height
+    foreach row $rows {
+        set height 0.0
+        foreach cap $row { set height [expr {max($height, [lindex $cap 3])}] }
+        set floor [expr {$top - $height}]
+        foreach cap $row {
+            lassign $cap name x width length
+            mim $name [expr {$x + $width / 2.0}] [expr {$floor + $length / 2.0}]
+        }
+        set top [expr {$floor - 6.0}]
+    }
+    return $top
+}
+set upper {}
+set lower {}
+foreach name $netlist_order {
+    if {[dict get $dev($name) model] ne "cap_cmim"} continue
+    set cap [list $name [in_um [dict get $dev($name) w]] [in_um [dict get $dev($name) l]]]
+    if {"vdd" in [dict get $dev($name) nets]} { lappend upper $cap } else { lappend lower $cap }
+}
+set route(vdd) top.vdd
+set upper_bottom [shelves $upper [expr {$up_array_top - 0.5}] [expr {$spine_x - 0.5}]]
+unset route(vdd)
+set lower_bottom [shelves $lower [expr {$bus_top - 0.5}] $spine_right]
+puts "capacitors down to $upper_bottom and $lower_bottom"
+
+# ------------------------------------------------------------------ joints
+foreach key $joined {
+    join_line $key $joint_lo $joint_hi
+}
+
+# every device of the schematic is drawn once
+foreach name $netlist_order {
+    if {$name ni $placed} { error "$name of the schematic is not drawn" }
+}
+
+# ------------------------------------------------------------------ lines and ports
+foreach key $line_keys {
+    if {![info exists line_lo($key)]} continue
+    set h2 [expr {$line_h($key) / 2.0}]
+    m3 $line_net($key) [expr {$line_lo($key) - 0.5}] [expr {$line_y($key) - $h2}] \
+        [expr {max($line_hi($key), $line_lo($key) + 2.0) + 0.5}] [expr {$line_y($key) + $h2}]
 }
 foreach port {vdd vss ib up upb dn dnb en trim3 trim2 trim1 trim0 gain1 gain0 out} {
-    set h2 [expr {$bus_h($port) / 2.0}]
-    set x0 [expr {$bus_lo($port) - 0.5}]
-    label_port $port metal3 $x0 [expr {$bus_y($port) - $h2}] [expr {$x0 + 2.0}] [expr {$bus_y($port) + $h2}]
+    if {![info exists line_lo($port)]} { error "port $port has no line" }
+    set h2 [expr {$line_h($port) / 2.0}]
+    set x0 [expr {$line_lo($port) - 0.5}]
+    rect metal3 $x0 [expr {$line_y($port) - $h2}] [expr {$x0 + 2.0}] [expr {$line_y($port) + $h2}]
+    label $port c metal3
+    port make
 }
 
-puts "devices placed: $devices, metal4 lines: [llength $m4_lines]"
+# ------------------------------------------------------------------ metal3 check
+# shapes binned by 5 um of x, each pair of nets compared once per bin
+array set bins {}
+set i 0
+foreach shape $m3_shapes {
+    lassign $shape net x1 y1 x2 y2
+    for {set b [expr {int(floor(($x1 - 0.3) / 5.0))}]} {$b <= int(floor(($x2 + 0.3) / 5.0))} {incr b} {
+        lappend bins($b) $i
+    }
+    incr i
+}
+set clashes {}
+foreach b [array names bins] {
+    set members $bins($b)
+    set n [llength $members]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $m3_shapes [lindex $members $i]] na a1 b1 a2 b2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $m3_shapes [lindex $members $j]] nb c1 d1 c2 d2
+            if {$na eq $nb} continue
+            if {$a2 + 0.21 <= $c1 || $c2 + 0.21 <= $a1 || $b2 + 0.21 <= $d1 || $d2 + 0.21 <= $b1} continue
+            lappend clashes "$na/$nb at [format %.2f,%.2f [expr {max($a1, $c1)}] [expr {max($b1, $d1)}]] ([format %.2f,%.2f,%.2f,%.2f $a1 $b1 $a2 $b2] [format %.2f,%.2f,%.2f,%.2f $c1 $d1 $c2 $d2])"
+        }
+    }
+}
+set clashes [lsort -unique $clashes]
+if {[llength $clashes]} {
+    puts "metal3 clashes: [join [lrange $clashes 0 30] {; }]"
+    error "[llength $clashes] metal3 clashes"
+}
+
+puts "devices placed: $devices, metal4 risers: [llength $m4_lines]"
 select top cell
 gds write cp.gds
 quit -noprompt
