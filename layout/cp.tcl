@@ -250,6 +250,9 @@ proc tap {net layer xlo xhi y {count 1}} {
         }
         lappend stacks [expr {$anchor eq "" ? $x : $anchor}]
         if {$layer == 5} {
+            if {$anchor ne "" && abs($anchor - $x) >= 0.01} {
+                rect metal5 [expr {min($x, $anchor) - 0.5}] [expr {$y - 0.6}] [expr {max($x, $anchor) + 0.5}] [expr {$y + 0.6}]
+            }
             cut 4 $x $y [expr {$w - 0.1}]
         } else {
             if {$layer < 3} {
@@ -322,8 +325,12 @@ proc mos {name x y side margin fold} {
     set wf [finger_width $name $fold]
     set x [on_grid $x]
     set y [on_grid $y]
+    # A tight device, as in the spine, has poly contacts on its gate side only,
+    # and its straps and bars stop at its ends, which keeps the driver nets small.
+    global tight
+    set contacts [expr {$tight ? ($side eq "above" ? "topc 1 botc 0" : "topc 0 botc 1") : "topc 1 botc 1"}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
-        guard 0 viagate 0 topc 1 botc 1]
+        guard 0 viagate 0 {*}$contacts]
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify [string toupper $name]
     incr devices
@@ -334,14 +341,17 @@ proc mos {name x y side margin fold} {
     set xn [expr {$x + $nf * $pitch / 2.0}]
     set half [expr {$wf / 2.0}]
     set dir [expr {$side eq "above" ? 1 : -1}]
+    set reach [expr {$tight ? 0.2 : $margin}]
 
     # gate strap over the poly contacts of one side, a short strap on the other for area
     set near [expr {$y + $dir * ($half + 0.14)}]
     set far  [expr {$y + $dir * ($half + 0.65)}]
-    rect metal1 [expr {$x0 - $margin}] [expr {min($near, $far)}] [expr {$xn + $margin}] [expr {max($near, $far)}]
-    set near [expr {$y - $dir * ($half + 0.14)}]
-    set far  [expr {$y - $dir * ($half + 0.3)}]
-    rect metal1 [expr {$x0 - 0.2}] [expr {min($near, $far)}] [expr {$xn + 0.2}] [expr {max($near, $far)}]
+    rect metal1 [expr {$x0 - $reach}] [expr {min($near, $far)}] [expr {$xn + $reach}] [expr {max($near, $far)}]
+    if {!$tight} {
+        set near [expr {$y - $dir * ($half + 0.14)}]
+        set far  [expr {$y - $dir * ($half + 0.3)}]
+        rect metal1 [expr {$x0 - 0.2}] [expr {min($near, $far)}] [expr {$xn + 0.2}] [expr {max($near, $far)}]
+    }
     set ytap [expr {$y + $dir * ($half + 0.45)}]
 
     # contacts of very narrow fingers are too small alone (Metal1 area)
@@ -349,9 +359,20 @@ proc mos {name x y side margin fold} {
         rect metal1 [expr {$x0 - 0.45}] [expr {$y - 0.105}] [expr {$x0 + 0.15}] [expr {$y + 0.105}]
         rect metal1 [expr {$xn - 0.15}] [expr {$y - 0.105}] [expr {$xn + 0.45}] [expr {$y + 0.105}]
     }
-    tap $g 1 [expr {$x0 - $margin}] [expr {$xn + $margin}] $ytap
+    global gate_right
+    set pick_right [expr {$name in $gate_right}]
+    tap $g 1 [expr {$x0 - $reach}] [expr {$xn + $reach}] $ytap
+    set pick_right 0
+    set reach [expr {$tight ? 0.15 : $margin}]
 
-    if {$wf >= 1.6} {
+    global bar_at
+    if {[info exists bar_at($name)]} {
+        lassign $bar_at($name) yd ys
+        set bh 0.6
+        for {set k 0} {$k <= $nf} {incr k} {
+            cut 2 [expr {$x0 + $k * $pitch}] [expr {$k % 2 ? $ys : $yd}] 0.2 0.3
+        }
+    } elseif {$wf >= 1.6} {
         set yd [expr {$y + $wf / 4.0}]
         set ys [expr {$y - $wf / 4.0}]
         set bh 0.5
@@ -371,16 +392,25 @@ proc mos {name x y side margin fold} {
             cut 2 $xk $yk
         }
     }
-    m3 $d [expr {$x0 - $margin}] [expr {$yd - $bh / 2.0}] [expr {$xn + $margin}] [expr {$yd + $bh / 2.0}]
-    m3 $s [expr {$x0 - $margin}] [expr {$ys - $bh / 2.0}] [expr {$xn + $margin}] [expr {$ys + $bh / 2.0}]
+    m3 $d [expr {$x0 - $reach}] [expr {$yd - $bh / 2.0}] [expr {$xn + $reach}] [expr {$yd + $bh / 2.0}]
+    m3 $s [expr {$x0 - $reach}] [expr {$ys - $bh / 2.0}] [expr {$xn + $reach}] [expr {$ys + $bh / 2.0}]
+    if {[info exists bar_at($name)]} {
+        # the bars lie on the lines themselves
+        reach [key_of $d] [expr {($x0 + $xn) / 2.0}] [expr {$xn - $x0}]
+        reach [key_of $s] [expr {($x0 + $xn) / 2.0}] [expr {$xn - $x0}]
+        return [list $x0 $xn [expr {$y - $half}] [expr {$y + $half}]]
+    }
     set taps [expr {$nf >= 8 ? 2 : 1}]
     set pick_right $drain_apart
-    tap $d 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $yd $taps
+    tap $d 3 [expr {$x0 - $reach}] [expr {$xn + $reach}] $yd $taps
     set pick_right 0
-    tap $s 3 [expr {$x0 - $margin}] [expr {$xn + $margin}] $ys $taps
+    tap $s 3 [expr {$x0 - $reach}] [expr {$xn + $reach}] $ys $taps
     return [list $x0 $xn [expr {$y - $half}] [expr {$y + $half}]]
 }
 set drain_apart 0
+set tight 0
+set gate_right {}
+array set bar_at {}
 
 proc mos_width {name margin fold} {
     global dev
@@ -758,19 +788,22 @@ proc array_width {names} {
 # bias mirrors, trim switches and boost branches next to the bus; the dump
 # amplifier and the tall mirrors in the second rows
 set prow1 {xm8 xm53 xm18 xm54 xm25 xm26 xm27 xm28 xm9 xm12 xm47 xm61 xm62 xm63 xm64}
-set prow2 {{xm11 1.0 2} {xm14 1.0 2} {xm60 1.0 4}}
+set prow2 {xm11 xm14 xm60}
 set ppairs {{xm48 xm49} {xm45 xm46}}
 set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm17 xm15}
-set nrow2 {xm42 xm66 xm67 xm68 xm69 {xm65 1.0 2}}
+set nrow2 {xm42 xm66 xm67 xm68 xm69 xm65}
 set npairs {{xm50 xm51} {xm43 xm44}}
 
 # the spine's own devices and cells
-set up_cells {x1 x3 x5 x7 x2 x4 x15 x14}
-set dn_cells {x8 x10 x12 x9 x11 x16 x17}
-set up_row   {{xm35 1.0 2} xm33 xm34 xm56}
-set up_nmos  {xm57}
-set dn_row   {xm40 xm38 xm39 xm59}
-set dn_pmos  {xm58}
+# Columns left to right, each an UP device over a DN one: the DN cascode, the
+# UP cascode, the out switches, the dump switches and the two halves of the
+# discrete last stages. The dump switches take their gates at the end nearer
+# their last stages.
+set spine_columns {{"" xm40} {xm35 ""} {xm33 xm38} {xm34 xm39} {xm56 xm59} {xm57 xm58}}
+set cascodes {xm35 xm40}
+set gate_right {xm34 xm39}
+set up_cells {x7 x5 x3 x4 x15 x2 x14 x1}
+set dn_cells {x12 x10 x8 x11 x16 x9 x17}
 
 # UP source and its trim fingers share the drain nsu and finger size
 set up_array {}
@@ -786,22 +819,24 @@ foreach name $netlist_order {
 # ------------------------------------------------------------------ spine nets
 # Lines of the quad and its drivers, from the bus up. Keys with a prefix are a
 # net's own short line in the spine, joined to its bus line or another line.
-set spine_dn_lines {
-    dn.vdd vdd heavy
-    dn.en en light
+set spine_dn_cell_lines {
+    dn.bdnb bdnb light
+    dn.bdn bdn light
     enb.dn enb light
+    dn.en en light
     dn dn light
     dnb dnb light
     dnon dnon light
     dnoff dnoff light
     dnonb dnonb light
-    dn.bdn bdn light
-    dn.bdnb bdnb light
-    dnoffb dnoffb light
-    gdn gdn light
-    gdnb gdnb light
+}
+set spine_dn_lines {
     dn.vcn vcn light
+    dn.vdd vdd heavy
     dn.vss vss heavy
+    dnoffb dnoffb light
+    gdnb gdnb light
+    gdn gdn light
 }
 set spine_mid_lines {
     mid.nsd nsd heavy
@@ -812,27 +847,30 @@ set spine_mid_lines {
     mid.nsu nsu heavy
 }
 set spine_up_lines {
-    up.vdd vdd heavy
-    up.vcp vcp light
     gupb gupb light
     gup gup light
     upoffb upoffb light
     up.vss vss heavy
+    up.vdd vdd heavy
+    up.vcp vcp light
+}
+set spine_up_cell_lines {
     uponb uponb light
     upon upon light
     upoff upoff light
-    en en light
     enb enb light
+    en en light
     up up light
     upb upb light
     up.bupb bupb light
     up.bup bup light
 }
+set spine_lines [concat $spine_dn_cell_lines $spine_dn_lines $spine_mid_lines $spine_up_lines $spine_up_cell_lines]
 
 # ------------------------------------------------------------------ bus
 # nets of every device outside the spine, with the nets that the spine joins
 set spine_devices [concat $up_cells $dn_cells]
-foreach spec [concat $up_row $up_nmos $dn_row $dn_pmos] { lappend spine_devices [lindex $spec 0] }
+foreach column $spine_columns { lappend spine_devices {*}$column }
 set bus_nets {}
 foreach name $netlist_order {
     if {$name in $spine_devices} continue
@@ -840,7 +878,7 @@ foreach name $netlist_order {
         if {$net ni $bus_nets} { lappend bus_nets $net }
     }
 }
-foreach {key net weight} [concat $spine_dn_lines $spine_mid_lines $spine_up_lines] {
+foreach {key net weight} $spine_lines {
     if {$key ne $net && $net ni $bus_nets && $net ni {en enb}} { lappend bus_nets $net }
 }
 
@@ -927,15 +965,16 @@ set n_bottom [expr {$n_bottom - 1.0}]
 puts "NMOS band right $n_right bottom $n_bottom"
 
 # ------------------------------------------------------------------ spine
-# The joint column lies right of the spine. Each spine line that leaves the
-# spine drops there to the line of its net, and the bus runs on under the
-# spine to meet it.
+# The joint column lies between the PMOS band and the spine. Each spine line
+# that leaves the spine drops there to the line of its net.
 set joined {}
-foreach {key net weight} [concat $spine_dn_lines $spine_mid_lines $spine_up_lines] {
+foreach {key net weight} $spine_lines {
     if {$key ne $net} { lappend joined $key }
 }
 set up_array_width [expr {[array_width $up_array] + 5.0}]
-set spine_x [expr {max($p_right, $n_right, $up_array_width) + 1.5}]
+set joint_lo [expr {max($p_right, $up_array_width) + 1.5}]
+set joint_hi [expr {$joint_lo + 0.6 * [llength $joined] + 2.0}]
+set spine_x [expr {$joint_hi + 1.0}]
 
 proc spine_lines {specs y} {
     foreach {key net weight} $specs {
@@ -946,54 +985,57 @@ proc spine_lines {specs y} {
     return [expr {$y - 0.42}]
 }
 
-proc widest {specs} {
+proc widest {names} {
     global dev
     set widest 0.5
-    foreach spec $specs {
-        lassign $spec name margin fold
-        if {$fold eq ""} { set fold 1 }
-        if {[info exists dev($name)]} { set widest [expr {max($widest, [finger_width $name $fold])}] }
+    foreach name $names {
+        if {$name ne "" && [info exists dev($name)]} { set widest [expr {max($widest, [finger_width $name])}] }
     }
     return $widest
 }
 
-# column widths: each UP device stands over its DN partner
-proc spec_width {spec} {
+# any finger narrower than 1.6 um puts its bars beside the row
+proc narrow {names} {
     global dev
-    lassign $spec name margin fold
-    if {$margin eq ""} { set margin 1.0 }
-    if {$fold eq ""} { set fold 1 }
-    if {![info exists dev($name)]} { return 0.0 }
-    return [mos_width $name $margin $fold]
+    foreach name $names {
+        if {$name ne "" && [info exists dev($name)] && [finger_width $name] < 1.6} { return 1.9 }
+    }
+    return 0.0
 }
-set columns {}
-foreach up [concat $up_row $up_nmos] dn [concat $dn_row $dn_pmos] {
-    lappend columns [expr {max([spec_width $up], [spec_width $dn]) + 1.0}]
-}
+
+# column widths
+set margin 0.5
 set column_x {}
+set columns {}
 set x $spine_x
-foreach width $columns {
+foreach column $spine_columns {
+    set width 0.0
+    foreach name $column {
+        if {$name ne "" && [info exists dev($name)]} { set width [expr {max($width, [mos_width $name $margin 1])}] }
+    }
+    set width [expr {$width + ("xm35" in $column ? 1.8 : 1.0)}]
+    # the last column holds a device of the other type in each half, in a well or ring of its own
+    if {$column eq [lindex $spine_columns end]} { set x [expr {$x + 1.2}] }
+    lappend columns $width
     lappend column_x [expr {$x + $width / 2.0}]
     set x [expr {$x + $width}]
 }
-# the devices of the other type in each half sit apart, in a well or ring of their own
-set spine_right [expr {$x + 2.0}]
-lset column_x end [expr {[lindex $column_x end] + 2.0}]
-set joint_lo [expr {$spine_right + 0.5}]
-set joint_hi [expr {$joint_lo + 0.6 * [llength $joined] + 2.0}]
+set spine_right [expr {$x + 1.0}]
+proc column_left {i} {
+    global column_x columns
+    return [expr {[lindex $column_x $i] - [lindex $columns $i] / 2.0}]
+}
+proc column_right {i} {
+    global column_x columns
+    return [expr {[lindex $column_x $i] + [lindex $columns $i] / 2.0}]
+}
 
-proc place_column {specs y side first} {
-    global column_x dev
-    set i $first
-    foreach spec $specs {
-        lassign $spec name margin fold
-        if {$margin eq ""} { set margin 1.0 }
-        if {$fold eq ""} { set fold 1 }
-        if {[info exists dev($name)]} {
-            mos $name [lindex $column_x $i] $y $side $margin $fold
-        }
-        incr i
-    }
+set up_names {}
+set dn_names {}
+foreach column $spine_columns {
+    lassign $column up dn
+    if {$up ni $cascodes} { lappend up_names $up }
+    if {$dn ni $cascodes} { lappend dn_names $dn }
 }
 
 proc use_lines {specs} {
@@ -1001,53 +1043,77 @@ proc use_lines {specs} {
     foreach {key net weight} $specs { set route($net) $key }
 }
 
-# heights, from the bus up
-set y_dn_cells [expr {$bus_top + 2.5}]
+# heights, from the bus up: the DN kit cells between their own lines and the
+# DN gate lines, the DN row standing on its gate side, out and dump with the
+# cascode nodes, the UP row hanging from its gate side, the UP gate lines and
+# the UP kit cells under their own lines. The cascodes are taller than the
+# switches and reach past the rows in columns of their own.
+set y [spine_lines $spine_dn_cell_lines [expr {$bus_top + 2.0}]]
+set y_dn_cells [expr {$y + 0.6}]
 set y [spine_lines $spine_dn_lines [expr {$y_dn_cells + 4.3}]]
-set dn_half [expr {[widest [concat $dn_row $dn_pmos]] / 2.0}]
-set y_dn [expr {$y + 2.1 + $dn_half}]
-set dn_top [expr {$y_dn + $dn_half + 0.5}]
-set y [spine_lines $spine_mid_lines [expr {$dn_top + 0.3}]]
-set up_half [expr {[widest [concat $up_row $up_nmos]] / 2.0}]
-set y_up [expr {$y + 0.6 + $up_half}]
-set up_top [expr {$y_up + $up_half + 1.8}]
-set y [spine_lines $spine_up_lines [expr {$up_top + 0.2}]]
-set y_up_cells [expr {$y + 0.75}]
-set spine_top [expr {$y_up_cells + 4.2}]
+set dn_base [expr {$y + 2.1}]
+set y [spine_lines $spine_mid_lines [expr {$dn_base + [widest $dn_names] + [narrow $dn_names] + 0.6}]]
+set up_base [expr {$y + 0.6 + [widest $up_names] + [narrow $up_names]}]
+set y [spine_lines $spine_up_lines [expr {$up_base + 2.0}]]
+set y_up_cells [expr {$y + 0.6}]
+set y [spine_lines $spine_up_cell_lines [expr {$y_up_cells + 4.3}]]
+set spine_top [expr {$y + 0.5}]
+
+# the cascodes' drain and source bars are the lines of their nodes
+set bar_at(xm35) [list $line_y(ncu) $line_y(mid.nsu)]
+set bar_at(xm40) [list $line_y(ncd) $line_y(mid.nsd)]
 
 # ------------------------------------------------------------------ DN half of the spine
 # kit cells, with the gdn stage x12 under the DN out switch
+use_lines $spine_dn_cell_lines
 use_lines $spine_dn_lines
-set lead [std_width [lrange $dn_cells 0 [expr {[lsearch $dn_cells x12] - 1}]]]
-set x_dn_cells [expr {[lindex $column_x 1] - $lead - 1.4}]
-set dn_cells_right [std_row $x_dn_cells $y_dn_cells $dn_cells]
+set dn_cells_right [std_row [expr {[column_left 2] + 0.2}] $y_dn_cells $dn_cells]
+array unset route
 
 # switches, cascode and last stages; out and dump rise to the straps between the pairs
 use_lines $spine_dn_lines
 use_lines $spine_mid_lines
 unset route(ncu) route(nsu)
 set drain_apart 1
-place_column $dn_row $y_dn below 0
-place_column $dn_pmos $y_dn below [llength $dn_row]
+set tight 1
+set i 0
+foreach column $spine_columns {
+    set name [lindex $column 1]
+    if {$name ne "" && [info exists dev($name)]} {
+        mos $name [lindex $column_x $i] [expr {$dn_base + [finger_width $name] / 2.0}] below $margin 1
+    }
+    incr i
+}
+set tight 0
 set drain_apart 0
 array unset route
 
 # ------------------------------------------------------------------ UP half of the spine
+# kit cells first, as their pins cannot move, with the gupb stage x7 over the
+# UP out switch
+use_lines $spine_up_lines
+use_lines $spine_up_cell_lines
+set up_cells_right [std_row [expr {[column_left 2] + 0.2}] $y_up_cells $up_cells]
+array unset route
+
+# switches, cascode and last stages
 use_lines $spine_up_lines
 use_lines $spine_mid_lines
 unset route(ncd) route(nsd)
 set drain_apart 1
-place_column $up_row $y_up above 0
-place_column $up_nmos $y_up above [llength $up_row]
+set tight 1
+set i 0
+foreach column $spine_columns {
+    set name [lindex $column 0]
+    if {$name ne "" && [info exists dev($name)]} {
+        mos $name [lindex $column_x $i] [expr {$up_base - [finger_width $name] / 2.0}] above $margin 1
+    }
+    incr i
+}
+set tight 0
 set drain_apart 0
+array unset route
 
-# kit cells, with the gupb stage x7 over the UP out switch
-array unset route
-use_lines $spine_up_lines
-set lead [std_width [lrange $up_cells 0 [expr {[lsearch $up_cells x7] - 1}]]]
-set x_up_cells [expr {[lindex $column_x 1] - $lead - 2.4}]
-set up_cells_right [std_row $x_up_cells $y_up_cells $up_cells]
-array unset route
 
 puts "spine from $spine_x to $spine_right, top $spine_top"
 
@@ -1079,7 +1145,8 @@ set dn_array_bottom [expr {$by0 - 2.0}]
 puts "UP array $ax0..$axn top $up_array_top, DN array $bx0..$bxn bottom $dn_array_bottom"
 
 # ------------------------------------------------------------------ wells and ties
-# PMOS band and UP array
+# PMOS band and UP array, with a well tie between the band's rows
+tie n 0.0 [expr {$p_right - 0.5}] [expr {($yp1 + [row_height $prow1] / 2.0 + $yp2 - [row_height [concat $prow2 $ppairs]] / 2.0) / 2.0}] vdd
 ring n -1.5 [expr {$bus_top + 0.8}] [expr {$p_right + 0.5}] [expr {$p_top + 0.2}] vdd
 set route(vdd) top.vdd
 tap vdd 1 0.0 [expr {$p_right - 1.0}] $p_top 2
@@ -1092,37 +1159,38 @@ set route(vss) bottom.vss
 tap vss 1 0.0 [expr {$n_right - 1.0}] $n_bottom 2
 unset route(vss)
 
-# UP half of the spine: a well tie over the PMOS and a substrate tie over the NMOS
-proc column_span {first last} {
-    global column_x columns
-    set lo [expr {[lindex $column_x $first] - [lindex $columns $first] / 2.0}]
-    set hi [expr {[lindex $column_x $last] + [lindex $columns $last] / 2.0}]
-    return [list $lo $hi]
-}
-set up_pmos_last [expr {[llength $up_row] - 1}]
-lassign [column_span 0 $up_pmos_last] ulo uhi
-lassign [column_span [llength $up_row] end] nlo nhi
+# UP half of the spine: a well tie over the PMOS and a substrate tie over the
+# NMOS. The UP cascode's well reaches down past the DN row in its own column.
+set last [expr {[llength $spine_columns] - 1}]
 set route(vdd) up.vdd
 set route(vss) up.vss
-set tie_y [expr {$y_up + $up_half + 1.3}]
-tie n [expr {$ulo + 0.3}] [expr {$uhi - 0.5}] $tie_y vdd
-tie p [expr {$nlo + 1.5}] [expr {$nhi - 0.3}] $tie_y vss
-rect nwell [expr {$ulo - 0.2}] [expr {$y_up - $up_half - 0.5}] [expr {$uhi + 0.3}] [expr {$tie_y + 0.6}]
+set tie_y [expr {$up_base + 1.3}]
+tie n [expr {[column_left 1] + 0.7}] [expr {[column_right [expr {$last - 1}]] - 0.5}] $tie_y vdd
+tie p [expr {[column_left $last] + 0.3}] [expr {[column_right $last] - 0.3}] $tie_y vss
+set cascode_bottom [expr {$up_base - [finger_width xm35]}]
+rect nwell [expr {[column_left 1] + 0.2}] [expr {$cascode_bottom - 1.7}] [expr {[column_right 1] - 0.9}] [expr {$tie_y + 0.6}]
+# a second well tie under the tall UP cascode (latch-up distance)
+set route(vdd) dn.vdd
+tie n [expr {[column_left 1] + 0.7}] [expr {[column_right 1] - 1.4}] [expr {$cascode_bottom - 1.0}] vdd
+set route(vdd) up.vdd
+rect nwell [expr {[column_left 1] + 0.2}] [expr {$up_base - [widest $up_names] - 0.5}] \
+    [expr {[column_right [expr {$last - 1}]] - 0.2}] [expr {$tie_y + 0.6}]
 
-# DN half of the spine: the same under its devices
+# DN half of the spine: the same under its devices, the substrate tie broken
+# where the UP cascode's well comes down
 set route(vdd) dn.vdd
 set route(vss) dn.vss
-set tie_y [expr {$y_dn - $dn_half - 1.3}]
-lassign [column_span 0 [expr {[llength $dn_row] - 1}]] dlo dhi
-lassign [column_span [llength $dn_row] end] plo phi
-tie p [expr {$dlo + 0.3}] [expr {$dhi - 0.5}] $tie_y vss
-tie n [expr {$plo + 1.5}] [expr {$phi - 0.3}] $tie_y vdd
-rect nwell [expr {$plo + 1.0}] [expr {$tie_y - 0.6}] [expr {$phi + 0.2}] [expr {$y_dn + $dn_half + 0.5}]
+set tie_y [expr {$dn_base - 1.3}]
+tie p [expr {[column_left 0] + 0.3}] [expr {[column_right 0] - 0.3}] $tie_y vss
+tie p [expr {[column_left 2] + 0.5}] [expr {[column_right [expr {$last - 1}]] - 0.5}] $tie_y vss
+tie n [expr {[column_left $last] + 0.3}] [expr {[column_right $last] - 0.3}] $tie_y vdd
+rect nwell [expr {[column_left $last] - 0.2}] [expr {$tie_y - 0.6}] [expr {[column_right $last] + 0.2}] \
+    [expr {$dn_base + [finger_width xm58] + 0.5}]
 array unset route
 
 # ------------------------------------------------------------------ resistors
 # bias filter resistors under the spine, beside the NMOS band, in a ring of their own
-set r_x [expr {$spine_x + 4.0}]
+set r_x [expr {max($spine_x, $n_right) + 4.0}]
 set r_y [expr {-2.5 - [in_um [dict get $dev(xr1) l]] / 2.0 - 1.5}]
 foreach name {xr1 xr2} {
     if {![info exists dev($name)]} continue
@@ -1130,7 +1198,7 @@ foreach name {xr1 xr2} {
     set r_x [expr {$r_x + 8.0}]
 }
 set r_half [expr {[in_um [dict get $dev(xr1) l]] / 2.0 + 1.5}]
-ring p [expr {$spine_x + 0.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
+ring p [expr {$r_x - 19.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
 
 # ------------------------------------------------------------------ MIM capacitors
 # Those on vdd lie over the PMOS band and the UP array, the others over the
