@@ -318,6 +318,10 @@ proc mos {name x y side margin fold} {
     global devices dev placed drain_apart pick_right
     if {![info exists dev($name)]} { error "$name is not in the schematic" }
     lassign [dict get $dev($name) nets] d g s b
+    # a device in source_outer has sources on its outer strips, so an even
+    # finger count gives its drain one strip fewer
+    global source_outer
+    if {$name in $source_outer} { lassign [list $s $d] d s }
     set model [dict get $dev($name) model]
     set type [expr {[string match *pmos $model] ? "pmos" : "nmos"}]
     set l  [in_um [dict get $dev($name) l]]
@@ -410,6 +414,7 @@ proc mos {name x y side margin fold} {
 set drain_apart 0
 set tight 0
 set gate_right {}
+set source_outer {}
 array set bar_at {}
 
 proc mos_width {name margin fold} {
@@ -802,6 +807,7 @@ set npairs {{xm50 xm51} {xm43 xm44}}
 set spine_columns {{"" xm40} {xm35 ""} {xm33 xm38} {xm34 xm39} {xm56 xm59} {xm57 xm58}}
 set cascodes {xm35 xm40}
 set gate_right {xm34 xm39}
+set source_outer {xm33 xm34 xm38 xm39 xm57 xm58}
 set up_cells {x7 x5 x3 x4 x15 x2 x14 x1}
 set dn_cells {x12 x10 x8 x11 x16 x9 x17}
 
@@ -1015,7 +1021,7 @@ foreach column $spine_columns {
     }
     set width [expr {$width + ("xm35" in $column ? 1.8 : 1.0)}]
     # the last column holds a device of the other type in each half, in a well or ring of its own
-    if {$column eq [lindex $spine_columns end]} { set x [expr {$x + 1.2}] }
+    if {$column eq [lindex $spine_columns end]} { set x [expr {$x + 0.4}] }
     lappend columns $width
     lappend column_x [expr {$x + $width / 2.0}]
     set x [expr {$x + $width}]
