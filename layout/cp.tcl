@@ -480,13 +480,32 @@ proc finger_array {name type x y wf l strips gates {tap_lo ""} {tap_hi ""}} {
         set tap_hi [expr {$xn + 1.0}]
     }
 
-    # gate lines
+    # Gate lines run only over their own fingers and to a tap inside the tap
+    # span, so a trim gate with few fingers carries a short line.
     set gate_nets [lsort -unique $gates]
     array set line_at {}
+    array set line_span {}
     set yl [expr {$y + $half + 1.0}]
     foreach net $gate_nets {
         set line_at($net) $yl
-        m3 $net [expr {min($x0 - 1.0, $tap_lo)}] [expr {$yl - 0.2}] [expr {max($xn + 1.0, $tap_hi)}] [expr {$yl + 0.2}]
+        set first [lsearch $gates $net]
+        set last [lsearch -all $gates $net]
+        set last [lindex $last end]
+        set lo [expr {$x0 + ($first + 0.5) * $pitch - 0.5}]
+        set hi [expr {$x0 + ($last + 0.5) * $pitch + 0.5}]
+        set a [expr {max($lo, $tap_lo)}]
+        set b [expr {min($hi, $tap_hi)}]
+        if {$b - $a < 2.0} {
+            if {$lo > $tap_hi - 2.0} {
+                set a [expr {$tap_hi - 2.0}]
+                set b $tap_hi
+            } else {
+                set a [expr {max($tap_lo, min($a, $b - 2.0))}]
+                set b [expr {$a + 2.0}]
+            }
+        }
+        set line_span($net) [list $a $b]
+        m3 $net [expr {min($lo, $a)}] [expr {$yl - 0.2}] [expr {max($hi, $b)}] [expr {$yl + 0.2}]
         set yl [expr {$yl + 0.8}]
     }
     set yg [expr {$y + $half + 0.22}]
@@ -520,7 +539,7 @@ proc finger_array {name type x y wf l strips gates {tap_lo ""} {tap_hi ""}} {
         tap $net 3 $tap_lo $tap_hi $bar($net) [expr {$net in {vdd vss} ? 4 : 2}]
     }
     foreach net $gate_nets {
-        tap $net 3 $tap_lo $tap_hi $line_at($net)
+        tap $net 3 {*}$line_span($net) $line_at($net)
     }
     return [list $x0 $xn [expr {$y - $half}] $yl]
 }
@@ -652,14 +671,19 @@ array set pins {
     sg13g2_nand2_1 {{Y 0.96 2.6} {A 1.435 1.685} {B 0.475 1.685}}
     sg13g2_nor2_1  {{Y 1.41 2.9 2.3} {A 0.515 1.685} {B 1.4125 1.685}}
     sg13g2_nor2_2  {{Y 1.935 2.55 2.75} {A 0.94 1.685} {B 1.96 1.685}}
+    sg13g2_and2_1  {{X 2.025 2.65} {A 0.44 0.68} {B 0.975 1.65}}
+    sg13g2_nand2_2 {{Y 1.0 2.61} {A 1.92 1.855} {B 0.96 1.67}}
+    sg13g2_buf_2   {{X 1.105 1.0} {A 1.95 1.68}}
 }
 array set cell_width {
     sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_inv_4 2.88 sg13g2_inv_8 4.8
     sg13g2_nand2_1 1.92 sg13g2_nor2_1 1.92 sg13g2_nor2_2 2.88
+    sg13g2_and2_1 2.4 sg13g2_nand2_2 2.88 sg13g2_buf_2 2.4
 }
 array set pin_order {
     sg13g2_inv_1 {Y A} sg13g2_inv_2 {Y A} sg13g2_inv_4 {Y A} sg13g2_inv_8 {Y A}
     sg13g2_nand2_1 {Y A B} sg13g2_nor2_1 {Y A B} sg13g2_nor2_2 {Y A B}
+    sg13g2_and2_1 {X A B} sg13g2_nand2_2 {Y A B} sg13g2_buf_2 {X A}
 }
 
 # pins of a kit cell instance and their nets, from the schematic
@@ -798,6 +822,9 @@ set ppairs {{xm48 xm49} {xm45 xm46}}
 set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm17 xm15}
 set nrow2 {xm42 xm66 xm67 xm68 xm69 xm65}
 set npairs {{xm50 xm51} {xm43 xm44}}
+set listed {}
+foreach spec [concat $prow1 $prow2 $nrow1 $nrow2] { lappend listed [lindex $spec 0] }
+foreach pair [concat $ppairs $npairs] { lappend listed {*}$pair }
 
 # the spine's own devices and cells
 # Columns left to right, each an UP device over a DN one: the DN cascode, the
@@ -822,6 +849,22 @@ foreach name $netlist_order {
     if {$d eq "nsd" && $s eq "vss"} { lappend dn_array $name }
 }
 
+# Devices that no list names (the standby cut and its timing) join the second
+# band rows: NMOS, and PMOS whose body is vdd. A PMOS with another body and the
+# extra kit cells stand right of the resistors.
+set spine_names {x1 x2 x3 x4 x5 x7 x8 x9 x10 x11 x12 x14 x15 x16 x17 xm35 xm33 xm34 xm56 xm57 xm40 xm38 xm39 xm59 xm58}
+set p_extra {}
+set cell_extra {}
+foreach name $netlist_order {
+    if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $dn_array} continue
+    set model [dict get $dev($name) model]
+    if {[string match *nmos $model]} { lappend nrow2 $name }
+    if {[string match *pmos $model]} {
+        if {[devnet $name b] eq "vdd"} { lappend prow2 $name } else { lappend p_extra $name }
+    }
+    if {[string match sg13g2_* $model]} { lappend cell_extra $name }
+}
+
 # ------------------------------------------------------------------ spine nets
 # Lines of the quad and its drivers, from the bus up. Keys with a prefix are a
 # net's own short line in the spine, joined to its bus line or another line.
@@ -844,14 +887,14 @@ set spine_dn_lines {
     gdnb gdnb light
     gdn gdn light
 }
-set spine_mid_lines {
-    mid.nsd nsd heavy
-    ncd ncd heavy
-    mid.out out heavy
-    mid.dump dump heavy
-    ncu ncu heavy
-    mid.nsu nsu heavy
-}
+# the cascodes' nodes come from the schematic, their sources leave the spine
+set spine_mid_lines [list \
+    mid.[devnet xm40 s] [devnet xm40 s] heavy \
+    [devnet xm40 d] [devnet xm40 d] heavy \
+    mid.out out heavy \
+    mid.dump dump heavy \
+    [devnet xm35 d] [devnet xm35 d] heavy \
+    mid.[devnet xm35 s] [devnet xm35 s] heavy]
 set spine_up_lines {
     gupb gupb light
     gup gup light
@@ -887,6 +930,18 @@ foreach name $netlist_order {
 foreach {key net weight} $spine_lines {
     if {$key ne $net && $net ni $bus_nets && $net ni {en enb}} { lappend bus_nets $net }
 }
+
+# A spine net that devices outside the spine use as well gets a spine line of
+# its own, joined to its bus line.
+foreach list {spine_dn_cell_lines spine_dn_lines spine_mid_lines spine_up_lines spine_up_cell_lines} {
+    set renamed {}
+    foreach {key net weight} [set $list] {
+        if {$key eq $net && $net in $bus_nets} { set key s.$net }
+        lappend renamed $key $net $weight
+    }
+    set $list $renamed
+}
+set spine_lines [concat $spine_dn_cell_lines $spine_dn_lines $spine_mid_lines $spine_up_lines $spine_up_cell_lines]
 
 # Lines that PMOS use sit near the top of the bus and those of NMOS near the
 # bottom, so most risers stay short.
@@ -948,7 +1003,9 @@ puts "bus top $bus_top, lines [llength $bus_order]; PMOS band right $p_right top
 
 # ------------------------------------------------------------------ NMOS band
 set yn1 [expr {-2.5 - [row_height $nrow1] / 2.0 - 1.7}]
-set x [mos_row 1.0 $yn1 $nrow1 1.3]
+# the first row leaves more room between its devices when the second row has
+# more to pass through it
+set x [mos_row 1.0 $yn1 $nrow1 [expr {[llength $nrow2] > 6 ? 3.0 : 1.3}]]
 set n_right $x
 set nrow2_height [row_height [concat $nrow2 $npairs]]
 set yn2 [expr {$yn1 - [row_height $nrow1] / 2.0 - 4.5 - $nrow2_height / 2.0 - 1.7}]
@@ -1066,8 +1123,13 @@ set y [spine_lines $spine_up_cell_lines [expr {$y_up_cells + 4.3}]]
 set spine_top [expr {$y + 0.5}]
 
 # the cascodes' drain and source bars are the lines of their nodes
-set bar_at(xm35) [list $line_y(ncu) $line_y(mid.nsu)]
-set bar_at(xm40) [list $line_y(ncd) $line_y(mid.nsd)]
+proc mid_key {net} {
+    global spine_mid_lines
+    foreach {key knet weight} $spine_mid_lines { if {$knet eq $net} { return $key } }
+    error "no spine line for $net"
+}
+set bar_at(xm35) [list $line_y([mid_key [devnet xm35 d]]) $line_y([mid_key [devnet xm35 s]])]
+set bar_at(xm40) [list $line_y([mid_key [devnet xm40 d]]) $line_y([mid_key [devnet xm40 s]])]
 
 # ------------------------------------------------------------------ DN half of the spine
 # kit cells, with the gdn stage x12 under the DN out switch
@@ -1079,7 +1141,7 @@ array unset route
 # switches, cascode and last stages; out and dump rise to the straps between the pairs
 use_lines $spine_dn_lines
 use_lines $spine_mid_lines
-unset route(ncu) route(nsu)
+unset route([devnet xm35 d]) route([devnet xm35 s])
 set drain_apart 1
 set tight 1
 set i 0
@@ -1105,7 +1167,7 @@ array unset route
 # switches, cascode and last stages
 use_lines $spine_up_lines
 use_lines $spine_mid_lines
-unset route(ncd) route(nsd)
+unset route([devnet xm40 d]) route([devnet xm40 s])
 set drain_apart 1
 set tight 1
 set i 0
@@ -1196,15 +1258,55 @@ array unset route
 
 # ------------------------------------------------------------------ resistors
 # bias filter resistors under the spine, beside the NMOS band, in a ring of their own
-set r_x [expr {max($spine_x, $n_right) + 4.0}]
-set r_y [expr {-2.5 - [in_um [dict get $dev(xr1) l]] / 2.0 - 1.5}]
-foreach name {xr1 xr2} {
-    if {![info exists dev($name)]} continue
+set resistors {}
+set r_long 0.0
+foreach name $netlist_order {
+    if {[dict get $dev($name) model] eq "rhigh"} {
+        lappend resistors $name
+        set r_long [expr {max($r_long, [in_um [dict get $dev($name) l]])}]
+    }
+}
+set r_x0 [expr {max($spine_x, $n_right) + 4.0}]
+set r_x $r_x0
+set r_y [expr {-2.5 - $r_long / 2.0 - 1.5}]
+foreach name $resistors {
     rhigh $name $r_x $r_y
     set r_x [expr {$r_x + 8.0}]
 }
-set r_half [expr {[in_um [dict get $dev(xr1) l]] / 2.0 + 1.5}]
-ring p [expr {$r_x - 19.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
+set r_half [expr {$r_long / 2.0 + 1.5}]
+ring p [expr {$r_x0 - 3.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
+
+# ------------------------------------------------------------------ other devices
+# PMOS whose body is not vdd, each in a well of its own tied to its body, and
+# the kit cells that no list names, placed first as their pins cannot move,
+# stand right of the resistors under the bus, which runs on to meet them.
+set n_extra {}
+set extra_right $r_x
+if {[llength [concat $n_extra $p_extra $cell_extra]]} {
+    set x0 [expr {$r_x + 1.0}]
+    set h3 [row_height [concat $n_extra $p_extra]]
+    set yn3 [expr {-2.5 - $h3 / 2.0 - 1.7}]
+    set tie_y [expr {$yn3 - $h3 / 2.0 - 4.5}]
+    set width 0.0
+    foreach name $n_extra { set width [expr {$width + [mos_width $name 1.0 1] + 3.0}] }
+    foreach name $p_extra { set width [expr {$width + [mos_width $name 1.0 1] + 4.5}] }
+    if {[llength $cell_extra]} {
+        set extra_right [std_row [expr {$x0 + $width + 2.0}] [expr {-2.5 - 4.2}] $cell_extra 2]
+    }
+    set x [mos_row $x0 $yn3 $n_extra 3.0]
+    foreach name $p_extra {
+        set width [mos_width $name 1.0 1]
+        set x [expr {$x + 1.0}]
+        lassign [mos $name [expr {$x + $width / 2.0}] $yn3 above 1.0 1] px0 pxn py0 py1
+        set well_tie [expr {$py0 - 2.4}]
+        tie n [expr {$px0 - 0.3}] [expr {$pxn + 0.3}] $well_tie [devnet $name b]
+        rect nwell [expr {$px0 - 1.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 1.0}] [expr {$py1 + 1.0}]
+        set x [expr {$x + $width + 3.5}]
+    }
+    set extra_right [expr {max($extra_right, $x)}]
+    tie p $x0 [expr {$extra_right - 1.0}] $tie_y vss
+}
+
 
 # ------------------------------------------------------------------ MIM capacitors
 # Those on vdd lie over the PMOS band and the UP array, the others over the
