@@ -817,10 +817,10 @@ proc array_width {names} {
 # bias mirrors, trim switches and boost branches next to the bus; the dump
 # amplifier and the tall mirrors in the second rows
 set prow1 {xm8 xm53 xm18 xm54 xm25 xm26 xm27 xm28 xm9 xm12 xm47 xm61 xm62 xm63 xm64}
-set prow2 {xm11 xm14 xm60}
+set prow2 {xm11 xm14}
 set ppairs {{xm48 xm49} {xm45 xm46}}
-set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm17 xm15}
-set nrow2 {xm42 xm66 xm67 xm68 xm69 xm65}
+set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm15}
+set nrow2 {xm17 xm42 xm66 xm67 xm68 xm69 xm65}
 set npairs {{xm50 xm51} {xm43 xm44}}
 set listed {}
 foreach spec [concat $prow1 $prow2 $nrow1 $nrow2] { lappend listed [lindex $spec 0] }
@@ -853,10 +853,11 @@ foreach name $netlist_order {
 # band rows: NMOS, and PMOS whose body is vdd. A PMOS with another body and the
 # extra kit cells stand right of the resistors.
 set spine_names {x1 x2 x3 x4 x5 x7 x8 x9 x10 x11 x12 x14 x15 x16 x17 xm35 xm33 xm34 xm56 xm57 xm40 xm38 xm39 xm59 xm58}
-set p_extra {}
+# the tall boost tail source stands in a well of its own beside the resistors
+set p_extra {xm60}
 set cell_extra {}
 foreach name $netlist_order {
-    if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $dn_array} continue
+    if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $dn_array || $name in $p_extra} continue
     set model [dict get $dev($name) model]
     if {[string match *nmos $model]} { lappend nrow2 $name }
     if {[string match *pmos $model]} {
@@ -965,14 +966,14 @@ set bus_order [lsort -command by_pull $bus_nets]
 set y 0.0
 foreach net $bus_order {
     if {$net in $power_nets} {
-        set h 1.2
+        set h 1.0
     } elseif {$net in $heavy_nets} {
-        set h 0.8
+        set h 0.7
     } else {
-        set h 0.4
+        set h 0.3
     }
     line $net $net [expr {$y + $h / 2.0}] $h
-    set y [expr {$y + $h + 0.4}]
+    set y [expr {$y + $h + 0.3}]
 }
 set bus_top $y
 
@@ -1005,7 +1006,7 @@ puts "bus top $bus_top, lines [llength $bus_order]; PMOS band right $p_right top
 set yn1 [expr {-2.5 - [row_height $nrow1] / 2.0 - 1.7}]
 # the first row leaves more room between its devices when the second row has
 # more to pass through it
-set x [mos_row 1.0 $yn1 $nrow1 [expr {[llength $nrow2] > 6 ? 3.0 : 1.3}]]
+set x [mos_row 1.0 $yn1 $nrow1 [expr {[llength $nrow2] > 7 ? 3.0 : 1.3}]]
 set n_right $x
 set nrow2_height [row_height [concat $nrow2 $npairs]]
 set yn2 [expr {$yn1 - [row_height $nrow1] / 2.0 - 4.5 - $nrow2_height / 2.0 - 1.7}]
@@ -1041,11 +1042,11 @@ set spine_x [expr {$joint_hi + 1.0}]
 
 proc spine_lines {specs y} {
     foreach {key net weight} $specs {
-        set h [expr {$weight eq "heavy" ? 0.6 : 0.4}]
+        set h [expr {$weight eq "heavy" ? 0.6 : 0.3}]
         line $key $net [expr {$y + $h / 2.0}] $h
-        set y [expr {$y + $h + 0.42}]
+        set y [expr {$y + $h + 0.3}]
     }
-    return [expr {$y - 0.42}]
+    return [expr {$y - 0.3}]
 }
 
 proc widest {names} {
@@ -1300,7 +1301,13 @@ if {[llength [concat $n_extra $p_extra $cell_extra]]} {
         lassign [mos $name [expr {$x + $width / 2.0}] $yn3 above 1.0 1] px0 pxn py0 py1
         set well_tie [expr {$py0 - 2.4}]
         tie n [expr {$px0 - 0.3}] [expr {$pxn + 0.3}] $well_tie [devnet $name b]
-        rect nwell [expr {$px0 - 1.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 1.0}] [expr {$py1 + 1.0}]
+        set well_top [expr {$py1 + 1.0}]
+        # a tall device gets a second tie over its gate strap (latch-up distance)
+        if {$py1 - $py0 > 14.0} {
+            tie n [expr {$px0 - 0.3}] [expr {$pxn + 0.3}] [expr {$py1 + 1.3}] [devnet $name b]
+            set well_top [expr {$py1 + 1.9}]
+        }
+        rect nwell [expr {$px0 - 1.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 1.0}] $well_top
         set x [expr {$x + $width + 3.5}]
     }
     set extra_right [expr {max($extra_right, $x)}]
