@@ -64,8 +64,12 @@ units internal
 box 0um 0um 1um 1um
 set grid_per_um [lindex [box values] 2]
 
+# nothing is drawn while dry is set, for the trial pass that measures the lines
+set dry 0
+
 proc rect {layer x1 y1 x2 y2} {
-    global grid_per_um
+    global grid_per_um dry
+    if {$dry} return
     units internal
     set s $grid_per_um
     box values [expr {round($x1 * $s)}] [expr {round($y1 * $s)}] [expr {round($x2 * $s)}] [expr {round($y2 * $s)}]
@@ -335,8 +339,10 @@ proc mos {name x y side margin fold} {
     set contacts [expr {$tight ? ($side eq "above" ? "topc 1 botc 0" : "topc 0 botc 1") : "topc 1 botc 1"}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
         guard 0 viagate 0 {*}$contacts]
-    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-    identify [string toupper $name]
+    if {!$::dry} {
+        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+        identify [string toupper $name]
+    }
     incr devices
     lappend placed $name
 
@@ -467,8 +473,10 @@ proc finger_array {name type x y wf l strips gates {tap_lo ""} {tap_hi ""}} {
     set nf [llength $gates]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
         guard 0 viagate 0 topc 1 botc 1]
-    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-    identify [string toupper $name]
+    if {!$::dry} {
+        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+        identify [string toupper $name]
+    }
     incr devices
 
     set pitch [expr {$l + 0.38}]
@@ -625,8 +633,10 @@ proc mim {name cx cy} {
     set width  [in_um [dict get $dev($name) w]]
     set length [in_um [dict get $dev($name) l]]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
-    getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
-    identify [string toupper $name]
+    if {!$::dry} {
+        getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+        identify [string toupper $name]
+    }
     lappend placed $name
     set left  [expr {$cx - $width / 2.0}]
     set right [expr {$cx + $width / 2.0}]
@@ -649,8 +659,10 @@ proc rhigh {name cx cy} {
     set l [in_um [dict get $dev($name) l]]
     set w [in_um [dict get $dev($name) w]]
     set cell [magic::gencell_makecell sg13g2::rhigh w $w l $l bar 0 guard 0]
-    getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
-    identify [string toupper $name]
+    if {!$::dry} {
+        getcell $cell child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+        identify [string toupper $name]
+    }
     lappend placed $name
     set end [expr {$l / 2.0 + 0.24}]
     set yt [expr {$cy + $end}]
@@ -718,8 +730,10 @@ proc std_row {x y names {rail_taps 1}} {
         if {![info exists dev($name)]} continue
         set cell [dict get $dev($name) model]
         set nets [cell_nets $name]
-        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-        identify $name
+        if {!$::dry} {
+            getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+            identify $name
+        }
         lappend placed $name
         foreach pin $pins($cell) {
             lassign $pin port px py jog
@@ -917,6 +931,61 @@ set spine_up_cell_lines {
 }
 set spine_lines [concat $spine_dn_cell_lines $spine_dn_lines $spine_mid_lines $spine_up_lines $spine_up_cell_lines]
 
+# ------------------------------------------------------------------ placement
+# The placement runs twice. The dry pass measures how far each bus line
+# reaches; nets whose lines lie at least share_gap apart then share a track,
+# and the drawn pass uses the shorter bus. Should a shared track clash after
+# all, the build stops at the metal3 check.
+set share_gap 6.0
+array set extent {}
+
+proc share_tracks {nets} {
+    global extent power_nets share_gap
+    set tracks {}
+    set spans {}
+    foreach net $nets {
+        if {![info exists extent($net)]} {
+            lappend tracks [list $net]
+            lappend spans [list {}]
+            continue
+        }
+        lassign $extent($net) lo hi
+        set placed_in -1
+        if {$net ni $power_nets} {
+            for {set i 0} {$i < [llength $tracks]} {incr i} {
+                set members [lindex $tracks $i]
+                if {[lindex $members 0] in $power_nets} continue
+                set free 1
+                foreach span [lindex $spans $i] {
+                    if {$span eq ""} { set free 0; break }
+                    lassign $span a b
+                    if {$hi + $share_gap > $a && $lo - $share_gap < $b} { set free 0; break }
+                }
+                if {$free} { set placed_in $i; break }
+            }
+        }
+        if {$placed_in < 0} {
+            lappend tracks [list $net]
+            lappend spans [list [list $lo $hi]]
+        } else {
+            lset tracks $placed_in [concat [lindex $tracks $placed_in] [list $net]]
+            lset spans $placed_in [concat [lindex $spans $placed_in] [list [list $lo $hi]]]
+        }
+    }
+    return $tracks
+}
+
+proc reset_placement {} {
+    foreach name {devices placed m3_shapes m4_lines line_keys} { set ::$name {} }
+    set ::devices 0
+    foreach name {line_y line_h line_net line_lo line_hi route bar_at} { array unset ::$name }
+    set ::pick_right 0
+    set ::jog_reach 4.0
+    set ::tight 0
+    set ::drain_apart 0
+}
+
+set placement {
 # ------------------------------------------------------------------ bus
 # nets of every device outside the spine, with the nets that the spine joins
 set spine_devices [concat $up_cells $dn_cells]
@@ -963,16 +1032,18 @@ proc by_pull {a b} {
 }
 set bus_order [lsort -command by_pull $bus_nets]
 
+proc line_height {net} {
+    global power_nets heavy_nets
+    if {$net in $power_nets} { return 1.0 }
+    if {$net in $heavy_nets} { return 0.7 }
+    return 0.3
+}
+set tracks [share_tracks $bus_order]
 set y 0.0
-foreach net $bus_order {
-    if {$net in $power_nets} {
-        set h 1.0
-    } elseif {$net in $heavy_nets} {
-        set h 0.7
-    } else {
-        set h 0.3
-    }
-    line $net $net [expr {$y + $h / 2.0}] $h
+foreach track $tracks {
+    set h 0.3
+    foreach net $track { set h [expr {max($h, [line_height $net])}] }
+    foreach net $track { line $net $net [expr {$y + $h / 2.0}] [line_height $net] }
     set y [expr {$y + $h + 0.3}]
 }
 set bus_top $y
@@ -1037,7 +1108,10 @@ foreach {key net weight} $spine_lines {
 }
 set up_array_width [expr {[array_width $up_array] + 5.0}]
 set joint_lo [expr {max($p_right, $up_array_width) + 1.5}]
-set joint_hi [expr {$joint_lo + 0.6 * [llength $joined] + 2.0}]
+set joint_hi [expr {$joint_lo + 1.5}]
+foreach {key net weight} $spine_lines {
+    if {$key ne $net} { set joint_hi [expr {$joint_hi + [tap_width $net] + 0.3}] }
+}
 set spine_x [expr {$joint_hi + 1.0}]
 
 proc spine_lines {specs y} {
@@ -1370,6 +1444,18 @@ foreach key $joined {
 foreach name $netlist_order {
     if {$name ni $placed} { error "$name of the schematic is not drawn" }
 }
+
+}
+
+set dry 1
+reset_placement
+uplevel #0 $placement
+foreach net $bus_order {
+    if {[info exists line_lo($net)]} { set extent($net) [list $line_lo($net) $line_hi($net)] }
+}
+set dry 0
+reset_placement
+uplevel #0 $placement
 
 # ------------------------------------------------------------------ lines and ports
 foreach key $line_keys {
