@@ -9,9 +9,10 @@
 .include ../build/netlist/pfd.spice
 .include ../build/netlist/cp.spice
 
-* The extracted netlist also names its cell cp, so it is kept local to a wrapper.
+* The drawn pump's netlist, fingers merged as the loop benches take it (make layout),
+* also names its cell cp, so it is kept local to a wrapper.
 .subckt cp_drawn vdd vss ib up upb dn dnb en trim3 trim2 trim1 trim0 gain1 gain0 out
-.include ../build/extracted/cp.spice
+.include ../build/layout/cp.merged.spice
 xpump vdd vss ib up upb dn dnb en trim3 trim2 trim1 trim0 gain1 gain0 out cp
 .ends
 

@@ -863,22 +863,28 @@ foreach name $netlist_order {
     if {$d eq "nsd" && $s eq "vss"} { lappend dn_array $name }
 }
 
-# Devices that no list names (the standby cut and its timing) join the second
-# band rows: NMOS, and PMOS whose body is vdd. A PMOS with another body and the
-# extra kit cells stand right of the resistors.
+# Devices that no list names (the standby cut and its timing) join the band
+# rows: NMOS the first NMOS row, and PMOS whose body is vdd the second PMOS
+# row. A PMOS with another body and the extra kit cells stand right of the
+# resistors.
 set spine_names {x1 x2 x3 x4 x5 x7 x8 x9 x10 x11 x12 x14 x15 x16 x17 xm35 xm33 xm34 xm56 xm57 xm40 xm38 xm39 xm59 xm58}
 # the tall boost tail source stands in a well of its own beside the resistors
 set p_extra {xm60}
 set cell_extra {}
+set n_others {}
 foreach name $netlist_order {
     if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $dn_array || $name in $p_extra} continue
     set model [dict get $dev($name) model]
-    if {[string match *nmos $model]} { lappend nrow2 $name }
+    if {[string match *nmos $model]} { lappend n_others $name }
     if {[string match *pmos $model]} {
         if {[devnet $name b] eq "vdd"} { lappend prow2 $name } else { lappend p_extra $name }
     }
     if {[string match sg13g2_* $model]} { lappend cell_extra $name }
 }
+
+# the other NMOS join the first NMOS row, next to the bus, so that no riser
+# of the second row has to pass them
+lappend nrow1 {*}$n_others
 
 # ------------------------------------------------------------------ spine nets
 # Lines of the quad and its drivers, from the bus up. Keys with a prefix are a
@@ -1051,7 +1057,7 @@ set bus_top $y
 # ------------------------------------------------------------------ PMOS band
 set row_side above
 set yp1 [expr {$bus_top + 2.5 + [row_height $prow1] / 2.0}]
-set x [mos_row 1.0 $yp1 $prow1 1.3]
+set x [mos_row 1.0 $yp1 $prow1 [expr {1.3 * $spread}]]
 set p_right $x
 set yp2 [expr {$yp1 + [row_height $prow1] / 2.0 + 3.5 + [row_height [concat $prow2 $ppairs]] / 2.0}]
 # The second row and the UP array take vdd from a line of their own above the
@@ -1059,7 +1065,7 @@ set yp2 [expr {$yp1 + [row_height $prow1] / 2.0 + 3.5 + [row_height [concat $pro
 set p_top [expr {$yp2 + [row_height [concat $prow2 $ppairs]] / 2.0 + 3.0}]
 line top.vdd vdd [expr {$p_top - 0.5}] 1.2
 set route(vdd) top.vdd
-set x [mos_row 1.0 $yp2 $prow2 3.0]
+set x [mos_row 1.0 $yp2 $prow2 [expr {3.0 * $spread}]]
 foreach pair $ppairs {
     lassign $pair a b
     if {![info exists dev($a)]} continue
@@ -1075,9 +1081,7 @@ puts "bus top $bus_top, lines [llength $bus_order]; PMOS band right $p_right top
 
 # ------------------------------------------------------------------ NMOS band
 set yn1 [expr {-2.5 - [row_height $nrow1] / 2.0 - 1.7}]
-# the first row leaves more room between its devices when the second row has
-# more to pass through it
-set x [mos_row 1.0 $yn1 $nrow1 [expr {[llength $nrow2] > 7 ? 3.0 : 1.3}]]
+set x [mos_row 1.0 $yn1 $nrow1 [expr {1.3 * $spread}]]
 set n_right $x
 set nrow2_height [row_height [concat $nrow2 $npairs]]
 set yn2 [expr {$yn1 - [row_height $nrow1] / 2.0 - 4.5 - $nrow2_height / 2.0 - 1.7}]
@@ -1092,7 +1096,7 @@ foreach pair $npairs {
     pair_array $a $b nmos [expr {$x + $width / 2.0}] [expr {$yn2 - $nrow2_height / 2.0 + [finger_width $a] / 2.0}]
     set x [expr {$x + $width + 0.8}]
 }
-set x [mos_row $x $yn2 $nrow2 3.0]
+set x [mos_row $x $yn2 $nrow2 [expr {3.0 * $spread}]]
 unset route(vss)
 set n_right [expr {max($n_right, $x)}]
 set n_bottom [expr {$n_bottom - 1.0}]
@@ -1447,9 +1451,14 @@ foreach name $netlist_order {
 
 }
 
+# A band row too crowded for its risers is spread wider and the dry pass
+# tried again.
 set dry 1
-reset_placement
-uplevel #0 $placement
+foreach spread {1.0 1.6 2.3 3.0} {
+    reset_placement
+    if {![catch {uplevel #0 $placement} failure]} break
+    puts "dry pass with rows spread $spread: $failure"
+}
 foreach net $bus_order {
     if {[info exists line_lo($net)]} { set extent($net) [list $line_lo($net) $line_hi($net)] }
 }
