@@ -833,7 +833,7 @@ proc array_width {names} {
 set prow1 {xm8 xm53 xm18 xm54 xm25 xm26 xm27 xm28 xm9 xm12 xm47 xm61 xm62 xm63 xm64}
 set prow2 {xm11 xm14}
 set ppairs {{xm48 xm49} {xm45 xm46}}
-set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 xm29 xm30 xm31 xm32 xm15}
+set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 {xm29 2.0} {xm30 2.0} {xm31 2.0} {xm32 2.0} xm15}
 set nrow2 {xm17 xm42 xm66 xm67 xm68 xm69 xm65}
 set npairs {{xm50 xm51} {xm43 xm44}}
 set listed {}
