@@ -106,9 +106,10 @@ proc stack {x y from to {w 0.2}} {
 
 # ------------------------------------------------------------------ lines
 # A line is a metal3 track of one net, drawn at the end from its leftmost to its
-# rightmost tap. The shared bus below the PMOS rows holds one line a net. The
-# switch quad keeps its own short lines beside its devices, and those of its
-# nets that leave it join their bus line through a riser in the joint column.
+# rightmost tap. The shared bus between the PMOS and NMOS bands holds the lines
+# of most nets, several to a track where they do not overlap. The spine keeps
+# its own short lines beside its devices, and those of its nets that leave it
+# join their bus line through a riser in the joint column.
 array set line_y   {}
 array set line_h   {}
 array set line_net {}
@@ -215,8 +216,8 @@ proc m3_free {net x1 y1 x2 y2} {
 }
 
 # A terminal of net on metalN, somewhere in xlo..xhi at height y, taken to its
-# line. A crowded device takes a track up to 4 um beyond its ends, through a
-# metal3 jog at the terminal's height.
+# line. A crowded device takes a riser up to jog_reach beyond its ends, through
+# a metal3 jog at the terminal's height.
 proc tap {net layer xlo xhi y {count 1}} {
     set key [key_of $net]
     set w [tap_width $net]
@@ -306,8 +307,8 @@ proc join_line {key xlo xhi} {
 # sources are gathered by metal3 bars, inside the diffusion for fingers of
 # 1.6 um and wider, beside it on extended metal2 strips for narrower ones. The
 # gate strap lies on the side named by side, and the narrow fingers' bars on
-# the other. A device may be drawn with fold times its fingers, each 1/fold as
-# wide, which keeps its width and length.
+# the other. Fold stays 1: folded fingers are other devices to the models,
+# whose width dependence moved the extracted UP/DN mismatch.
 set devices 0
 
 proc finger_width {name {fold 1}} {
@@ -441,13 +442,12 @@ proc mos_row {x y specs {gap 0.8}} {
         if {$margin eq ""} { set margin 1.0 }
         if {$fold eq ""} { set fold 1 }
         set width [mos_width $name $margin $fold]
-        mos $name [expr {$x + $width / 2.0}] $y $::row_side $margin $fold
+        mos $name [expr {$x + $width / 2.0}] $y above $margin $fold
         set x [expr {$x + $width + $gap}]
     }
     set jog_reach 4.0
     return $x
 }
-set row_side above
 
 # tallest finger of a row, for its height
 proc row_height {specs} {
@@ -840,8 +840,7 @@ set listed {}
 foreach spec [concat $prow1 $prow2 $nrow1 $nrow2] { lappend listed [lindex $spec 0] }
 foreach pair [concat $ppairs $npairs] { lappend listed {*}$pair }
 
-# the spine's own devices and cells
-# Columns left to right, each an UP device over a DN one: the DN cascode, the
+# The spine's columns, left to right, each an UP device over a DN one: the DN cascode, the
 # UP cascode, the out switches, the dump switches and the two halves of the
 # discrete last stages. The dump switches take their gates at the end nearer
 # their last stages.
@@ -867,7 +866,7 @@ foreach name $netlist_order {
 # rows: NMOS the first NMOS row, and PMOS whose body is vdd the second PMOS
 # row. A PMOS with another body and the extra kit cells stand right of the
 # resistors.
-set spine_names {x1 x2 x3 x4 x5 x7 x8 x9 x10 x11 x12 x14 x15 x16 x17 xm35 xm33 xm34 xm56 xm57 xm40 xm38 xm39 xm59 xm58}
+set spine_names [concat $up_cells $dn_cells {*}$spine_columns]
 # the tall boost tail source stands in a well of its own beside the resistors
 set p_extra {xm60}
 set cell_extra {}
@@ -1055,7 +1054,6 @@ foreach track $tracks {
 set bus_top $y
 
 # ------------------------------------------------------------------ PMOS band
-set row_side above
 set yp1 [expr {$bus_top + 2.5 + [row_height $prow1] / 2.0}]
 set x [mos_row 1.0 $yp1 $prow1 [expr {1.3 * $spread}]]
 set p_right $x
@@ -1214,7 +1212,7 @@ set bar_at(xm40) [list $line_y([mid_key [devnet xm40 d]]) $line_y([mid_key [devn
 # kit cells, with the gdn stage x12 under the DN out switch
 use_lines $spine_dn_cell_lines
 use_lines $spine_dn_lines
-set dn_cells_right [std_row [expr {[column_left 2] + 0.2}] $y_dn_cells $dn_cells]
+std_row [expr {[column_left 2] + 0.2}] $y_dn_cells $dn_cells
 array unset route
 
 # switches, cascode and last stages; out and dump rise to the straps between the pairs
@@ -1240,7 +1238,7 @@ array unset route
 # UP out switch
 use_lines $spine_up_lines
 use_lines $spine_up_cell_lines
-set up_cells_right [std_row [expr {[column_left 2] + 0.2}] $y_up_cells $up_cells]
+std_row [expr {[column_left 2] + 0.2}] $y_up_cells $up_cells
 array unset route
 
 # switches, cascode and last stages
