@@ -686,16 +686,17 @@ array set pins {
     sg13g2_and2_1  {{X 2.025 2.65} {A 0.44 0.68} {B 0.975 1.65}}
     sg13g2_nand2_2 {{Y 1.0 2.61} {A 1.92 1.855} {B 0.96 1.67}}
     sg13g2_buf_2   {{X 1.105 1.0} {A 1.95 1.68}}
+    sg13g2_inv_16  {{Y 0.965 2.6} {A 8.4 1.68}}
 }
 array set cell_width {
     sg13g2_inv_1 1.44 sg13g2_inv_2 1.92 sg13g2_inv_4 2.88 sg13g2_inv_8 4.8
     sg13g2_nand2_1 1.92 sg13g2_nor2_1 1.92 sg13g2_nor2_2 2.88
-    sg13g2_and2_1 2.4 sg13g2_nand2_2 2.88 sg13g2_buf_2 2.4
+    sg13g2_and2_1 2.4 sg13g2_nand2_2 2.88 sg13g2_buf_2 2.4 sg13g2_inv_16 9.12
 }
 array set pin_order {
     sg13g2_inv_1 {Y A} sg13g2_inv_2 {Y A} sg13g2_inv_4 {Y A} sg13g2_inv_8 {Y A}
     sg13g2_nand2_1 {Y A B} sg13g2_nor2_1 {Y A B} sg13g2_nor2_2 {Y A B}
-    sg13g2_and2_1 {X A B} sg13g2_nand2_2 {Y A B} sg13g2_buf_2 {X A}
+    sg13g2_and2_1 {X A B} sg13g2_nand2_2 {Y A B} sg13g2_buf_2 {X A} sg13g2_inv_16 {Y A}
 }
 
 # pins of a kit cell instance and their nets, from the schematic
@@ -836,9 +837,23 @@ set ppairs {{xm48 xm49} {xm45 xm46}}
 set nrow1 {xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm52 xm19 xm55 {xm29 2.0} {xm30 2.0} {xm31 2.0} {xm32 2.0} xm15}
 set nrow2 {xm17 xm42 xm66 xm67 xm68 xm69 xm65}
 set npairs {{xm50 xm51} {xm43 xm44}}
-set listed {}
-foreach spec [concat $prow1 $prow2 $nrow1 $nrow2] { lappend listed [lindex $spec 0] }
-foreach pair [concat $ppairs $npairs] { lappend listed {*}$pair }
+# a pair whose sizes no longer match, or whose finger count is odd, is drawn
+# as two plain devices of its second row
+proc pairable {a b} {
+    global dev
+    if {![info exists dev($a)] || ![info exists dev($b)]} { return 0 }
+    set na [dict get $dev($a) ng]
+    return [expr {$na == [dict get $dev($b) ng] && $na % 2 == 0 && [dict get $dev($a) m] == 1
+        && [dict get $dev($a) w] eq [dict get $dev($b) w] && [dict get $dev($a) l] eq [dict get $dev($b) l]
+        && [devnet $a s] eq [devnet $b s]}]
+}
+foreach band {p n} {
+    set kept {}
+    foreach pair [set ${band}pairs] {
+        if {[pairable {*}$pair]} { lappend kept $pair } else { lappend ${band}row2 {*}$pair }
+    }
+    set ${band}pairs $kept
+}
 
 # The spine's columns, left to right, each an UP device over a DN one: the DN cascode, the
 # UP cascode, the out switches, the dump switches and the two halves of the
@@ -861,6 +876,27 @@ foreach name $netlist_order {
     if {$d eq "nsu" && $s eq "vdd"} { lappend up_array $name }
     if {$d eq "nsd" && $s eq "vss"} { lappend dn_array $name }
 }
+# a member of another finger size than the array's largest device is drawn
+# as a plain device of the band instead
+foreach list {up_array dn_array} {
+    set largest [lindex [lsort -command {apply {{a b} {
+        expr {[dict get $::dev($b) ng] - [dict get $::dev($a) ng]}}}} [set $list]] 0]
+    set kept {}
+    foreach name [set $list] {
+        if {abs([finger_width $name] - [finger_width $largest]) < 1e-6 && [dict get $dev($name) l] eq [dict get $dev($largest) l]} {
+            lappend kept $name
+        } elseif {$list eq "up_array"} {
+            lappend prow2 $name
+        } else {
+            lappend nrow2 $name
+        }
+    }
+    set $list $kept
+}
+
+set listed {}
+foreach spec [concat $prow1 $prow2 $nrow1 $nrow2] { lappend listed [lindex $spec 0] }
+foreach pair [concat $ppairs $npairs] { lappend listed {*}$pair }
 
 # Devices that no list names (the standby cut and its timing) join the band
 # rows: NMOS the first NMOS row, and PMOS whose body is vdd the second PMOS
