@@ -1369,8 +1369,13 @@ rect nwell [expr {[column_left $last] - 0.2}] [expr {$tie_y - 0.6}] [expr {[colu
     [expr {$dn_base + [finger_width xm58] + 0.5}]
 array unset route
 
-# ------------------------------------------------------------------ resistors
-# bias filter resistors under the spine, beside the NMOS band, in a ring of their own
+# ------------------------------------------------------------------ resistors and other devices
+# The bias filter resistors stand beside the NMOS band, each PMOS whose body
+# is not vdd in a well of its own tied to its body, and the kit cells that no
+# list names in a row of their own, placed first as their pins cannot move.
+# They go right of the NMOS band under the spine while that has room, and
+# otherwise left of both bands, the resistors level with the NMOS band and the
+# rest level with the PMOS band. The bus runs on to meet them.
 set resistors {}
 set r_long 0.0
 foreach name $netlist_order {
@@ -1379,7 +1384,17 @@ foreach name $netlist_order {
         set r_long [expr {max($r_long, [in_um [dict get $dev($name) l]])}]
     }
 }
-set r_x0 [expr {max($spine_x, $n_right) + 4.0}]
+set others_width 0.0
+foreach name $p_extra { set others_width [expr {$others_width + [mos_width $name 1.0 1] + 4.5}] }
+set cells_width [std_width $cell_extra]
+set r_width [expr {8.0 * [llength $resistors]}]
+set right_side [expr {max($spine_x, $n_right) + 4.0 + $r_width + $others_width + $cells_width <= $spine_right + 2.0}]
+
+if {$right_side} {
+    set r_x0 [expr {max($spine_x, $n_right) + 4.0}]
+} else {
+    set r_x0 [expr {-3.0 - $r_width + 0.5}]
+}
 set r_x $r_x0
 set r_y [expr {-2.5 - $r_long / 2.0 - 1.5}]
 foreach name $resistors {
@@ -1387,26 +1402,23 @@ foreach name $resistors {
     set r_x [expr {$r_x + 8.0}]
 }
 set r_half [expr {$r_long / 2.0 + 1.5}]
-ring p [expr {$r_x0 - 3.5}] [expr {$r_y - $r_half}] [expr {$r_x - 3.5}] [expr {$r_y + $r_half}] vss
+ring p [expr {$r_x0 - 3.5}] [expr {$r_y - $r_half}] [expr {$r_x - 4.5}] [expr {$r_y + $r_half}] vss
 
-# ------------------------------------------------------------------ other devices
-# PMOS whose body is not vdd, each in a well of its own tied to its body, and
-# the kit cells that no list names, placed first as their pins cannot move,
-# stand right of the resistors under the bus, which runs on to meet them.
-set n_extra {}
-set extra_right $r_x
-if {[llength [concat $n_extra $p_extra $cell_extra]]} {
-    set x0 [expr {$r_x + 1.0}]
-    set h3 [row_height [concat $n_extra $p_extra]]
-    set yn3 [expr {-2.5 - $h3 / 2.0 - 1.7}]
-    set tie_y [expr {$yn3 - $h3 / 2.0 - 4.5}]
-    set width 0.0
-    foreach name $n_extra { set width [expr {$width + [mos_width $name 1.0 1] + 3.0}] }
-    foreach name $p_extra { set width [expr {$width + [mos_width $name 1.0 1] + 4.5}] }
-    if {[llength $cell_extra]} {
-        set extra_right [std_row [expr {$x0 + $width + 2.0}] [expr {-2.5 - 4.2}] $cell_extra 2]
+if {[llength [concat $p_extra $cell_extra]]} {
+    set h3 [row_height $p_extra]
+    if {$right_side} {
+        set x0 [expr {$r_x + 1.0}]
+        set yn3 [expr {-2.5 - $h3 / 2.0 - 1.7}]
+        set cells_y [expr {-2.5 - 4.2}]
+    } else {
+        set x0 [expr {-6.0 - $others_width - $cells_width}]
+        set yn3 [expr {$bus_top + 2.5 + 2.4 + $h3 / 2.0 + 1.7}]
+        set cells_y [expr {$bus_top + 2.5}]
     }
-    set x [mos_row $x0 $yn3 $n_extra 3.0]
+    if {[llength $cell_extra]} {
+        std_row [expr {$x0 + $others_width + 1.0}] $cells_y $cell_extra 2
+    }
+    set x $x0
     foreach name $p_extra {
         set width [mos_width $name 1.0 1]
         set x [expr {$x + 1.0}]
@@ -1422,10 +1434,7 @@ if {[llength [concat $n_extra $p_extra $cell_extra]]} {
         rect nwell [expr {$px0 - 1.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 1.0}] $well_top
         set x [expr {$x + $width + 3.5}]
     }
-    set extra_right [expr {max($extra_right, $x)}]
-    tie p $x0 [expr {$extra_right - 1.0}] $tie_y vss
 }
-
 
 # ------------------------------------------------------------------ MIM capacitors
 # Those on vdd lie over the PMOS band and the UP array, the others over the
@@ -1485,17 +1494,31 @@ foreach name $netlist_order {
 
 }
 
-# A band row too crowded for its risers is spread wider and the dry pass
-# tried again.
+# A band row too crowded for its risers is spread wider and the dry pass tried
+# again. Where the shared tracks crowd the risers, each line keeps a track of
+# its own. The drawn pass repeats the last dry pass exactly.
 set dry 1
+set found 0
 foreach spread {1.0 1.6 2.3 3.0} {
+    array unset extent
     reset_placement
-    if {![catch {uplevel #0 $placement} failure]} break
-    puts "dry pass with rows spread $spread: $failure"
+    if {[catch {uplevel #0 $placement} failure]} {
+        puts "dry pass with rows spread $spread: $failure"
+        continue
+    }
+    foreach net $bus_order {
+        if {[info exists line_lo($net)]} { set extent($net) [list $line_lo($net) $line_hi($net)] }
+    }
+    reset_placement
+    if {[catch {uplevel #0 $placement} failure]} {
+        # the shared tracks crowd the risers, so this spread keeps a track a line
+        puts "dry pass on shared tracks with rows spread $spread: $failure"
+        array unset extent
+    }
+    set found 1
+    break
 }
-foreach net $bus_order {
-    if {[info exists line_lo($net)]} { set extent($net) [list $line_lo($net) $line_hi($net)] }
-}
+if {!$found} { error "no placement found" }
 set dry 0
 reset_placement
 uplevel #0 $placement
