@@ -50,7 +50,7 @@ proc in_um {text} {
 proc devnet {name pin} {
     global dev
     set nets [dict get $dev($name) nets]
-    return [lindex $nets [dict get {d 0 g 1 s 2 b 3 a 0 c 1} $pin]]
+    return [lindex $nets [dict get {d 0 g 1 s 2 b 3} $pin]]
 }
 
 set placed {}
@@ -1374,8 +1374,8 @@ array unset route
 # is not vdd in a well of its own tied to its body, and the kit cells that no
 # list names in a row of their own, placed first as their pins cannot move.
 # They go right of the NMOS band under the spine while that has room, and
-# otherwise left of both bands, the resistors level with the NMOS band and the
-# rest level with the PMOS band. The bus runs on to meet them.
+# otherwise left of both bands, the resistors and kit cells level with the
+# NMOS band and the PMOS level with the PMOS band. The bus runs on to meet them.
 set resistors {}
 set r_long 0.0
 foreach name $netlist_order {
@@ -1410,13 +1410,15 @@ if {[llength [concat $p_extra $cell_extra]]} {
         set x0 [expr {$r_x + 1.0}]
         set yn3 [expr {-2.5 - $h3 / 2.0 - 1.7}]
         set cells_y [expr {-2.5 - 4.2}]
+        set cells_x [expr {$x0 + $others_width + 1.0}]
     } else {
-        set x0 [expr {-6.0 - $others_width - $cells_width}]
+        set x0 [expr {-6.0 - $others_width}]
         set yn3 [expr {$bus_top + 2.5 + 2.4 + $h3 / 2.0 + 1.7}]
-        set cells_y [expr {$bus_top + 2.5}]
+        set cells_y [expr {-2.5 - 4.2}]
+        set cells_x [expr {$r_x0 - 4.5 - $cells_width}]
     }
     if {[llength $cell_extra]} {
-        std_row [expr {$x0 + $others_width + 1.0}] $cells_y $cell_extra 2
+        std_row $cells_x $cells_y $cell_extra 2
     }
     set x $x0
     foreach name $p_extra {
