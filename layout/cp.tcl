@@ -940,8 +940,8 @@ set spine_dn_lines {
     dn.vdd vdd heavy
     dn.vss vss heavy
     dnoffb dnoffb light
-    gdnb gdnb light
     gdn gdn light
+    gdnb gdnb light
 }
 # the cascodes' nodes come from the schematic, their sources leave the spine
 set spine_mid_lines [list \
@@ -952,8 +952,8 @@ set spine_mid_lines [list \
     [devnet xm35 d] [devnet xm35 d] heavy \
     mid.[devnet xm35 s] [devnet xm35 s] heavy]
 set spine_up_lines {
-    gupb gupb light
     gup gup light
+    gupb gupb light
     upoffb upoffb light
     up.vss vss heavy
     up.vdd vdd heavy
