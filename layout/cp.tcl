@@ -996,6 +996,7 @@ proc share_tracks {nets} {
             for {set i 0} {$i < [llength $tracks]} {incr i} {
                 set members [lindex $tracks $i]
                 if {[lindex $members 0] in $power_nets} continue
+                if {([lindex $members 0] in $::switching_nets) != ($net in $::switching_nets)} continue
                 set free 1
                 foreach span [lindex $spans $i] {
                     if {$span eq ""} { set free 0; break }
@@ -1072,6 +1073,24 @@ proc by_pull {a b} {
     return [expr {$pa < $pb ? -1 : ($pa > $pb ? 1 : [string compare $a $b])}]
 }
 set bus_order [lsort -command by_pull $bus_nets]
+
+# Switching lines (kit cell outputs and the enable) run on top of the bus,
+# above vdd, and share tracks only among themselves, so that none runs beside
+# a bias line: a boost select beside the filtered tail bias nbota kicked it
+# through its rhigh filter, and the DN current drifted for about 10 ns after
+# enable at slow.
+set switching_nets {en}
+foreach name $netlist_order {
+    if {[string match sg13g2_* [dict get $dev($name) model]]} {
+        lappend switching_nets [lindex [dict get $dev($name) nets] 0]
+    }
+}
+set quiet {}
+set loud {}
+foreach net $bus_order {
+    if {$net in $switching_nets} { lappend loud $net } else { lappend quiet $net }
+}
+set bus_order [concat $quiet $loud]
 
 proc line_height {net} {
     global power_nets heavy_nets
