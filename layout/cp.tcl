@@ -684,7 +684,7 @@ array set pins {
     sg13g2_nor2_1  {{Y 1.41 2.9 2.3} {A 0.515 1.685} {B 1.4125 1.685}}
     sg13g2_nor2_2  {{Y 1.935 2.55 2.75} {A 0.94 1.685} {B 1.96 1.685}}
     sg13g2_and2_1  {{X 2.025 2.65} {A 0.44 0.68} {B 0.975 1.65}}
-    sg13g2_nand2_2 {{Y 1.0 2.61} {A 1.92 1.855} {B 0.96 1.67}}
+    sg13g2_nand2_2 {{Y 0.98 2.85 0.45} {A 1.92 2.1} {B 0.96 1.67}}
     sg13g2_buf_2   {{X 1.105 1.0} {A 1.95 1.68}}
     sg13g2_inv_16  {{Y 0.965 2.6} {A 8.4 1.68}}
 }
@@ -996,7 +996,6 @@ proc share_tracks {nets} {
             for {set i 0} {$i < [llength $tracks]} {incr i} {
                 set members [lindex $tracks $i]
                 if {[lindex $members 0] in $power_nets} continue
-                if {([lindex $members 0] in $::switching_nets) != ($net in $::switching_nets)} continue
                 set free 1
                 foreach span [lindex $spans $i] {
                     if {$span eq ""} { set free 0; break }
@@ -1074,23 +1073,6 @@ proc by_pull {a b} {
 }
 set bus_order [lsort -command by_pull $bus_nets]
 
-# Switching lines (kit cell outputs and the enable) run on top of the bus,
-# above vdd, and share tracks only among themselves, so that none runs beside
-# a bias line: a boost select beside the filtered tail bias nbota kicked it
-# through its rhigh filter, and the DN current drifted for about 10 ns after
-# enable at slow.
-set switching_nets {en}
-foreach name $netlist_order {
-    if {[string match sg13g2_* [dict get $dev($name) model]]} {
-        lappend switching_nets [lindex [dict get $dev($name) nets] 0]
-    }
-}
-set quiet {}
-set loud {}
-foreach net $bus_order {
-    if {$net in $switching_nets} { lappend loud $net } else { lappend quiet $net }
-}
-set bus_order [concat $quiet $loud]
 
 proc line_height {net} {
     global power_nets heavy_nets
@@ -1404,7 +1386,7 @@ foreach name $netlist_order {
     }
 }
 set others_width 0.0
-foreach name $p_extra { set others_width [expr {$others_width + [mos_width $name 1.0 1] + 4.5}] }
+foreach name $p_extra { set others_width [expr {$others_width + [mos_width $name 1.0 1] + 8.5}] }
 set cells_width [std_width $cell_extra]
 set r_width [expr {8.0 * [llength $resistors]}]
 set right_side [expr {max($spine_x, $n_right) + 4.0 + $r_width + $others_width + $cells_width <= $spine_right + 2.0}]
@@ -1443,17 +1425,19 @@ if {[llength [concat $p_extra $cell_extra]]} {
     foreach name $p_extra {
         set width [mos_width $name 1.0 1]
         set x [expr {$x + 1.0}]
+        set x [expr {$x + 2.0}]
         lassign [mos $name [expr {$x + $width / 2.0}] $yn3 above 1.0 1] px0 pxn py0 py1
+        # the ties reach past the device, so their risers find room beside its own
         set well_tie [expr {$py0 - 2.4}]
-        tie n [expr {$px0 - 0.3}] [expr {$pxn + 0.3}] $well_tie [devnet $name b]
+        tie n [expr {$px0 - 2.0}] [expr {$pxn + 2.0}] $well_tie [devnet $name b]
         set well_top [expr {$py1 + 1.0}]
         # a tall device gets a second tie over its gate strap (latch-up distance)
         if {$py1 - $py0 > 14.0} {
-            tie n [expr {$px0 - 0.3}] [expr {$pxn + 0.3}] [expr {$py1 + 1.3}] [devnet $name b]
+            tie n [expr {$px0 - 2.0}] [expr {$pxn + 2.0}] [expr {$py1 + 1.3}] [devnet $name b]
             set well_top [expr {$py1 + 1.9}]
         }
-        rect nwell [expr {$px0 - 1.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 1.0}] $well_top
-        set x [expr {$x + $width + 3.5}]
+        rect nwell [expr {$px0 - 2.5}] [expr {$well_tie - 0.7}] [expr {$pxn + 2.5}] $well_top
+        set x [expr {$x + $width + 5.5}]
     }
 }
 
