@@ -58,7 +58,7 @@ C {lab_pin.sym} 780 -1400 0 0 {name=l5 sig_type=std_logic lab=gup}
 T {UP dump gate. inv_8 pull-down, pull-up cut to 5.4u so the dump switch opens late
 and the charge UP loses at its edges balances DN's over the corners. At 6.3u the drawn
 pump had both UP switches open for 0.75 ps at fast} 800 -1460 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 300 -1250 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1270 2 0 {name=l6 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 -1230 2 0 {name=l7 sig_type=std_logic lab=en}
 N 360 -1250 460 -1250 {lab=upon}
@@ -69,6 +69,9 @@ C {lab_pin.sym} 600 -1250 0 0 {name=l242 sig_type=std_logic lab=uponb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 700 -1250 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 -1250 0 0 {name=l8 sig_type=std_logic lab=gupb}
 T {UP out gate, low while UP} 760 -1280 0 0 0.25 0.25 {}
+T {x3 is X2, so gupb falls about 14 ps sooner and the UP dump switch opens after the out switch
+has closed at tt and fast. With an X1 both UP switches were open for 4 to 7 ps at each UP
+edge, and the offset at trim code 8 moved 23 to 24 ps over the lock window} 100 -1180 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 300 -1050 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 240 -1070 2 0 {name=l9 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 240 -1030 2 0 {name=l10 sig_type=std_logic lab=enb}
