@@ -545,7 +545,7 @@ C {lab_pin.sym} 1520 -610 0 0 {name=l414 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -610 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -610 2 0 {name=l415 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 1620 -610 0 0 {name=l416 sig_type=std_logic lab=vdd}
-T {standby} 4600 -1700 0 0 0.4 0.4 {}
+T {standby} 4250 -1900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -650 0 0 {name=M74 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4580 -650 2 0 {name=l420 sig_type=std_logic lab=trackb}
 C {lab_pin.sym} 4620 -650 0 0 {name=l421 sig_type=std_logic lab=pbias}
@@ -612,18 +612,6 @@ C {lab_pin.sym} 920 355 0 0 {name=l467 sig_type=std_logic lab=vcp_sink}
 C {lab_pin.sym} 1120 355 0 0 {name=l468 sig_type=std_logic lab=vcpr_sink}
 C {lab_pin.sym} 1520 -655 0 0 {name=l469 sig_type=std_logic lab=vcn_feed}
 C {lab_pin.sym} 1620 -655 0 0 {name=l470 sig_type=std_logic lab=vcnr_feed}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 4300 -1800 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4260 -1800 2 0 {name=l495 sig_type=std_logic lab=en}
-N 4340 -1800 4420 -1800 {lab=delay1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 4460 -1800 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
-N 4500 -1800 4580 -1800 {lab=delay2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 4620 -1800 0 0 {name=x24 VDD=vdd VSS=vss prefix=sg13g2_}
-N 4660 -1800 4740 -1800 {lab=delay3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 4780 -1800 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_}
-N 4820 -1800 4900 -1800 {lab=delay4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 4940 -1800 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_}
-N 4980 -1800 5060 -1800 {lab=late}
-C {lab_pin.sym} 5060 -1800 0 0 {name=l496 sig_type=std_logic lab=late}
 C {sg13g2_stdcells/sg13g2_or2_2.sym} 5000 -1600 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 4940 -1620 2 0 {name=l483 sig_type=std_logic lab=en}
 C {lab_pin.sym} 4940 -1580 2 0 {name=l484 sig_type=std_logic lab=late}
@@ -662,3 +650,16 @@ N 5220 -380 5220 -410 {lab=dump}
 C {lab_pin.sym} 5220 -410 0 0 {name=l507 sig_type=std_logic lab=dump}
 N 5220 -320 5220 -290 {lab=out}
 C {lab_pin.sym} 5220 -290 0 0 {name=l508 sig_type=std_logic lab=out}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 4300 -1800 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 4260 -1800 2 0 {name=l495 sig_type=std_logic lab=en}
+N 4340 -1800 4400 -1800 {lab=delayb}
+C {sg13g2_pr/rhigh.sym} 4400 -1770 0 0 {name=R3 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 4400 -1740 4400 -1700 {lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 4400 -1670 0 0 {name=C18 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 -1640 0 0 {name=l496 sig_type=std_logic lab=vss}
+N 4400 -1700 4460 -1700 {lab=ramp}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 4500 -1700 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
+N 4540 -1700 4600 -1700 {lab=late}
+C {lab_pin.sym} 4600 -1700 0 0 {name=l497 sig_type=std_logic lab=late}
+C {lab_pin.sym} 4370 -1800 0 0 {name=l498 sig_type=std_logic lab=delayb}
+C {lab_pin.sym} 4430 -1700 0 0 {name=l499 sig_type=std_logic lab=ramp}
