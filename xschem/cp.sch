@@ -444,10 +444,10 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1480 0 0 {name=x17 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 3900 -1480 0 0 {name=l251 sig_type=std_logic lab=bdnb}
 C {sg13g2_pr/rhigh.sym} 3600 -1200 0 0 {name=R1 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -1230 0 0 {name=l252 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3600 -1170 0 0 {name=l253 sig_type=std_logic lab=pbota}
+C {lab_pin.sym} 3600 -1170 0 0 {name=l253 sig_type=std_logic lab=pfilter}
 C {sg13g2_pr/rhigh.sym} 3800 -1200 0 0 {name=R2 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -1230 0 0 {name=l254 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 3800 -1170 0 0 {name=l255 sig_type=std_logic lab=nbota}
+C {lab_pin.sym} 3800 -1170 0 0 {name=l255 sig_type=std_logic lab=nfilter}
 T {100 k each. The tails hang on these filtered copies of pbias and nbias, so the swing of
 ptail and ntail does not reach the mirror gates of the sources} 3850 -1230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -950 0 0 {name=M60 l=0.5u w=256u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -612,10 +612,9 @@ C {lab_pin.sym} 920 355 0 0 {name=l467 sig_type=std_logic lab=vcp_sink}
 C {lab_pin.sym} 1120 355 0 0 {name=l468 sig_type=std_logic lab=vcpr_sink}
 C {lab_pin.sym} 1520 -655 0 0 {name=l469 sig_type=std_logic lab=vcn_feed}
 C {lab_pin.sym} 1620 -655 0 0 {name=l470 sig_type=std_logic lab=vcnr_feed}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 5000 -1600 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4940 -1620 2 0 {name=l483 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4940 -1580 2 0 {name=l484 sig_type=std_logic lab=late}
-N 5060 -1600 5120 -1600 {lab=run}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 5000 -1600 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 4960 -1600 2 0 {name=l483 sig_type=std_logic lab=runb}
+N 5040 -1600 5120 -1600 {lab=run}
 C {lab_pin.sym} 5120 -1600 0 0 {name=l485 sig_type=std_logic lab=run}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 5000 -1450 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 4940 -1470 2 0 {name=l486 sig_type=std_logic lab=en}
@@ -636,14 +635,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -390 0 0 {name=M86 l=0.13u w=16u ng=1 m=1 mo
 C {lab_pin.sym} 1080 -390 2 0 {name=l491 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 1120 -390 0 0 {name=l492 sig_type=std_logic lab=pbias_ref}
 C {lab_pin.sym} 1120 -360 0 0 {name=l493 sig_type=std_logic lab=pbias_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -350 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -350 0 0 {name=M87 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 -350 2 0 {name=l501 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 5020 -350 0 0 {name=l502 sig_type=std_logic lab=vss}
 N 5020 -380 5020 -410 {lab=dump}
 C {lab_pin.sym} 5020 -410 0 0 {name=l503 sig_type=std_logic lab=dump}
 N 5020 -320 5020 -290 {lab=out}
 C {lab_pin.sym} 5020 -290 0 0 {name=l504 sig_type=std_logic lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -350 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -350 0 0 {name=M88 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5180 -350 2 0 {name=l505 sig_type=std_logic lab=run}
 C {lab_pin.sym} 5220 -350 0 0 {name=l506 sig_type=std_logic lab=vdd}
 N 5220 -380 5220 -410 {lab=dump}
@@ -663,3 +662,17 @@ N 4540 -1700 4600 -1700 {lab=late}
 C {lab_pin.sym} 4600 -1700 0 0 {name=l497 sig_type=std_logic lab=late}
 C {lab_pin.sym} 4370 -1800 0 0 {name=l498 sig_type=std_logic lab=delayb}
 C {lab_pin.sym} 4430 -1700 0 0 {name=l499 sig_type=std_logic lab=ramp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -350 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5380 -350 2 0 {name=l511 sig_type=std_logic lab=trackb}
+C {lab_pin.sym} 5420 -350 0 0 {name=l512 sig_type=std_logic lab=vdd}
+N 5420 -380 5420 -410 {lab=pfilter}
+C {lab_pin.sym} 5420 -410 0 0 {name=l513 sig_type=std_logic lab=pfilter}
+N 5420 -320 5420 -290 {lab=pbota}
+C {lab_pin.sym} 5420 -290 0 0 {name=l514 sig_type=std_logic lab=pbota}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -350 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 -350 2 0 {name=l515 sig_type=std_logic lab=track}
+C {lab_pin.sym} 5620 -350 0 0 {name=l516 sig_type=std_logic lab=vss}
+N 5620 -380 5620 -410 {lab=nfilter}
+C {lab_pin.sym} 5620 -410 0 0 {name=l517 sig_type=std_logic lab=nfilter}
+N 5620 -320 5620 -290 {lab=nbota}
+C {lab_pin.sym} 5620 -290 0 0 {name=l518 sig_type=std_logic lab=nbota}
