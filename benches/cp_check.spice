@@ -1,7 +1,7 @@
 * SOLAF charge pump and PFD check at one corner
 
 * ------------------------------------------------------------------ cp_check.spice
-* Pump current, switch timing, enable and standby reset
+* Pump current, switch timing, standby, wake and PFD reset
 
 .include corner.spice
 .include sg13g2_stdcell.spice
@@ -71,10 +71,10 @@ xcp1    vddc vss ib_cp1 up upb dn dnb en1 trim3 trim2 trim1 trim0 gain1 gain0 ou
 vout1   out1    0  0.6
 
 * ------------------------------------------------------------------ pump alone
-* Steady UP or DN through kit inverters, for the current and the enable step.
-vupsrc  upsrc   0  pwl(0 0 1n 0 1.05n {vsup})
-vdnsrc  dnsrc   0  pwl(0 0 1n 0 1.05n 0)
-ven2src en2src  0  pwl(0 0 2n 0 2.05n {vsup})
+* Steady UP or DN through kit inverters, for the current, standby and wake.
+vupsrc  upsrc   0  pwl(0 {vsup} 1n {vsup})
+vdnsrc  dnsrc   0  pwl(0 0 1n 0)
+ven2src en2src  0  pwl(0 {vsup} 2n {vsup} 2.05n 0 102n 0 102.05n {vsup})
 xupb2   upb2    upsrc   vddl vss sg13g2_inv_4
 xup2    up2     upb2    vddl vss sg13g2_inv_4
 xdnb2   dnb2    dnsrc   vddl vss sg13g2_inv_4
@@ -88,6 +88,30 @@ vtie3   dnsrc_n dn2   0
 vtie4   dnb2_n  dnb2  0
 vout2   out2    0  0.6
 
+* ------------------------------------------------------------------ held gates
+* xcp4 is a third pump whose held gates are forced to the values that xcp2 runs at, for
+* their leakage, the capacitance that holds them and their effect on the currents.
+vbiash  vddh    0  {vsup}
+vpump4  vddc4   0  {vsup}
+xbias4  vddh vss ib_cp4 ib_buf4 ib_vco4 ib_cml4 ib_out4 bias
+xload13 ib_buf4 vss consumer
+xload14 ib_vco4 vss consumer
+xload15 ib_cml4 vss consumer
+xload16 ib_out4 vss consumer
+* Both sources run into dump, with out at mid-rail.
+vquiet  quieth  0  0
+vdrive  driveh  0  {vsup}
+rquiet  quieth  quiet   1k
+rdrive  driveh  drive   1k
+ven4    en4h    0  {vsup}
+ren4    en4h    en4     1k
+xcp4    vddc4 vss ib_cp4 quiet drive quiet drive en4 trim3 trim2 trim1 trim0 gain1 gain0 out4 cp
+vout4   out4    0  0.6
+vhold1  xcp4.pbias  0  dc 0.7  ac 1
+vhold2  xcp4.nbias  0  dc 0.35 ac 1
+vhold3  xcp4.vcp    0  dc 0.45 ac 1
+vhold4  xcp4.vcn    0  dc 0.57 ac 1
+
 .control
 set num_threads=1
 option method=trap
@@ -95,58 +119,219 @@ option method=trap
 * A measure that fails prints an error line and keeps no value under its own name, and the
 * Makefile's check fails on either, so every measure below has a name of its own.
 
-* ------------------------------------------------------------------ standby current
-* en low: the bias stays on and both sources run into dump.
+* ------------------------------------------------------------------ operating point
 op
-let standby      = -i(vpump2)*1e6
 let bias_standby = -i(vbias)*0.5e6
 let supply       = v(vddl)
 let half         = v(vddl)/2
-set standby_ua      = $&standby
 set bias_standby_ua = $&bias_standby
 set supply          = $&supply
 set half            = $&half
 
+* ------------------------------------------------------------------ hold time
+* The held gates of xcp4 take the values of xcp2. With en low the forcing sources carry
+* the leakage of each gate, and an .ac at 1 MHz gives the capacitance that holds it. With
+* en high a 1 mV step on each gate gives the change of the source current it sets. The
+* hold time is how long the leakage takes to move that current by 1 %. Each figure goes
+* into a variable at once, because every analysis starts a new plot.
+let gate = v(xcp2.pbias)
+set gate_pbias = $&gate
+let gate = v(xcp2.nbias)
+set gate_nbias = $&gate
+let gate = v(xcp2.vcp)
+set gate_vcp = $&gate
+let gate = v(xcp2.vcn)
+set gate_vcn = $&gate
+alter vhold1 dc = $gate_pbias
+alter vhold2 dc = $gate_nbias
+alter vhold3 dc = $gate_vcp
+alter vhold4 dc = $gate_vcn
+
+alter ven4 dc = 0
+op
+let leak = i(vhold1)*1e12
+set leak_pbias_pa = $&leak
+let leak = i(vhold2)*1e12
+set leak_nbias_pa = $&leak
+let leak = i(vhold3)*1e12
+set leak_vcp_pa = $&leak
+let leak = i(vhold4)*1e12
+set leak_vcn_pa = $&leak
+let standby_held = -i(vpump4)*1e6
+set standby_held_ua = $&standby_held
+
+ac lin 1 1meg 1meg
+let cap = -imag(i(vhold1))/(2*pi*1e6)*1e12
+set cap_pbias_pf = $&cap
+let cap = -imag(i(vhold2))/(2*pi*1e6)*1e12
+set cap_nbias_pf = $&cap
+let cap = -imag(i(vhold3))/(2*pi*1e6)*1e12
+set cap_vcp_pf = $&cap
+let cap = -imag(i(vhold4))/(2*pi*1e6)*1e12
+set cap_vcn_pf = $&cap
+
+alter ven4 dc = $supply
+op
+let current = abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])
+set up_held = $&current
+let current = abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])
+set dn_held = $&current
+let step = $gate_pbias + 1e-3
+alter vhold1 dc = $&step
+op
+let change = 100*(abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])/$up_held - 1)
+set up_per_mv_pbias_pct = $&change
+alter vhold1 dc = $gate_pbias
+let step = $gate_nbias + 1e-3
+alter vhold2 dc = $&step
+op
+let change = 100*(abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])/$dn_held - 1)
+set dn_per_mv_nbias_pct = $&change
+alter vhold2 dc = $gate_nbias
+let step = $gate_vcp + 1e-3
+alter vhold3 dc = $&step
+op
+let change = 100*(abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])/$up_held - 1)
+set up_per_mv_vcp_pct = $&change
+alter vhold3 dc = $gate_vcp
+let step = $gate_vcn + 1e-3
+alter vhold4 dc = $&step
+op
+let change = 100*(abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])/$dn_held - 1)
+set dn_per_mv_vcn_pct = $&change
+alter vhold4 dc = $gate_vcn
+
+* A pA on a pF droops by 1 mV per ms. xcp4 stays in standby from here on.
+let droop = ($leak_pbias_pa)/($cap_pbias_pf)
+set droop_pbias_mv_ms = $&droop
+let hold_pbias = 1e3/abs(($up_per_mv_pbias_pct)*droop)
+let droop = ($leak_nbias_pa)/($cap_nbias_pf)
+set droop_nbias_mv_ms = $&droop
+let hold_nbias = 1e3/abs(($dn_per_mv_nbias_pct)*droop)
+let droop = ($leak_vcp_pa)/($cap_vcp_pf)
+set droop_vcp_mv_ms = $&droop
+let hold_vcp = 1e3/abs(($up_per_mv_vcp_pct)*droop)
+let droop = ($leak_vcn_pa)/($cap_vcn_pf)
+set droop_vcn_mv_ms = $&droop
+let hold_vcn = 1e3/abs(($dn_per_mv_vcn_pct)*droop)
+let hold = hold_pbias
+if hold_nbias < hold
+  let hold = hold_nbias
+end
+if hold_vcp < hold
+  let hold = hold_vcp
+end
+if hold_vcn < hold
+  let hold = hold_vcn
+end
+set hold_pbias_us = $&hold_pbias
+set hold_nbias_us = $&hold_nbias
+set hold_vcp_us   = $&hold_vcp
+set hold_vcn_us   = $&hold_vcn
+set hold_us       = $&hold
+alter ven4 dc = 0
+
 * ------------------------------------------------------------------ enable step
-* en rises at 2 ns with UP held on, then with DN held on, while the other source runs
-* into dump alone. The final current is the mean over 6 to 7 ns, and the time given is
-* the last one up to 12 ns at which the current is outside 1 % (2 %) of it, so a drift
-* after the first nanoseconds counts too. drift_pct compares 11 to 12 ns with 6 to 7 ns.
-tran 2p 12n 0 10p
+* en falls at 2 ns and rises at 102 ns with UP held on, then with DN held on, while the
+* other source runs into dump. The pump cuts its sources about 10 ns after en falls. The
+* final current is the mean over 1 to 2 ns, before the standby, and the time given is the
+* last one at which the current is outside 1 % (2 %) of it, up to 98 ns after en rises.
+* The current 2 ns and 62 ns after en rises is given as a share of the final one. ref
+* and div stand still here and in the wake run, so the PFD and xcp1 cost no time.
+alter @vrefsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
+alter @vdivsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
+tran 2p 202n 0 50p
 meas tran up_en_s      when v(en2)=$half rise=1
 let iout = i(vout2)
-meas tran up_final_a   avg iout from=6n to=7n
-meas tran up_late_a    avg iout from=11n to=12n
+meas tran up_final_a   avg iout from=1n to=2n
+meas tran up_late_a    avg iout from=198n to=200n
 let deviation = abs(iout - up_final_a)/abs(up_final_a)
 meas tran up_last1_s   when deviation=0.01 cross=last
 meas tran up_last2_s   when deviation=0.02 cross=last
+let at_2ns  = up_en_s + 2n
+let at_62ns = up_en_s + 62n
+meas tran up_2ns_a     find iout at=$&at_2ns
+meas tran up_62ns_a    find iout at=$&at_62ns
 let up_enable      = (up_last1_s - up_en_s)*1e9
 let up_enable_2pct = (up_last2_s - up_en_s)*1e9
 let up_final       = up_final_a*1e6
 let up_drift       = 100*(up_late_a - up_final_a)/up_final_a
+let up_2ns         = 100*(up_2ns_a - up_final_a)/up_final_a
+let up_62ns        = 100*(up_62ns_a - up_final_a)/up_final_a
 set up_enable_ns      = $&up_enable
 set up_enable_2pct_ns = $&up_enable_2pct
 set up_final_ua       = $&up_final
 set up_drift_pct      = $&up_drift
+set up_2ns_pct        = $&up_2ns
+set up_62ns_pct       = $&up_62ns
 
-alter @vupsrc[pwl] = [ 0 0 1n 0 1.05n 0 ]
-alter @vdnsrc[pwl] = [ 0 0 1n 0 1.05n $supply ]
-tran 2p 12n 0 10p
+alter @vupsrc[pwl] = [ 0 0 1n 0 ]
+alter @vdnsrc[pwl] = [ 0 $supply 1n $supply ]
+tran 2p 202n 0 50p
 meas tran dn_en_s      when v(en2)=$half rise=1
 let iout = -i(vout2)
-meas tran dn_final_a   avg iout from=6n to=7n
-meas tran dn_late_a    avg iout from=11n to=12n
+meas tran dn_final_a   avg iout from=1n to=2n
+meas tran dn_late_a    avg iout from=198n to=200n
 let deviation = abs(iout - dn_final_a)/abs(dn_final_a)
 meas tran dn_last1_s   when deviation=0.01 cross=last
 meas tran dn_last2_s   when deviation=0.02 cross=last
+let at_2ns  = dn_en_s + 2n
+let at_62ns = dn_en_s + 62n
+meas tran dn_2ns_a     find iout at=$&at_2ns
+meas tran dn_62ns_a    find iout at=$&at_62ns
 let dn_enable      = (dn_last1_s - dn_en_s)*1e9
 let dn_enable_2pct = (dn_last2_s - dn_en_s)*1e9
 let dn_final       = dn_final_a*1e6
 let dn_drift       = 100*(dn_late_a - dn_final_a)/dn_final_a
+let dn_2ns         = 100*(dn_2ns_a - dn_final_a)/dn_final_a
+let dn_62ns        = 100*(dn_62ns_a - dn_final_a)/dn_final_a
 set dn_enable_ns      = $&dn_enable
 set dn_enable_2pct_ns = $&dn_enable_2pct
 set dn_final_ua       = $&dn_final
 set dn_drift_pct      = $&dn_drift
+set dn_2ns_pct        = $&dn_2ns
+set dn_62ns_pct       = $&dn_62ns
+
+* ------------------------------------------------------------------ standby and wake
+* up and dn low throughout, so both sources recover into dump as they do while the PFD is
+* held. en falls at 2 ns and rises at 502 ns, long enough for the pump's internal delays
+* and the drift of its held nodes to play out. The currents are read at the cut
+* switches, as a share of their value before the standby, and the standby current is the
+* mean over the last 100 ns of it.
+alter @vdnsrc[pwl] = [ 0 0 1n 0 ]
+alter @ven2src[pwl] = [ 0 $supply 2n $supply 2.05n 0 502n 0 502.05n $supply ]
+save all @n.xcp2.xm70.nsg13_lv_pmos[ids] @n.xcp2.xm71.nsg13_lv_nmos[ids]
+tran 10p 600n 0 50p
+meas tran wake_en_s    when v(en2)=$half rise=1
+meas tran standby_a    avg i(vpump2) from=400n to=500n
+let iup = abs(@n.xcp2.xm70.nsg13_lv_pmos[ids])
+let idn = abs(@n.xcp2.xm71.nsg13_lv_nmos[ids])
+meas tran wake_up_a    avg iup from=1n to=2n
+meas tran wake_dn_a    avg idn from=1n to=2n
+let up_share = 100*(iup/wake_up_a - 1)
+let dn_share = 100*(idn/wake_dn_a - 1)
+let at_2ns  = wake_en_s + 2n
+let at_62ns = wake_en_s + 62n
+meas tran wake_up2     find up_share at=$&at_2ns
+meas tran wake_dn2     find dn_share at=$&at_2ns
+meas tran wake_up62    find up_share at=$&at_62ns
+meas tran wake_dn62    find dn_share at=$&at_62ns
+let up_off = abs(up_share)
+let dn_off = abs(dn_share)
+meas tran wake_up_last when up_off=1 cross=last
+meas tran wake_dn_last when dn_off=1 cross=last
+let standby      = -standby_a*1e6
+let up_settle    = (wake_up_last - wake_en_s)*1e9
+let dn_settle    = (wake_dn_last - wake_en_s)*1e9
+set standby_ua        = $&standby
+set wake_up_2ns_pct   = $&wake_up2
+set wake_dn_2ns_pct   = $&wake_dn2
+set wake_up_62ns_pct  = $&wake_up62
+set wake_dn_62ns_pct  = $&wake_dn62
+set wake_up_1pct_ns   = $&up_settle
+set wake_dn_1pct_ns   = $&dn_settle
+alter @vrefsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
+alter @vdivsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
 
 * ------------------------------------------------------------------ current against out
 * en high with UP held on, then DN held on: gain code 1 at trim codes 0, 8 and 15, then
@@ -389,12 +574,44 @@ set first_dn_skew_ps   = $&first_skew
 echo
 echo "cp_check results"
 echo "standby_ua             = $standby_ua"
+echo "standby_held_ua        = $standby_held_ua"
 echo "bias_standby_ua        = $bias_standby_ua"
 echo "pfd_standby_uw         = $pfd_standby_uw"
+echo "wake_up_2ns_pct        = $wake_up_2ns_pct"
+echo "wake_dn_2ns_pct        = $wake_dn_2ns_pct"
+echo "wake_up_62ns_pct       = $wake_up_62ns_pct"
+echo "wake_dn_62ns_pct       = $wake_dn_62ns_pct"
+echo "wake_up_1pct_ns        = $wake_up_1pct_ns"
+echo "wake_dn_1pct_ns        = $wake_dn_1pct_ns"
+echo "leak_pbias_pa          = $leak_pbias_pa"
+echo "leak_nbias_pa          = $leak_nbias_pa"
+echo "leak_vcp_pa            = $leak_vcp_pa"
+echo "leak_vcn_pa            = $leak_vcn_pa"
+echo "cap_pbias_pf           = $cap_pbias_pf"
+echo "cap_nbias_pf           = $cap_nbias_pf"
+echo "cap_vcp_pf             = $cap_vcp_pf"
+echo "cap_vcn_pf             = $cap_vcn_pf"
+echo "droop_pbias_mv_ms      = $droop_pbias_mv_ms"
+echo "droop_nbias_mv_ms      = $droop_nbias_mv_ms"
+echo "droop_vcp_mv_ms        = $droop_vcp_mv_ms"
+echo "droop_vcn_mv_ms        = $droop_vcn_mv_ms"
+echo "up_per_mv_pbias_pct    = $up_per_mv_pbias_pct"
+echo "dn_per_mv_nbias_pct    = $dn_per_mv_nbias_pct"
+echo "up_per_mv_vcp_pct      = $up_per_mv_vcp_pct"
+echo "dn_per_mv_vcn_pct      = $dn_per_mv_vcn_pct"
+echo "hold_pbias_us          = $hold_pbias_us"
+echo "hold_nbias_us          = $hold_nbias_us"
+echo "hold_vcp_us            = $hold_vcp_us"
+echo "hold_vcn_us            = $hold_vcn_us"
+echo "hold_us                = $hold_us"
 echo "up_enable_ns           = $up_enable_ns"
 echo "up_enable_2pct_ns      = $up_enable_2pct_ns"
 echo "dn_enable_ns           = $dn_enable_ns"
 echo "dn_enable_2pct_ns      = $dn_enable_2pct_ns"
+echo "up_2ns_pct             = $up_2ns_pct"
+echo "up_62ns_pct            = $up_62ns_pct"
+echo "dn_2ns_pct             = $dn_2ns_pct"
+echo "dn_62ns_pct            = $dn_62ns_pct"
 echo "up_final_ua            = $up_final_ua"
 echo "dn_final_ua            = $dn_final_ua"
 echo "up_drift_pct           = $up_drift_pct"

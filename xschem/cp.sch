@@ -676,3 +676,29 @@ N 5620 -380 5620 -410 {lab=nfilter}
 C {lab_pin.sym} 5620 -410 0 0 {name=l517 sig_type=std_logic lab=nfilter}
 N 5620 -320 5620 -290 {lab=nbota}
 C {lab_pin.sym} 5620 -290 0 0 {name=l518 sig_type=std_logic lab=nbota}
+T {UP cut, 200u: 8 mV at slow. M72 repeats it} 2400 -700 0 0 0.2 0.2 {}
+T {cut, M70 at a tenth} 1140 -625 0 0 0.2 0.2 {}
+T {sink cut, well on pbias_ref} 1140 -375 0 0 0.2 0.2 {}
+T {DN cut, 160u: 2 mV. M73 repeats it} 2400 40 0 0 0.2 0.2 {}
+T {cut, M71 at a tenth} 1340 -60 0 0 0.2 0.2 {}
+T {sink cut} 940 300 0 0 0.2 0.2 {}
+T {sink cut} 1140 300 0 0 0.2 0.2 {}
+T {feed cuts} 1650 -585 0 0 0.2 0.2 {}
+T {pbias hold, 4u,
+well on pbias} 4580 -570 0 0 0.2 0.2 {}
+T {nbias hold, 2u} 4780 -570 0 0 0.2 0.2 {}
+T {vcp hold} 4980 -570 0 0 0.2 0.2 {}
+T {vcpr hold} 5180 -570 0 0 0.2 0.2 {}
+T {vcn hold,
+well on vcn} 5380 -570 0 0 0.2 0.2 {}
+T {vcnr hold,
+well on vcnr} 5580 -570 0 0 0.2 0.2 {}
+T {tail cuts} 4580 -220 0 0 0.2 0.2 {}
+T {dump tie, 4u} 4980 -270 0 0 0.2 0.2 {}
+T {tail bias cuts} 5380 -270 0 0 0.2 0.2 {}
+T {about 10 ns} 4440 -1650 0 0 0.2 0.2 {}
+T {en low opens the holds at once and the cuts about 10 ns later, so each held gate keeps
+the charge it had with its sources running. en high closes the cuts at once and the holds
+once the reference diodes have settled, so the sources run on their held gates meanwhile.
+A held pbias droops about 0.17 V/ms at slow, from the gate leakage of the source arrays,
+so a standby longer than a few microseconds needs a refresh.} 4250 -2140 0 0 0.25 0.25 {}
