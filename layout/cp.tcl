@@ -1386,7 +1386,7 @@ foreach name $netlist_order {
     }
 }
 set others_width 0.0
-foreach name $p_extra { set others_width [expr {$others_width + [mos_width $name 1.0 1] + 8.5}] }
+foreach name $p_extra { set others_width [expr {$others_width + [mos_width $name 1.0 1] + 5.5}] }
 set cells_width [std_width $cell_extra]
 set r_width [expr {8.0 * [llength $resistors]}]
 set right_side [expr {max($spine_x, $n_right) + 4.0 + $r_width + $others_width + $cells_width <= $spine_right + 2.0}]
@@ -1425,19 +1425,19 @@ if {[llength [concat $p_extra $cell_extra]]} {
     foreach name $p_extra {
         set width [mos_width $name 1.0 1]
         set x [expr {$x + 1.0}]
-        set x [expr {$x + 2.0}]
+        set x [expr {$x + 1.5}]
         lassign [mos $name [expr {$x + $width / 2.0}] $yn3 above 1.0 1] px0 pxn py0 py1
         # the ties reach past the device, so their risers find room beside its own
         set well_tie [expr {$py0 - 2.4}]
-        tie n [expr {$px0 - 2.0}] [expr {$pxn + 2.0}] $well_tie [devnet $name b]
+        tie n [expr {$px0 - 1.5}] [expr {$pxn + 1.5}] $well_tie [devnet $name b]
         set well_top [expr {$py1 + 1.0}]
         # a tall device gets a second tie over its gate strap (latch-up distance)
         if {$py1 - $py0 > 14.0} {
-            tie n [expr {$px0 - 2.0}] [expr {$pxn + 2.0}] [expr {$py1 + 1.3}] [devnet $name b]
+            tie n [expr {$px0 - 1.5}] [expr {$pxn + 1.5}] [expr {$py1 + 1.3}] [devnet $name b]
             set well_top [expr {$py1 + 1.9}]
         }
-        rect nwell [expr {$px0 - 2.5}] [expr {$well_tie - 0.7}] [expr {$pxn + 2.5}] $well_top
-        set x [expr {$x + $width + 5.5}]
+        rect nwell [expr {$px0 - 2.0}] [expr {$well_tie - 0.7}] [expr {$pxn + 2.0}] $well_top
+        set x [expr {$x + $width + 4.0}]
     }
 }
 
