@@ -347,14 +347,12 @@ T {DN to dump, as M38} 2750 -170 0 0 0.25 0.25 {}
 N 2120 0 2420 0 {lab=nsd}
 C {lab_pin.sym} 2270 0 0 0 {name=l211 sig_type=std_logic lab=nsd}
 N 2120 0 2120 20 {lab=nsd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 50 0 0 {name=M37 l=1u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 50 0 0 {name=M37 l=1u w=196u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 50 2 0 {name=l135 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 50 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 80 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {DN source, 50 unit fingers of 4u/1u. The dump amplifiers carry UP minus DN whenever both
-sources run into dump, and dump then sits that current over their gm away from out, which
-moves the charge at every edge. With 49 fingers dump sat 32 mV above out at 0.38 V and 14 mV
-at 0.7 V (tt), and the offset at trim code 8 moved 2.7 ps more over the lock window.} 1900 120 0 0 0.25 0.25 {}
+T {DN source, 49 unit fingers of 4u/1u. UP at code 8 runs 2 % above DN at mid-rail to offset
+the charge that UP loses into dump while both its switches are closed at each edge.} 1900 120 0 0 0.25 0.25 {}
 T {dump amplifier} 3000 -1100 0 0 0.4 0.4 {}
 T {Two unity-gain OTAs of opposite input type drive dump together, so one of them follows out over the lock range.
 While exactly one source is steered to out, the boost tails add about 0.3 mA to each OTA so that dump stays
