@@ -218,38 +218,41 @@ C {lab_pin.sym} 1620 50 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 80 0 0 {name=l225 sig_type=std_logic lab=vss}
 T {vcnr, as vcn, for the DN reference} 1550 180 0 0 0.25 0.25 {}
 T {UP source and trim} 1650 -1100 0 0 0.4 0.4 {}
-T {Unit fingers of 12u/1u at 8 uA, 51 at code 8, 43 at code 0 and 58 at code 15.
-The trim bits switch the finger gates, not the drains, so no switch drop eats the headroom.} 1650 -1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=M21 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The fixed part is 43 fingers of 12.56u/1u and each trim finger is 9u/1u (6 uA), so the source
+holds 612u at code 8 (51 units of 12u, as the references), 540u at code 0 and 675u at code 15.
+One trim finger of 12u moved the loop's offset by 8.4 to 9.7 ps a code at tt and fast, past the 8 ps
+that the trim search may leave. The trim bits switch the finger gates, not the drains, so no
+switch drop eats the headroom.} 1650 -1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=M21 l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -730 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 -700 2 0 {name=l71 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 1720 -700 0 0 {name=l72 sig_type=std_logic lab=vdd}
 N 1720 -670 1720 -640 {lab=nsu}
-T {2 %} 1690 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=M22 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 %} 1690 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=M22 l=1u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -730 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -700 2 0 {name=l74 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1820 -700 0 0 {name=l75 sig_type=std_logic lab=vdd}
 N 1820 -670 1820 -640 {lab=nsu}
-T {4 %} 1790 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -700 0 0 {name=M23 l=1u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 %} 1790 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -700 0 0 {name=M23 l=1u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -730 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 -700 2 0 {name=l77 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1920 -700 0 0 {name=l78 sig_type=std_logic lab=vdd}
 N 1920 -670 1920 -640 {lab=nsu}
-T {8 %} 1890 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -700 0 0 {name=M24 l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 %} 1890 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -700 0 0 {name=M24 l=1u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 -700 2 0 {name=l80 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 2020 -700 0 0 {name=l81 sig_type=std_logic lab=vdd}
 N 2020 -670 2020 -640 {lab=nsu}
-T {16 %} 1990 -780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=M20 l=1u w=516u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12 %} 1990 -780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=M20 l=1u w=540u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -730 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -700 2 0 {name=l83 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2120 -700 0 0 {name=l84 sig_type=std_logic lab=vdd}
 N 2120 -670 2120 -640 {lab=nsu}
-T {fixed, 43 fingers} 2090 -780 0 0 0.25 0.25 {}
+T {fixed, 43 fingers of 12.56u} 2090 -780 0 0 0.25 0.25 {}
 N 1720 -640 1820 -640 {lab=nsu}
 N 1820 -640 1920 -640 {lab=nsu}
 N 1920 -640 2020 -640 {lab=nsu}
