@@ -94,10 +94,10 @@ vout2   out2    0  0.6
 vbiash  vddh    0  {vsup}
 vpump4  vddc4   0  {vsup}
 xbias4  vddh vss ib_cp4 ib_buf4 ib_vco4 ib_cml4 ib_out4 bias
-xload13 ib_buf4 vss consumer
-xload14 ib_vco4 vss consumer
-xload15 ib_cml4 vss consumer
-xload16 ib_out4 vss consumer
+xload9  ib_buf4 vss consumer
+xload10 ib_vco4 vss consumer
+xload11 ib_cml4 vss consumer
+xload12 ib_out4 vss consumer
 * Both sources run into dump, with out at mid-rail.
 vquiet  quieth  0  0
 vdrive  driveh  0  {vsup}

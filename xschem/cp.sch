@@ -681,19 +681,23 @@ T {cut, M70 at a tenth} 1140 -625 0 0 0.2 0.2 {}
 T {sink cut, well on pbias_ref} 1140 -375 0 0 0.2 0.2 {}
 T {DN cut, 160u: 2 mV. M73 repeats it} 2400 40 0 0 0.2 0.2 {}
 T {cut, M71 at a tenth} 1340 -60 0 0 0.2 0.2 {}
-T {sink cut} 940 300 0 0 0.2 0.2 {}
-T {sink cut} 1140 300 0 0 0.2 0.2 {}
-T {feed cuts} 1650 -585 0 0 0.2 0.2 {}
+T {sink cut, 1u
+for 10 uA} 940 290 0 0 0.2 0.2 {}
+T {sink cut, 1u
+for 10 uA} 1140 290 0 0 0.2 0.2 {}
+T {feed cuts, 1u for 8 uA} 1650 -585 0 0 0.2 0.2 {}
 T {pbias hold, 4u,
 well on pbias} 4580 -570 0 0 0.2 0.2 {}
 T {nbias hold, 2u} 4780 -570 0 0 0.2 0.2 {}
-T {vcp hold} 4980 -570 0 0 0.2 0.2 {}
+T {vcp hold, NMOS:
+vcp stays under 0.65 V} 4980 -570 0 0 0.2 0.2 {}
 T {vcpr hold} 5180 -570 0 0 0.2 0.2 {}
 T {vcn hold,
 well on vcn} 5380 -570 0 0 0.2 0.2 {}
 T {vcnr hold,
 well on vcnr} 5580 -570 0 0 0.2 0.2 {}
-T {tail cuts} 4580 -220 0 0 0.2 0.2 {}
+T {tail cuts, wide against
+the 16 uA tails} 4580 -220 0 0 0.2 0.2 {}
 T {dump tie, 4u} 4980 -270 0 0 0.2 0.2 {}
 T {tail bias cuts} 5380 -270 0 0 0.2 0.2 {}
 T {about 10 ns} 4440 -1650 0 0 0.2 0.2 {}
@@ -702,3 +706,4 @@ the charge it had with its sources running. en high closes the cuts at once and 
 once the reference diodes have settled, so the sources run on their held gates meanwhile.
 A held pbias droops about 0.17 V/ms at slow, from the gate leakage of the source arrays,
 so a standby longer than a few microseconds needs a refresh.} 4250 -2140 0 0 0.25 0.25 {}
+T {inv_8: the cut gates load run with about 0.5 pF} 4900 -1680 0 0 0.2 0.2 {}
