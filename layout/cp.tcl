@@ -314,9 +314,11 @@ set devices 0
 proc finger_width {name {fold 1}} {
     global dev
     set params $dev($name)
+    # a finger off the 5 nm grid is drawn on it, within LVS's 1 %
     set width [expr {[in_um [dict get $params w]] / [dict get $params ng] / $fold}]
-    if {abs($width * 200.0 - round($width * 200.0)) > 1e-6} { error "$name: fingers of $width um are off the grid" }
-    return $width
+    set drawn [expr {round($width * 200.0) / 200.0}]
+    if {abs($drawn - $width) > 0.005 * $width} { error "$name: fingers of $width um cannot be drawn" }
+    return $drawn
 }
 
 proc mos {name x y side margin fold} {
@@ -876,8 +878,10 @@ foreach name $netlist_order {
     if {$d eq "nsu" && $s eq "vdd"} { lappend up_array $name }
     if {$d eq "nsd" && $s eq "vss"} { lappend dn_array $name }
 }
-# a member of another finger size than the array's largest device is drawn
-# as a plain device of the band instead
+# A member of another finger size than the array's largest device is drawn
+# as a plain device of the band instead, except in the UP array, where such
+# members (the trim fingers) form a second array of their own beside it.
+set up_array2 {}
 foreach list {up_array dn_array} {
     set largest [lindex [lsort -command {apply {{a b} {
         expr {[dict get $::dev($b) ng] - [dict get $::dev($a) ng]}}}} [set $list]] 0]
@@ -886,7 +890,7 @@ foreach list {up_array dn_array} {
         if {abs([finger_width $name] - [finger_width $largest]) < 1e-6 && [dict get $dev($name) l] eq [dict get $dev($largest) l]} {
             lappend kept $name
         } elseif {$list eq "up_array"} {
-            lappend prow2 $name
+            lappend up_array2 $name
         } else {
             lappend nrow2 $name
         }
@@ -908,7 +912,7 @@ set p_extra {xm60}
 set cell_extra {}
 set n_others {}
 foreach name $netlist_order {
-    if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $dn_array || $name in $p_extra} continue
+    if {$name in $spine_names || $name in $listed || $name in $up_array || $name in $up_array2 || $name in $dn_array || $name in $p_extra} continue
     set model [dict get $dev($name) model]
     if {[string match *nmos $model]} { lappend n_others $name }
     if {[string match *pmos $model]} {
@@ -1146,6 +1150,7 @@ foreach {key net weight} $spine_lines {
     if {$key ne $net} { lappend joined $key }
 }
 set up_array_width [expr {[array_width $up_array] + 5.0}]
+if {[llength $up_array2]} { set up_array_width [expr {$up_array_width + [array_width $up_array2] + 3.0}] }
 set joint_lo [expr {max($p_right, $up_array_width) + 1.5}]
 set joint_hi [expr {$joint_lo + 1.5}]
 foreach {key net weight} $spine_lines {
@@ -1308,6 +1313,13 @@ set width [array_width $up_array]
 set route(vdd) top.vdd
 lassign [source_array $up_array pmos [expr {$up_left + 2.5 + $width / 2.0}] $y_up_array vdd nsu vdd \
     [expr {$up_left + 1.0}] [expr {min($joint_lo - 1.0, $up_left + 2.5 + $width)}]] ax0 axn ay0 ay1
+if {[llength $up_array2]} {
+    set width2 [array_width $up_array2]
+    lassign [source_array $up_array2 pmos [expr {$axn + 3.0 + $width2 / 2.0}] $y_up_array vdd nsu vdd \
+        [expr {$up_left + 1.0}] [expr {$joint_lo - 1.0}]] bx0 axn by0 by1
+    set ay0 [expr {min($ay0, $by0)}]
+    set ay1 [expr {max($ay1, $by1)}]
+}
 unset route(vdd)
 ring n [expr {$ax0 - 2.5}] [expr {$ay0 - 2.0}] [expr {$axn + 2.5}] [expr {$ay1 + 1.0}] vdd
 rect nwell [expr {$ax0 - 3.5}] [expr {$ay0 - 3.0}] [expr {$axn + 3.5}] [expr {$ay1 + 2.0}]
