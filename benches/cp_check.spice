@@ -88,29 +88,6 @@ vtie3   dnsrc_n dn2   0
 vtie4   dnb2_n  dnb2  0
 vout2   out2    0  0.6
 
-* ------------------------------------------------------------------ held gates
-* xcp4 is a third pump whose held gates are forced to the values that xcp2 runs at, for
-* their leakage, the capacitance that holds them and their effect on the currents.
-vbiash  vddh    0  {vsup}
-vpump4  vddc4   0  {vsup}
-xbias4  vddh vss ib_cp4 ib_buf4 ib_vco4 ib_cml4 ib_out4 bias
-xload9  ib_buf4 vss consumer
-xload10 ib_vco4 vss consumer
-xload11 ib_cml4 vss consumer
-xload12 ib_out4 vss consumer
-* Both sources run into dump, with out at mid-rail.
-vquiet  quieth  0  0
-vdrive  driveh  0  {vsup}
-rquiet  quieth  quiet   1k
-rdrive  driveh  drive   1k
-ven4    en4h    0  {vsup}
-ren4    en4h    en4     1k
-xcp4    vddc4 vss ib_cp4 quiet drive quiet drive en4 trim3 trim2 trim1 trim0 gain1 gain0 out4 cp
-vout4   out4    0  0.6
-vhold1  xcp4.pbias  0  dc 0.7  ac 1
-vhold2  xcp4.nbias  0  dc 0.35 ac 1
-vhold3  xcp4.vcp    0  dc 0.45 ac 1
-vhold4  xcp4.vcn    0  dc 0.57 ac 1
 
 .control
 set num_threads=1
@@ -128,112 +105,9 @@ set bias_standby_ua = $&bias_standby
 set supply          = $&supply
 set half            = $&half
 
-* ------------------------------------------------------------------ hold time
-* The held gates of xcp4 take the values of xcp2. With en low the forcing sources carry
-* the leakage of each gate, and an .ac at 1 MHz gives the capacitance that holds it. With
-* en high a 1 mV step on each gate gives the change of the source current it sets. The
-* hold time is how long the leakage takes to move that current by 1 %. Each figure goes
-* into a variable at once, because every analysis starts a new plot.
-let gate = v(xcp2.pbias)
-set gate_pbias = $&gate
-let gate = v(xcp2.nbias)
-set gate_nbias = $&gate
-let gate = v(xcp2.vcp)
-set gate_vcp = $&gate
-let gate = v(xcp2.vcn)
-set gate_vcn = $&gate
-alter vhold1 dc = $gate_pbias
-alter vhold2 dc = $gate_nbias
-alter vhold3 dc = $gate_vcp
-alter vhold4 dc = $gate_vcn
-
-alter ven4 dc = 0
-op
-let leak = i(vhold1)*1e12
-set leak_pbias_pa = $&leak
-let leak = i(vhold2)*1e12
-set leak_nbias_pa = $&leak
-let leak = i(vhold3)*1e12
-set leak_vcp_pa = $&leak
-let leak = i(vhold4)*1e12
-set leak_vcn_pa = $&leak
-let standby_held = -i(vpump4)*1e6
-set standby_held_ua = $&standby_held
-
-ac lin 1 1meg 1meg
-let cap = -imag(i(vhold1))/(2*pi*1e6)*1e12
-set cap_pbias_pf = $&cap
-let cap = -imag(i(vhold2))/(2*pi*1e6)*1e12
-set cap_nbias_pf = $&cap
-let cap = -imag(i(vhold3))/(2*pi*1e6)*1e12
-set cap_vcp_pf = $&cap
-let cap = -imag(i(vhold4))/(2*pi*1e6)*1e12
-set cap_vcn_pf = $&cap
-
-alter ven4 dc = $supply
-op
-let current = abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])
-set up_held = $&current
-let current = abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])
-set dn_held = $&current
-let step = $gate_pbias + 1e-3
-alter vhold1 dc = $&step
-op
-let change = 100*(abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])/$up_held - 1)
-set up_per_mv_pbias_pct = $&change
-alter vhold1 dc = $gate_pbias
-let step = $gate_nbias + 1e-3
-alter vhold2 dc = $&step
-op
-let change = 100*(abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])/$dn_held - 1)
-set dn_per_mv_nbias_pct = $&change
-alter vhold2 dc = $gate_nbias
-let step = $gate_vcp + 1e-3
-alter vhold3 dc = $&step
-op
-let change = 100*(abs(@n.xcp4.xm70.nsg13_lv_pmos[ids])/$up_held - 1)
-set up_per_mv_vcp_pct = $&change
-alter vhold3 dc = $gate_vcp
-let step = $gate_vcn + 1e-3
-alter vhold4 dc = $&step
-op
-let change = 100*(abs(@n.xcp4.xm71.nsg13_lv_nmos[ids])/$dn_held - 1)
-set dn_per_mv_vcn_pct = $&change
-alter vhold4 dc = $gate_vcn
-
-* A pA on a pF droops by 1 mV per ms. xcp4 stays in standby from here on.
-let droop = ($leak_pbias_pa)/($cap_pbias_pf)
-set droop_pbias_mv_ms = $&droop
-let hold_pbias = 1e3/abs(($up_per_mv_pbias_pct)*droop)
-let droop = ($leak_nbias_pa)/($cap_nbias_pf)
-set droop_nbias_mv_ms = $&droop
-let hold_nbias = 1e3/abs(($dn_per_mv_nbias_pct)*droop)
-let droop = ($leak_vcp_pa)/($cap_vcp_pf)
-set droop_vcp_mv_ms = $&droop
-let hold_vcp = 1e3/abs(($up_per_mv_vcp_pct)*droop)
-let droop = ($leak_vcn_pa)/($cap_vcn_pf)
-set droop_vcn_mv_ms = $&droop
-let hold_vcn = 1e3/abs(($dn_per_mv_vcn_pct)*droop)
-let hold = hold_pbias
-if hold_nbias < hold
-  let hold = hold_nbias
-end
-if hold_vcp < hold
-  let hold = hold_vcp
-end
-if hold_vcn < hold
-  let hold = hold_vcn
-end
-set hold_pbias_us = $&hold_pbias
-set hold_nbias_us = $&hold_nbias
-set hold_vcp_us   = $&hold_vcp
-set hold_vcn_us   = $&hold_vcn
-set hold_us       = $&hold
-alter ven4 dc = 0
-
 * ------------------------------------------------------------------ enable step
 * en falls at 2 ns and rises at 102 ns with UP held on, then with DN held on, while the
-* other source runs into dump. The pump cuts its sources about 10 ns after en falls. The
+* other source runs into dump. The pump cuts its sources as en falls. The
 * final current is the mean over 1 to 2 ns, before the standby, and the time given is the
 * last one at which the current is outside 1 % (2 %) of it, up to 98 ns after en rises.
 * The current 2 ns and 62 ns after en rises is given as a share of the final one. ref
@@ -295,7 +169,7 @@ set dn_62ns_pct       = $&dn_62ns
 * ------------------------------------------------------------------ standby and wake
 * up and dn low throughout, so both sources recover into dump as they do while the PFD is
 * held. en falls at 2 ns and rises at 502 ns, long enough for the pump's internal delays
-* and the drift of its held nodes to play out. The currents are read at the cut
+* to play out. The currents are read at the cut
 * switches, as a share of their value before the standby, and the standby current is the
 * mean over the last 100 ns of it.
 alter @vdnsrc[pwl] = [ 0 0 1n 0 ]
@@ -574,7 +448,6 @@ set first_dn_skew_ps   = $&first_skew
 echo
 echo "cp_check results"
 echo "standby_ua             = $standby_ua"
-echo "standby_held_ua        = $standby_held_ua"
 echo "bias_standby_ua        = $bias_standby_ua"
 echo "pfd_standby_uw         = $pfd_standby_uw"
 echo "wake_up_2ns_pct        = $wake_up_2ns_pct"
@@ -583,27 +456,6 @@ echo "wake_up_62ns_pct       = $wake_up_62ns_pct"
 echo "wake_dn_62ns_pct       = $wake_dn_62ns_pct"
 echo "wake_up_1pct_ns        = $wake_up_1pct_ns"
 echo "wake_dn_1pct_ns        = $wake_dn_1pct_ns"
-echo "leak_pbias_pa          = $leak_pbias_pa"
-echo "leak_nbias_pa          = $leak_nbias_pa"
-echo "leak_vcp_pa            = $leak_vcp_pa"
-echo "leak_vcn_pa            = $leak_vcn_pa"
-echo "cap_pbias_pf           = $cap_pbias_pf"
-echo "cap_nbias_pf           = $cap_nbias_pf"
-echo "cap_vcp_pf             = $cap_vcp_pf"
-echo "cap_vcn_pf             = $cap_vcn_pf"
-echo "droop_pbias_mv_ms      = $droop_pbias_mv_ms"
-echo "droop_nbias_mv_ms      = $droop_nbias_mv_ms"
-echo "droop_vcp_mv_ms        = $droop_vcp_mv_ms"
-echo "droop_vcn_mv_ms        = $droop_vcn_mv_ms"
-echo "up_per_mv_pbias_pct    = $up_per_mv_pbias_pct"
-echo "dn_per_mv_nbias_pct    = $dn_per_mv_nbias_pct"
-echo "up_per_mv_vcp_pct      = $up_per_mv_vcp_pct"
-echo "dn_per_mv_vcn_pct      = $dn_per_mv_vcn_pct"
-echo "hold_pbias_us          = $hold_pbias_us"
-echo "hold_nbias_us          = $hold_nbias_us"
-echo "hold_vcp_us            = $hold_vcp_us"
-echo "hold_vcn_us            = $hold_vcn_us"
-echo "hold_us                = $hold_us"
 echo "up_enable_ns           = $up_enable_ns"
 echo "up_enable_2pct_ns      = $up_enable_2pct_ns"
 echo "dn_enable_ns           = $dn_enable_ns"

@@ -111,7 +111,7 @@ C {lab_pin.sym} 120 400 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 430 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {input diode, two 10 uA units, long for low DIBL} 0 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M2 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l19 sig_type=std_logic lab=pbias_sink}
+C {lab_pin.sym} 320 370 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 400 2 0 {name=l20 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 400 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 430 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 480 400 2 0 {name=l23 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 520 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 430 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 270 0 0 {name=l26 sig_type=std_logic lab=pbias_sink}
+C {lab_pin.sym} 520 270 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 480 300 2 0 {name=l27 sig_type=std_logic lab=gain0}
 C {lab_pin.sym} 520 300 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {one unit for gain0} 450 460 0 0 0.25 0.25 {}
@@ -132,32 +132,30 @@ C {lab_pin.sym} 680 400 2 0 {name=l29 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 720 400 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 430 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 0 {name=l32 sig_type=std_logic lab=pbias_sink}
+C {lab_pin.sym} 720 270 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 680 300 2 0 {name=l33 sig_type=std_logic lab=gain1}
 C {lab_pin.sym} 720 300 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {two units for gain1} 650 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M7 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 920 230 920 280 {lab=vcp_diode}
-C {lab_pin.sym} 920 250 0 0 {name=l208 sig_type=std_logic lab=vcp_diode}
-N 920 340 920 370 {lab=vcp_sink}
+N 920 230 920 370 {lab=vcp}
+C {lab_pin.sym} 920 300 0 0 {name=l208 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 880 400 2 0 {name=l35 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 400 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 430 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 200 2 0 {name=l39 sig_type=std_logic lab=vcp_diode}
+C {lab_pin.sym} 880 200 2 0 {name=l39 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {vcp diode, 10 uA: short, so the UP source keeps 0.16 V at slow} 850 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M52 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1120 230 1120 280 {lab=vcpr_diode}
-C {lab_pin.sym} 1120 250 0 0 {name=l212 sig_type=std_logic lab=vcpr_diode}
-N 1120 340 1120 370 {lab=vcpr_sink}
+N 1120 230 1120 370 {lab=vcpr}
+C {lab_pin.sym} 1120 300 0 0 {name=l212 sig_type=std_logic lab=vcpr}
 C {lab_pin.sym} 1080 400 2 0 {name=l213 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1120 400 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 430 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M53 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l216 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 200 2 0 {name=l217 sig_type=std_logic lab=vcpr_diode}
+C {lab_pin.sym} 1080 200 2 0 {name=l217 sig_type=std_logic lab=vcpr}
 C {lab_pin.sym} 1120 200 0 0 {name=l218 sig_type=std_logic lab=vdd}
 T {vcpr repeats vcp for the references alone, so a swing of dump that kicks the output
 cascode gate does not reach pbias and nbias} 1050 490 0 0 0.25 0.25 {}
@@ -166,14 +164,14 @@ T {Each reference repeats the source and cascode of its output, one unit finger 
 so its source sits at the same drain voltage (wide-swing cascode).} 1000 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=M9 l=1u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -730 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 -700 2 0 {name=l42 sig_type=std_logic lab=pbias_ref}
+C {lab_pin.sym} 1080 -700 2 0 {name=l42 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1120 -700 0 0 {name=l43 sig_type=std_logic lab=vdd}
 N 1120 -670 1120 -640 {lab=npr}
 N 1120 -580 1120 -480 {lab=uprefcut}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -450 0 0 {name=M11 l=0.25u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -450 2 0 {name=l46 sig_type=std_logic lab=vcpr}
 C {lab_pin.sym} 1120 -450 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 -420 0 0 {name=l48 sig_type=std_logic lab=pbias_ref}
+C {lab_pin.sym} 1120 -420 0 0 {name=l48 sig_type=std_logic lab=pbias}
 T {UP reference, 40 uA} 1000 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=M12 l=1u w=60u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -730 0 0 {name=l49 sig_type=std_logic lab=vdd}
@@ -183,8 +181,8 @@ N 1320 -670 1320 -480 {lab=npk}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -450 0 0 {name=M14 l=0.25u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -450 2 0 {name=l54 sig_type=std_logic lab=vcpr}
 C {lab_pin.sym} 1320 -450 0 0 {name=l55 sig_type=std_logic lab=vdd}
-N 1320 -420 1320 -180 {lab=nbias_ref}
-C {lab_pin.sym} 1320 -300 0 0 {name=l56 sig_type=std_logic lab=nbias_ref}
+N 1320 -420 1320 -180 {lab=nbias}
+C {lab_pin.sym} 1320 -300 0 0 {name=l56 sig_type=std_logic lab=nbias}
 T {copy to the DN side} 1250 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M17 l=0.5u w=12.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -150 2 0 {name=l57 sig_type=std_logic lab=vcnr}
@@ -192,7 +190,7 @@ C {lab_pin.sym} 1320 -150 0 0 {name=l58 sig_type=std_logic lab=vss}
 N 1320 -120 1320 -80 {lab=dnrefcut}
 N 1320 -20 1320 20 {lab=nnr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M15 l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 50 2 0 {name=l61 sig_type=std_logic lab=nbias_ref}
+C {lab_pin.sym} 1280 50 2 0 {name=l61 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1320 50 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 80 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {DN reference, 40 uA} 1250 120 0 0 0.25 0.25 {}
@@ -200,11 +198,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=M18 l=1u w=12u ng=1 m=1 model
 C {lab_pin.sym} 1520 -730 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -700 2 0 {name=l65 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1520 -700 0 0 {name=l66 sig_type=std_logic lab=vdd}
-N 1520 -670 1520 -640 {lab=vcn_feed}
-N 1520 -580 1520 20 {lab=vcn_diode}
-C {lab_pin.sym} 1520 -300 0 0 {name=l209 sig_type=std_logic lab=vcn_diode}
+N 1520 -670 1520 20 {lab=vcn}
+C {lab_pin.sym} 1520 -300 0 0 {name=l209 sig_type=std_logic lab=vcn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 50 0 0 {name=M19 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 50 2 0 {name=l67 sig_type=std_logic lab=vcn_diode}
+C {lab_pin.sym} 1480 50 2 0 {name=l67 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1520 50 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 80 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {vcn diode, 8 uA: long, so the DN source keeps 0.2 V} 1450 120 0 0 0.25 0.25 {}
@@ -212,11 +209,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=M54 l=1u w=12u ng=1 m=1 model
 C {lab_pin.sym} 1620 -730 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -700 2 0 {name=l220 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1620 -700 0 0 {name=l221 sig_type=std_logic lab=vdd}
-N 1620 -670 1620 -640 {lab=vcnr_feed}
-N 1620 -580 1620 20 {lab=vcnr_diode}
-C {lab_pin.sym} 1620 -250 0 0 {name=l222 sig_type=std_logic lab=vcnr_diode}
+N 1620 -670 1620 20 {lab=vcnr}
+C {lab_pin.sym} 1620 -250 0 0 {name=l222 sig_type=std_logic lab=vcnr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 50 0 0 {name=M55 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 50 2 0 {name=l223 sig_type=std_logic lab=vcnr_diode}
+C {lab_pin.sym} 1580 50 2 0 {name=l223 sig_type=std_logic lab=vcnr}
 C {lab_pin.sym} 1620 50 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 80 0 0 {name=l225 sig_type=std_logic lab=vss}
 T {vcnr, as vcn, for the DN reference} 1550 180 0 0 0.25 0.25 {}
@@ -444,10 +440,10 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 3860 -1480 0 0 {name=x17 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 3900 -1480 0 0 {name=l251 sig_type=std_logic lab=bdnb}
 C {sg13g2_pr/rhigh.sym} 3600 -1200 0 0 {name=R1 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -1230 0 0 {name=l252 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3600 -1170 0 0 {name=l253 sig_type=std_logic lab=pfilter}
+C {lab_pin.sym} 3600 -1170 0 0 {name=l253 sig_type=std_logic lab=pbota}
 C {sg13g2_pr/rhigh.sym} 3800 -1200 0 0 {name=R2 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -1230 0 0 {name=l254 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 3800 -1170 0 0 {name=l255 sig_type=std_logic lab=nfilter}
+C {lab_pin.sym} 3800 -1170 0 0 {name=l255 sig_type=std_logic lab=nbota}
 T {100 k each. The tails hang on these filtered copies of pbias and nbias, so the swing of
 ptail and ntail does not reach the mirror gates of the sources} 3850 -1230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -950 0 0 {name=M60 l=0.5u w=256u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -528,66 +524,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2360 30 0 0 {name=M71 l=0.13u w=160u ng=20 m=1 mo
 C {lab_pin.sym} 2340 30 2 0 {name=l403 sig_type=std_logic lab=run}
 C {lab_pin.sym} 2380 30 0 0 {name=l404 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -610 0 0 {name=M72 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -610 2 0 {name=l405 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 1080 -610 2 0 {name=l405 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -610 0 0 {name=l406 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=M73 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -50 2 0 {name=l407 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1280 -50 2 0 {name=l407 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -50 0 0 {name=l408 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 310 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 310 2 0 {name=l409 sig_type=std_logic lab=run}
-C {lab_pin.sym} 920 310 0 0 {name=l410 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 310 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 310 2 0 {name=l411 sig_type=std_logic lab=run}
-C {lab_pin.sym} 1120 310 0 0 {name=l412 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -610 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -610 2 0 {name=l413 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 1520 -610 0 0 {name=l414 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -610 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -610 2 0 {name=l415 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 1620 -610 0 0 {name=l416 sig_type=std_logic lab=vdd}
 T {standby} 4250 -1900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -650 0 0 {name=M74 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4580 -650 2 0 {name=l420 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 4620 -650 0 0 {name=l421 sig_type=std_logic lab=pbias}
-N 4620 -680 4620 -710 {lab=pbias_ref}
-C {lab_pin.sym} 4620 -710 0 0 {name=l422 sig_type=std_logic lab=pbias_ref}
-N 4620 -620 4620 -590 {lab=pbias}
-C {lab_pin.sym} 4620 -590 0 0 {name=l423 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -650 0 0 {name=M75 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4780 -650 2 0 {name=l424 sig_type=std_logic lab=track}
-C {lab_pin.sym} 4820 -650 0 0 {name=l425 sig_type=std_logic lab=vss}
-N 4820 -680 4820 -710 {lab=nbias_ref}
-C {lab_pin.sym} 4820 -710 0 0 {name=l426 sig_type=std_logic lab=nbias_ref}
-N 4820 -620 4820 -590 {lab=nbias}
-C {lab_pin.sym} 4820 -590 0 0 {name=l427 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -650 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4980 -650 2 0 {name=l428 sig_type=std_logic lab=track}
-C {lab_pin.sym} 5020 -650 0 0 {name=l429 sig_type=std_logic lab=vss}
-N 5020 -680 5020 -710 {lab=vcp_diode}
-C {lab_pin.sym} 5020 -710 0 0 {name=l430 sig_type=std_logic lab=vcp_diode}
-N 5020 -620 5020 -590 {lab=vcp}
-C {lab_pin.sym} 5020 -590 0 0 {name=l431 sig_type=std_logic lab=vcp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -650 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5180 -650 2 0 {name=l432 sig_type=std_logic lab=track}
-C {lab_pin.sym} 5220 -650 0 0 {name=l433 sig_type=std_logic lab=vss}
-N 5220 -680 5220 -710 {lab=vcpr_diode}
-C {lab_pin.sym} 5220 -710 0 0 {name=l434 sig_type=std_logic lab=vcpr_diode}
-N 5220 -620 5220 -590 {lab=vcpr}
-C {lab_pin.sym} 5220 -590 0 0 {name=l435 sig_type=std_logic lab=vcpr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -650 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5380 -650 2 0 {name=l436 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 5420 -650 0 0 {name=l437 sig_type=std_logic lab=vcn}
-N 5420 -680 5420 -710 {lab=vcn_diode}
-C {lab_pin.sym} 5420 -710 0 0 {name=l438 sig_type=std_logic lab=vcn_diode}
-N 5420 -620 5420 -590 {lab=vcn}
-C {lab_pin.sym} 5420 -590 0 0 {name=l439 sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -650 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5580 -650 2 0 {name=l440 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 5620 -650 0 0 {name=l441 sig_type=std_logic lab=vcnr}
-N 5620 -680 5620 -710 {lab=vcnr_diode}
-C {lab_pin.sym} 5620 -710 0 0 {name=l442 sig_type=std_logic lab=vcnr_diode}
-N 5620 -620 5620 -590 {lab=vcnr}
-C {lab_pin.sym} 5620 -590 0 0 {name=l443 sig_type=std_logic lab=vcnr}
+T {In standby the sources are cut below their cascodes and the dump amplifier's tails are cut,
+with dump tied to out. The references keep running, so the mirror and cascode gates stay at
+their operating point through any length of standby. Gates held on a MIM alone drooped by
+0.17 to 0.27 V/ms from the source arrays' gate leakage and left UP at half its current 62 ns
+after a long standby at 105 C.} 4250 -2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -300 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4580 -300 2 0 {name=l444 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 4620 -300 0 0 {name=l445 sig_type=std_logic lab=vdd}
@@ -608,33 +555,14 @@ C {lab_pin.sym} 1120 -655 0 0 {name=l463 sig_type=std_logic lab=npr}
 C {lab_pin.sym} 1120 -530 0 0 {name=l464 sig_type=std_logic lab=uprefcut}
 C {lab_pin.sym} 1320 -100 0 0 {name=l465 sig_type=std_logic lab=dnrefcut}
 C {lab_pin.sym} 1320 0 0 0 {name=l466 sig_type=std_logic lab=nnr}
-C {lab_pin.sym} 920 355 0 0 {name=l467 sig_type=std_logic lab=vcp_sink}
-C {lab_pin.sym} 1120 355 0 0 {name=l468 sig_type=std_logic lab=vcpr_sink}
-C {lab_pin.sym} 1520 -655 0 0 {name=l469 sig_type=std_logic lab=vcn_feed}
-C {lab_pin.sym} 1620 -655 0 0 {name=l470 sig_type=std_logic lab=vcnr_feed}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 5000 -1600 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 4960 -1600 2 0 {name=l483 sig_type=std_logic lab=runb}
 N 5040 -1600 5120 -1600 {lab=run}
 C {lab_pin.sym} 5120 -1600 0 0 {name=l485 sig_type=std_logic lab=run}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 5000 -1450 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4940 -1470 2 0 {name=l486 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4940 -1430 2 0 {name=l487 sig_type=std_logic lab=late}
-N 5060 -1450 5120 -1450 {lab=runb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 5000 -1450 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 4960 -1450 2 0 {name=l486 sig_type=std_logic lab=en}
+N 5040 -1450 5120 -1450 {lab=runb}
 C {lab_pin.sym} 5120 -1450 0 0 {name=l488 sig_type=std_logic lab=runb}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 5000 -1300 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4940 -1320 2 0 {name=l489 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4940 -1280 2 0 {name=l490 sig_type=std_logic lab=late}
-N 5060 -1300 5120 -1300 {lab=track}
-C {lab_pin.sym} 5120 -1300 0 0 {name=l491 sig_type=std_logic lab=track}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 5000 -1150 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4940 -1170 2 0 {name=l492 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4940 -1130 2 0 {name=l493 sig_type=std_logic lab=late}
-N 5060 -1150 5120 -1150 {lab=trackb}
-C {lab_pin.sym} 5120 -1150 0 0 {name=l494 sig_type=std_logic lab=trackb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -390 0 0 {name=M86 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -390 2 0 {name=l491 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 1120 -390 0 0 {name=l492 sig_type=std_logic lab=pbias_ref}
-C {lab_pin.sym} 1120 -360 0 0 {name=l493 sig_type=std_logic lab=pbias_sink}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -350 0 0 {name=M87 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 -350 2 0 {name=l501 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 5020 -350 0 0 {name=l502 sig_type=std_logic lab=vss}
@@ -649,61 +577,11 @@ N 5220 -380 5220 -410 {lab=dump}
 C {lab_pin.sym} 5220 -410 0 0 {name=l507 sig_type=std_logic lab=dump}
 N 5220 -320 5220 -290 {lab=out}
 C {lab_pin.sym} 5220 -290 0 0 {name=l508 sig_type=std_logic lab=out}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4300 -1800 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4260 -1800 2 0 {name=l495 sig_type=std_logic lab=en}
-N 4340 -1800 4400 -1800 {lab=delayb}
-C {sg13g2_pr/rhigh.sym} 4400 -1770 0 0 {name=R3 w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-N 4400 -1740 4400 -1700 {lab=ramp}
-C {sg13g2_pr/cap_cmim.sym} 4400 -1670 0 0 {name=C18 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4400 -1640 0 0 {name=l496 sig_type=std_logic lab=vss}
-N 4400 -1700 4460 -1700 {lab=ramp}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4500 -1700 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
-N 4540 -1700 4600 -1700 {lab=late}
-C {lab_pin.sym} 4600 -1700 0 0 {name=l497 sig_type=std_logic lab=late}
-C {lab_pin.sym} 4370 -1800 0 0 {name=l498 sig_type=std_logic lab=delayb}
-C {lab_pin.sym} 4430 -1700 0 0 {name=l499 sig_type=std_logic lab=ramp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -350 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5380 -350 2 0 {name=l511 sig_type=std_logic lab=trackb}
-C {lab_pin.sym} 5420 -350 0 0 {name=l512 sig_type=std_logic lab=vdd}
-N 5420 -380 5420 -410 {lab=pfilter}
-C {lab_pin.sym} 5420 -410 0 0 {name=l513 sig_type=std_logic lab=pfilter}
-N 5420 -320 5420 -290 {lab=pbota}
-C {lab_pin.sym} 5420 -290 0 0 {name=l514 sig_type=std_logic lab=pbota}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -350 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5580 -350 2 0 {name=l515 sig_type=std_logic lab=track}
-C {lab_pin.sym} 5620 -350 0 0 {name=l516 sig_type=std_logic lab=vss}
-N 5620 -380 5620 -410 {lab=nfilter}
-C {lab_pin.sym} 5620 -410 0 0 {name=l517 sig_type=std_logic lab=nfilter}
-N 5620 -320 5620 -290 {lab=nbota}
-C {lab_pin.sym} 5620 -290 0 0 {name=l518 sig_type=std_logic lab=nbota}
-T {UP cut, 200u: 8 mV at slow. M72 repeats it} 2400 -700 0 0 0.2 0.2 {}
-T {cut, M70 at a tenth} 1140 -625 0 0 0.2 0.2 {}
-T {sink cut, well on pbias_ref} 1140 -375 0 0 0.2 0.2 {}
-T {DN cut, 160u: 2 mV. M73 repeats it} 2400 40 0 0 0.2 0.2 {}
-T {cut, M71 at a tenth} 1340 -60 0 0 0.2 0.2 {}
-T {sink cut, 1u
-for 10 uA} 940 290 0 0 0.2 0.2 {}
-T {sink cut, 1u
-for 10 uA} 1140 290 0 0 0.2 0.2 {}
-T {feed cuts, 1u for 8 uA} 1650 -585 0 0 0.2 0.2 {}
-T {pbias hold, 4u,
-well on pbias} 4580 -570 0 0 0.2 0.2 {}
-T {nbias hold, 2u} 4780 -570 0 0 0.2 0.2 {}
-T {vcp hold, NMOS:
-vcp stays under 0.65 V} 4980 -570 0 0 0.2 0.2 {}
-T {vcpr hold} 5180 -570 0 0 0.2 0.2 {}
-T {vcn hold,
-well on vcn} 5380 -570 0 0 0.2 0.2 {}
-T {vcnr hold,
-well on vcnr} 5580 -570 0 0 0.2 0.2 {}
+T {UP cut, 200u: 8 mV at slow} 2400 -700 0 0 0.2 0.2 {}
+T {replica of M70 at a tenth, always on} 1140 -625 0 0 0.2 0.2 {}
+T {DN cut, 160u: 2 mV} 2400 40 0 0 0.2 0.2 {}
+T {replica of M71 at a tenth, always on} 1340 -60 0 0 0.2 0.2 {}
 T {tail cuts, wide against
 the 16 uA tails} 4580 -220 0 0 0.2 0.2 {}
 T {dump tie, 4u} 4980 -270 0 0 0.2 0.2 {}
-T {tail bias cuts} 5380 -270 0 0 0.2 0.2 {}
-T {about 10 ns} 4440 -1650 0 0 0.2 0.2 {}
-T {en low opens the holds at once and the cuts about 10 ns later, so each held gate keeps
-the charge it had with its sources running. en high closes the cuts at once and the holds
-once the reference diodes have settled, so the sources run on their held gates meanwhile.
-A held pbias droops about 0.17 V/ms at slow, from the gate leakage of the source arrays,
-so a standby longer than a few microseconds needs a refresh.} 4250 -2140 0 0 0.25 0.25 {}
 T {inv_8: the cut gates load run with about 0.5 pF} 4900 -1680 0 0 0.2 0.2 {}
