@@ -1,7 +1,7 @@
 * SOLAF charge pump and PFD check at one corner
 
 * ------------------------------------------------------------------ cp_check.spice
-* Pump current, switch timing, standby, wake and PFD reset
+* Pump current, switch timing, enable and standby reset
 
 .include corner.spice
 .include sg13g2_stdcell.spice
@@ -71,10 +71,10 @@ xcp1    vddc vss ib_cp1 up upb dn dnb en1 trim3 trim2 trim1 trim0 gain1 gain0 ou
 vout1   out1    0  0.6
 
 * ------------------------------------------------------------------ pump alone
-* Steady UP or DN through kit inverters, for the current, standby and wake.
-vupsrc  upsrc   0  pwl(0 {vsup} 1n {vsup})
-vdnsrc  dnsrc   0  pwl(0 0 1n 0)
-ven2src en2src  0  pwl(0 {vsup} 2n {vsup} 2.05n 0 102n 0 102.05n {vsup})
+* Steady UP or DN through kit inverters, for the current and the enable step.
+vupsrc  upsrc   0  pwl(0 0 1n 0 1.05n {vsup})
+vdnsrc  dnsrc   0  pwl(0 0 1n 0 1.05n 0)
+ven2src en2src  0  pwl(0 0 2n 0 2.05n {vsup})
 xupb2   upb2    upsrc   vddl vss sg13g2_inv_4
 xup2    up2     upb2    vddl vss sg13g2_inv_4
 xdnb2   dnb2    dnsrc   vddl vss sg13g2_inv_4
@@ -88,7 +88,6 @@ vtie3   dnsrc_n dn2   0
 vtie4   dnb2_n  dnb2  0
 vout2   out2    0  0.6
 
-
 .control
 set num_threads=1
 option method=trap
@@ -96,116 +95,58 @@ option method=trap
 * A measure that fails prints an error line and keeps no value under its own name, and the
 * Makefile's check fails on either, so every measure below has a name of its own.
 
-* ------------------------------------------------------------------ operating point
+* ------------------------------------------------------------------ standby current
+* en low: the bias stays on and both sources run into dump.
 op
+let standby      = -i(vpump2)*1e6
 let bias_standby = -i(vbias)*0.5e6
 let supply       = v(vddl)
 let half         = v(vddl)/2
+set standby_ua      = $&standby
 set bias_standby_ua = $&bias_standby
 set supply          = $&supply
 set half            = $&half
 
 * ------------------------------------------------------------------ enable step
-* en falls at 2 ns and rises at 102 ns with UP held on, then with DN held on, while the
-* other source runs into dump. The pump cuts its sources as en falls. The
-* final current is the mean over 1 to 2 ns, before the standby, and the time given is the
-* last one at which the current is outside 1 % (2 %) of it, up to 98 ns after en rises.
-* The current 2 ns and 62 ns after en rises is given as a share of the final one. ref
-* and div stand still here and in the wake run, so the PFD and xcp1 cost no time.
-alter @vrefsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
-alter @vdivsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
-tran 2p 202n 0 50p
+* en rises at 2 ns with UP held on, then with DN held on, while the other source runs
+* into dump alone. The final current is the mean over 6 to 7 ns, and the time given is
+* the last one up to 12 ns at which the current is outside 1 % (2 %) of it, so a drift
+* after the first nanoseconds counts too. drift_pct compares 11 to 12 ns with 6 to 7 ns.
+tran 2p 12n 0 10p
 meas tran up_en_s      when v(en2)=$half rise=1
 let iout = i(vout2)
-meas tran up_final_a   avg iout from=1n to=2n
-meas tran up_late_a    avg iout from=198n to=200n
+meas tran up_final_a   avg iout from=6n to=7n
+meas tran up_late_a    avg iout from=11n to=12n
 let deviation = abs(iout - up_final_a)/abs(up_final_a)
 meas tran up_last1_s   when deviation=0.01 cross=last
 meas tran up_last2_s   when deviation=0.02 cross=last
-let at_2ns  = up_en_s + 2n
-let at_62ns = up_en_s + 62n
-meas tran up_2ns_a     find iout at=$&at_2ns
-meas tran up_62ns_a    find iout at=$&at_62ns
 let up_enable      = (up_last1_s - up_en_s)*1e9
 let up_enable_2pct = (up_last2_s - up_en_s)*1e9
 let up_final       = up_final_a*1e6
 let up_drift       = 100*(up_late_a - up_final_a)/up_final_a
-let up_2ns         = 100*(up_2ns_a - up_final_a)/up_final_a
-let up_62ns        = 100*(up_62ns_a - up_final_a)/up_final_a
 set up_enable_ns      = $&up_enable
 set up_enable_2pct_ns = $&up_enable_2pct
 set up_final_ua       = $&up_final
 set up_drift_pct      = $&up_drift
-set up_2ns_pct        = $&up_2ns
-set up_62ns_pct       = $&up_62ns
 
-alter @vupsrc[pwl] = [ 0 0 1n 0 ]
-alter @vdnsrc[pwl] = [ 0 $supply 1n $supply ]
-tran 2p 202n 0 50p
+alter @vupsrc[pwl] = [ 0 0 1n 0 1.05n 0 ]
+alter @vdnsrc[pwl] = [ 0 0 1n 0 1.05n $supply ]
+tran 2p 12n 0 10p
 meas tran dn_en_s      when v(en2)=$half rise=1
 let iout = -i(vout2)
-meas tran dn_final_a   avg iout from=1n to=2n
-meas tran dn_late_a    avg iout from=198n to=200n
+meas tran dn_final_a   avg iout from=6n to=7n
+meas tran dn_late_a    avg iout from=11n to=12n
 let deviation = abs(iout - dn_final_a)/abs(dn_final_a)
 meas tran dn_last1_s   when deviation=0.01 cross=last
 meas tran dn_last2_s   when deviation=0.02 cross=last
-let at_2ns  = dn_en_s + 2n
-let at_62ns = dn_en_s + 62n
-meas tran dn_2ns_a     find iout at=$&at_2ns
-meas tran dn_62ns_a    find iout at=$&at_62ns
 let dn_enable      = (dn_last1_s - dn_en_s)*1e9
 let dn_enable_2pct = (dn_last2_s - dn_en_s)*1e9
 let dn_final       = dn_final_a*1e6
 let dn_drift       = 100*(dn_late_a - dn_final_a)/dn_final_a
-let dn_2ns         = 100*(dn_2ns_a - dn_final_a)/dn_final_a
-let dn_62ns        = 100*(dn_62ns_a - dn_final_a)/dn_final_a
 set dn_enable_ns      = $&dn_enable
 set dn_enable_2pct_ns = $&dn_enable_2pct
 set dn_final_ua       = $&dn_final
 set dn_drift_pct      = $&dn_drift
-set dn_2ns_pct        = $&dn_2ns
-set dn_62ns_pct       = $&dn_62ns
-
-* ------------------------------------------------------------------ standby and wake
-* up and dn low throughout, so both sources recover into dump as they do while the PFD is
-* held. en falls at 2 ns and rises at 502 ns, long enough for the pump's internal delays
-* to play out. The currents are read at the cut
-* switches, as a share of their value before the standby, and the standby current is the
-* mean over the last 100 ns of it.
-alter @vdnsrc[pwl] = [ 0 0 1n 0 ]
-alter @ven2src[pwl] = [ 0 $supply 2n $supply 2.05n 0 502n 0 502.05n $supply ]
-save all @n.xcp2.xm70.nsg13_lv_pmos[ids] @n.xcp2.xm71.nsg13_lv_nmos[ids]
-tran 10p 600n 0 50p
-meas tran wake_en_s    when v(en2)=$half rise=1
-meas tran standby_a    avg i(vpump2) from=400n to=500n
-let iup = abs(@n.xcp2.xm70.nsg13_lv_pmos[ids])
-let idn = abs(@n.xcp2.xm71.nsg13_lv_nmos[ids])
-meas tran wake_up_a    avg iup from=1n to=2n
-meas tran wake_dn_a    avg idn from=1n to=2n
-let up_share = 100*(iup/wake_up_a - 1)
-let dn_share = 100*(idn/wake_dn_a - 1)
-let at_2ns  = wake_en_s + 2n
-let at_62ns = wake_en_s + 62n
-meas tran wake_up2     find up_share at=$&at_2ns
-meas tran wake_dn2     find dn_share at=$&at_2ns
-meas tran wake_up62    find up_share at=$&at_62ns
-meas tran wake_dn62    find dn_share at=$&at_62ns
-let up_off = abs(up_share)
-let dn_off = abs(dn_share)
-meas tran wake_up_last when up_off=1 cross=last
-meas tran wake_dn_last when dn_off=1 cross=last
-let standby      = -standby_a*1e6
-let up_settle    = (wake_up_last - wake_en_s)*1e9
-let dn_settle    = (wake_dn_last - wake_en_s)*1e9
-set standby_ua        = $&standby
-set wake_up_2ns_pct   = $&wake_up2
-set wake_dn_2ns_pct   = $&wake_dn2
-set wake_up_62ns_pct  = $&wake_up62
-set wake_dn_62ns_pct  = $&wake_dn62
-set wake_up_1pct_ns   = $&up_settle
-set wake_dn_1pct_ns   = $&dn_settle
-alter @vrefsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
-alter @vdivsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
 
 * ------------------------------------------------------------------ current against out
 * en high with UP held on, then DN held on: gain code 1 at trim codes 0, 8 and 15, then
@@ -450,20 +391,10 @@ echo "cp_check results"
 echo "standby_ua             = $standby_ua"
 echo "bias_standby_ua        = $bias_standby_ua"
 echo "pfd_standby_uw         = $pfd_standby_uw"
-echo "wake_up_2ns_pct        = $wake_up_2ns_pct"
-echo "wake_dn_2ns_pct        = $wake_dn_2ns_pct"
-echo "wake_up_62ns_pct       = $wake_up_62ns_pct"
-echo "wake_dn_62ns_pct       = $wake_dn_62ns_pct"
-echo "wake_up_1pct_ns        = $wake_up_1pct_ns"
-echo "wake_dn_1pct_ns        = $wake_dn_1pct_ns"
 echo "up_enable_ns           = $up_enable_ns"
 echo "up_enable_2pct_ns      = $up_enable_2pct_ns"
 echo "dn_enable_ns           = $dn_enable_ns"
 echo "dn_enable_2pct_ns      = $dn_enable_2pct_ns"
-echo "up_2ns_pct             = $up_2ns_pct"
-echo "up_62ns_pct            = $up_62ns_pct"
-echo "dn_2ns_pct             = $dn_2ns_pct"
-echo "dn_62ns_pct            = $dn_62ns_pct"
 echo "up_final_ua            = $up_final_ua"
 echo "dn_final_ua            = $dn_final_ua"
 echo "up_drift_pct           = $up_drift_pct"

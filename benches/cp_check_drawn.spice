@@ -96,9 +96,9 @@ vout2   out2    0  0.6
 
 * ------------------------------------------------------------------ drawn pump alone
 * Steady UP or DN through kit inverters, for the standby current and the enable step.
-vupsrc  upsrc   0  pwl(0 {vsup} 1n {vsup})
-vdnsrc  dnsrc   0  pwl(0 0 1n 0)
-ven3src en3src  0  pwl(0 {vsup} 2n {vsup} 2.05n 0 102n 0 102.05n {vsup})
+vupsrc  upsrc   0  pwl(0 0 1n 0 1.05n {vsup})
+vdnsrc  dnsrc   0  pwl(0 0 1n 0 1.05n 0)
+ven3src en3src  0  pwl(0 0 2n 0 2.05n {vsup})
 xupb3   upb3    upsrc   vddl vss sg13g2_inv_4
 xup3    up3     upb3    vddl vss sg13g2_inv_4
 xdnb3   dnb3    dnsrc   vddl vss sg13g2_inv_4
@@ -119,70 +119,45 @@ option method=trap
 * Every measure has a name of its own: a failed one prints an error line and leaves no
 * value, and the Makefile's check fails on either.
 
-* ------------------------------------------------------------------ operating point
+* ------------------------------------------------------------------ standby current
 op
+let standby = -i(vpump3)*1e6
 let supply  = v(vddl)
 let half    = v(vddl)/2
 let low     = v(vddl)/10
 let high    = 9*v(vddl)/10
+set standby_ua = $&standby
 set supply     = $&supply
 set half       = $&half
 set low        = $&low
 set high       = $&high
 
-* ------------------------------------------------------------------ standby and enable
-* As in cp_check: en falls at 2 ns and rises at 102 ns with UP held on, then with DN held
-* on. The standby current is the mean over 60 to 100 ns, after the pump has cut its
-* sources. The final current is the mean over 1 to 2 ns, before the standby, and the time
-* given is the last one at which the current is outside 1 % of it, up to 98 ns after en
-* rises. ref and div stand still, so the PFDs and the other pumps cost no time. The held
-* gates' figures come from cp_check on the schematic.
-alter @vrefsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
-alter @vdivsrc[pulse] = [ $supply $supply 1n 40p 40p 2.564n 5.2083n ]
-tran 2p 202n 0 50p
+* ------------------------------------------------------------------ enable step
+* As in cp_check: the last time up to 12 ns at which the current is outside 1 % of
+* its mean over 6 to 7 ns, from en rising at 2 ns.
+tran 2p 12n 0 10p
 meas tran up_en_s    when v(en3)=$half rise=1
-meas tran standby_a  avg i(vpump3) from=60n to=100n
 let iout = i(vout3)
-meas tran up_final_a avg iout from=1n to=2n
+meas tran up_final_a avg iout from=6n to=7n
 let deviation = abs(iout - up_final_a)/abs(up_final_a)
 meas tran up_last1_s when deviation=0.01 cross=last
-let at_2ns  = up_en_s + 2n
-let at_62ns = up_en_s + 62n
-meas tran up_2ns_a   find iout at=$&at_2ns
-meas tran up_62ns_a  find iout at=$&at_62ns
-let standby   = -standby_a*1e6
 let up_enable = (up_last1_s - up_en_s)*1e9
 let up_final  = up_final_a*1e6
-let up_2ns    = 100*(up_2ns_a - up_final_a)/up_final_a
-let up_62ns   = 100*(up_62ns_a - up_final_a)/up_final_a
-set standby_ua   = $&standby
 set up_enable_ns = $&up_enable
 set up_final_ua  = $&up_final
-set up_2ns_pct   = $&up_2ns
-set up_62ns_pct  = $&up_62ns
 
-alter @vupsrc[pwl] = [ 0 0 1n 0 ]
-alter @vdnsrc[pwl] = [ 0 $supply 1n $supply ]
-tran 2p 202n 0 50p
+alter @vupsrc[pwl] = [ 0 0 1n 0 1.05n 0 ]
+alter @vdnsrc[pwl] = [ 0 0 1n 0 1.05n $supply ]
+tran 2p 12n 0 10p
 meas tran dn_en_s    when v(en3)=$half rise=1
 let iout = -i(vout3)
-meas tran dn_final_a avg iout from=1n to=2n
+meas tran dn_final_a avg iout from=6n to=7n
 let deviation = abs(iout - dn_final_a)/abs(dn_final_a)
 meas tran dn_last1_s when deviation=0.01 cross=last
-let at_2ns  = dn_en_s + 2n
-let at_62ns = dn_en_s + 62n
-meas tran dn_2ns_a   find iout at=$&at_2ns
-meas tran dn_62ns_a  find iout at=$&at_62ns
 let dn_enable = (dn_last1_s - dn_en_s)*1e9
 let dn_final  = dn_final_a*1e6
-let dn_2ns    = 100*(dn_2ns_a - dn_final_a)/dn_final_a
-let dn_62ns   = 100*(dn_62ns_a - dn_final_a)/dn_final_a
 set dn_enable_ns = $&dn_enable
 set dn_final_ua  = $&dn_final
-set dn_2ns_pct   = $&dn_2ns
-set dn_62ns_pct  = $&dn_62ns
-alter @vrefsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
-alter @vdivsrc[pulse] = [ $supply 0 1n 40p 40p 2.564n 5.2083n ]
 
 * ------------------------------------------------------------------ coincident edges
 * The third pulse pair, after the third ref edge, is read on both pumps.
@@ -245,10 +220,6 @@ echo "cp_check_drawn results"
 echo "standby_ua             = $standby_ua"
 echo "up_enable_ns           = $up_enable_ns"
 echo "dn_enable_ns           = $dn_enable_ns"
-echo "up_2ns_pct             = $up_2ns_pct"
-echo "up_62ns_pct            = $up_62ns_pct"
-echo "dn_2ns_pct             = $dn_2ns_pct"
-echo "dn_62ns_pct            = $dn_62ns_pct"
 echo "up_final_ua            = $up_final_ua"
 echo "dn_final_ua            = $dn_final_ua"
 echo "qcycle_schematic_fc    = $qcycle_schematic_fc"

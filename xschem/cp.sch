@@ -166,8 +166,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=M9 l=1u w=60u ng=5 m=1 model=
 C {lab_pin.sym} 1120 -730 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 -700 2 0 {name=l42 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1120 -700 0 0 {name=l43 sig_type=std_logic lab=vdd}
-N 1120 -670 1120 -640 {lab=npr}
-N 1120 -580 1120 -480 {lab=uprefcut}
+N 1120 -670 1120 -480 {lab=npr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -450 0 0 {name=M11 l=0.25u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -450 2 0 {name=l46 sig_type=std_logic lab=vcpr}
 C {lab_pin.sym} 1120 -450 0 0 {name=l47 sig_type=std_logic lab=vdd}
@@ -187,8 +186,7 @@ T {copy to the DN side} 1250 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M17 l=0.5u w=12.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -150 2 0 {name=l57 sig_type=std_logic lab=vcnr}
 C {lab_pin.sym} 1320 -150 0 0 {name=l58 sig_type=std_logic lab=vss}
-N 1320 -120 1320 -80 {lab=dnrefcut}
-N 1320 -20 1320 20 {lab=nnr}
+N 1320 -120 1320 20 {lab=nnr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M15 l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 50 2 0 {name=l61 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1320 50 0 0 {name=l62 sig_type=std_logic lab=vss}
@@ -253,10 +251,7 @@ N 1720 -640 1820 -640 {lab=nsu}
 N 1820 -640 1920 -640 {lab=nsu}
 N 1920 -640 2020 -640 {lab=nsu}
 N 2020 -640 2120 -640 {lab=nsu}
-N 2120 -640 2300 -640 {lab=nsu}
-N 2300 -640 2300 -700 {lab=nsu}
-N 2300 -700 2380 -700 {lab=nsu}
-N 2380 -640 2420 -640 {lab=upcut}
+N 2120 -640 2420 -640 {lab=nsu}
 C {lab_pin.sym} 2270 -640 0 0 {name=l210 sig_type=std_logic lab=nsu}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -950 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -980 0 0 {name=l85 sig_type=std_logic lab=vdd}
@@ -346,10 +341,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -150 0 0 {name=M39 l=0.13u w=16u ng=10 m=1 m
 C {lab_pin.sym} 2680 -150 2 0 {name=l133 sig_type=std_logic lab=gdnb}
 C {lab_pin.sym} 2720 -150 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {DN to dump, as M38} 2750 -170 0 0 0.25 0.25 {}
-N 2120 0 2300 0 {lab=nsd}
-N 2300 0 2300 60 {lab=nsd}
-N 2300 60 2380 60 {lab=nsd}
-N 2380 0 2420 0 {lab=dncut}
+N 2120 0 2420 0 {lab=nsd}
 C {lab_pin.sym} 2270 0 0 0 {name=l211 sig_type=std_logic lab=nsd}
 N 2120 0 2120 20 {lab=nsd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 50 0 0 {name=M37 l=1u w=196u ng=49 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -366,7 +358,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -950 0 0 {name=M47 l=1u w=24u ng=2 m=1 model
 C {lab_pin.sym} 3120 -980 0 0 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3080 -950 2 0 {name=l139 sig_type=std_logic lab=pbota}
 C {lab_pin.sym} 3120 -950 0 0 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3120 -920 0 0 {name=l141 sig_type=std_logic lab=ptail_cut}
+C {lab_pin.sym} 3120 -920 0 0 {name=l141 sig_type=std_logic lab=ptail}
 T {2 UP fingers, 16 uA tail} 3150 -980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -800 0 0 {name=M48 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 0 {name=l142 sig_type=std_logic lab=ptail}
@@ -414,7 +406,7 @@ C {lab_pin.sym} 3280 -300 2 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 -270 2 0 {name=l173 sig_type=std_logic lab=ntail}
 T {NMOS pair, upper range. Wide for the boosted tail, as above} 3350 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -150 0 0 {name=M42 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -180 0 0 {name=l174 sig_type=std_logic lab=ntail_cut}
+C {lab_pin.sym} 3120 -180 0 0 {name=l174 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 3080 -150 2 0 {name=l175 sig_type=std_logic lab=nbota}
 C {lab_pin.sym} 3120 -150 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 -120 0 0 {name=l177 sig_type=std_logic lab=vss}
@@ -517,71 +509,3 @@ C {sg13g2_pr/cap_cmim.sym} 1300 900 0 0 {name=C17 model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 1300 870 0 0 {name=l228 sig_type=std_logic lab=vcnr}
 C {lab_pin.sym} 1300 930 0 0 {name=l229 sig_type=std_logic lab=vss}
 T {1 pF each keeps switch kickback off the mirror and cascode gates} 1000 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -670 0 0 {name=M70 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 -670 2 0 {name=l401 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 2380 -670 0 0 {name=l402 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 30 0 0 {name=M71 l=0.13u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 30 2 0 {name=l403 sig_type=std_logic lab=run}
-C {lab_pin.sym} 2380 30 0 0 {name=l404 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -610 0 0 {name=M72 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -610 2 0 {name=l405 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -610 0 0 {name=l406 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=M73 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -50 2 0 {name=l407 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 -50 0 0 {name=l408 sig_type=std_logic lab=vss}
-T {standby} 4250 -1900 0 0 0.4 0.4 {}
-T {In standby the sources are cut below their cascodes and the dump amplifier's tails are cut,
-with dump tied to out. The references keep running, so the mirror and cascode gates stay at
-their operating point through any length of standby. Gates held on a MIM alone drooped by
-0.17 to 0.27 V/ms from the source arrays' gate leakage and left UP at half its current 62 ns
-after a long standby at 105 C.} 4250 -2140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -300 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4580 -300 2 0 {name=l444 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 4620 -300 0 0 {name=l445 sig_type=std_logic lab=vdd}
-N 4620 -330 4620 -360 {lab=ptail_cut}
-C {lab_pin.sym} 4620 -360 0 0 {name=l446 sig_type=std_logic lab=ptail_cut}
-N 4620 -270 4620 -240 {lab=ptail}
-C {lab_pin.sym} 4620 -240 0 0 {name=l447 sig_type=std_logic lab=ptail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=M85 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4780 -300 2 0 {name=l448 sig_type=std_logic lab=run}
-C {lab_pin.sym} 4820 -300 0 0 {name=l449 sig_type=std_logic lab=vss}
-N 4820 -330 4820 -360 {lab=ntail}
-C {lab_pin.sym} 4820 -360 0 0 {name=l450 sig_type=std_logic lab=ntail}
-N 4820 -270 4820 -240 {lab=ntail_cut}
-C {lab_pin.sym} 4820 -240 0 0 {name=l451 sig_type=std_logic lab=ntail_cut}
-C {lab_pin.sym} 2400 -640 0 0 {name=l461 sig_type=std_logic lab=upcut}
-C {lab_pin.sym} 2400 0 0 0 {name=l462 sig_type=std_logic lab=dncut}
-C {lab_pin.sym} 1120 -655 0 0 {name=l463 sig_type=std_logic lab=npr}
-C {lab_pin.sym} 1120 -530 0 0 {name=l464 sig_type=std_logic lab=uprefcut}
-C {lab_pin.sym} 1320 -100 0 0 {name=l465 sig_type=std_logic lab=dnrefcut}
-C {lab_pin.sym} 1320 0 0 0 {name=l466 sig_type=std_logic lab=nnr}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 5000 -1600 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4960 -1600 2 0 {name=l483 sig_type=std_logic lab=runb}
-N 5040 -1600 5120 -1600 {lab=run}
-C {lab_pin.sym} 5120 -1600 0 0 {name=l485 sig_type=std_logic lab=run}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 5000 -1450 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 4960 -1450 2 0 {name=l486 sig_type=std_logic lab=en}
-N 5040 -1450 5120 -1450 {lab=runb}
-C {lab_pin.sym} 5120 -1450 0 0 {name=l488 sig_type=std_logic lab=runb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -350 0 0 {name=M87 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4980 -350 2 0 {name=l501 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 5020 -350 0 0 {name=l502 sig_type=std_logic lab=vss}
-N 5020 -380 5020 -410 {lab=dump}
-C {lab_pin.sym} 5020 -410 0 0 {name=l503 sig_type=std_logic lab=dump}
-N 5020 -320 5020 -290 {lab=out}
-C {lab_pin.sym} 5020 -290 0 0 {name=l504 sig_type=std_logic lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -350 0 0 {name=M88 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5180 -350 2 0 {name=l505 sig_type=std_logic lab=run}
-C {lab_pin.sym} 5220 -350 0 0 {name=l506 sig_type=std_logic lab=vdd}
-N 5220 -380 5220 -410 {lab=dump}
-C {lab_pin.sym} 5220 -410 0 0 {name=l507 sig_type=std_logic lab=dump}
-N 5220 -320 5220 -290 {lab=out}
-C {lab_pin.sym} 5220 -290 0 0 {name=l508 sig_type=std_logic lab=out}
-T {UP cut, 200u: 8 mV at slow} 2400 -700 0 0 0.2 0.2 {}
-T {replica of M70 at a tenth, always on} 1140 -625 0 0 0.2 0.2 {}
-T {DN cut, 160u: 2 mV} 2400 40 0 0 0.2 0.2 {}
-T {replica of M71 at a tenth, always on} 1340 -60 0 0 0.2 0.2 {}
-T {tail cuts, wide against
-the 16 uA tails} 4580 -220 0 0 0.2 0.2 {}
-T {dump tie, 4u} 4980 -270 0 0 0.2 0.2 {}
-T {inv_8: the cut gates load run with about 0.5 pF} 4900 -1680 0 0 0.2 0.2 {}
