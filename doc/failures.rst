@@ -388,6 +388,61 @@ schematic runs at the corner named.
    at coincident edges from -5.4 to -9.9 fC a cycle at slow. The selects
    come from the dump gates again, at about 2 fF more on gup and gdnb.
 
+6.29 Pump mirror gates held on their own capacitance
+   The first standby cut stopped the pump's references as well as its
+   sources and held the mirror and cascode gates on MIM. The held pbias
+   leaks 1.3 to 2.3 nA, mostly gate current of the UP source arrays, into
+   8 pF, so it droops 0.17 to 0.27 V/ms. Started from its standby
+   operating point at slow and 105 C, as after a long standby, the pump
+   gave 217 uA (UP) and 10 uA (DN) 62 ns after en, against about 325 uA
+   settled, and was still moving 150 ns after en (relock bench). That
+   cut was withdrawn, because a standby of any length must leave the
+   mirror gates at their operating point.
+
+6.30 Standby cut with the references running
+   Cutting only the sources below their cascodes and the dump amplifier's
+   tails left 124 uA in standby at slow, but closing the cuts moved the
+   sources' channel charge onto the running mirror gates, so UP and DN
+   were 3.2 and 2.9% high 62 ns after en. With dump tied to out the pump
+   node drifted -251 mV in 10 ms at 105 C, against +576 mV with the
+   sources running into dump, and relock at slow took 2885 ns against
+   2000. The pump's sources still run into dump in standby.
+
+6.31 UP switches both open at the UP edges
+   A nand2_1 first stage pulled gupb down through two 0.74 um NMOS, so
+   both UP switches were open for 4 ps at tt and 7 ps at fast, and on the
+   spine drawing the dump switch opened 19 ps before the out switch
+   closed. The offset at trim code 8 moved 23 to 25 ps over the lock
+   window at tt. The stage is now a nand2_2, and both UP switches are
+   never open together at tt and fast.
+
+6.32 Trim step set by the dump amplifiers
+   The dump amplifiers' 16 uA tails carry UP minus DN, so dump sits 14 to
+   50 mV above out and moves 11 to 21 mV a code, and the switch nodes
+   carry that voltage into out at each edge. A 1.85% code therefore moved
+   the offset by 6 ps at tt where an ideal dump gives 1.9 ps. The trim
+   finger is now 9 um against 12.56 um for the fixed fingers, about 1.4%
+   a code. A 50th DN finger, tried to unload the amplifiers, raised the
+   offset at code 8 by 3.5 to 10 ps at slow and was removed.
+
+6.33 Dump paths of the pump at slow
+   At slow the PFD drives upb only to 0.15 to 0.23 V for about 160 ps
+   around a coincident edge, and the UP dump driver loses that pulse, so
+   gup peaks at 0.09 to 0.30 V and the UP dump switch keeps conducting
+   through each UP pulse. The DN dump path fails the same way. The
+   schematic nets -25.6 to -27.7 fC a cycle there, and the trim absorbs
+   it. An inv_2 and nand2_2 on upb opened the dump switch at every corner
+   but moved the offset 3 to 6 ps more over the lock window. Not fixed:
+   the PFD's hand-over at slow and the dump drivers must both change.
+
+6.34 Folded fingers in the drawn pump
+   Drawing the cascodes and tall mirrors with two to four times their
+   fingers, each that much narrower, kept their total width and passed
+   LVS, but the extracted UP/DN mismatch rose from 6.12 to 7.04%, because
+   the kit models depend on finger width. Every device is now drawn with
+   the schematic's width and finger count, which the layout script reads
+   from the schematic netlist.
+
 7. Whole loop
 =============
 
