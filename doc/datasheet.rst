@@ -36,7 +36,7 @@ div_rstb                        in         counter reset, low holds div low
 pfd_rstb                        in         PFD reset, low holds UP and DN low
 s                               in         swallow count (0 gives N = 30, 1 gives 31)
 band3 .. band0                  in         MIM bank code, higher code is lower frequency
-trim3 .. trim0                  in         UP source trim, about 1.85 % steps, code 8 nominal
+trim3 .. trim0                  in         UP source trim, about 1.4 % steps, code 8 nominal
 gain1, gain0                    in         pump current 300, 400, 500, 600 uA (00 = 300)
 cp_en                           in         pump enable
 vco_en                          in         oscillator, dividers, buffer and output enable
@@ -98,11 +98,11 @@ Cell    Area (um2)     Wiring (fF)      Floorplan
 pfd     401.4          100.7            two rows of kit cells on a shared vdd
                                         rail, flip-flops mirrored, the reset
                                         RC (three rppd and one MIM) at the end
-cp      34870          3074             PMOS rows in one n-well, NMOS rows
-                                        below, a metal3 line for each bias and
-                                        control net between them, the switch
-                                        quad with its drivers at the right,
-                                        MIMs over the rows
+cp      21398          2292             switch quad and cascodes as a spine
+                                        with the last stages beside them, UP,
+                                        trim and DN arrays in common centroid,
+                                        bias and dump amplifier in bands on
+                                        a shared bus, MIMs over the arrays
 ======  =============  ===============  =======================================
 
 The PFD's reset delay is an rppd-MIM RC sensed by an inv_8, whose gate
@@ -113,15 +113,17 @@ slow and fast, and 189.6 to 264.3 ps over 8 mismatch samples at each
 corner. The PFD is about 180 ps slower from the reference edge to its later
 output than the first drawing (664 ps at slow).
 
-The pump's UP source and its trim bits form one row of PMOS fingers of
-12 um by 1 um, each bit's fingers mirrored about the centre, with a dummy
-at each end and its own n-tap ring. The DN sink is one row of NMOS fingers
-of 4 um with two dummies in a p-tap ring. The switch quad, its discrete
-last stages and the kit driver stages sit together at the right of the
-channel on lines that run only there, so the driver nets carry 3.9 to
-19.2 fF and swing rail to rail at every corner. The planned spine, with
-the arrays above and below the quad in about 8,000 um2, is not drawn yet
-(``signoff/pending``). Both extracted blocks replace their schematics in
+The pump is drawn as a spine. The UP switch pair stands over the DN pair
+with out and dump as short straps, each cascode has a column of its own
+beside them, and the discrete last stages stand beside the switches they
+drive. The UP source (fingers of 12.56 um by 1 um), its trim bits
+(fingers of 9 um) and the DN sink (fingers of 4 um) are each a
+common-centroid array with dummies. Bias, the dump amplifier and the kit
+driver stages sit in bands on one shared bus, which sets the cell's width,
+so the cell is 21,398 um2 against the planned 8,000 and its driver nets
+carry 3.1 to 10.3 fF (``signoff/pending``). Every device is drawn with the
+width and finger count of the schematic netlist, which the layout script
+reads. Both extracted blocks replace their schematics in
 every bench of ``signoff/solaf.toml``. Magic writes each finger of the pump
 as its own transistor (410 in all), so ``layout/merge_fingers.py`` merges
 fingers that share all four nets into one device with m (112 in all, every
@@ -394,12 +396,15 @@ decks and the model. Each open item of the specification is listed in
 * At slow the transistors settle 12.6 ps from zero in the settle run and
   the model 25.4 ps (``settle`` bench), because the model's pump takes its
   switching charge from pulse pairs read inside the pump's own settling.
-* The drawn pump is the first floorplan with its switch quad and drivers
-  moved beside the channel, 34,870 um2 with 3,074 fF of wiring against the
-  plan's spine of about 8,000 um2 and 400 fF. Three driver nets carry 11 to
-  19 fF, nine of twelve take over 90 ps from 10 to 90% at slow, and the
-  pump reaches 1% of its current 2.5 ns after en at slow (``make
+* The drawn pump is 21,398 um2 with 2,292 fF of wiring against the plan's
+  spine of about 8,000 um2 and 400 fF, gup carries 10.3 fF, and three
+  driver nets take 99 to 145 ps from 10 to 90% at slow (``make
   check-cp_check_drawn``, extracted).
+* At slow the pump's dump drivers lose the short pulses of coincident
+  edges, so the dump switches keep conducting through each UP or DN pulse
+  and the schematic nets about -26 fC a cycle (extracted -10.6 fC), which
+  the trim absorbs. The pump reaches 1% of its DN current 9.5 ns after en
+  at slow, because the dump node drifts after en.
 * The pump draws 0.57 mA while disabled, because its sources run into the
   dump node.
 * While a long UP-only or DN-only pulse lasts, the pump's dump amplifiers

@@ -329,20 +329,22 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        never moved the UP switches and the extracted pump netted -25 fC a
        cycle.
      - high
-     - The switch quad, its last stages and the kit driver stages sit
-       together beside the channel on local lines, with X2 NOR first
-       stages (failures 6.21 and 6.27). The planned spine is not drawn: the
-       cell is 34,870 um2 with 3,074 fF of wiring, gup, gdnb and gupb carry
-       19.2, 13.1 and 11.2 fF, and nine of the twelve driver nets take over
-       90 ps from 10 to 90% at slow (``review_w1_pump_spine`` in
-       ``signoff/pending``).
-     - ``make check-cp_check_drawn CORNER=tt|slow|fast``, extracted pump
-       beside its schematic: every driver net swings rail to rail, the
-       charge a cycle at coincident edges is -1.64, -1.92 and -1.43 fC
-       against -4.22, -5.01 and -4.14 fC for the schematic, and no pair is
-       both open (least margin 0.34 ps, UP rise at fast).
-       ``signoff run signoff/cp.toml``: SIGNOFF PASS, UP-finger fault
-       caught.
+     - The pump is redrawn as a spine: the UP switch pair over the DN
+       pair with out and dump as short straps, the cascodes in columns
+       beside them, the last stages beside the switches, and the UP,
+       trim and DN arrays in common centroid with dummies. Every device
+       takes its width and finger count from the schematic netlist. Bias,
+       dump amplifier and kit driver stages still share one bus, so the
+       cell is 21,398 um2 with 2,292 fF of wiring against about 8,000 and
+       400, gup carries 10.3 fF, and the dump paths do not swing at slow
+       (``review_w1_pump_spine`` and ``review_x1_dump_drivers``).
+     - ``signoff run signoff/cp.toml``: SIGNOFF PASS, UP-finger fault
+       caught; driver nets 3.1 to 10.3 fF (``signoff extract``).
+       ``make check-cp_check_drawn CORNER=tt|fast``: charge a cycle at
+       coincident edges -3.68 and +0.04 fC against -5.87 and -0.70 fC for
+       the schematic, no pair both open (least margin 2.07 ps, UP rise at
+       fast); at slow the dump paths never swing and the schematic nets
+       -25.6 fC (extracted -10.6).
    * - W2
      - The offset and spur rows ran on a pump schematic without wiring.
      - high
@@ -403,10 +405,15 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - The pump drew 569 uA in standby, its sources running into the dump
        node.
      - medium
-     - Not built: the sources still run into the dump node in standby
-       (``review_w13_standby``).
+     - Not built. A cut with the mirror and cascode gates held on MIM
+       drooped in a long standby (failure 6.29), and a cut with the
+       references running kicked the gates and slowed relock at slow to
+       2885 ns (failure 6.30), so both were withdrawn and the sources still
+       run into the dump node (``review_w13_standby``).
      - ``make check-cp_check_drawn``: 569, 585 and 573 uA at tt, slow and
-       fast (extracted).
+       fast (extracted). ``signoff sim signoff/solaf.toml relock --corner
+       slow --schematic`` with each cut: the pump still moving 150 ns after
+       en, and 2885 ns.
    * - W14
      - The clean-clone CI took 126 minutes against CI's 120.
      - high
@@ -427,8 +434,10 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - Each switch gate has its own last stage, three stages from the PFD on
        the out and dump paths alike, skewed so that dump closes before out
        opens.
-     - ``make check-cp_check_drawn``: both-open times -7.6 to -54.4 ps at
-       tt and slow, -0.34 to -22.8 ps at fast (extracted).
+     - ``make check-cp_check_drawn``: both-open times -7.0 to -25.7 ps at
+       tt and -2.1 to -17.6 ps at fast (extracted). At slow the dump paths
+       do not swing within a coincident-edge pulse, so no both-open time
+       is measured there (``review_x1_dump_drivers``).
    * - X2
      - A NAND-latch arbiter holds its decision only while both inputs are
        high, so a flop clocked at the reference edge reads it while it
@@ -442,13 +451,14 @@ the rows that the drawn blocks, the trim and the CI budget answer.
    * - X4
      - Cascode gates parked at a rail come back slowly at a wake.
      - medium
-     - The cascodes are not parked on a held copy of their bias yet
-       (``review_w13_standby``). The logic raises cp_en four logic clocks
-       (83 ns) before
-       pfd_rstb (``rtl/solaf_sequencer.sv``, WAKE_HOLD).
+     - The cascodes are not parked on a held copy of their bias, because
+       the standby cut is withdrawn (``review_w13_standby``), so their gates
+       never leave their bias. The logic raises cp_en four logic clocks
+       (83 ns) before pfd_rstb (``rtl/solaf_sequencer.sv``, WAKE_HOLD).
      - ``make check-cp_check_drawn``: UP and DN within 1% of their current
-       2.51 and 2.34 ns after en at slow (extracted), well inside the
-       83 ns. A wake with the logic is not simulated.
+       2.12 and 1.15 ns after en at tt, 2.77 and 9.46 ns at slow
+       (extracted), inside the 83 ns. A wake with the logic is not
+       simulated.
    * - X5
      - The fixes as first written cost more CPU than CI has.
      - high

@@ -71,12 +71,13 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 5 | | `pfdcp`, extracted PFD and pump |
 | PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
 | PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
-| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.96 | 6.12 | 3.21 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
+| Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.94 | 6.10 | 3.19 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
 | Drawn PFD: area (um2), wiring capacitance (fF) | 401.4, 100.7 | | | | `signoff/pfd.toml` lvs and pex |
-| Drawn pump: area (um2), wiring capacitance (fF) | 34870, 3074 | | | planned about 8000, 400 | `signoff/cp.toml` lvs and pex |
-| Pump charge a cycle at coincident edges, drawn against schematic (fC) | -1.64 / -4.22 | -1.92 / -5.01 | -1.43 / -4.14 | | `make check-cp_check_drawn` |
-| Pump switches of a pair both open, least margin (ps, negative is overlap) | -7.6 | -18.4 | -0.34 | at most 0 | `make check-cp_check_drawn`, extracted |
-| Pump enable, UP / DN within 1% of their current (ns) | 2.07 / 1.61 | 2.51 / 2.34 | 1.69 / 1.54 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
+| Drawn pump: area (um2), wiring capacitance (fF) | 21398, 2292 | | | planned about 8000, 400, unmet | `signoff/cp.toml` lvs and pex |
+| Pump driver nets, largest (fF) | 10.3 (gup) | | | planned under 10, unmet | `signoff extract signoff/cp.toml cp` |
+| Pump charge a cycle at coincident edges, drawn against schematic (fC) | -3.68 / -5.87 | -10.57 / -25.58 | +0.04 / -0.70 | | `make check-cp_check_drawn` |
+| Pump switches of a pair both open, least margin (ps, negative is overlap) | -6.99 | not measured, the dump paths do not swing | -2.07 | at most 0 | `make check-cp_check_drawn`, extracted |
+| Pump enable, UP / DN within 1% of their current (ns) | 2.12 / 1.15 | 2.77 / 9.46 | 1.61 / 1.64 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
 | Sampler decision point on the bit the logic reads (ps) | -0.43 | -0.65 | -0.32 | planned within 3 of zero | `make check-sampler_check`, schematic |
 | Sampler decision point, 8 mismatch samples (ps) | | -2.69 to +0.79, sigma 1.29 | | planned sigma under 2 | `signoff sim signoff/solaf.toml sampler --samples 8`, schematic |
 | Standby supply current of the IP, of it the pump (uA) | 786, 569 | | | pump planned under 50, unmet | `signoff sim signoff/solaf.toml standby`, extracted PFD and pump |
