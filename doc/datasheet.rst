@@ -248,20 +248,20 @@ output through its own transfer, and jitter is integrated from 10 kHz to
 
 The following table gives the jitter of each source in fs with the adaptive
 section engaged and the pump at gain code 0. The figures are the ``model``
-bench's at each corner in the clean-clone CI run of commit 994eb18, with
+bench's at each corner in the clean-clone CI run of commit 6976bd8, with
 noise from .noise runs (extracted PFD and pump, the other leaves schematic)
 and the oscillator's sensitivity from a transient of charge kicks.
 
 =====================  ======  =====  =====  =====
 Source                 Budget  tt     slow   fast
 =====================  ======  =====  =====  =====
-Pump and PFD           300     365    392    332
-Oscillator (estimate)  250     203    193    373
-R1 and R3              150     75     86     65
-Buffer, engaged        150     100    125    82
-Reference              100     80     92     77
-Divider                        45     52     44
-Total                  460     445    474    518
+Pump and PFD           300     357    389    325
+Oscillator (estimate)  250     205    195    377
+R1 and R3              150     76     87     66
+Buffer, engaged        150     100    126    83
+Reference              100     80     90     77
+Divider                        45     51     43
+Total                  460     440    473    516
 =====================  ======  =====  =====  =====
 
 The pump's part is over its budget at every corner. Most of it is white noise
@@ -279,13 +279,13 @@ engaged loop with and without the buffer's noise, and the bypassed loop.
 =======================================  =====  =====  =====
 Figure                                   tt     slow   fast
 =======================================  =====  =====  =====
-Total, engaged (ps)                      0.445  0.474  0.518
-Engaged without the buffer's noise (ps)  0.434  0.457  0.511
-Bypassed (ps)                            0.424  0.437  0.511
-Buffer's share of L(f) at 1 MHz (dB)     0.21   0.28   0.09
+Total, engaged (ps)                      0.440  0.473  0.516
+Engaged without the buffer's noise (ps)  0.428  0.456  0.510
+Bypassed (ps)                            0.419  0.435  0.509
+Buffer's share of L(f) at 1 MHz (dB)     0.22   0.29   0.10
 =======================================  =====  =====  =====
 
-The buffer adds 7 to 17 fs to the total and under 0.3 dB in band. Most of
+The buffer adds 6 to 17 fs to the total and under 0.3 dB in band. Most of
 the change from bypassed to engaged comes from the engaged loop's lower
 margin rather than from the buffer's own noise.
 
@@ -383,19 +383,15 @@ decks and the model. Each open item of the specification is listed in
   and it spreads by 1.85 to 1.90 over the lock window against the 1.3
   planned (``tuning`` bench). The pump runs at gain code 0 (300 uA) so that
   Icp times Kvco stays near the budget. At 1.75 times that product the
-  margin falls to 36.9 deg at slow (``model`` bench), so the loop-gain
+  margin falls to 37.6 deg at slow (``model`` bench), so the loop-gain
   calibration that the plan allows for is still needed there.
-* After trim, one of eight mismatch samples at slow keeps 25.2 ps of static
-  offset against 25 ps (``pfdcp`` bench). The sampler decides within 3 ps of
-  zero, but one trim code moves the offset by 15 to 25 ps at slow and the
-  logic keeps the code at which it sees the reversal, so the offset after
-  trim can lie anywhere within one step of zero.
+* One trim code moves the static offset by 7.1 to 14.3 ps (``pfdcp``
+  bench) against the 5 to 8 ps planned, and the logic keeps the code at
+  which it sees the reversal, so the offset after trim can lie anywhere
+  within one step of zero (3.4 to 17.2 ps over 8 samples at slow).
 * The whole-loop run holds trim code 8, so its last cycles carry the
-  untrimmed static offset, about 40 ps at typical (``loop`` bench, 44.8 ps
-  over the last 20 cycles against the 50 ps row).
-* At slow the transistors settle 12.6 ps from zero in the settle run and
-  the model 25.4 ps (``settle`` bench), because the model's pump takes its
-  switching charge from pulse pairs read inside the pump's own settling.
+  untrimmed static offset (``loop`` bench, 40.1 ps over the last 20 cycles
+  at typical against the 50 ps row).
 * The drawn pump is 21,398 um2 with 2,292 fF of wiring against the plan's
   spine of about 8,000 um2 and 400 fF, gup carries 10.3 fF, and three
   driver nets take 99 to 145 ps from 10 to 90% at slow (``make

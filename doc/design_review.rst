@@ -352,11 +352,11 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        so pfdcp, cycles, settle, model, relock and the whole-loop run
        simulate both extracted blocks.
      - Every row of ``signoff/solaf.toml`` in the clean-clone CI run of
-       commit 994eb18: offset after trim 6.9 to 22.2, 4.5 to 25.2 and 7.0
-       to 14.6 ps at tt, slow and fast (unmet at slow, pending), spur
-       -110.4, -112.3 and -97.2 dBc at worst, every row met before still
-       met except model_corners, which was pending and rose to 23.7% at
-       slow.
+       commit 6976bd8: offset after trim 7.9 to 14.6, 3.4 to 17.2 and 2.6
+       to 11.3 ps at tt, slow and fast, spur -110.4, -113.7 and -100.0 dBc
+       at worst, model against the settle run 2.0, 18.4 and 14.3%, and
+       every other row met before still met. Only the five flow rows
+       stand in ``signoff/pending``.
    * - W3
      - The sampler, a sense amplifier against a DC reference, decided
        about 14 ps off at slow, and the trim step of 10.8 to 14.8 ps a code
@@ -365,13 +365,19 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - A symmetric arbiter: ref and div through matched transistor
        buffers into a cross-coupled NAND latch, a metastability filter,
        and a flop clocked about 1 ns after ref through an rppd-MIM delay,
-       whose output the logic reads. The trim step is unchanged at 1.81 to
-       1.86% a code (``review_w3_trim_step``).
+       whose output the logic reads. The UP out-gate first stage is a
+       nand2_2, so both UP switches are never open together at an UP edge,
+       and the trim fingers are 9 um against 12.56 um for the fixed
+       fingers, about 1.4% of the UP current a code. One code moves the
+       offset by 7.1 to 14.3 ps on the extracted pump, over the 5 to 8 ps
+       planned (``review_w3_trim_step``).
      - ``make check-sampler_check CORNER=tt|slow|fast``: decision point
        -0.43, -0.65 and -0.32 ps on the bit the logic reads, and
        ``signoff sim signoff/solaf.toml sampler --corner slow --samples 8``:
-       -2.69 to +0.79 ps, sigma 1.29 ps (schematic). ``pfdcp`` bench for
-       the offset after trim.
+       -2.69 to +0.79 ps, sigma 1.29 ps (schematic). ``pfdcp`` bench in
+       the clean-clone CI run of commit 6976bd8 (extracted PFD and pump, 8
+       samples a corner): offset after trim at most 14.6, 17.2 and 11.3 ps,
+       least codes to spare 4 (``doc/attempts/offset_trimmed_3.rst``).
    * - W4
      - The drawn PFD's reset overlap sat within 2% of both ends of 150 to
        300 ps, because gate delays spread 1.9 to 1 over the corners.
@@ -423,10 +429,10 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        trim runs a passing code once (X5), and the drawn blocks are signed
        off on one core each beside the synthesizer. Each bench's time-out
        follows its CPU time with every core busy.
-     - The clean-clone CI runs of commits 994eb18 and a123c61 took 72 and
-       56 minutes of wall time on 8 cores, the setup included, with the
-       extracted pump in every loop bench (README, section 1, with the CPU
-       of each bench).
+     - The clean-clone CI runs of commits 994eb18, a123c61 and 6976bd8
+       took 72, 56 and 64 minutes of wall time on 8 cores, the setup
+       included, with the extracted pump in every loop bench (README,
+       section 1, with the CPU of each bench).
    * - X1
      - A dump gate derived from its out gate through an inverter breaks
        before it makes.

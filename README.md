@@ -25,12 +25,12 @@ extracted netlists (capacitance only), the pump's parallel fingers merged
 into devices with m. The other leaves run as schematics with kit models,
 junction areas and estimated wire loads. The model figures take their parts
 from such runs. The bench figures come from one run of `.ci/run` on a clean
-clone of commit 994eb18 with an empty HOME, which ran `signoff run` in full
+clone of commit 6976bd8 with an empty HOME, which ran `signoff run` in full
 on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
-cores. It took 72 minutes of wall time and exited 0: the PFD and pump
+cores. It took 64 minutes of wall time and exited 0: the PFD and pump
 configurations ended SIGNOFF PASS, and the synthesizer's SIGNOFF OPEN with
-21 of 28 rows met, every failing row on the pending list, and all three
-planted faults caught. The block runs that gate no row are named in the last
+23 of 28 rows met, the five flow rows of the logic failing and on the
+pending list, and all three planted faults caught. The block runs that gate no row are named in the last
 column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
@@ -45,30 +45,31 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Output duty cycle, 8 mismatch samples (%) | 49.64 to 50.30 | 49.58 to 50.35 | 49.65 to 50.41 | 48 to 52 | `outbuf`, schematic |
 | Largest buffer device voltage, 8 samples (V) | 1.20 | 1.17 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
 | Phase step at the start of the whole-loop run (ps) | 279.8 | | | at least 250 | `loop`, extracted PFD and pump |
-| Phase error over the last 20 reference cycles of the whole loop (ps) | 44.8 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
-| Drift of the phase error over those 20 cycles (ps) | 5.0 | | | | `loop`, extracted PFD and pump |
-| Model against the whole loop (% of the step) | 9.0 | | | at most 20 | `loop`, model against extracted blocks |
-| Supply power in lock (mW) | 11.32 | | | at most 36 | `loop`, extracted PFD and pump |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 40.1 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
+| Drift of the phase error over those 20 cycles (ps) | 5.5 | | | | `loop`, extracted PFD and pump |
+| Model against the whole loop (% of the step) | 9.5 | | | at most 20 | `loop`, model against extracted blocks |
+| Supply power in lock (mW) | 11.31 | | | at most 36 | `loop`, extracted PFD and pump |
 | CPU time of the whole-loop bench (min, one core, every core busy) | 58.3 | | | aim 30 | `loop`, plant 6.6 and transients 51.8 |
 | Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, extracted PFD and pump |
-| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 37.5 | 50.8 | 30.3 | at least 10 | `cycles`, extracted PFD and pump |
+| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 36.8 | 49.7 | 27.6 | at least 10 | `cycles`, extracted PFD and pump |
 | Phase error of the pump-off control after ten cycles (ps) | 91.3 | 81.1 | 86.5 | | `cycles`, extracted PFD and pump |
-| Phase error over the last 20 of 200 cycles, settle run (ps) | 21.6 | 12.6 | 3.9 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
-| Phase step at the start of the settle run (ps) | 284.0 | 283.7 | 282.9 | at least 250 | `settle`, extracted PFD and pump, behavioural oscillator |
-| Model against the settle run (% of the step) | 3.6 | 23.7 | 18.7 | at most 20, unmet at slow | `settle`, model against extracted blocks |
-| Phase hit at the switch to engaged (ps) | -1.64 | -0.92 | 1.89 | | `settle`, extracted PFD and pump |
-| Phase margin, engaged, worst of both channels and window ends (deg) | 56.7 | 50.2 | 56.3 | at least 45 | `model`, model |
-| Bandwidth, engaged, point nearest a limit (MHz) | 1.39 | 2.59 | 1.25 | 1.2 to 3.2 | `model`, model |
-| Closed-loop 3 dB bandwidth at that point (MHz) | 2.25 | 4.76 | 1.95 | | `model`, model |
-| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.445 | 0.474 | 0.518 | at most 1.5 at tt | `model`, model, oscillator estimated |
-| Jitter of the adaptive buffer (fs) | 99.7 | 124.5 | 82.5 | | `model`, model |
-| Relock after 10 ms of standby at 105 C (ns) | 1443 | 1557 | 1333 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 15.4 | 12.0 | 4.9 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Phase step at the start of the settle run (ps) | 283.9 | 283.7 | 282.8 | at least 250 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Model against the settle run (% of the step) | 2.0 | 18.4 | 14.3 | at most 20 | `settle`, model against extracted blocks |
+| Phase hit at the switch to engaged (ps) | -0.81 | -1.22 | 2.37 | | `settle`, extracted PFD and pump |
+| Phase margin, engaged, worst of both channels and window ends (deg) | 56.8 | 50.7 | 56.2 | at least 45 | `model`, model |
+| Bandwidth, engaged, point nearest a limit (MHz) | 1.38 | 2.54 | 1.23 | 1.2 to 3.2 | `model`, model |
+| Closed-loop 3 dB bandwidth at that point (MHz) | 2.21 | 4.65 | 1.92 | | `model`, model |
+| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.440 | 0.473 | 0.516 | at most 1.5 at tt | `model`, model, oscillator estimated |
+| Jitter of the adaptive buffer (fs) | 100.5 | 125.9 | 83.2 | | `model`, model |
+| Relock after 10 ms of standby at 105 C (ns) | 1458 | 1630 | 1338 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
-| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 6.9 to 22.2 | 4.5 to 25.2 | 7.0 to 14.6 | at most 25, unmet at slow | `pfdcp`, extracted PFD and pump |
-| Static phase offset before trim, same samples (ps) | 28.5 to 42.5 | 22.0 to 42.9 | 26.5 to 43.3 | | `pfdcp`, extracted PFD and pump |
-| Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -112.3 | -97.2 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
-| Reference spur, bypassed, worst of 8 samples (dBc) | -97.4 | -97.3 | -86.8 | | `pfdcp`, extracted PFD and pump |
-| Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 5 | | `pfdcp`, extracted PFD and pump |
+| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 7.9 to 14.6 | 3.4 to 17.2 | 2.6 to 11.3 | at most 25 | `pfdcp`, extracted PFD and pump |
+| Static phase offset before trim, same samples (ps) | 10.5 to 29.8 | 13.5 to 32.6 | 13.8 to 30.5 | | `pfdcp`, extracted PFD and pump |
+| Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -113.7 | -100.0 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
+| Reference spur, bypassed, worst of 8 samples (dBc) | -98.1 | -96.1 | -89.2 | | `pfdcp`, extracted PFD and pump |
+| Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 4 |
+| Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump | | `pfdcp`, extracted PFD and pump |
 | PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
 | PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
 | Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.94 | 6.10 | 3.19 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
@@ -85,50 +86,51 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic, before the PFD and pump were drawn |
 | Zero, second pole and third pole of the filter | 418 kHz, 6.93 MHz, 30.2 MHz | | | | `make filter-ac`, schematic |
 
-The pump-check, sampler and standby figures are from block runs of the
-drawn pump, the arbiter and the IP at commit 994eb18 that gate no row, and
-the hold and filter figures from earlier runs of cells that have not
-changed since. Phase noise by source and the
-buffer's in-band cost are in the datasheet, section 5.
+The pump-check figures are from block runs of the drawn pump at commit
+fc1a74a, whose pump is the one in every bench above, the sampler and
+standby figures from block runs of the arbiter and the IP at commit 994eb18,
+and the hold and filter figures from earlier runs of cells that have not
+changed since. None of these runs gates a row. Phase noise by source and
+the buffer's in-band cost are in the datasheet, section 5.
 
-The offset after trim misses 25 ps in one sample at slow (25.2 ps). The
-sampler now decides within 3 ps of zero, so what is left is the trim step:
-the logic keeps the code at which it sees the sampler's sign reverse, and
-one code moves the offset by 15 to 25 ps at slow, against the 5 to 8 ps
-planned (`doc/attempts/offset_trimmed_1.rst` and `offset_trimmed_2.rst`).
-The model's error against the settle run is 23.7% at slow, where the
-transistors settle 12.6 ps from zero and the model 25.4 ps. Both stand in
-`signoff/pending` with the drawn pump's misses against its plan (size,
-driver nets, enable time and standby current).
+The offset after trim is met at every corner. The pump's UP switches are
+no longer open together at an UP edge, and a trim code is about 1.4% of the
+UP current, so the code that the logic keeps lies within one step of zero,
+and a step is 7.1 to 14.3 ps at slow (`doc/attempts/offset_trimmed_3.rst`),
+still over the 5 to 8 ps a code planned. The model's error against the settle run is 18.4% at
+slow. The drawn pump's misses against its plan (size, driver nets, dump
+paths at slow, enable time and standby current) stand in `signoff/pending`.
 
 The table below gives the CPU time of each bench in that run, one core a
 run with all 8 cores busy, from the figures that the benches print
 (cpu_min) or, where a bench prints none, from its run folder's times. The
 time-out of each bench in `signoff/solaf.toml` holds at least twice the
-longest run. The synthesizer's rows took 61 minutes (the whole-loop bench
-set the length) and its faults' reruns 11 more, while the PFD and pump
-configurations ran on one core each beside it (about 18 and 2 minutes).
+longest run. The synthesizer's rows took 52 minutes (the whole-loop bench
+set the length) and its faults' reruns 12 more, while the PFD and pump
+configurations ran on one core each beside it (about 12 and 1 minutes).
 
 | Bench | Runs in CI | CPU a run (min) | Sum (min) | Aim a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | 1 | 58.3 (plant 6.6, transients 51.8) | 58.3 | 40 | 120 |
-| pfdcp | 24 | 4.2 to 7.9 | 143.9 | 2.5 | 30 |
-| settle | 3 | 24.1 to 24.8 | 73.2 | 12 | 70 |
-| cycles | 3 | 21.8 to 24.8 | 69.8 | 10 | 60 |
-| model | 3 | 9.2 to 10.4 | 29.0 | 10 | 45 |
-| relock | 3 | 8.7 to 9.4 | 27.3 | 5 | 45 |
-| tuning | 3 | 3.7 to 5.7 (wall) | 14.0 | 10 | 30 |
+| loop | 1 | 46.0 (plant 4.1, transients 41.9) | 46.0 | 40 | 120 |
+| pfdcp | 24 | 4.1 to 7.7 | 126.4 | 2.5 | 30 |
+| settle | 3 | 16.5 to 17.4 | 50.8 | 12 | 70 |
+| cycles | 3 | 15.0 to 17.4 | 48.0 | 10 | 60 |
+| model | 3 | 6.3 to 8.3 | 21.3 | 10 | 45 |
+| relock | 3 | 7.9 to 9.2 | 25.9 | 5 | 45 |
+| tuning | 3 | 3.7 to 6.0 (wall) | 14.1 | 10 | 30 |
 | outbuf | 24 | under 1 | about 3 | 1 | signoff's default |
-| logic | 1 | 0.3 (wall) | 0.3 | 1 | 10 |
+| logic | 1 | 0.4 (wall) | 0.4 | 1 | 10 |
 | R1 fault, model at each corner | 3 | about 10 | about 30 | | 45 |
 | bank-bit fault, tuning at each corner | 3 | about 5 | about 15 | | 30 |
 | search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
 
-A second clean-clone run, of commit a123c61, which changes no circuit or
-bench, gave the same figures, exited 0 and took 56 minutes of wall time. Its
-CPU times were lower by up to 1.7 (loop 42.9, pfdcp 4.0 to 5.4 a sample,
-settle 13.9 to 14.4, cycles 12.7 to 13.8, model 5.6 to 6.2 and relock 5.8 to
-6.3 minutes), so the table above, the slower of the two, sets the time-outs.
+The same benches took up to 1.4 times as long in the clean-clone run of
+commit 994eb18, with the pump drawn beside its routing channel (loop 58.3,
+pfdcp 4.2 to 7.9 a sample, settle 24.8, cycles 24.8, model 10.4 and relock
+9.4 minutes at most), and the time-outs hold twice those. An earlier run of
+commit 02b45c1, whose circuits and benches are those of 6976bd8, gave the
+same figures and failed only because two rows met in it were still on the
+pending list.
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
