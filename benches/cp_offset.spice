@@ -112,7 +112,7 @@ foreach level 380 700
   set gup_peak_{$level}mv_v    = $gup_8
   set gdnb_low_{$level}mv_v    = $gdnb_8
   set dump_error_{$level}mv_mv = $dump_8
-  set dump_step_{$level}mv_mv  = $dump_9
+  set dump_code9_{$level}mv_mv  = $dump_9
 end
 
 * ------------------------------------------------------------------ report
@@ -125,14 +125,14 @@ echo "slope_380mv_ua         = $slope_380mv_ua"
 echo "gup_peak_380mv_v       = $gup_peak_380mv_v"
 echo "gdnb_low_380mv_v       = $gdnb_low_380mv_v"
 echo "dump_error_380mv_mv    = $dump_error_380mv_mv"
-echo "dump_code9_380mv_mv    = $dump_step_380mv_mv"
+echo "dump_code9_380mv_mv    = $dump_code9_380mv_mv"
 echo "offset8_700mv_ps       = $offset8_700mv_ps"
 echo "step_700mv_ps          = $step_700mv_ps"
 echo "slope_700mv_ua         = $slope_700mv_ua"
 echo "gup_peak_700mv_v       = $gup_peak_700mv_v"
 echo "gdnb_low_700mv_v       = $gdnb_low_700mv_v"
 echo "dump_error_700mv_mv    = $dump_error_700mv_mv"
-echo "dump_code9_700mv_mv    = $dump_step_700mv_mv"
+echo "dump_code9_700mv_mv    = $dump_code9_700mv_mv"
 .endc
 
 .end
