@@ -32,22 +32,59 @@ def corner():
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
+# For about one mismatch draw in fifty, ngspice's SPARSE solver finds no operating point for
+# a deck that holds the bias cell: every node goes to NaN and it names xbias.kick. The same
+# draw solves with KLU or with a 1 Tohm shunt on every node, each of which fails on other
+# draws (doc/failures.rst, 4.8). A deck whose operating point fails is run again with
+# each of these in turn, the draw unchanged, and RERUNS lists each rerun that passed.
+FALLBACKS = (("klu", ".option klu"), ("rshunt", ".option rshunt=1e12"))
+RERUNS = []
+
+OP_FAILED = ("operating point could not be simulated", "transient op failed", "dc solution failed")
+
+
+def op_failed(text):
+    """Whether ngspice's output TEXT says that it found no operating point."""
+    text = text.lower()
+    return any(mark in text for mark in OP_FAILED)
+
+
+def with_option(deck, option):
+    """DECK with the OPTION line before its .end."""
+    head, end, tail = deck.rstrip().rpartition("\n.end")
+    if not end or tail.strip():
+        raise SimulationError("the deck does not end in .end")
+    return f"{head}\n{option}\n.end\n"
+
+
+def _failures(log):
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+            or "simulation(s) aborted" in line.lower()]
+
+
 def run(folder, name, body, header, netlist, includes=()):
-    """Write NAME.sp from the corner's header, the cells and BODY, run it in FOLDER, and return the log."""
+    """Write NAME.sp from the corner's header, the cells and BODY, run it in FOLDER, and return the log.
+    A run whose operating point fails is run again as NAME_klu.sp, then NAME_rshunt.sp."""
     folder = Path(folder)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {bad[:3]}")
-    return log
+    text = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+    tries = [(name, text)] + [(f"{name}_{label}", with_option(text, option)) for label, option in FALLBACKS]
+    for deck_name, deck_text in tries:
+        deck = folder / f"{deck_name}.sp"
+        deck.write_text(deck_text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{deck_name}.log").write_text(log)
+        bad = _failures(log)
+        if done.returncode == 0 and not bad:
+            if deck_name != name:
+                RERUNS.append(deck_name)
+            return log
+        if not op_failed(log):
+            break
+    raise SimulationError(f"{deck_name}: ngspice failed ({done.returncode}): {bad[:3]}")
 
 
 def kit_cells(folder, netlist, names):

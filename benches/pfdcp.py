@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import ngspice
 import plant
 import tuning
 from measure import cycle_charge
-from ngspice import SimulationError, kit_cells, read_wrdata
+from ngspice import FALLBACKS, SimulationError, kit_cells, op_failed, read_wrdata, with_option
 
 REFERENCE_HZ   = 192e6
 PERIOD_S       = 1 / REFERENCE_HZ
@@ -300,11 +301,38 @@ class Pump:
         self.here = here
         self.folder = here["folder"]
         self.session = Session(self.folder, "pump", deck(here))
+        self.fallbacks = {}
         self.runs = 0
+        self.reruns = 0
         self.history = []
 
     def close(self):
         self.session.close()
+        for session in self.fallbacks.values():
+            session.close()
+
+    def send(self, commands):
+        """COMMANDS in the session; where the operating point fails, again in a session of
+        each of ngspice.FALLBACKS in turn, which keep the sample's mismatch."""
+        try:
+            return self.session.send(commands)
+        except SimulationError as error:
+            if not op_failed(str(error)):
+                raise
+            failed = error
+        for label, option in FALLBACKS:
+            if label not in self.fallbacks:
+                self.fallbacks[label] = Session(self.folder, f"pump_{label}", with_option(deck(self.here), option))
+            try:
+                found = self.fallbacks[label].send(commands)
+            except SimulationError as error:
+                if not op_failed(str(error)):
+                    raise
+                failed = error
+                continue
+            self.reruns += 1
+            return found
+        raise failed
 
     def run(self, vlock, code, offset, engaged=False):
         vdd = self.here["vdd"]
@@ -312,7 +340,7 @@ class Pump:
         self.runs += 1
         data = f"pump_{self.runs:03d}.txt"
         stop = FIRST_EDGE_S + (cycles - 0.5) * PERIOD_S + 0.2e-9
-        self.session.send([
+        self.send([
             f"alterparam vlock={vlock:.6f}",
             f"alterparam div_offset={offset:.6e}",
             f"alterparam engaged={int(engaged)}",
@@ -558,6 +586,7 @@ def run(here):
         "swing_low_v":        locks["swing"][0],
         "swing_high_v":       locks["swing"][1],
         "pump_runs":          pump.runs,
+        "op_reruns":          pump.reruns + len(ngspice.RERUNS),
         "oscillator_cpu_min": oscillator_cpu / 60,
         "cpu_min":            (_cpu() - before) / 60,
     })

@@ -443,7 +443,9 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - ``make check-cp_check_drawn``: both-open times -7.0 to -25.7 ps at
        tt and -2.1 to -17.6 ps at fast (extracted). At slow the dump paths
        do not swing within a coincident-edge pulse, so no both-open time
-       is measured there (``review_x1_dump_drivers``).
+       is measured there (``review_x1_dump_drivers``). Five driver
+       variants on the schematic with the drawn wiring did not swing them
+       either (``doc/attempts/dump_drivers_1.rst``).
    * - X2
      - A NAND-latch arbiter holds its decision only while both inputs are
        high, so a flop clocked at the reference edge reads it while it

@@ -139,6 +139,27 @@ schematic runs at the corner named.
    it, and a 50 ps maximum step then left the charge 0.44 fC off a fine-step
    reference. The option is now an .option line of the deck.
 
+4.8 Operating point of a mismatch draw
+   The last CI run before this note stopped in the pfdcp bench at tt
+   sample 2 with "Transient op failed, timestep too small" and every node
+   at NaN, ngspice naming xbias.kick, the node of the bias cell's start-up.
+   Operating points of the pump deck for seeds 1 to 150 at each corner
+   (scratch runs of the bench's own deck with ``op`` alone) failed for 10
+   of 450 draws with the SPARSE solver, and the oscillator's operating deck
+   for 9 others: about 2% a deck, so a CI run of 24 samples met one about
+   two times in five. Where each failed, kick sat at 5 to 15 mV in the
+   draws that solved, so the start-up is cleared as designed. A nodeset on
+   the bias nodes, a wider or a longer start-up PMOS and more gmin and
+   source steps each solved only a few of the failing draws. KLU solved
+   all 10 of the pump deck's and 3 of the oscillator's, and a 1 Tohm shunt
+   on every node 7 of the oscillator's. On a pump run that all three
+   solve, KLU gave the same cycle charge as SPARSE to six digits and the
+   shunt to within 0.1 aC. A deck whose
+   operating point fails is now run again with KLU, then with the shunt,
+   the draw unchanged, and the pfdcp bench prints how many runs took a
+   second solver (``op_reruns``). Two of the 450 oscillator draws (ff 82
+   and 122) failed all three.
+
 5. Prescaler and counter
 ========================
 
@@ -442,6 +463,14 @@ schematic runs at the corner named.
    the kit models depend on finger width. Every device is now drawn with
    the schematic's width and finger count, which the layout script reads
    from the schematic netlist.
+
+6.35 Dump-path variants at slow
+   Five driver variants on the pump schematic with the drawn wiring as
+   lumped capacitors (doc/attempts/dump_drivers_1.rst) left the dump gates
+   at slow at 5 to 89 mV (UP) and 0.38 to 1.11 V (DN) on a coincident-edge
+   pulse, and four of them opened a pair together at tt or fast. At slow
+   the out path takes 245 ps from up to gupb against a 240 ps pulse, so a
+   dump window nested inside the out window has under 100 ps. Not fixed.
 
 7. Whole loop
 =============

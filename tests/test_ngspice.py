@@ -169,6 +169,107 @@ def test_run_fails_on_exit_code(tmp_path, empty_cells, monkeypatch):
         ngspice.run(tmp_path, "x", "* nothing", *empty_cells)
 
 
+# ------------------------------------------------------------------ operating-point fallbacks
+OP_FAILURE = ("Error: Transient op failed, timestep too small\n"
+              "Error: The operating point could not be simulated successfully.\n")
+
+
+def fake_ngspice(monkeypatch, solves):
+    """ngspice that finds the operating point only in a deck holding one of SOLVES; returns
+    the names of the decks it ran."""
+    decks = []
+
+    def fake(command, cwd, **kwargs):
+        deck = Path(cwd, command[-1])
+        decks.append(deck.name)
+        text = deck.read_text()
+        found = any(option in text for option in solves)
+        return subprocess.CompletedProcess(command, 0, stdout="" if found else OP_FAILURE, stderr="")
+
+    monkeypatch.setattr(subprocess, "run", fake)
+    monkeypatch.setattr(ngspice, "RERUNS", [])
+    return decks
+
+
+def test_op_failure_reruns_with_klu(tmp_path, empty_cells, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [".option klu"])
+
+    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+
+    assert decks == ["osc.sp", "osc_klu.sp"]
+    assert ngspice.RERUNS == ["osc_klu"]
+    assert (tmp_path / "osc_klu.sp").read_text().rstrip().endswith(".option klu\n.end")
+
+
+def test_op_failure_under_klu_reruns_with_a_shunt(tmp_path, empty_cells, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [".option rshunt=1e12"])
+
+    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+
+    assert decks == ["osc.sp", "osc_klu.sp", "osc_rshunt.sp"]
+    assert ngspice.RERUNS == ["osc_rshunt"]
+
+
+def test_op_failure_under_every_fallback_fails(tmp_path, empty_cells, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [])
+
+    with pytest.raises(SimulationError, match="osc_rshunt: ngspice failed"):
+        ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    assert len(decks) == 1 + len(ngspice.FALLBACKS)
+    assert ngspice.RERUNS == []
+
+
+def test_a_failure_other_than_the_operating_point_is_not_rerun(tmp_path, empty_cells, monkeypatch):
+    decks = []
+
+    def fake(command, cwd, **kwargs):
+        decks.append(command[-1])
+        return subprocess.CompletedProcess(command, 0, stdout="doAnalyses: TRAN:  Timestep too small; time = 5e-08\n",
+                                           stderr="")
+
+    monkeypatch.setattr(subprocess, "run", fake)
+    with pytest.raises(SimulationError):
+        ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    assert decks == ["osc.sp"]
+
+
+def test_a_passing_deck_runs_once(tmp_path, empty_cells, monkeypatch):
+    decks = fake_ngspice(monkeypatch, ["* nothing"])
+
+    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+
+    assert decks == ["osc.sp"]
+    assert ngspice.RERUNS == []
+
+
+@pytest.mark.parametrize("text, failed", [
+    (OP_FAILURE, True),
+    ("DC solution failed -\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.4e-08\n", False),
+    ("Error: incomplete or empty netlist\n", False),
+])
+def test_op_failed(text, failed):
+    assert ngspice.op_failed(text) is failed
+
+
+def test_option_goes_before_end():
+    assert ngspice.with_option("* x\nr1 a 0 1k\n.end\n", ".option klu") == "* x\nr1 a 0 1k\n.option klu\n.end\n"
+
+
+def test_option_needs_an_end():
+    with pytest.raises(SimulationError, match=".end"):
+        ngspice.with_option("* x\nr1 a 0 1k\n", ".option klu")
+
+
+def test_klu_gives_the_same_result(tmp_path, empty_cells):
+    ngspice.run(tmp_path, "rc", RC_DECK, *empty_cells)
+    _, sparse = read_wrdata(tmp_path / "rc.txt", 1)
+    ngspice.run(tmp_path, "rc_klu", RC_DECK.replace(".control", ".option klu\n.control"), *empty_cells)
+    _, klu = read_wrdata(tmp_path / "rc.txt", 1)
+
+    assert klu == pytest.approx(sparse, abs=1e-9)
+
+
 # ------------------------------------------------------------------ corner
 SIGNOFF = {"SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "-40",
            "SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": "/run"}

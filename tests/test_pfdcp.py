@@ -406,3 +406,65 @@ def test_local_slope_needs_a_span():
     assert local_slope(close, 0.3e-3) == 0.3e-3
     assert local_slope(wide, 0.3e-3) == pytest.approx(0.15e-3, rel=0.3)
     assert local_slope(wide, 2e-3) == 2e-3
+
+
+# ------------------------------------------------------------------ operating-point fallbacks
+class FakeSession:
+    """A pump session that finds no operating point unless its deck holds one of SOLVES."""
+    solves = []
+    opened = []
+
+    def __init__(self, folder, name, deck):
+        self.name = name
+        self.deck = deck
+        self.sent = []
+        FakeSession.opened.append(name)
+
+    def send(self, commands):
+        self.sent.append(commands)
+        if not any(option in self.deck for option in FakeSession.solves):
+            raise SimulationError(f"{self.name}: ngspice failed: ['Error: Transient op failed, timestep too small']")
+        return "done"
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def fake_pump(monkeypatch, tmp_path):
+    import pfdcp
+    monkeypatch.setattr(pfdcp, "Session", FakeSession)
+    monkeypatch.setattr(pfdcp, "deck", lambda here: "* pump\n.end\n")
+    FakeSession.opened = []
+    return pfdcp.Pump({"folder": tmp_path, "vdd": 1.2})
+
+
+@pytest.mark.parametrize("solves, sessions", [
+    ([".option klu"], ["pump", "pump_klu"]),
+    ([".option rshunt=1e12"], ["pump", "pump_klu", "pump_rshunt"]),
+])
+def test_pump_run_whose_operating_point_fails_is_run_again(fake_pump, solves, sessions):
+    FakeSession.solves = solves
+
+    assert fake_pump.send(["tran 5p 10n"]) == "done"
+    assert FakeSession.opened == sessions
+    assert fake_pump.reruns == 1
+    assert fake_pump.fallbacks[sessions[-1].split("_")[1]].sent == [["tran 5p 10n"]]
+
+
+def test_pump_run_that_no_solver_can_start_fails(fake_pump):
+    FakeSession.solves = []
+
+    with pytest.raises(SimulationError, match="op failed"):
+        fake_pump.send(["tran 5p 10n"])
+    assert fake_pump.reruns == 0
+
+
+def test_pump_failure_other_than_the_operating_point_is_not_rerun(fake_pump, monkeypatch):
+    def broken(commands):
+        raise SimulationError("pump: ngspice quit")
+    monkeypatch.setattr(fake_pump.session, "send", broken)
+
+    with pytest.raises(SimulationError, match="quit"):
+        fake_pump.send(["tran 5p 10n"])
+    assert FakeSession.opened == ["pump"]
