@@ -34,10 +34,11 @@ def corner():
 
 # For about one mismatch draw in fifty, ngspice's SPARSE solver finds no operating point for
 # a deck that holds the bias cell: every node goes to NaN and it names xbias.kick. The same
-# draw solves with KLU or with a 1 Tohm shunt on every node, each of which fails on other
-# draws (doc/failures.rst, 4.8). A deck whose operating point fails is run again with
-# each of these in turn, the draw unchanged, and RERUNS lists each rerun that passed.
-FALLBACKS = (("klu", ".option klu"), ("rshunt", ".option rshunt=1e12"))
+# draw solves with KLU or with a 1 Tohm or 10 Gohm shunt on every node, of which the first
+# two fail on some of the others (doc/failures.rst, 4.8). A deck whose operating point fails
+# is run again with each of these in turn, the draw unchanged, and RERUNS lists each rerun
+# that passed. 10 Gohm leaks 0.1 nA a volt, under 1 aC a reference cycle.
+FALLBACKS = (("klu", ".option klu"), ("shunt1t", ".option rshunt=1e12"), ("shunt10g", ".option rshunt=1e10"))
 RERUNS = []
 
 OP_FAILED = ("operating point could not be simulated", "transient op failed", "dc solution failed")
@@ -65,7 +66,7 @@ def _failures(log):
 
 def run(folder, name, body, header, netlist, includes=()):
     """Write NAME.sp from the corner's header, the cells and BODY, run it in FOLDER, and return the log.
-    A run whose operating point fails is run again as NAME_klu.sp, then NAME_rshunt.sp."""
+    A run whose operating point fails is run again as NAME_klu.sp, NAME_shunt1t.sp, NAME_shunt10g.sp."""
     folder = Path(folder)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]

@@ -140,25 +140,25 @@ schematic runs at the corner named.
    reference. The option is now an .option line of the deck.
 
 4.8 Operating point of a mismatch draw
-   The last CI run before this note stopped in the pfdcp bench at tt
-   sample 2 with "Transient op failed, timestep too small" and every node
+   A CI run of an earlier draft of the pump stopped in the pfdcp bench at
+   tt sample 2 with "Transient op failed, timestep too small" and every node
    at NaN, ngspice naming xbias.kick, the node of the bias cell's start-up.
    Operating points of the pump deck for seeds 1 to 150 at each corner
    (scratch runs of the bench's own deck with ``op`` alone) failed for 10
    of 450 draws with the SPARSE solver, and the oscillator's operating deck
    for 9 others: about 2% a deck, so a CI run of 24 samples met one about
-   two times in five. Where each failed, kick sat at 5 to 15 mV in the
-   draws that solved, so the start-up is cleared as designed. A nodeset on
-   the bias nodes, a wider or a longer start-up PMOS and more gmin and
-   source steps each solved only a few of the failing draws. KLU solved
-   all 10 of the pump deck's and 3 of the oscillator's, and a 1 Tohm shunt
-   on every node 7 of the oscillator's. On a pump run that all three
-   solve, KLU gave the same cycle charge as SPARSE to six digits and the
-   shunt to within 0.1 aC. A deck whose
-   operating point fails is now run again with KLU, then with the shunt,
-   the draw unchanged, and the pfdcp bench prints how many runs took a
-   second solver (``op_reruns``). Two of the 450 oscillator draws (ff 82
-   and 122) failed all three.
+   two times in five. In the 440 draws that solved, kick sat at 4.7 to
+   14.9 mV, so the start-up is cleared as designed. A nodeset on the bias
+   nodes and a wider or a longer start-up PMOS each solved a few of the
+   failing draws, more gmin and source steps none. KLU solved
+   all 10 of the pump deck's and 3 of the oscillator's, a 1 Tohm shunt on
+   every node 7 of the oscillator's, and a 10 Gohm shunt all 19. On a pump
+   run that all of them solve, KLU gave the same cycle charge as SPARSE to
+   six digits and the 1 Tohm shunt to within 0.1 aC. A deck whose
+   operating point fails is now run again with KLU, then each shunt, the
+   draw unchanged, and the pfdcp bench prints how many runs took a second
+   try (``op_reruns``). 10 Gohm leaks 0.1 nA a volt, under 1 aC a
+   reference cycle.
 
 5. Prescaler and counter
 ========================

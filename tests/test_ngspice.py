@@ -206,14 +206,23 @@ def test_op_failure_under_klu_reruns_with_a_shunt(tmp_path, empty_cells, monkeyp
 
     ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
 
-    assert decks == ["osc.sp", "osc_klu.sp", "osc_rshunt.sp"]
-    assert ngspice.RERUNS == ["osc_rshunt"]
+    assert decks == ["osc.sp", "osc_klu.sp", "osc_shunt1t.sp"]
+    assert ngspice.RERUNS == ["osc_shunt1t"]
+
+
+def test_op_failure_under_the_fine_shunt_reruns_with_the_coarse_one(tmp_path, empty_cells, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [".option rshunt=1e10"])
+
+    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+
+    assert decks == ["osc.sp", "osc_klu.sp", "osc_shunt1t.sp", "osc_shunt10g.sp"]
+    assert ngspice.RERUNS == ["osc_shunt10g"]
 
 
 def test_op_failure_under_every_fallback_fails(tmp_path, empty_cells, monkeypatch):
     decks = fake_ngspice(monkeypatch, [])
 
-    with pytest.raises(SimulationError, match="osc_rshunt: ngspice failed"):
+    with pytest.raises(SimulationError, match="osc_shunt10g: ngspice failed"):
         ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
     assert len(decks) == 1 + len(ngspice.FALLBACKS)
     assert ngspice.RERUNS == []

@@ -441,7 +441,8 @@ def fake_pump(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("solves, sessions", [
     ([".option klu"], ["pump", "pump_klu"]),
-    ([".option rshunt=1e12"], ["pump", "pump_klu", "pump_rshunt"]),
+    ([".option rshunt=1e12"], ["pump", "pump_klu", "pump_shunt1t"]),
+    ([".option rshunt=1e10"], ["pump", "pump_klu", "pump_shunt1t", "pump_shunt10g"]),
 ])
 def test_pump_run_whose_operating_point_fails_is_run_again(fake_pump, solves, sessions):
     FakeSession.solves = solves
