@@ -429,9 +429,9 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        trim runs a passing code once (X5), and the drawn blocks are signed
        off on one core each beside the synthesizer. Each bench's time-out
        follows its CPU time with every core busy.
-     - The clean-clone CI runs of commits 994eb18, a123c61 and 6976bd8
-       took 72, 56 and 64 minutes of wall time on 8 cores, the setup
-       included, with the extracted pump in every loop bench (README,
+     - The clean-clone CI runs of commits 994eb18, a123c61, 6976bd8 and
+       9d9e8fa took 72, 56, 64 and 59 minutes of wall time on 8 cores, the
+       setup included, with the extracted pump in every loop bench (README,
        section 1, with the CPU of each bench).
    * - X1
      - A dump gate derived from its out gate through an inverter breaks

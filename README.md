@@ -25,12 +25,15 @@ extracted netlists (capacitance only), the pump's parallel fingers merged
 into devices with m. The other leaves run as schematics with kit models,
 junction areas and estimated wire loads. The model figures take their parts
 from such runs. The bench figures come from one run of `.ci/run` on a clean
-clone of commit 6976bd8 with an empty HOME, which ran `signoff run` in full
+clone of commit 9d9e8fa with an empty HOME, which ran `signoff run` in full
 on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
-cores. It took 64 minutes of wall time and exited 0: the PFD and pump
+cores. It took 59 minutes of wall time and exited 0: the PFD and pump
 configurations ended SIGNOFF PASS, and the synthesizer's SIGNOFF OPEN with
 23 of 28 rows met, the five flow rows of the logic failing and on the
-pending list, and all three planted faults caught. The block runs that gate no row are named in the last
+pending list, and all three planted faults caught. Every figure of the
+synthesizer's rows came out as in the clean-clone run of commit 6976bd8,
+whose circuits are the same; no deck of that run needed a second solver
+(`op_reruns` 0 in all 24 pfdcp samples, see below). The block runs that gate no row are named in the last
 column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
@@ -69,7 +72,7 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -113.7 | -100.0 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
 | Reference spur, bypassed, worst of 8 samples (dBc) | -98.1 | -96.1 | -89.2 | | `pfdcp`, extracted PFD and pump |
 | Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 4 |
-| Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump | | `pfdcp`, extracted PFD and pump |
+| Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump |
 | PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
 | PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
 | Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.94 | 6.10 | 3.19 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
@@ -105,18 +108,19 @@ The table below gives the CPU time of each bench in that run, one core a
 run with all 8 cores busy, from the figures that the benches print
 (cpu_min) or, where a bench prints none, from its run folder's times. The
 time-out of each bench in `signoff/solaf.toml` holds at least twice the
-longest run. The synthesizer's rows took 52 minutes (the whole-loop bench
+longest run. The synthesizer's rows took 47 minutes (the whole-loop bench
 set the length) and its faults' reruns 12 more, while the PFD and pump
-configurations ran on one core each beside it (about 12 and 1 minutes).
+configurations ran on one core each beside it. The tuning, outbuf, logic
+and fault rows of the table are from the clean-clone run of commit 6976bd8.
 
 | Bench | Runs in CI | CPU a run (min) | Sum (min) | Aim a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | 1 | 46.0 (plant 4.1, transients 41.9) | 46.0 | 40 | 120 |
-| pfdcp | 24 | 4.1 to 7.7 | 126.4 | 2.5 | 30 |
-| settle | 3 | 16.5 to 17.4 | 50.8 | 12 | 70 |
-| cycles | 3 | 15.0 to 17.4 | 48.0 | 10 | 60 |
-| model | 3 | 6.3 to 8.3 | 21.3 | 10 | 45 |
-| relock | 3 | 7.9 to 9.2 | 25.9 | 5 | 45 |
+| loop | 1 | 41.1 (plant 4.1, transients 37.0) | 41.1 | 40 | 120 |
+| pfdcp | 24 | 4.4 to 6.6 | 126.5 | 2.5 | 30 |
+| settle | 3 | 14.2 to 14.8 | 43.5 | 12 | 70 |
+| cycles | 3 | 12.7 to 14.5 | 40.5 | 10 | 60 |
+| model | 3 | 5.4 to 6.7 | 18.3 | 10 | 45 |
+| relock | 3 | 6.0 to 7.0 | 19.7 | 5 | 45 |
 | tuning | 3 | 3.7 to 6.0 (wall) | 14.1 | 10 | 30 |
 | outbuf | 24 | under 1 | about 3 | 1 | signoff's default |
 | logic | 1 | 0.4 (wall) | 0.4 | 1 | 10 |
@@ -124,8 +128,10 @@ configurations ran on one core each beside it (about 12 and 1 minutes).
 | bank-bit fault, tuning at each corner | 3 | about 5 | about 15 | | 30 |
 | search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
 
-The same benches took up to 1.4 times as long in the clean-clone run of
-commit 994eb18, with the pump drawn beside its routing channel (loop 58.3,
+In the clean-clone run of commit 6976bd8 the same benches took up to 1.3
+times as long (loop 46.0, pfdcp 4.1 to 7.7 a sample, settle 17.4, cycles
+17.4, model 8.3 and relock 9.2 minutes at most), and up to 1.7 times in the
+run of commit 994eb18, with the pump drawn beside its routing channel (loop 58.3,
 pfdcp 4.2 to 7.9 a sample, settle 24.8, cycles 24.8, model 10.4 and relock
 9.4 minutes at most), and the time-outs hold twice those. An earlier run of
 commit 02b45c1, whose circuits and benches are those of 6976bd8, gave the
@@ -141,6 +147,14 @@ symmetric sampler holds 62 transistors where the first held 23, the PFD's
 set path 28 more, and a pfdcp pump run takes about 20 s where it took 14 s.
 The whole-loop, settle, cycles, pfdcp and relock benches miss their aims
 (`loop_cpu_time` in `signoff/pending`).
+
+For about one mismatch draw in fifty, ngspice's default solver finds no
+operating point for a deck that holds the bias cell (every node goes to
+NaN). A deck or pfdcp run whose operating point fails is run again with
+the KLU solver, then with a 1 Tohm and then a 10 Gohm shunt on every node,
+with the same draw, and the pfdcp bench prints how many runs needed that
+(`op_reruns`; `doc/failures.rst`, 4.8). A run that fails in every way
+still stops the bench.
 
 The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
 PFD held in reset, is stepped by about 280 ps when the PFD is released, and
