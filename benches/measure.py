@@ -64,6 +64,17 @@ def frequency(t, v, level, skip=0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+
+def period_counts(t, tank, div, level):
+    """Rising zero crossings of the tank in each div period, as rows of (start, end, count)
+    between successive rising div edges at level."""
+    tank_edges = crossings(t, tank, 0.0, "rise")
+    div_edges = crossings(t, div, level, "rise")
+    if div_edges.size < 2:
+        raise ValueError(f"{div_edges.size} rising div edges, need 2")
+    counts = np.searchsorted(tank_edges, div_edges[1:]) - np.searchsorted(tank_edges, div_edges[:-1])
+    return np.column_stack((div_edges[:-1], div_edges[1:], counts))
+
 # ------------------------------------------------------------------ loop figures
 def _cycles(ref_edges, div_edges):
     """Div edges in each reference cycle, taken as the half period either side of its edge,

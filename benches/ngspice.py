@@ -64,14 +64,15 @@ def _failures(log):
             or "simulation(s) aborted" in line.lower()]
 
 
-def run(folder, name, body, header, netlist, includes=()):
+def run(folder, name, body, header, netlist, includes=(), fallbacks=FALLBACKS):
     """Write NAME.sp from the corner's header, the cells and BODY, run it in FOLDER, and return the log.
-    A run whose operating point fails is run again as NAME_klu.sp, NAME_shunt1t.sp, NAME_shunt10g.sp."""
+    A run whose operating point fails is run again with each of FALLBACKS in turn, as NAME_klu.sp,
+    NAME_shunt1t.sp and NAME_shunt10g.sp by default."""
     folder = Path(folder)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     text = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
-    tries = [(name, text)] + [(f"{name}_{label}", with_option(text, option)) for label, option in FALLBACKS]
+    tries = [(name, text)] + [(f"{name}_{label}", with_option(text, option)) for label, option in fallbacks]
     for deck_name, deck_text in tries:
         deck = folder / f"{deck_name}.sp"
         deck.write_text(deck_text)

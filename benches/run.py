@@ -14,6 +14,7 @@ from ngspice import SimulationError, corner  # noqa: E402
 # mode: (module, function)
 MODES = {
     "tuning": ("tuning", "run"),
+    "codes":  ("codes", "run"),
     "loop":   ("lock", "run"),
     "cycles": ("lock", "cycles"),
     "settle": ("settle", "run"),

@@ -105,7 +105,7 @@ xloadn   outn 0 cap_cmim {out_load}
 """
 
 
-def _circuit(here):
+def _circuit(here, swallow="off"):
     vdd = here["vdd"]
     bands = "".join(f"vband{k}   bandx{k} 0 0\nrband{k}   bandx{k} band{k} 1k\n" for k in (3, 2, 1, 0))
     return f"""
@@ -117,7 +117,7 @@ vsupply  on 0 {vdd}
 voff     off 0 0
 ren      on en 1k
 rrstb    on rstb 1k
-rswallow off swallow 1k
+rswallow {swallow} swallow 1k
 {bands}
 * tuning voltage
 vtune    tunex 0 0

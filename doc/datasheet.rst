@@ -43,7 +43,10 @@ vco_en                          in         oscillator, dividers, buffer and outp
 hold                            in         opens the C1 switch (standby)
 preset                          in         ties the filter to mid-swing
 engage                          in         varactors on the buffered RC (high) or the third pole
-div                             out        divided clock to the PFD and the logic
+div                             out        divided clock to the PFD and the logic. It
+                                           drives the PFD, the sampler and at most
+                                           10 fF beyond them, so the logic takes div
+                                           through one buffer at the pin
 sample                          out        sampler output, high when div leads ref
 outp, outn                      out        CML output, 50 fF a side
 ==============================  =========  ==========================================
@@ -307,6 +310,14 @@ the other leaves, with junction areas and estimated wire loads.
   overlap of adjacent codes in code order, Kvco and its spread over the lock
   window, the swing, the tail voltage and the largest voltage across any
   thin-oxide device.
+* ``codes`` runs every band code at both ends of the buffer's swing at slow
+  and -40 C, each started from a kick of about 0.2 V on the tank with the
+  same loads. The counter divides by 30 until 18 ns and by 31 after it.
+  The bench counts the tank's rising crossings in every div period after
+  6 ns, skipping the period that holds the change of S and the next one,
+  and prints the wrong counts, the fewest periods read at one code, end
+  and ratio, the least swing over the last 10 ns and the band edges and
+  overlap from the same runs.
 * ``outbuf`` runs the oscillator into the output buffer with 50 fF a side and
   takes the duty cycle of outp minus outn at its zero crossing over 12
   cycles, for 8 mismatch samples at each corner.
@@ -418,6 +429,10 @@ decks and the model. Each open item of the specification is listed in
 * The varactors leave second-harmonic ripple on vtune while the tank runs,
   so the lock voltage in the loop differs from a bench that holds vtune
   through a source.
+* A heavier load on div, such as the logic's div counter clocked from it
+  directly, slows the div edge. The sampler's decision then moves away from
+  the PFD's zero, and the offset after trim fails the specification's
+  limit.
 * The whole-loop run takes 58 minutes of CPU with every core busy, and the
   settle, cycles, pfdcp and relock benches miss their CPU aims (README,
   section 1).

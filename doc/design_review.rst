@@ -479,3 +479,31 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - ``tests/test_pfdcp.py`` (trim on a scripted pump keeps the
        sequencer's code with one run a passing code); CPU table in the
        README.
+
+5. Findings at the corner crossings
+===================================
+
+The rows below come from block runs at the crossings of the supply and
+temperature ranges and from a reading of the datasheet's pin loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - At slow and -40 C codes 10 to 15 did not start and the dividers
+       miscounted.
+     - high
+     - Wider NMOS pair, faster mode control and counter flops.
+     - ``codes`` bench rows at slow and -40 C.
+   * - Y2
+     - The logic's flops hung on div move the sampler's decision, so the
+       trimmed offset reaches 36 ps.
+     - medium
+     - div drives at most 10 fF beyond the PFD and sampler.
+     - Datasheet, sections 2 and 7.

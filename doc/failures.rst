@@ -160,6 +160,16 @@ schematic runs at the corner named.
    try (``op_reruns``). 10 Gohm leaks 0.1 nA a volt, under 1 aC a
    reference cycle.
 
+4.9 Operating point of the codes bench at -40 C
+   At slow and -40 C the operating point of the oscillator deck with the
+   counter stalled in ngspice's transient continuation for over ten
+   minutes at vtune 0.9 and 1.11 V, with and without nodesets, after gmin
+   and source stepping had failed (scratch runs of the codes bench's deck).
+   Without the counter it solved, because the counter's dynamic nodes all
+   but float at -40 C. A 1 Tohm shunt on every node solves the same decks
+   in half a second, so every deck of the codes bench carries one. It
+   leaks under a picoampere.
+
 5. Prescaler and counter
 ========================
 
@@ -556,6 +566,24 @@ schematic runs at the corner named.
 8.6 Tail dip at slow
    With a 72u NMOS pair the tail fell to 0.143 V at the bottom of its
    ripple at slow. The pair became 96u.
+
+8.7 Core starved at slow and cold
+   At ss, 1.14 V and -40 C the two gate-source voltages of the 96u NMOS
+   and 120u PMOS pairs took nearly the whole supply, the tail sat at
+   29 mV in triode and the core drew 0.47 mA, against 1.40 mA at typical.
+   Started from a 0.2 V kick, codes 10 to 15 at the low end of the swing
+   and 12 to 15 at 0.9 V rang down (``codes`` bench at slow and -40 C, 3 of
+   32 points dead, least swing 6 mV). Doubling both pairs started every
+   code, but it raised the tank's common mode to 0.82 V, doubled the
+   mean of the impulse sensitivity over a cycle and with it the bias
+   flicker converted up, and it moved the lock windows onto a flatter part
+   of the varactor curves, so the bandwidth row fell to 1.10 and 1.07 MHz
+   at tt and fast. Only the NMOS pair became 192u, which keeps the common
+   mode at 0.76 V at typical, and CF shrank from 16.85 to 14.5 um a side
+   for the added capacitance. The tail became 238u (59.5 times the
+   diode), so the swing stays near 1.23 V at typical and Kvco at the
+   window ends where the bandwidth row holds (``model`` bench at the three
+   corners, scratch runs).
 
 9. Loop model and noise
 =======================

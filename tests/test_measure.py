@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import (average_power, correction, crossings, frequency, model_error, overlap, phase_errors,
-                     slips, worst)
+from measure import (average_power, correction, crossings, frequency, model_error, overlap, period_counts,
+                     phase_errors, slips, worst)
 
 
 def edge_train(rises, ramp, step, stop):
@@ -67,6 +67,60 @@ def test_sine_crossings_at_5p76_ghz():
 def test_no_crossing_gives_empty_array():
     assert crossings([0.0, 1.0, 2.0], [0.1, 0.2, 0.3], 1.0).size == 0
 
+
+
+# ------------------------------------------------------------------ period_counts
+def divided(f, ratios, step=0.5e-12, vdd=1.2):
+    """Tank sine at f and a div pulse whose rising edges follow each ratio in turn,
+    half a tank cycle after a tank crossing so that no edge sits on one."""
+    periods = np.cumsum([0.0] + list(ratios)) / f + 0.5 / f
+    t = np.arange(0.0, periods[-1] + 2 / f, step)
+    tank = 0.6 * np.sin(2 * math.pi * f * t)
+    div = np.zeros_like(t)
+    for edge in periods:
+        div[(t >= edge) & (t < edge + 1 / f)] = vdd
+    return t, tank, div
+
+
+def test_period_counts_follow_the_ratio():
+    t, tank, div = divided(6e9, [30, 31, 30])
+
+    found = period_counts(t, tank, div, 0.6)
+
+    assert found[:, 2].tolist() == [30, 31, 30]
+    assert found[:, 1] - found[:, 0] == pytest.approx(np.array([30, 31, 30]) / 6e9, abs=1e-12)
+
+
+def test_period_counts_of_a_slow_divider():
+    t, tank, div = divided(6e9, [40, 60])
+
+    assert period_counts(t, tank, div, 0.6)[:, 2].tolist() == [40, 60]
+
+
+def test_period_counts_read_rising_div_edges():
+    t, tank, div = divided(6e9, [30, 31])
+
+    inverted = period_counts(t, tank, 1.2 - div, 0.6)
+
+    assert inverted[0, 0] == pytest.approx(1.5 / 6e9, abs=1e-12)
+
+
+def test_period_counts_need_two_div_edges():
+    t, tank, div = divided(6e9, [30])
+    div[t > 20 / 6e9] = 0.0
+
+    with pytest.raises(ValueError):
+        period_counts(t, tank, div, 0.6)
+
+
+def test_period_counts_reject_garbled_traces():
+    t, tank, div = divided(6e9, [30, 31])
+    tank[100] = math.nan
+
+    with pytest.raises(ValueError):
+        period_counts(t, tank, div, 0.6)
+    with pytest.raises(ValueError):
+        period_counts(t[:-1], tank[:-1], div, 0.6)
 
 BAD_TRACES = {
     "lengths differ":   ([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise"),

@@ -23,19 +23,19 @@ N -80 -150 -80 -50 {lab=b}
 N -80 -50 -80 50 {lab=b}
 N -80 -150 -20 -150 {lab=b}
 N -80 50 -20 50 {lab=b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MAP0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MAP0 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l3 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 95 -162 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 95 -162 0 0 0.2 0.2 {}
 N 20 -120 20 -100 {lab=uA}
 N 20 -100 20 -80 {lab=uA}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=uA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MAK1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MAK1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -50 0 0 {name=l5 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -50 0 1 {name=l6 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 95 -62 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 95 -62 0 0 0.2 0.2 {}
 N 20 -20 20 0 {lab=xA}
 N 20 0 20 20 {lab=xA}
 N 20 0 520 0 {lab=xA}
@@ -46,54 +46,56 @@ C {lab_pin.sym} 20 80 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {discharges x,
 2.9 GHz} 95 38 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=MAK2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=MAK2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -100 0 0 {name=l10 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 600 -130 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {restores y within
-clock low} 675 -112 0 0 0.2 0.2 {}
+T {restores y within clock
+low, 1.6 u for the larger
+output stage} 675 -112 0 0 0.2 0.2 {}
 N 600 -70 600 -50 {lab=yA}
 N 600 -50 600 -30 {lab=yA}
 N 600 -50 760 -50 {lab=yA}
 N 760 -50 820 -50 {lab=yA}
 C {lab_pin.sym} 760 -50 0 0 {name=l13 sig_type=std_logic lab=yA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MAE2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MAE2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {discharges y early
-in clock high} 675 -12 0 0 0.2 0.2 {}
+in clock high, 1.2 u} 675 -12 0 0 0.2 0.2 {}
 N 600 30 600 50 {lab=nA}
 N 600 50 600 70 {lab=nA}
 C {lab_pin.sym} 600 50 0 0 {name=l15 sig_type=std_logic lab=nA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=MAK3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=MAK3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 100 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 600 130 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 100 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {discharges y early
-in clock high} 675 88 0 0 0.2 0.2 {}
+in clock high, 1.2 u} 675 88 0 0 0.2 0.2 {}
 N 820 -100 820 -50 {lab=yA}
 N 820 -50 820 100 {lab=yA}
 N 820 -100 880 -100 {lab=yA}
 N 820 100 880 100 {lab=yA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MAO1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MAO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {drives the next
-flop and gates} 995 -112 0 0 0.2 0.2 {}
+T {drives the next flop
+and gates, full swing
+within a half cycle} 995 -112 0 0 0.2 0.2 {}
 N 920 -70 920 -50 {lab=a}
 N 920 -50 920 -30 {lab=a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MAK4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MAK4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l21 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 920 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {drives the next
-flop and gates} 995 -12 0 0 0.2 0.2 {}
+flop and gates, 1.6 u} 995 -12 0 0 0.2 0.2 {}
 N 920 30 920 50 {lab=fA}
 N 920 50 920 70 {lab=fA}
 C {lab_pin.sym} 920 50 0 0 {name=l23 sig_type=std_logic lab=fA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MAO2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MAO2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {drives the next
-flop and gates} 995 88 0 0 0.2 0.2 {}
+flop and gates, 1.6 u} 995 88 0 0 0.2 0.2 {}
 N 920 -50 1160 -50 {lab=a}
 N 1160 -50 1240 -50 {lab=a}
 C {lab_pin.sym} 1160 -50 0 0 {name=l26 sig_type=std_logic lab=a}
@@ -126,27 +128,27 @@ N 1720 -150 1720 -50 {lab=ab}
 N 1720 -50 1720 50 {lab=ab}
 N 1720 -150 1780 -150 {lab=ab}
 N 1720 50 1780 50 {lab=ab}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MBP0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MBP0 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -150 0 1 {name=l34 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 1895 -162 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=MBP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+clock low, 3.5 GHz} 1895 -162 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=MBP1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -150 0 0 {name=l35 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2120 -180 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -150 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 2195 -162 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 2195 -162 0 0 0.2 0.2 {}
 N 1820 -120 1820 -100 {lab=uB}
 N 1820 -100 1820 -80 {lab=uB}
 N 2120 -120 2120 -100 {lab=uB}
 N 2120 -100 1820 -100 {lab=uB}
 C {lab_pin.sym} 1820 -100 0 0 {name=l38 sig_type=std_logic lab=uB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -50 0 0 {name=MBK1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -50 0 0 {name=MBK1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -50 0 0 {name=l39 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1820 -50 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 1895 -62 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 1895 -62 0 0 0.2 0.2 {}
 N 1820 -20 1820 0 {lab=xB}
 N 1820 0 1820 20 {lab=xB}
 N 1820 0 2320 0 {lab=xB}
@@ -165,54 +167,56 @@ C {lab_pin.sym} 1820 180 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {discharges x,
 2.9 GHz} 1895 138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -100 0 0 {name=MBK2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -100 0 0 {name=MBK2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -100 0 0 {name=l47 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2400 -130 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 -100 0 1 {name=l49 sig_type=std_logic lab=vdd}
-T {restores y within
-clock low} 2475 -112 0 0 0.2 0.2 {}
+T {restores y within clock
+low, 1.6 u for the larger
+output stage} 2475 -112 0 0 0.2 0.2 {}
 N 2400 -70 2400 -50 {lab=yB}
 N 2400 -50 2400 -30 {lab=yB}
 N 2400 -50 2560 -50 {lab=yB}
 N 2560 -50 2620 -50 {lab=yB}
 C {lab_pin.sym} 2560 -50 0 0 {name=l50 sig_type=std_logic lab=yB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 0 0 0 {name=MBE2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 0 0 0 {name=MBE2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 0 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {discharges y early
-in clock high} 2475 -12 0 0 0.2 0.2 {}
+in clock high, 1.2 u} 2475 -12 0 0 0.2 0.2 {}
 N 2400 30 2400 50 {lab=nB}
 N 2400 50 2400 70 {lab=nB}
 C {lab_pin.sym} 2400 50 0 0 {name=l52 sig_type=std_logic lab=nB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 100 0 0 {name=MBK3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 100 0 0 {name=MBK3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 100 0 0 {name=l53 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2400 130 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 100 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {discharges y early
-in clock high} 2475 88 0 0 0.2 0.2 {}
+in clock high, 1.2 u} 2475 88 0 0 0.2 0.2 {}
 N 2620 -100 2620 -50 {lab=yB}
 N 2620 -50 2620 100 {lab=yB}
 N 2620 -100 2680 -100 {lab=yB}
 N 2620 100 2680 100 {lab=yB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=MBO1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=MBO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 -100 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {drives the next
-flop and gates} 2795 -112 0 0 0.2 0.2 {}
+T {b drives flops A, B and M,
+2 u gives full swing within
+a half cycle} 2795 -112 0 0 0.2 0.2 {}
 N 2720 -70 2720 -50 {lab=b}
 N 2720 -50 2720 -30 {lab=b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MBK4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MBK4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 0 0 0 {name=l58 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2720 0 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {drives the next
-flop and gates} 2795 -12 0 0 0.2 0.2 {}
+flop and gates, 1.6 u} 2795 -12 0 0 0.2 0.2 {}
 N 2720 30 2720 50 {lab=fB}
 N 2720 50 2720 70 {lab=fB}
 C {lab_pin.sym} 2720 50 0 0 {name=l60 sig_type=std_logic lab=fB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MBO2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MBO2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 130 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 100 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {drives the next
-flop and gates} 2795 88 0 0 0.2 0.2 {}
+flop and gates, 1.6 u} 2795 88 0 0 0.2 0.2 {}
 N 2720 -50 3000 -50 {lab=b}
 C {lab_pin.sym} 3000 -50 0 1 {name=l63 sig_type=std_logic lab=b}
 T {---- divide by 5 ----} -100 340 0 0 0.4 0.4 {}
@@ -537,17 +541,18 @@ N -80 1300 -80 1350 {lab=s}
 N -80 1350 -80 1400 {lab=s}
 N -80 1300 -20 1300 {lab=s}
 N -80 1400 -20 1400 {lab=s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSEP0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSEP0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {minimum, changes
-once per five} 95 1288 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=MSEP1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {changes once per five,
+0.8 u settles se within
+one clock cycle} 95 1288 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=MSEP1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1300 0 0 {name=l165 sig_type=std_logic lab=e}
 C {lab_pin.sym} 320 1270 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1300 0 1 {name=l167 sig_type=std_logic lab=vdd}
-T {minimum, changes
-once per five} 395 1288 0 0 0.2 0.2 {}
+T {changes once per five,
+0.8 u, as MSEP0} 395 1288 0 0 0.2 0.2 {}
 N 20 1330 20 1350 {lab=se}
 N 20 1350 20 1370 {lab=se}
 N 320 1330 320 1350 {lab=se}
@@ -555,45 +560,45 @@ N 20 1350 320 1350 {lab=se}
 N 320 1350 760 1350 {lab=se}
 N 760 1350 820 1350 {lab=se}
 C {lab_pin.sym} 760 1350 0 0 {name=l168 sig_type=std_logic lab=se}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MSEN0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MSEN0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1400 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {minimum, changes
-once per five} 95 1388 0 0 0.2 0.2 {}
+T {changes once per five,
+0.8 u, as MSEP0} 95 1388 0 0 0.2 0.2 {}
 N 20 1430 20 1450 {lab=kse}
 N 20 1450 20 1470 {lab=kse}
 C {lab_pin.sym} 20 1450 0 0 {name=l170 sig_type=std_logic lab=kse}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSEN1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSEN1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l171 sig_type=std_logic lab=e}
 C {lab_pin.sym} 20 1530 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l173 sig_type=std_logic lab=vss}
-T {minimum, changes
-once per five} 95 1488 0 0 0.2 0.2 {}
+T {changes once per five,
+0.8 u, as MSEP0} 95 1488 0 0 0.2 0.2 {}
 T {mc flop} 1440 1170 0 0 0.3 0.3 {}
 N 820 1150 820 1350 {lab=se}
 N 820 1350 820 1450 {lab=se}
 N 820 1150 880 1150 {lab=se}
 N 820 1450 880 1450 {lab=se}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1150 0 0 {name=MMP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1150 0 0 {name=MMP0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1120 0 1 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1150 0 1 {name=l175 sig_type=std_logic lab=vdd}
-T {charges x within
-clock low, 2.9 GHz} 995 1138 0 0 0.2 0.2 {}
+T {three in series, 3 u charges
+x within clock low, 3.5 GHz} 995 1138 0 0 0.2 0.2 {}
 N 920 1180 920 1200 {lab=suM}
 N 920 1200 920 1220 {lab=suM}
 C {lab_pin.sym} 920 1200 0 0 {name=l176 sig_type=std_logic lab=suM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=MMP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=MMP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1250 0 0 {name=l177 sig_type=std_logic lab=b}
 C {lab_pin.sym} 920 1250 0 1 {name=l178 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 995 1238 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 995 1238 0 0 0.2 0.2 {}
 N 920 1280 920 1300 {lab=uM}
 N 920 1300 920 1320 {lab=uM}
 C {lab_pin.sym} 920 1300 0 0 {name=l179 sig_type=std_logic lab=uM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1350 0 0 {name=MMK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1350 0 0 {name=MMK1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1350 0 0 {name=l180 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 920 1350 0 1 {name=l181 sig_type=std_logic lab=vdd}
 T {charges x within
-clock low, 2.9 GHz} 995 1338 0 0 0.2 0.2 {}
+clock low, 3.5 GHz} 995 1338 0 0 0.2 0.2 {}
 N 920 1380 920 1400 {lab=xM}
 N 920 1400 920 1420 {lab=xM}
 N 920 1400 1220 1400 {lab=xM}
@@ -612,54 +617,57 @@ C {lab_pin.sym} 1220 1480 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1450 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {discharges x,
 2.9 GHz} 1295 1438 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1300 0 0 {name=MMK2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1300 0 0 {name=MMK2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1300 0 0 {name=l188 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1500 1270 0 1 {name=l189 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 1300 0 1 {name=l190 sig_type=std_logic lab=vdd}
-T {restores y within
-clock low} 1575 1288 0 0 0.2 0.2 {}
+T {restores y within clock
+low, 1.6 u for MMO1} 1575 1288 0 0 0.2 0.2 {}
 N 1500 1330 1500 1350 {lab=yM}
 N 1500 1350 1500 1370 {lab=yM}
 N 1500 1350 1660 1350 {lab=yM}
 N 1660 1350 1720 1350 {lab=yM}
 C {lab_pin.sym} 1660 1350 0 0 {name=l191 sig_type=std_logic lab=yM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1400 0 0 {name=MME2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1400 0 0 {name=MME2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {discharges y early
-in clock high} 1575 1388 0 0 0.2 0.2 {}
+T {discharges y early in clock
+high, 2 u, first half of the
+clk to mc delay} 1575 1388 0 0 0.2 0.2 {}
 N 1500 1430 1500 1450 {lab=nM}
 N 1500 1450 1500 1470 {lab=nM}
 C {lab_pin.sym} 1500 1450 0 0 {name=l193 sig_type=std_logic lab=nM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1500 0 0 {name=MMK3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1500 0 0 {name=MMK3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1500 0 0 {name=l194 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1500 1530 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 1500 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {discharges y early
-in clock high} 1575 1488 0 0 0.2 0.2 {}
+in clock high, 2 u} 1575 1488 0 0 0.2 0.2 {}
 N 1720 1300 1720 1350 {lab=yM}
 N 1720 1350 1720 1500 {lab=yM}
 N 1720 1300 1780 1300 {lab=yM}
 N 1720 1500 1780 1500 {lab=yM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MMO1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MMO1 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1300 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {fast edge, sets
-mc timing} 1895 1288 0 0 0.2 0.2 {}
+T {fast mc rise, sets the
+loop delay. clk to mc must
+stay under 110 ps at slow} 1895 1288 0 0 0.2 0.2 {}
 N 1820 1330 1820 1350 {lab=mc}
 N 1820 1350 1820 1370 {lab=mc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MMK4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MMK4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1400 0 0 {name=l199 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1820 1400 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {slow fall adds
-hold margin} 1895 1388 0 0 0.2 0.2 {}
+T {1.6 u ends mc within one
+clock high at -40 C. A weaker
+fall left mc at mid-rail
+into the next cycle} 1895 1388 0 0 0.2 0.2 {}
 N 1820 1430 1820 1450 {lab=fM}
 N 1820 1450 1820 1470 {lab=fM}
 C {lab_pin.sym} 1820 1450 0 0 {name=l201 sig_type=std_logic lab=fM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MMO2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MMO2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1500 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {slow fall adds
-hold margin} 1895 1488 0 0 0.2 0.2 {}
+T {1.6 u, as MMK4} 1895 1488 0 0 0.2 0.2 {}
 N 1820 1350 2200 1350 {lab=mc}
 N 2200 1350 5300 1350 {lab=mc}
 N 2200 1350 2200 1390 {lab=mc}
@@ -736,3 +744,45 @@ C {lab_pin.sym} 1620 1790 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {reset holds x low,
 beats the stage-one
 pull-up} 1695 1772 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2050 0 0 {name=MARY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2050 0 0 {name=l225 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 420 2020 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2050 0 1 {name=l227 sig_type=std_logic lab=vdd}
+N 420 2080 420 2110 {lab=yA}
+C {lab_pin.sym} 420 2110 0 1 {name=l228 sig_type=std_logic lab=yA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2050 0 0 {name=MBRY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 2050 0 0 {name=l229 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 720 2020 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 2050 0 1 {name=l231 sig_type=std_logic lab=vdd}
+N 720 2080 720 2110 {lab=yB}
+C {lab_pin.sym} 720 2110 0 1 {name=l232 sig_type=std_logic lab=yB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=MCRY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2050 0 0 {name=l233 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1020 2020 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 2050 0 1 {name=l235 sig_type=std_logic lab=vdd}
+N 1020 2080 1020 2110 {lab=yC}
+C {lab_pin.sym} 1020 2110 0 1 {name=l236 sig_type=std_logic lab=yC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2050 0 0 {name=MDRY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2050 0 0 {name=l237 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1320 2020 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 2050 0 1 {name=l239 sig_type=std_logic lab=vdd}
+N 1320 2080 1320 2110 {lab=yD}
+C {lab_pin.sym} 1320 2110 0 1 {name=l240 sig_type=std_logic lab=yD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2050 0 0 {name=MERY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2050 0 0 {name=l241 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1620 2020 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2050 0 1 {name=l243 sig_type=std_logic lab=vdd}
+N 1620 2080 1620 2110 {lab=yE}
+C {lab_pin.sym} 1620 2110 0 1 {name=l244 sig_type=std_logic lab=yE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2050 0 0 {name=MMRY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 2050 0 0 {name=l245 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1920 2020 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 2050 0 1 {name=l247 sig_type=std_logic lab=vdd}
+N 1920 2080 1920 2110 {lab=yM}
+C {lab_pin.sym} 1920 2110 0 1 {name=l248 sig_type=std_logic lab=yM}
+T {Reset also holds every y high, so each output is
+pulled low in its first clock high even when the
+clock sat high through reset. Without it ab, which
+stays high in reset, left C, D, E and mc at their
+power-up levels and the first period was wrong.
+Minimum size, static in operation.} 1995 2010 0 0 0.2 0.2 {}

@@ -54,11 +54,12 @@ N -680 480 -680 500 {lab=ib}
 N -680 500 -680 510 {lab=ib}
 N -720 500 -680 500 {lab=ib}
 N -720 500 -720 540 {lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=MBD l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=MBD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 570 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 540 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {0.4 u puts clock bias
-near 0.72 V} -660 600 0 0 0.2 0.2 {}
+T {0.3 u, 13:1 to the clock
+tails, keeps 0.4 V swing
+at -40 C} -660 600 0 0 0.2 0.2 {}
 N -460 480 -460 510 {lab=ib}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 540 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 570 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -84,47 +85,36 @@ N -560 540 -500 540 {lab=enb}
 C {lab_pin.sym} -560 670 0 1 {name=l13 sig_type=std_logic lab=enb}
 T {minimum size, static} -720 700 0 0 0.2 0.2 {}
 N -900 860 -840 860 {lab=mc}
-N -840 810 -840 860 {lab=mc}
-N -840 860 -840 910 {lab=mc}
-N -840 810 -820 810 {lab=mc}
-N -840 910 -820 910 {lab=mc}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 810 0 0 {name=MMCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 780 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -780 810 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 910 0 0 {name=MMCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 940 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -780 910 0 1 {name=l17 sig_type=std_logic lab=vss}
-N -780 840 -780 860 {lab=mcb}
-N -780 860 -780 880 {lab=mcb}
-N -780 860 -640 860 {lab=mcb}
-C {lab_pin.sym} -640 860 0 1 {name=l18 sig_type=std_logic lab=mcb}
-T {mc complement, 20 ps edge} -720 890 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 860 0 1 {name=l14 sig_type=std_logic lab=mc}
+T {mc goes straight to M3B, no
+complement inverter in the loop} -820 890 0 0 0.2 0.2 {}
 T {---- first flip-flop, master with NOR ----} -220 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1P w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -230 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 180 -200 0 0 {name=R1N w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 180 -230 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {1.5 k loads, 0.5 V swing} 280 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1A l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l21 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} -180 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {q1 input, as a track device} -170 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1B l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {q1 input, 4 u track device
+for less load on q1} -170 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1B l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l23 sig_type=std_logic lab=q2p}
 C {lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {q2 input, as a track device} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=M1D l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {q2 input, 4 u track device} 30 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=M1D l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l25 sig_type=std_logic lab=q2n}
 C {lab_pin.sym} 180 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {series q2b, wider
+T {series q2b, 5 u
 for the stack} 240 10 0 0 0.2 0.2 {}
 N 180 30 180 40 {lab=y1}
 N 180 40 180 50 {lab=y1}
 C {lab_pin.sym} 180 40 0 0 {name=l27 sig_type=std_logic lab=y1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 1 {name=M1C l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 1 {name=M1C l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 80 0 1 {name=l28 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 180 80 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {series q1b, wider
+T {series q1b, 5 u
 for the stack} 240 90 0 0 0.2 0.2 {}
 N -180 -130 20 -130 {lab=m1p}
 N -180 -130 -180 -30 {lab=m1p}
@@ -142,12 +132,13 @@ N 380 -80 380 0 {lab=m1n}
 N 380 -80 580 -80 {lab=m1n}
 N 580 -80 580 -30 {lab=m1n}
 C {lab_pin.sym} 380 -80 0 0 {name=l31 sig_type=std_logic lab=m1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1HN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1HN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 1 {name=M1HP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 1 {name=M1HP l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2,
-regenerates} 430 60 0 0 0.2 0.2 {}
+T {4.5 u regenerates and puts
+the free-running divider at
+5.7 to 6.9 GHz over corners} 430 60 0 0 0.2 0.2 {}
 N -180 30 -180 130 {lab=t1}
 N -180 130 20 130 {lab=t1}
 N 20 30 20 130 {lab=t1}
@@ -169,7 +160,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 520 190 0 1 {name=M1CH l=0.13u w=4u ng=2 m=1 mode
 C {lab_pin.sym} 500 220 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 190 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {clock is the tail,
-10:1 of ib diode} 240 180 0 0 0.2 0.2 {}
+13:1 of ib diode} 240 180 0 0 0.2 0.2 {}
 N 60 190 60 330 {lab=ckn}
 N 540 190 540 290 {lab=ckp}
 N 620 -130 740 -130 {lab=m1p}
@@ -185,11 +176,11 @@ C {lab_pin.sym} 820 -230 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 980 -200 0 0 {name=R2P w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 -230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 T {1.5 k loads, 0.5 V swing} 1080 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2TP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2TP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 0 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 1 {name=M2TN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 1 {name=M2TN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2} 830 60 0 0 0.2 0.2 {}
+T {4 u, less load on m1} 830 60 0 0 0.2 0.2 {}
 N 820 -170 820 -130 {lab=q1n}
 N 820 -130 820 -30 {lab=q1n}
 N 820 -130 1220 -130 {lab=q1n}
@@ -204,12 +195,12 @@ N 1180 -80 1180 0 {lab=q1p}
 N 1180 -80 1380 -80 {lab=q1p}
 N 1380 -80 1380 -30 {lab=q1p}
 C {lab_pin.sym} 1180 -80 0 0 {name=l45 sig_type=std_logic lab=q1p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M2HP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M2HP l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 0 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 1 {name=M2HN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 1 {name=M2HN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2,
-regenerates} 1230 60 0 0 0.2 0.2 {}
+T {4.5 u regenerates,
+as in the master} 1230 60 0 0 0.2 0.2 {}
 N 820 30 820 130 {lab=t2}
 N 980 30 980 130 {lab=t2}
 N 820 130 900 130 {lab=t2}
@@ -229,45 +220,43 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1320 190 0 1 {name=M2CH l=0.13u w=4u ng=2 m=1 mod
 C {lab_pin.sym} 1300 220 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 190 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {clock is the tail,
-10:1 of ib diode} 1040 180 0 0 0.2 0.2 {}
+13:1 of ib diode} 1040 180 0 0 0.2 0.2 {}
 N 860 190 860 290 {lab=ckp}
 N 1340 190 1340 330 {lab=ckn}
 N 1420 -130 1540 -130 {lab=q1n}
 N 1540 -130 1540 0 {lab=q1n}
 N 1540 0 1580 0 {lab=q1n}
-N 1540 -130 1540 -330 {lab=q1n}
-N 1540 -330 2420 -330 {lab=q1n}
-N 2420 -330 2420 -520 {lab=q1n}
 N 1380 -80 1480 -80 {lab=q1p}
 N 1480 -80 1480 250 {lab=q1p}
 N 1480 250 2020 250 {lab=q1p}
 N 2020 250 2020 80 {lab=q1p}
-N 1480 -80 1480 -520 {lab=q1p}
-N 1480 -520 2180 -520 {lab=q1p}
 T {---- second flip-flop, master with AND ----} 1580 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1820 -200 0 0 {name=R3P w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -230 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1980 -200 0 0 {name=R3N w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -230 0 0 {name=l55 sig_type=std_logic lab=vdd}
 T {1.5 k loads, 0.5 V swing} 2080 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M3C l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M3C l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 0 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {q1b input, as a track device} 1630 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M3D l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 0 0 0 {name=l57 sig_type=std_logic lab=mcb}
+T {q1b input, 4 u track device} 1630 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M3D l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 0 0 0 {name=l57 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 0 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {forces q2 low while mc is low} 1830 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 1 {name=M3B l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate at the ib diode, takes the tail
+while mc is low and loses it to the
+mc stack when mc is high. 2 u so the
+stack wins within half a cycle} 1830 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 1 {name=M3B l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 0 0 1 {name=l59 sig_type=std_logic lab=mc}
 C {lab_pin.sym} 1980 0 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {mc switch, full
-CMOS gate drive} 2040 10 0 0 0.2 0.2 {}
+T {mc switch, full CMOS
+gate drive, 5 u} 2040 10 0 0 0.2 0.2 {}
 N 1980 30 1980 40 {lab=z3}
 N 1980 40 1980 50 {lab=z3}
 C {lab_pin.sym} 1980 40 0 0 {name=l61 sig_type=std_logic lab=z3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 80 0 1 {name=M3A l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 80 0 1 {name=M3A l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 80 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {series q1, wider
+T {series q1, 5 u
 for the stack} 2040 90 0 0 0.2 0.2 {}
 N 1620 -130 1820 -130 {lab=m2p}
 N 1620 -130 1620 -30 {lab=m2p}
@@ -285,12 +274,12 @@ N 2180 -80 2180 0 {lab=m2n}
 N 2180 -80 2380 -80 {lab=m2n}
 N 2380 -80 2380 -30 {lab=m2n}
 C {lab_pin.sym} 2180 -80 0 0 {name=l64 sig_type=std_logic lab=m2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M3HN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M3HN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 0 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 1 {name=M3HP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 1 {name=M3HP l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2,
-regenerates} 2230 60 0 0 0.2 0.2 {}
+T {4.5 u regenerates,
+as in the first master} 2230 60 0 0 0.2 0.2 {}
 N 1620 30 1620 130 {lab=t3}
 N 1620 130 1820 130 {lab=t3}
 N 1820 30 1820 130 {lab=t3}
@@ -312,7 +301,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2320 190 0 1 {name=M3CH l=0.13u w=4u ng=2 m=1 mod
 C {lab_pin.sym} 2300 220 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 190 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {clock is the tail,
-10:1 of ib diode} 2040 180 0 0 0.2 0.2 {}
+13:1 of ib diode} 2040 180 0 0 0.2 0.2 {}
 N 1860 190 1860 330 {lab=ckn}
 N 2340 190 2340 290 {lab=ckp}
 N 2420 -130 2540 -130 {lab=m2p}
@@ -328,11 +317,11 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2780 -200 0 0 {name=R4P w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2780 -230 0 0 {name=l74 sig_type=std_logic lab=vdd}
 T {1.5 k loads, 0.5 V swing} 2880 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M4TP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M4TP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 0 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 1 {name=M4TN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 1 {name=M4TN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2} 2630 60 0 0 0.2 0.2 {}
+T {4 u, less load on m2} 2630 60 0 0 0.2 0.2 {}
 N 2620 -170 2620 -130 {lab=q2n}
 N 2620 -130 2620 -30 {lab=q2n}
 N 2620 -130 3020 -130 {lab=q2n}
@@ -347,12 +336,12 @@ N 2980 -80 2980 0 {lab=q2p}
 N 2980 -80 3180 -80 {lab=q2p}
 N 3180 -80 3180 -30 {lab=q2p}
 C {lab_pin.sym} 2980 -80 0 0 {name=l78 sig_type=std_logic lab=q2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M4HP l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M4HP l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 0 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 1 {name=M4HN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 1 {name=M4HN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {5 u for gm R near 2,
-regenerates} 3030 60 0 0 0.2 0.2 {}
+T {4.5 u regenerates,
+as in the first master} 3030 60 0 0 0.2 0.2 {}
 N 2620 30 2620 130 {lab=t4}
 N 2780 30 2780 130 {lab=t4}
 N 2620 130 2700 130 {lab=t4}
@@ -372,35 +361,45 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3120 190 0 1 {name=M4CH l=0.13u w=4u ng=2 m=1 mod
 C {lab_pin.sym} 3100 220 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3100 190 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {clock is the tail,
-10:1 of ib diode} 2840 180 0 0 0.2 0.2 {}
+13:1 of ib diode} 2840 180 0 0 0.2 0.2 {}
 N 2660 190 2660 290 {lab=ckp}
 N 3140 190 3140 330 {lab=ckn}
 T {---- CML to CMOS ----} 2160 -800 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -520 0 0 {name=MXA l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -520 0 0 {name=l134 sig_type=std_logic lab=m1p}
 C {lab_pin.sym} 2220 -520 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -520 0 1 {name=MXB l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -520 0 1 {name=l135 sig_type=std_logic lab=m1n}
 C {lab_pin.sym} 2380 -520 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {3 u steers fully on
 0.5 V swing} 2020 -500 0 0 0.2 0.2 {}
+T {Driven from the first master, not from q1. The
+master leads q1 by half an input cycle, so out
+rises half a cycle earlier and the mc loop
+(out, M flop, mc, M3B) gets that time. out
+rises on the fall of m1p, so the swallow is
+decided one output period after the M flop edge.} 1560 -760 0 0 0.2 0.2 {}
 N 2220 -490 2220 -450 {lab=xt}
 N 2380 -490 2380 -450 {lab=xt}
 N 2220 -450 2300 -450 {lab=xt}
 N 2300 -450 2380 -450 {lab=xt}
 N 2300 -450 2300 -420 {lab=xt}
 C {lab_pin.sym} 2300 -450 0 0 {name=l89 sig_type=std_logic lab=xt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -390 0 0 {name=MXT l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -390 0 0 {name=MXT l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -390 0 0 {name=l90 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 2300 -360 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 -390 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {tail, 15:1 of ib
-diode for slew} 2080 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -640 0 1 {name=MXC l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 53:1 of ib diode,
+xo drives the output
+inverter directly} 2080 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -640 0 1 {name=MXC l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -670 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 -640 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -640 0 0 {name=MXD l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -640 0 0 {name=MXD l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -670 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 -640 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {mirror load, strong pull-up edge} 2180 -740 0 0 0.2 0.2 {}
+T {5 u mirror load, pulls xo
+near vdd for a low out} 2180 -740 0 0 0.2 0.2 {}
 N 2260 -640 2300 -640 {lab=xa}
 N 2300 -640 2340 -640 {lab=xa}
 N 2300 -640 2300 -580 {lab=xa}
@@ -410,32 +409,19 @@ N 2220 -580 2300 -580 {lab=xa}
 C {lab_pin.sym} 2300 -580 0 1 {name=l97 sig_type=std_logic lab=xa}
 N 2380 -610 2380 -580 {lab=xo}
 N 2380 -580 2380 -550 {lab=xo}
-N 2380 -580 2580 -580 {lab=xo}
+N 2380 -580 2780 -580 {lab=xo}
 C {lab_pin.sym} 2380 -580 0 1 {name=l98 sig_type=std_logic lab=xo}
-N 2580 -630 2580 -580 {lab=xo}
-N 2580 -580 2580 -530 {lab=xo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -630 0 0 {name=MI1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -660 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 -630 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -530 0 0 {name=MI1N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -500 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 -530 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {trips below mid-rail,
-widens clock high} 2560 -460 0 0 0.2 0.2 {}
-N 2620 -600 2620 -580 {lab=xi}
-N 2620 -580 2620 -560 {lab=xi}
-N 2620 -580 2780 -580 {lab=xi}
-C {lab_pin.sym} 2620 -580 0 1 {name=l103 sig_type=std_logic lab=xi}
-N 2780 -630 2780 -580 {lab=xi}
-N 2780 -580 2780 -530 {lab=xi}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -630 0 0 {name=MI2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2780 -630 2780 -580 {lab=xo}
+N 2780 -580 2780 -530 {lab=xo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -630 0 0 {name=MI2P l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -660 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 -630 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -530 0 0 {name=MI2N l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -530 0 0 {name=MI2N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -500 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -530 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {drives 14 fF of
-counter clocks} 2780 -460 0 0 0.2 0.2 {}
+T {Single inverter drives 25 fF of counter
+clocks. 5 u / 5 u trips low enough on xo
+for a 52 to 60 % high out at 6.6 GHz.} 2760 -460 0 0 0.2 0.2 {}
 N 2820 -600 2820 -580 {lab=out}
 N 2820 -580 2820 -560 {lab=out}
 N 2820 -580 3340 -580 {lab=out}
@@ -447,14 +433,10 @@ C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CKN model=cparasitic C=6f spiceprefi
 C {lab_pin.sym} 0 570 0 0 {name=l110 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 0 630 0 0 {name=l111 sig_type=std_logic lab=vss}
 T {clock lines over four latches} -200 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CMC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l112 sig_type=std_logic lab=mcb}
-C {lab_pin.sym} 200 630 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {mc complement wire} 200 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C1P model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C1P model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l114 sig_type=std_logic lab=m1p}
 C {lab_pin.sym} 400 630 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C1N model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C1N model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l116 sig_type=std_logic lab=m1n}
 C {lab_pin.sym} 600 630 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C2P model=cparasitic C=4f spiceprefix=X}
@@ -475,7 +457,8 @@ C {lab_pin.sym} 1600 630 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C4N model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l128 sig_type=std_logic lab=q2n}
 C {lab_pin.sym} 1800 630 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {wires to the next latch} 400 660 0 0 0.2 0.2 {}
+T {wires to the next latch, m1 also
+to the converter} 400 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=CXO model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l130 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 2000 630 0 0 {name=l131 sig_type=std_logic lab=vss}

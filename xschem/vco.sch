@@ -77,12 +77,12 @@ N 820 -260 820 -230 {lab=vdd}
 C {lab_pin.sym} 820 -260 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -200 0 1 {name=l20 lab=vdd}
-T {1.25x the NMOS width puts the swing's middle near 0.76 V} 880 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 1 {name=MN1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrower than the NMOS, so the swing's middle stays near 0.76 V} 880 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 1 {name=MN1 l=0.13u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 l=0.13u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
-T {wide for a low Vgs, so the tail keeps 0.16 V through the cycle at slow} 880 20 0 0 0.2 0.2 {}
+T {wide for a low Vgs, so every code starts at slow and -40 C} 880 20 0 0 0.2 0.2 {}
 N 580 -170 580 -60 {lab=tp}
 N 580 -60 580 -30 {lab=tp}
 N 580 -60 780 -60 {lab=tp}
@@ -103,16 +103,16 @@ N 700 60 700 90 {lab=tail}
 N 820 60 900 60 {lab=tail}
 N 900 60 900 90 {lab=tail}
 C {lab_pin.sym} 700 60 0 0 {name=l25 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 120 0 0 {name=MT l=0.5u w=250u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 120 0 0 {name=MT l=0.5u w=238u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 120 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 700 150 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 700 120 0 1 {name=l28 lab=vss}
-T {62x the diode, 1.25 mA sets about 1.3 V peak-to-peak} 560 180 0 0 0.2 0.2 {}
+T {59.5x the diode, 1.19 mA sets about 1.23 V peak-to-peak} 560 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 120 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 900 150 0 0 {name=l29 lab=vss}
 T {tail wire} 920 100 0 0 0.2 0.2 {}
 T {tank} 1050 -450 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=CF model=cap_cmim w=16.85u l=16.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=CF model=cap_cmim w=14.5u l=14.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -130 0 0 {name=l30 lab=tp}
 C {lab_pin.sym} 1050 -70 0 0 {name=l31 lab=tn}
 T {sets the band centres with the 0.8 nH coil} 1000 -20 0 0 0.2 0.2 {}

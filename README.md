@@ -218,6 +218,7 @@ The following table gives where each part of the design lives.
 | `model/` | Phase-domain loop model: open loop, event-driven time model, noise by source |
 | `benches/run.py` | The bench script, one mode for each command bench |
 | `benches/tuning.py`, `benches/lock.py` | Band coverage, and the whole loop and the cycles run from a phase step |
+| `benches/codes.py` | Start-up, swing and division of every band code at both ends of the swing |
 | `benches/settle.py`, `benches/relock.py` | Settling with a fitted phase accumulator, and the relock after standby |
 | `benches/plant.py`, `benches/noise.py`, `benches/modelbench.py` | The loop's parts and noise measured at a corner, and the model bench |
 | `benches/pfdcp.py` | Offset before and after trim and reference spur, at both ends of the lock window |
