@@ -211,6 +211,25 @@ schematic runs at the corner named.
    edge past setup (30 instead of 31). Only the falling edge of mc is slowed
    now, with a weaker pull-down in its flop.
 
+5.8 Dividers at slow and cold
+   At ss, 1.14 V and -40 C the dividers counted 40 tank cycles a div
+   period from about 6.0 GHz at N = 30, and 33 or 36 at N = 31 from 5.4
+   GHz up. The converter's output was high for about 65% of each period
+   and reached only 0.15 V low, so the counter's first stages, which
+   charge through two series PMOS while the clock is low, reached 0.6 to
+   0.9 V in 110 ps. The mode control passed the converter, the M flop and
+   the mcb inverter before the third latch, too late at cold. mc now acts
+   alone against a reference device biased from the ib diode, with no
+   inverter in the loop. The converter is driven from the first master,
+   a phase earlier, with a 16u tail and one inverter after it. The clock
+   bias diode is 0.3u, so the latches swing about 0.4 V at -40 C, and
+   the A, B and M flops are wider. Each y node is precharged while rstb
+   is low, because the first period after release otherwise held 31 and
+   32 cycles at slow and -40 C. Prescaler and counter now divide right
+   from 5.2 to 6.6 GHz at tt, slow, slow and -40 C and fast and hot at
+   1.14 V, and to 7.0 GHz at fast, with 0.15 and 0.33 V a side (scratch
+   runs of the prescaler and counter from a differential sine).
+
 6. PFD, charge pump and sampler
 ===============================
 
