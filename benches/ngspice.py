@@ -41,6 +41,12 @@ def corner():
 FALLBACKS = (("klu", ".option klu"), ("shunt1t", ".option rshunt=1e12"), ("shunt10g", ".option rshunt=1e10"))
 RERUNS = []
 
+# Once gmin and source stepping fail, ngspice by default runs a 10 us transient for the
+# operating point (optran). With the oscillator enabled that transient crawls at picosecond
+# steps for far longer than a bench's time-out (doc/failures.rst, 4.10), so every deck turns it
+# off: a failed operating point then fails at once and goes to FALLBACKS.
+NO_OPTRAN = "optran 1 1 1 0 0 0"
+
 OP_FAILED = ("operating point could not be simulated", "transient op failed", "dc solution failed")
 
 
@@ -58,6 +64,14 @@ def with_option(deck, option):
     return f"{head}\n{option}\n.end\n"
 
 
+def without_optran(deck):
+    """DECK with NO_OPTRAN first in its control section, which every bench deck has."""
+    head, control, tail = deck.partition("\n.control\n")
+    if not control:
+        raise SimulationError("the deck has no .control section")
+    return f"{head}{control}{NO_OPTRAN}\n{tail}"
+
+
 def _failures(log):
     return [line for line in log.splitlines()
             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
@@ -71,7 +85,7 @@ def run(folder, name, body, header, netlist, includes=(), fallbacks=FALLBACKS):
     folder = Path(folder)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    text = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+    text = without_optran("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
     tries = [(name, text)] + [(f"{name}_{label}", with_option(text, option)) for label, option in fallbacks]
     for deck_name, deck_text in tries:
         deck = folder / f"{deck_name}.sp"

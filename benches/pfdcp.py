@@ -188,7 +188,7 @@ class Session:
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
-        self.send(["set num_threads=1", "set nomoremode"])
+        self.send(["set num_threads=1", "set nomoremode", ngspice.NO_OPTRAN])
 
     def send(self, commands):
         """Run COMMANDS and wait for them to finish; returns what ngspice printed."""

@@ -25,6 +25,7 @@ SETTLE_FIRST_S = 10e-9
 SETTLE_S       = 30e-9
 KICK_S         = 18e-12
 KICK_PP_C      = 0.46e-12
+RELEASE_S      = 0.1e-9      # counter out of reset, before the measured windows
 LEAST_PP_V     = 0.3
 WINDOW_POINTS  = 9
 WINDOW_REACH_V = 0.4
@@ -116,7 +117,11 @@ xbias    vdd 0 ib_cp ib_buf ib_vco ib_cml ib_out bias
 vsupply  on 0 {vdd}
 voff     off 0 0
 ren      on en 1k
-rrstb    on rstb 1k
+* The counter starts in reset, as the logic holds it until the oscillator runs. Its loop
+* with the prescaler is then open at the operating point, which ngspice fails to find for
+* some mismatch draws with the loop closed (doc/failures.rst, 4.10).
+vrstb    rstbx 0 pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 50e-12:.4e} {vdd})
+rrstb    rstbx rstb 1k
 rswallow {swallow} swallow 1k
 {bands}
 * tuning voltage

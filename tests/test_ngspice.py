@@ -112,6 +112,8 @@ def test_kit_cells_refuses_a_name_the_kit_lacks(tmp_path):
 
 
 # ------------------------------------------------------------------ batch runs
+EMPTY_DECK = "* nothing\n.control\n.endc"
+
 RC_DECK = """
 v1 a 0 pwl(0 0 1n 1)
 r1 a b 1k
@@ -158,7 +160,7 @@ def test_run_fails_on_a_failure_in_the_log(tmp_path, empty_cells, monkeypatch, l
     monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: done)
 
     with pytest.raises(SimulationError):
-        ngspice.run(tmp_path, "x", "* nothing", *empty_cells)
+        ngspice.run(tmp_path, "x", EMPTY_DECK, *empty_cells)
 
 
 def test_run_fails_on_exit_code(tmp_path, empty_cells, monkeypatch):
@@ -166,7 +168,7 @@ def test_run_fails_on_exit_code(tmp_path, empty_cells, monkeypatch):
     monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: done)
 
     with pytest.raises(SimulationError):
-        ngspice.run(tmp_path, "x", "* nothing", *empty_cells)
+        ngspice.run(tmp_path, "x", EMPTY_DECK, *empty_cells)
 
 
 # ------------------------------------------------------------------ operating-point fallbacks
@@ -194,7 +196,7 @@ def fake_ngspice(monkeypatch, solves):
 def test_op_failure_reruns_with_klu(tmp_path, empty_cells, monkeypatch):
     decks = fake_ngspice(monkeypatch, [".option klu"])
 
-    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
 
     assert decks == ["osc.sp", "osc_klu.sp"]
     assert ngspice.RERUNS == ["osc_klu"]
@@ -204,7 +206,7 @@ def test_op_failure_reruns_with_klu(tmp_path, empty_cells, monkeypatch):
 def test_op_failure_under_klu_reruns_with_a_shunt(tmp_path, empty_cells, monkeypatch):
     decks = fake_ngspice(monkeypatch, [".option rshunt=1e12"])
 
-    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
 
     assert decks == ["osc.sp", "osc_klu.sp", "osc_shunt1t.sp"]
     assert ngspice.RERUNS == ["osc_shunt1t"]
@@ -213,7 +215,7 @@ def test_op_failure_under_klu_reruns_with_a_shunt(tmp_path, empty_cells, monkeyp
 def test_op_failure_under_the_fine_shunt_reruns_with_the_coarse_one(tmp_path, empty_cells, monkeypatch):
     decks = fake_ngspice(monkeypatch, [".option rshunt=1e10"])
 
-    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
 
     assert decks == ["osc.sp", "osc_klu.sp", "osc_shunt1t.sp", "osc_shunt10g.sp"]
     assert ngspice.RERUNS == ["osc_shunt10g"]
@@ -223,7 +225,7 @@ def test_op_failure_under_every_fallback_fails(tmp_path, empty_cells, monkeypatc
     decks = fake_ngspice(monkeypatch, [])
 
     with pytest.raises(SimulationError, match="osc_shunt10g: ngspice failed"):
-        ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+        ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
     assert len(decks) == 1 + len(ngspice.FALLBACKS)
     assert ngspice.RERUNS == []
 
@@ -238,14 +240,14 @@ def test_a_failure_other_than_the_operating_point_is_not_rerun(tmp_path, empty_c
 
     monkeypatch.setattr(subprocess, "run", fake)
     with pytest.raises(SimulationError):
-        ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+        ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
     assert decks == ["osc.sp"]
 
 
 def test_a_passing_deck_runs_once(tmp_path, empty_cells, monkeypatch):
     decks = fake_ngspice(monkeypatch, ["* nothing"])
 
-    ngspice.run(tmp_path, "osc", "* nothing", *empty_cells)
+    ngspice.run(tmp_path, "osc", EMPTY_DECK, *empty_cells)
 
     assert decks == ["osc.sp"]
     assert ngspice.RERUNS == []
@@ -259,6 +261,18 @@ def test_a_passing_deck_runs_once(tmp_path, empty_cells, monkeypatch):
 ])
 def test_op_failed(text, failed):
     assert ngspice.op_failed(text) is failed
+
+
+def test_optran_is_off_first_in_the_control_section(tmp_path, empty_cells):
+    ngspice.run(tmp_path, "rc", RC_DECK, *empty_cells)
+
+    lines = (tmp_path / "rc.sp").read_text().splitlines()
+    assert lines[lines.index(".control") + 1] == ngspice.NO_OPTRAN
+
+
+def test_a_deck_without_a_control_section_fails(tmp_path, empty_cells):
+    with pytest.raises(SimulationError, match="no .control"):
+        ngspice.run(tmp_path, "rc", "v1 a 0 1\nr1 a 0 1k\n.op", *empty_cells)
 
 
 def test_option_goes_before_end():

@@ -153,8 +153,12 @@ operating point for a deck that holds the bias cell (every node goes to
 NaN). A deck or pfdcp run whose operating point fails is run again with
 the KLU solver, then with a 1 Tohm and then a 10 Gohm shunt on every node,
 with the same draw, and the pfdcp bench prints how many runs needed that
-(`op_reruns`; `doc/failures.rst`, 4.8). A run that fails in every way
-still stops the bench.
+(`op_reruns`; `doc/failures.rst`, 4.8). ngspice's transient continuation
+for the operating point is turned off in every deck, because with the
+oscillator running it went on for far longer than a bench's time-out
+(`doc/failures.rst`, 4.10), and the oscillator benches start with the
+counter in reset, released at 0.1 ns, as the logic holds it. A run that
+fails in every way still stops the bench.
 
 The whole-loop run starts in lock at 5.76 GHz with the pump enabled and the
 PFD held in reset, is stepped by about 280 ps when the PFD is released, and
