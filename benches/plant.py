@@ -437,6 +437,7 @@ def measure(here, divides=DIVIDES):
         if kvco <= 0:
             raise SimulationError(f"N{divide} {where}: the band's slope is not positive at {vtune:.3f} V")
         loops.append(Loop(icp_up=up, icp_dn=down, kvco=kvco, divide=divide, vtune=vtune, filter=part,
+                          curve=curves[divide][1:],
                           reference_hz=REFERENCE_HZ, overlap_s=overlap_s, pulse_charge=pulse_charge,
                           frequency=response["frequency"], z_bypassed=response["z_bypassed"],
                           z_engaged=response["z_engaged"], label=f"N{divide} {where}",

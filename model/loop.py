@@ -8,11 +8,13 @@
         in s (highest power first)
     Loop(icp_up, icp_dn, kvco, divide, vtune, filter, reference_hz=192e6,
          overlap_s=200e-12, pulse_charge=0.0, frequency=None, z_bypassed=None,
-         z_engaged=None, label="")
+         z_engaged=None, label="", curve=())
         one operating point: pump currents in A, Kvco in Hz/V, the lock voltage, the
         charge that switching adds to every PFD cycle (C, into the filter), and
         the measured .ac transimpedance (complex ohm against frequency in Hz); without
-        it the filter's component values are used
+        it the filter's component values are used. curve is the band's measured tuning
+        curve, (vtunes in V, frequencies in Hz), or empty for a straight line of slope
+        kvco. The time-domain model follows it; the small-signal figures use kvco.
     open_loop(loop, f, engaged=True, gain=1.0)     G(f), complex
     closed_loop(loop, f, engaged=True, gain=1.0)   G / (1 + G), div phase over ref phase
     crossover(loop, engaged=True, gain=1.0)        unity-gain frequency of G in Hz
@@ -93,6 +95,7 @@ class Loop:
     z_engaged: np.ndarray | None = None
     label: str = ""
     extra: dict = field(default_factory=dict)
+    curve: tuple = ()
 
     @property
     def icp(self):

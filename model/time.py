@@ -17,6 +17,10 @@ switches to engaged at that reference edge (0: engaged from the start, None: byp
 throughout), sharing the varactors' charge with C4 as the switches do. phase_step
 delays the first div edge by that many seconds beyond the loop's static offset, and
 frequency_step moves the oscillator off N times the reference at the lock voltage (Hz).
+The oscillator follows the band's measured curve (loop.curve): a cubic spline through
+its points, continued beyond them along the end slopes, shifted so that it gives N times
+the reference at the lock voltage. The phase of the tangent there (kvco) comes in closed
+form, the bend, the curve less its tangent, by Gauss-Legendre quadrature over each step.
 The PFD is tri-state: both sources stay on for loop.overlap_s after the later edge,
 UP delivers loop.icp_up and DN loop.icp_dn. The pump's switching charge
 (loop.pulse_charge) lands on the pump node at the end of every pulse pair.
@@ -25,9 +29,11 @@ UP delivers loop.icp_up and DN loop.icp_dn. The pump's switching charge
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 TOLERANCE_S = 1e-16
 ITERATIONS = 60
+NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)   # on [-1, 1]
 
 
 @dataclass
@@ -70,6 +76,7 @@ class _Mode:
     def __init__(self, loop, engaged, rest_hz):
         a, b, self.tune = _network(loop, engaged)
         b[4, 1] = rest_hz - loop.kvco * loop.vtune
+        self.bend = _bend(loop)
         self.a, self.b = a, b
         network = a[:4, :4]
         self.poles, self.modes = np.linalg.eig(network)
@@ -92,11 +99,42 @@ class _Mode:
         area = h * (z0 * first) + h * h * second * g
         found = np.empty(5)
         found[:4] = (self.modes @ grown).real
-        found[4] = x[4] + (self.read @ area).real + self.constant @ u * h
+        found[4] = x[4] + (self.read @ area).real + self.constant @ u * h + self._bent(z0, g, h)
         return found
 
+    def _bent(self, z0, g, h):
+        """Integral over the step of the bend's part of the frequency, in cycles."""
+        if self.bend is None:
+            return 0.0
+        tau = h * (NODES + 1) / 2
+        x_t = tau[:, None] * self.poles
+        z = z0 + tau[:, None] * _phi1(x_t) * (self.poles * z0 + g)
+        vtune = (z @ self.modes[self.tune]).real
+        return h / 2 * float(WEIGHTS @ self.bend(vtune))
+
     def rate(self, x, current):
-        return self.a[4] @ x + self.b[4] @ np.array([current, 1.0])
+        rate = self.a[4] @ x + self.b[4] @ np.array([current, 1.0])
+        return rate if self.bend is None else rate + float(self.bend(x[self.tune]))
+
+
+def _bend(loop):
+    """The band's curve less its tangent at the lock voltage, as a function of vtune in Hz,
+    or None for a straight band."""
+    if len(loop.curve) == 0:
+        return None
+    vtunes, frequencies = (np.asarray(values, dtype=float) for values in loop.curve)
+    if vtunes.ndim != 1 or vtunes.size < 4 or vtunes.shape != frequencies.shape or np.any(np.diff(vtunes) <= 0):
+        raise ValueError("the tuning curve needs four or more points at rising vtune")
+    spline = CubicSpline(vtunes, frequencies)
+    slope = spline.derivative()
+    low, high = vtunes[0], vtunes[-1]
+
+    def frequency(v):
+        inside = np.clip(v, low, high)
+        return spline(inside) + slope(inside) * (v - inside)
+
+    centre, rest = loop.vtune, frequency(loop.vtune)
+    return lambda v: frequency(v) - rest - loop.kvco * (v - centre)
 
 
 def _phi1(x):

@@ -3,6 +3,7 @@
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
 import modelbench
 import plant
@@ -145,6 +146,64 @@ def test_pump_held_off_lets_the_phase_drift():
     # free running 1 MHz fast at N = 30: the div edge gains 1e6 / 5.76e9 of a period a cycle
     drift = 1e6 / (30 * REFERENCE_HZ) / REFERENCE_HZ
     assert np.allclose(np.diff(errors), -drift, rtol=1e-6)
+
+
+def bent_curve(square=-4e8, cube=-3e9, vtune=0.6, kvco=140e6):
+    """Points of a band whose frequency departs from the tangent at VTUNE by a cubic."""
+    v = np.linspace(0.2, 1.0, 9)
+    d = v - vtune
+    return v, 30 * REFERENCE_HZ + kvco * d + square * d ** 2 + cube * d ** 3
+
+
+def test_curve_steps_match_a_fine_integration():
+    # One 2 ns step on the curve against the straight step plus the curve's departure
+    # from its tangent, summed by the midpoint rule along the same network's vtune.
+    vtunes, frequencies = bent_curve()
+    spline = CubicSpline(vtunes, frequencies)
+    bent = timing._Mode(plan_loop(curve=(vtunes, frequencies)), False, 30 * REFERENCE_HZ)
+    straight = timing._Mode(plan_loop(), False, 30 * REFERENCE_HZ)
+    x = np.array([0.70, 0.66, 0.64, 0.64, 0.0])
+    h, pieces = 2e-9, 4000
+
+    extra = 0.0
+    for k in range(pieces):
+        vtune = straight.step(x, 400e-6, (k + 0.5) * h / pieces)[2]
+        extra += (spline(vtune) - spline(0.6) - 140e6 * (vtune - 0.6)) * h / pieces
+    whole = bent.step(x, 400e-6, h)
+    linear = straight.step(x, 400e-6, h)
+
+    assert np.allclose(whole[:4], linear[:4], rtol=1e-12)
+    assert whole[4] - linear[4] == pytest.approx(extra, rel=1e-6)
+
+
+def test_a_straight_curve_leaves_the_linear_loop():
+    straight = timing.simulate(plan_loop(), 200, phase_step=100e-12)
+    curved = timing.simulate(plan_loop(curve=bent_curve(0.0, 0.0)), 200, phase_step=100e-12)
+
+    assert np.allclose(straight, curved, rtol=0, atol=1e-17)
+
+
+def test_a_curve_that_flattens_above_the_lock_voltage_slows_the_pull_in():
+    # div lags, so UP raises vtune into the flat part of the curve: the error falls later
+    step = 200e-12
+    straight = timing.simulate(plan_loop(), 60, phase_step=step)
+    flattening = timing.simulate(plan_loop(curve=bent_curve(-3e8, -2e9)), 60, phase_step=step)
+
+    assert np.all(flattening[5:25] > straight[5:25])
+    assert abs(flattening[-1] - straight[-1]) < 0.1 * step
+
+
+def test_the_curve_goes_on_along_its_end_slope():
+    vtunes, frequencies = bent_curve()
+    bend = timing._bend(plan_loop(curve=(vtunes, frequencies)))
+    slope = CubicSpline(vtunes, frequencies)(1.0, 1)
+
+    assert bend(1.3) - bend(1.2) == pytest.approx((slope - 140e6) * 0.1, rel=1e-9)
+
+
+def test_a_curve_of_three_points_fails():
+    with pytest.raises(ValueError, match="four or more"):
+        timing.simulate(plan_loop(curve=([0.2, 0.6, 1.0], [5.7e9, 5.76e9, 5.8e9])), 10)
 
 
 # ------------------------------------------------------------------ plant arithmetic
