@@ -170,6 +170,20 @@ schematic runs at the corner named.
    in half a second, so every deck of the codes bench carries one. It
    leaks under a picoampere.
 
+4.10 Operating point that never ended
+   A clean-clone CI run stopped the pfdcp bench at five samples, the first
+   tt sample 4, after 30 minutes each. In a scratch rerun of that sample the
+   oscillator's operating deck (bias cell, oscillator, prescaler, counter
+   and output buffer) failed Newton, gmin and source stepping, and ngspice
+   then ran its transient continuation (optran, 10 us by default), in which
+   the enabled oscillator ran at picosecond steps: 17 CPU minutes without an
+   end. Without the prescaler or without the counter the same deck solved
+   in seconds. With the continuation off the deck failed at once, KLU and
+   the 1 Tohm shunt failed as well, and the 10 Gohm shunt solved it. Every
+   deck of the Python benches now turns the continuation off
+   (``benches/ngspice.py``, ``NO_OPTRAN``), so a failed operating point
+   goes straight to the fallbacks of 4.8.
+
 5. Prescaler and counter
 ========================
 
@@ -650,6 +664,26 @@ schematic runs at the corner named.
    the pump's output at 0.6 V and read the eighth cycle after start, while
    the loop's pump runs into the filter. Which of the two the pump's bias
    and dump nodes follow was not isolated. Not mended yet.
+
+9.8 Model against the settle run at slow
+   With the wider NMOS pair and the smaller CF of 8.7, the clean-clone CI
+   run gave 24.0% at slow against the 20% of the row. The settle run's
+   behavioural oscillator follows the cubic of the band's curve at the
+   lock voltage. At slow the lock voltage, 0.616 V, lay below the curve's
+   upper knee, where the slope falls from 203 MHz/V to about 80 MHz/V at
+   the 85 mV above lock to which the step drives vtune, so the loop pulled
+   in more slowly than the model with its one Kvco. Moving the lock voltage
+   by CF did not hold every row: 14.3 um gave 4.1% at slow but 1.2007 MHz
+   of bandwidth at fast, and 14.4 um put the fast lock where Kvco is
+   123 MHz/V and the bandwidth at 1.16 MHz (scratch runs of the settle and
+   model benches). A model that took the same cubic, extended beyond its
+   piece of the curve, gave 4.2, 5.4 and 4.1% at tt, slow and fast, but
+   in the relock bench vtune fell 0.25 V from lock during the pull-in,
+   where that cubic's slope turns negative, and the model never relocked.
+   The time-domain model now follows the band's whole measured curve, a
+   spline continued along its end slopes (``Loop.curve``): 4.2, 7.1 and
+   4.1% against the settle runs, and relock in 1593 ns at slow (those
+   scratch runs' outputs, with the model rerun on them).
 
 10. Control logic
 =================
