@@ -72,14 +72,14 @@ sampler       62           0.06 mA      38 uA       ``benches/sampler_check.spic
 loopfilter    28           20 uA        3.1 uA      ``benches/filter_ac.spice`` (preset)
 adaptive      33           0.28 mA      0.00 uA     ``benches/filter_ac.spice``
 vco           28           1.2 mA       24 uA       tail of 1.19 mA set by its mirror
-prescaler     39           2.6 mA       6.6 uA      ``benches/divider_check.spice``
-counter       85           0.14 mA      20 uA       ``benches/divider_check.spice``
+prescaler     39           2.6 mA       0.01 uA     ``benches/divider_check.spice``
+counter       86           0.14 mA      4.1 uA      ``benches/divider_check.spice``
 outbuf        14           4.3 mA       0.29 uA     ``outbuf_mirror`` deck
 ============  ===========  ===========  ==========  ======================================
 
-The IP holds 537 transistors in all, the leaves above and two kit inverters
+The IP holds 538 transistors in all, the leaves above and two kit inverters
 in ``solaf_top`` that make holdb and engageb. Kit cells of the PFD, pump and
-sampler are counted by their transistors. The whole IP draws 786 uA in
+sampler are counted by their transistors. The whole IP draws 763 uA in
 standby. The bias cell stays on, and its figure includes the reference
 currents that it sources into the other blocks. The pump draws 569 uA of
 it, because its sources keep running into the dump node while en is low,

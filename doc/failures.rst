@@ -244,6 +244,17 @@ schematic runs at the corner named.
    1.14 V, and to 7.0 GHz at fast, with 0.15 and 0.33 V a side (scratch
    runs of the prescaler and counter from a differential sine).
 
+5.9 Counter in reset with its clock low
+   The converter of 5.8 leaves its output low while the prescaler is off,
+   so in standby the counter sat in reset with its clock low. The first
+   flop's output node then had no path to either rail, floated near
+   0.8 V, and with ab and the B to E outputs at mid levels the counter
+   drew 157 uA in standby (``standby`` deck at tt). Pulling the
+   converter's amplifier output low in standby forced its output high
+   but drew 124 uA through the amplifier's mirror instead. A minimum NMOS
+   now holds the first flop's output low in reset, the level that a clock
+   high in reset gives it, and the counter draws 4.1 uA in standby.
+
 6. PFD, charge pump and sampler
 ===============================
 

@@ -780,6 +780,17 @@ C {lab_pin.sym} 1920 2020 0 1 {name=l246 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 2050 0 1 {name=l247 sig_type=std_logic lab=vdd}
 N 1920 2080 1920 2110 {lab=yM}
 C {lab_pin.sym} 1920 2110 0 1 {name=l248 sig_type=std_logic lab=yM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2280 0 0 {name=MAZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2280 0 0 {name=l260 sig_type=std_logic lab=rst}
+N 420 2250 420 2220 {lab=a}
+C {lab_pin.sym} 420 2220 0 1 {name=l261 sig_type=std_logic lab=a}
+C {lab_pin.sym} 420 2310 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2280 0 1 {name=l263 sig_type=std_logic lab=vss}
+T {Reset holds a low, the level that a clock high in
+reset gives it, so a, ab and the B to E outputs do
+not float when clk sits low through reset (the
+prescaler off in standby). Minimum size, off in
+operation.} 495 2262 0 0 0.2 0.2 {}
 T {Reset also holds every y high, so each output is
 pulled low in its first clock high even when the
 clock sat high through reset. Without it ab, which
