@@ -2,6 +2,7 @@
 # Start-up, swing and division of every band code
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,6 +21,8 @@ STOP_S     = 36e-9
 SWING_S    = 10e-9       # last part of the run that the swing is read over
 EDGE_S     = 50e-12
 LEAST_PP_V = 0.02        # below this the tank has no crossings worth counting
+WORKERS    = 4           # ngspice runs at once, one thread each: the bench runs last in CI,
+                         # when most cores are free
 
 # The counter's dynamic nodes all but float at -40 C, and without a shunt the operating point
 # of some codes stalled for over ten minutes in ngspice's transient continuation. A 1 Tohm
@@ -90,17 +93,19 @@ def run(here):
     guesses = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in operating.items()
                       if not node.startswith(("band", "swallow", "swx", "tunex", "vtune")))
 
+    plan = [(code, vtune, f"code{code:02d}_{end}") for code in CODES for end, vtune in (("low", low), ("high", high))]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(lambda job: point(here, job[0], job[1], guesses, job[2]), plan))
+
     rows, frequencies, swings, wrong, fewest = [], [], [], 0, None
-    for code in CODES:
-        for end, vtune in (("low", low), ("high", high)):
-            frequency, swing, read = point(here, code, vtune, guesses, f"code{code:02d}_{end}")
-            bad, least = errors(read)
-            wrong += bad
-            fewest = least if fewest is None else min(fewest, least)
-            frequencies.append(frequency)
-            swings.append(swing)
-            rows.append(f"{code:4d}  {vtune:6.3f}  {frequency:9.4f}  {swing:6.3f}  "
-                        f"{' '.join(map(str, read[30])) or '-':14s}  {' '.join(map(str, read[31])) or '-'}")
+    for (code, vtune, _), (frequency, swing, read) in zip(plan, found):
+        bad, least = errors(read)
+        wrong += bad
+        fewest = least if fewest is None else min(fewest, least)
+        frequencies.append(frequency)
+        swings.append(swing)
+        rows.append(f"{code:4d}  {vtune:6.3f}  {frequency:9.4f}  {swing:6.3f}  "
+                    f"{' '.join(map(str, read[30])) or '-':14s}  {' '.join(map(str, read[31])) or '-'}")
 
     table = "code  vtune   f (GHz)    swing   N = 30          N = 31\n" + "\n".join(rows) + "\n"
     (here["folder"] / "codes.txt").write_text(table)

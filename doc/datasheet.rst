@@ -272,7 +272,7 @@ of the bias mirrors, and scaling it by the overlap's share overstates it,
 because the bias noise is band-limited and its true share lies between the
 square of the overlap's share and the share itself. The oscillator's part is
 over its budget at fast, where flicker from the bias cell, multiplied by the
-62.5 to 1 tail mirror, is converted up because the sensitivity's mean over a
+59.5 to 1 tail mirror, is converted up because the sensitivity's mean over a
 cycle is about 11% of its first harmonic. The total stays under the
 specification's 1.5 ps at every corner.
 

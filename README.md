@@ -25,54 +25,57 @@ extracted netlists (capacitance only), the pump's parallel fingers merged
 into devices with m. The other leaves run as schematics with kit models,
 junction areas and estimated wire loads. The model figures take their parts
 from such runs. The bench figures come from one run of `.ci/run` on a clean
-clone of commit 9d9e8fa with an empty HOME, which ran `signoff run` in full
-on `signoff/pfd.toml`, `signoff/cp.toml` and `signoff/solaf.toml` on 8
-cores. It took 59 minutes of wall time and exited 0: the PFD and pump
-configurations ended SIGNOFF PASS, and the synthesizer's SIGNOFF OPEN with
-23 of 28 rows met, the five flow rows of the logic failing and on the
-pending list, and all three planted faults caught. Every figure of the
-synthesizer's rows came out as in the clean-clone run of commit 6976bd8,
-whose circuits are the same; no deck of that run needed a second solver
-(`op_reruns` 0 in all 24 pfdcp samples, see below). The block runs that gate no row are named in the last
+clone of commit bbff336 with an empty HOME on 8 cores, read while it ran:
+the tuning, loop, cycles, settle, model, relock, pfdcp and outbuf benches
+had ended (all 24 pfdcp samples without a second solver, `op_reruns` 0),
+and the codes bench and the faults had not, so that run's verdict and wall
+time are not recorded here. The rows of the slow and cold crossing come
+from `signoff sim signoff/solaf.toml codes --corner slow --at temp=-40` on
+the codes bench as committed, which runs four points at once. A row whose
+last column names another run comes from that run. The block runs that gate no row are named in the last
 column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | 5.446 | 5.281 | 5.601 | at most 5.72 | `tuning`, schematic |
-| Highest band frequency (GHz) | 6.227 | 6.094 | 6.344 | at least 5.98 | `tuning`, schematic |
-| Least overlap of adjacent codes | 0.605 | 0.561 | 0.656 | at least 0.3333 | `tuning`, schematic |
-| Oscillator gain at mid-swing (MHz/V) | 199 | 212 | 176 | planned 140 | `tuning`, schematic |
-| Oscillator gain spread over the lock window | 1.90 | 1.88 | 1.85 | planned 1.3, unmet | `tuning`, schematic |
-| Tank swing, differential peak-to-peak (V) | 1.26 | 1.14 | 1.37 | planned about 1.3 | `tuning`, schematic |
-| Largest voltage on a thin-oxide device (V) | 1.24 | 1.20 | 1.29 | at most 1.32 at fast | `tuning`, schematic |
-| Output duty cycle, 8 mismatch samples (%) | 49.64 to 50.30 | 49.58 to 50.35 | 49.65 to 50.41 | 48 to 52 | `outbuf`, schematic |
-| Largest buffer device voltage, 8 samples (V) | 1.20 | 1.17 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
-| Phase step at the start of the whole-loop run (ps) | 279.8 | | | at least 250 | `loop`, extracted PFD and pump |
-| Phase error over the last 20 reference cycles of the whole loop (ps) | 40.1 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
-| Drift of the phase error over those 20 cycles (ps) | 5.5 | | | | `loop`, extracted PFD and pump |
-| Model against the whole loop (% of the step) | 9.5 | | | at most 20 | `loop`, model against extracted blocks |
-| Supply power in lock (mW) | 11.31 | | | at most 36 | `loop`, extracted PFD and pump |
-| CPU time of the whole-loop bench (min, one core, every core busy) | 58.3 | | | aim 30 | `loop`, plant 6.6 and transients 51.8 |
+| Lowest band frequency (GHz) | 5.446 | 5.324 | 5.551 | at most 5.72 | `tuning`, schematic |
+| Highest band frequency (GHz) | 6.205 | 6.131 | 6.253 | at least 5.98 | `tuning`, schematic |
+| Least overlap of adjacent codes | 0.607 | 0.561 | 0.659 | at least 0.3333 | `tuning`, schematic |
+| Oscillator gain at mid-swing (MHz/V) | 193 | 205 | 172 | planned 140 | `tuning`, schematic |
+| Oscillator gain spread over the lock window | 1.94 | 1.91 | 1.80 | planned 1.3, unmet | `tuning`, schematic |
+| Tank swing, differential peak-to-peak (V) | 1.23 | 1.14 | 1.31 | planned about 1.3 | `tuning`, schematic |
+| Largest voltage on a thin-oxide device (V) | 1.24 | 1.20 | 1.28 | at most 1.32 at fast | `tuning`, schematic |
+| Lowest and highest band frequency at slow and -40 C (GHz) | | 5.282, 6.152 | | at most 5.72, at least 5.98 | `codes`, schematic |
+| Least overlap of adjacent codes at slow and -40 C | | 0.571 | | at least 0.3333 | `codes`, schematic |
+| Least tank swing of the 32 points at slow and -40 C (V) | | 0.419 | | at least 0.3 | `codes`, schematic |
+| Wrong div counts at N = 30 and 31, fewest periods read, slow and -40 C | | 0, 1 | | 0, at least 1 | `codes`, schematic |
+| Output duty cycle, 8 mismatch samples (%) | 49.18 to 51.02 | 49.17 to 51.10 | 49.15 to 50.95 | 48 to 52 | `outbuf`, schematic |
+| Largest buffer device voltage, 8 samples (V) | 1.20 | 1.16 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
+| Phase step at the start of the whole-loop run (ps) | 279.6 | | | at least 250 | `loop`, extracted PFD and pump |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 42.3 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
+| Drift of the phase error over those 20 cycles (ps) | 6.8 | | | | `loop`, extracted PFD and pump |
+| Model against the whole loop (% of the step) | 7.4 | | | at most 20 | `loop`, model against extracted blocks |
+| Supply power in lock (mW) | 11.65 | | | at most 36 | `loop`, extracted PFD and pump |
+| CPU time of the whole-loop bench (min, one core, every core busy) | 76.5 | | | aim 30 | `loop`, plant 8.1 and transients 68.4 |
 | Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, extracted PFD and pump |
-| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 36.8 | 49.7 | 27.6 | at least 10 | `cycles`, extracted PFD and pump |
-| Phase error of the pump-off control after ten cycles (ps) | 91.3 | 81.1 | 86.5 | | `cycles`, extracted PFD and pump |
-| Phase error over the last 20 of 200 cycles, settle run (ps) | 15.4 | 12.0 | 4.9 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 31.5 | 43.2 | 29.2 | at least 10 | `cycles`, extracted PFD and pump |
+| Phase error of the pump-off control after ten cycles (ps) | 83.7 | 79.3 | 92.9 | | `cycles`, extracted PFD and pump |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 13.8 | 12.4 | 9.3 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
 | Phase step at the start of the settle run (ps) | 283.9 | 283.7 | 282.8 | at least 250 | `settle`, extracted PFD and pump, behavioural oscillator |
-| Model against the settle run (% of the step) | 2.0 | 18.4 | 14.3 | at most 20 | `settle`, model against extracted blocks |
-| Phase hit at the switch to engaged (ps) | -0.81 | -1.22 | 2.37 | | `settle`, extracted PFD and pump |
-| Phase margin, engaged, worst of both channels and window ends (deg) | 56.8 | 50.7 | 56.2 | at least 45 | `model`, model |
-| Bandwidth, engaged, point nearest a limit (MHz) | 1.38 | 2.54 | 1.23 | 1.2 to 3.2 | `model`, model |
-| Closed-loop 3 dB bandwidth at that point (MHz) | 2.21 | 4.65 | 1.92 | | `model`, model |
-| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.440 | 0.473 | 0.516 | at most 1.5 at tt | `model`, model, oscillator estimated |
-| Jitter of the adaptive buffer (fs) | 100.5 | 125.9 | 83.2 | | `model`, model |
-| Relock after 10 ms of standby at 105 C (ns) | 1458 | 1630 | 1338 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
+| Model against the settle run (% of the step) | 4.2 | 7.1 | 4.1 | at most 20 | `settle`, model against extracted blocks |
+| Phase hit at the switch to engaged (ps) | -0.64 | -1.54 | 3.32 | | `settle`, extracted PFD and pump |
+| Phase margin, engaged, worst of both channels and window ends (deg) | 57.0 | 52.6 | 56.1 | at least 45 | `model`, model |
+| Bandwidth, engaged, point nearest a limit (MHz) | 1.22 | 1.47 | 1.22 | 1.2 to 3.2 | `model`, model |
+| Closed-loop 3 dB bandwidth at that point (MHz) | 1.93 | 2.48 | 1.90 | | `model`, model |
+| Integrated jitter, 10 kHz to 40 MHz (ps) | 0.529 | 0.503 | 0.663 | at most 1.5 at tt | `model`, model, oscillator estimated |
+| Jitter of the adaptive buffer (fs) | 102.3 | 120.7 | 77.6 | | `model`, model |
+| Relock after 10 ms of standby at 105 C (ns) | 1646 | 1593 | 1484 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
-| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 7.9 to 14.6 | 3.4 to 17.2 | 2.6 to 11.3 | at most 25 | `pfdcp`, extracted PFD and pump |
-| Static phase offset before trim, same samples (ps) | 10.5 to 29.8 | 13.5 to 32.6 | 13.8 to 30.5 | | `pfdcp`, extracted PFD and pump |
-| Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -113.7 | -100.0 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
-| Reference spur, bypassed, worst of 8 samples (dBc) | -98.1 | -96.1 | -89.2 | | `pfdcp`, extracted PFD and pump |
-| Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 4 |
-| Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump |
+| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 6.8 to 15.6 | 3.4 to 15.8 | 2.4 to 11.8 | at most 25 | `pfdcp`, extracted PFD and pump |
+| Static phase offset before trim, same samples (ps) | 11.7 to 32.2 | 13.3 to 30.4 | 13.5 to 29.4 | | `pfdcp`, extracted PFD and pump |
+| Reference spur, engaged, worst of 8 samples (dBc) | -108.4 | -113.4 | -99.9 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
+| Reference spur, bypassed, worst of 8 samples (dBc) | -98.5 | -98.1 | -89.3 | | `pfdcp`, extracted PFD and pump |
+| Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 3 | | `pfdcp`, extracted PFD and pump |
+| Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump, clean-clone run of commit 6976bd8 |
 | PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
 | PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
 | Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.94 | 6.10 | 3.19 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
@@ -84,7 +87,7 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Pump enable, UP / DN within 1% of their current (ns) | 2.12 / 1.15 | 2.77 / 9.46 | 1.61 / 1.64 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
 | Sampler decision point on the bit the logic reads (ps) | -0.43 | -0.65 | -0.32 | planned within 3 of zero | `make check-sampler_check`, schematic |
 | Sampler decision point, 8 mismatch samples (ps) | | -2.69 to +0.79, sigma 1.29 | | planned sigma under 2 | `signoff sim signoff/solaf.toml sampler --samples 8`, schematic |
-| Standby supply current of the IP, of it the pump (uA) | 786, 569 | | | pump planned under 50, unmet | `signoff sim signoff/solaf.toml standby`, extracted PFD and pump |
+| Standby supply current of the IP, of it the pump (uA) | 763, 569 | | | pump planned under 50, unmet | `signoff sim signoff/solaf.toml standby`, extracted PFD and pump |
 | C1 hold leakage at 105 C (pA) | 39.4 | 39.3 | 77.7 | at most 110 | `hold --at temp=105`, schematic, before the PFD and pump were drawn |
 | Hold switch resistance at 105 C (Ohm) | 111 | 223 | 69 | at most 340 at slow | `hold --at temp=105`, schematic, before the PFD and pump were drawn |
 | Zero, second pole and third pole of the filter | 418 kHz, 6.93 MHz, 30.2 MHz | | | | `make filter-ac`, schematic |
@@ -100,43 +103,39 @@ The offset after trim is met at every corner. The pump's UP switches are
 no longer open together at an UP edge, and a trim code is about 1.4% of the
 UP current, so the code that the logic keeps lies within one step of zero,
 and a step is 7.1 to 14.3 ps at slow (`doc/attempts/offset_trimmed_3.rst`),
-still over the 5 to 8 ps a code planned. The model's error against the settle run is 18.4% at
-slow. The drawn pump's misses against its plan (size, driver nets, dump
+still over the 5 to 8 ps a code planned. The time-domain model follows each
+band's measured tuning curve, and its error against the settle run is 4.2,
+7.1 and 4.1% at tt, slow and fast (`doc/failures.rst`, 9.8). The drawn pump's misses against its plan (size, driver nets, dump
 paths at slow, enable time and standby current) stand in `signoff/pending`.
 
 The table below gives the CPU time of each bench in that run, one core a
 run with all 8 cores busy, from the figures that the benches print
 (cpu_min) or, where a bench prints none, from its run folder's times. The
-time-out of each bench in `signoff/solaf.toml` holds at least twice the
-longest run. The synthesizer's rows took 47 minutes (the whole-loop bench
-set the length) and its faults' reruns 12 more, while the PFD and pump
-configurations ran on one core each beside it. The tuning, outbuf, logic
-and fault rows of the table are from the clean-clone run of commit 6976bd8.
+benches took about twice the CPU time of the clean-clone run of commit
+9d9e8fa on the same circuits' predecessors (settle 14.8, pfdcp 6.6 a sample
+there), on this host and design. The time-out of each bench in
+`signoff/solaf.toml` holds at least twice the longest run, the whole-loop
+bench's 160 minutes among them. The codes bench runs last, when most cores
+are free, and runs four of its 32 points at once.
 
 | Bench | Runs in CI | CPU a run (min) | Sum (min) | Aim a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | 1 | 41.1 (plant 4.1, transients 37.0) | 41.1 | 40 | 120 |
-| pfdcp | 24 | 4.4 to 6.6 | 126.5 | 2.5 | 30 |
-| settle | 3 | 14.2 to 14.8 | 43.5 | 12 | 70 |
-| cycles | 3 | 12.7 to 14.5 | 40.5 | 10 | 60 |
-| model | 3 | 5.4 to 6.7 | 18.3 | 10 | 45 |
-| relock | 3 | 6.0 to 7.0 | 19.7 | 5 | 45 |
-| tuning | 3 | 3.7 to 6.0 (wall) | 14.1 | 10 | 30 |
+| loop | 1 | 76.5 (plant 8.1, transients 68.4) | 76.5 | 40 | 160 |
+| pfdcp | 24 | 8.1 to 13.2 | 250.5 | 2.5 | 30 |
+| settle | 3 | 29.8 to 32.6 | 93.1 | 12 | 70 |
+| cycles | 3 | 25.6 to 27.2 | 79.6 | 10 | 60 |
+| model | 3 | 11.0 to 13.1 | 36.4 | 10 | 45 |
+| relock | 3 | 11.2 to 13.4 | 37.8 | 5 | 45 |
+| tuning | 3 | 10 to 11 (wall) | about 31 | 10 | 30 |
+| codes | 1 | about 31 (a scratch run at slow and -40 C with one point at a time) | about 31 | | 70 |
 | outbuf | 24 | under 1 | about 3 | 1 | signoff's default |
-| logic | 1 | 0.4 (wall) | 0.4 | 1 | 10 |
-| R1 fault, model at each corner | 3 | about 10 | about 30 | | 45 |
-| bank-bit fault, tuning at each corner | 3 | about 5 | about 15 | | 30 |
+| logic | 1 | under 1 (wall) | under 1 | 1 | 10 |
+| R1 fault, model at each corner | 3 | about 12 | about 36 | | 45 |
+| bank-bit fault, tuning at each corner | 3 | about 11 | about 33 | | 30 |
 | search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
 
-In the clean-clone run of commit 6976bd8 the same benches took up to 1.3
-times as long (loop 46.0, pfdcp 4.1 to 7.7 a sample, settle 17.4, cycles
-17.4, model 8.3 and relock 9.2 minutes at most), and up to 1.7 times in the
-run of commit 994eb18, with the pump drawn beside its routing channel (loop 58.3,
-pfdcp 4.2 to 7.9 a sample, settle 24.8, cycles 24.8, model 10.4 and relock
-9.4 minutes at most), and the time-outs hold twice those. An earlier run of
-commit 02b45c1, whose circuits and benches are those of 6976bd8, gave the
-same figures and failed only because two rows met in it were still on the
-pending list.
+The fault rows are estimates from the runs of the same benches above;
+the faults of the run of commit bbff336 had not ended when it was read.
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
