@@ -28,10 +28,12 @@ from such runs. The bench figures come from one run of `.ci/run` on a clean
 clone of commit bbff336 with an empty HOME on 8 cores, read while it ran:
 the tuning, loop, cycles, settle, model, relock, pfdcp and outbuf benches
 had ended (all 24 pfdcp samples without a second solver, `op_reruns` 0),
-and the codes bench and the faults had not, so that run's verdict and wall
-time are not recorded here. The rows of the slow and cold crossing come
-from `signoff sim signoff/solaf.toml codes --corner slow --at temp=-40` on
-the codes bench as committed, which runs four points at once. A row whose
+then the codes bench, one point at a time, ended about 138 minutes into the run.
+The faults had not ended, so that run's verdict and wall time are not
+recorded here. The rows of the slow and cold crossing come from that run,
+and `signoff sim signoff/solaf.toml codes --corner slow --at temp=-40` on
+the codes bench as committed, which runs four points at once, gave the
+same figures. A row whose
 last column names another run comes from that run. The block runs that gate no row are named in the last
 column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
@@ -134,8 +136,8 @@ are free, and runs four of its 32 points at once.
 | bank-bit fault, tuning at each corner | 3 | about 11 | about 33 | | 30 |
 | search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
 
-The fault rows are estimates from the runs of the same benches above;
-the faults of the run of commit bbff336 had not ended when it was read.
+The fault rows are estimates from the runs of the same benches above.
+The faults of the run of commit bbff336 had not ended when it was read.
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
