@@ -115,7 +115,8 @@ doc/layout_%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------ tests
-test: setup
+# the wide-line space check reads the drawn blocks
+test: setup build/layout/cp.gds build/layout/pfd.gds
 	$(PYTHON) -m pytest -q tests
 
 ci:

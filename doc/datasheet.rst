@@ -101,11 +101,12 @@ Cell    Area (um2)     Wiring (fF)      Floorplan
 pfd     401.4          100.7            two rows of kit cells on a shared vdd
                                         rail, flip-flops mirrored, the reset
                                         RC (three rppd and one MIM) at the end
-cp      21398          2292             switch quad and cascodes as a spine
+cp      21398          2287             switch quad and cascodes as a spine
                                         with the last stages beside them, UP,
                                         trim and DN arrays in common centroid,
                                         bias and dump amplifier in bands on
-                                        a shared bus, MIMs over the arrays
+                                        a shared bus, MIMs over the arrays,
+                                        1.8 um apart
 ======  =============  ===============  =======================================
 
 The PFD's reset delay is an rppd-MIM RC sensed by an inv_8, whose gate
@@ -403,7 +404,7 @@ decks and the model. Each open item of the specification is listed in
 * The whole-loop run holds trim code 8, so its last cycles carry the
   untrimmed static offset (``loop`` bench, 40.1 ps over the last 20 cycles
   at typical against the 50 ps row).
-* The drawn pump is 21,398 um2 with 2,292 fF of wiring against the plan's
+* The drawn pump is 21,398 um2 with 2,287 fF of wiring against the plan's
   spine of about 8,000 um2 and 400 fF, gup carries 10.3 fF, and three
   driver nets take 99 to 145 ps from 10 to 90% at slow (``make
   check-cp_check_drawn``, extracted).

@@ -335,7 +335,7 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        trim and DN arrays in common centroid with dummies. Every device
        takes its width and finger count from the schematic netlist. Bias,
        dump amplifier and kit driver stages still share one bus, so the
-       cell is 21,398 um2 with 2,292 fF of wiring against about 8,000 and
+       cell is 21,398 um2 with 2,287 fF of wiring against about 8,000 and
        400, gup carries 10.3 fF, and the dump paths do not swing at slow
        (``review_w1_pump_spine`` and ``review_x1_dump_drivers``).
      - ``signoff run signoff/cp.toml``: SIGNOFF PASS, UP-finger fault

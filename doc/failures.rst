@@ -760,3 +760,11 @@ schematic runs at the corner named.
    stood more than 20 um from a substrate tie (LU.b). Each row in the bus
    is now fitted between two lines with its pads, taps and n-well counted,
    and a substrate tie strip runs under the quad's vss line.
+
+11.9 Metal5 plates of neighbouring MIMs
+   The pump's MIMs stood 1.5 um apart in their shelves, and each bottom
+   plate's Metal5 reaches 0.6 um past its MIM, so plates wider than 10 um
+   faced each other 0.3 um apart over runs of 27 to 29 um, against the
+   0.6 um of M5.f. The kit's rule deck does not report two wide lines, so
+   the DRC run of ``signoff run signoff/cp.toml`` passed. The MIMs now
+   stand 1.8 um apart, and ``tests/test_wide_space.py`` checks the rule.

@@ -1469,7 +1469,9 @@ proc shelves {caps top right} {
             set x 0.0
         }
         lappend row [list $name $x $width $length]
-        set x [expr {$x + $width + 1.5}]
+        # each bottom plate's Metal5 reaches 0.6 um past its MIM, and two plates
+        # wider than 10 um keep 0.6 um apart (M5.f): 1.8 um from MIM to MIM
+        set x [expr {$x + $width + 1.8}]
     }
     if {[llength $row]} { lappend rows $row }
 

@@ -82,7 +82,7 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | PFD reset overlap, 8 mismatch samples (ps) | 207.8 to 236.3 | 221.3 to 264.3 | 189.6 to 209.5 | stretch row 180 to 270 | `pfd` in `signoff/pfd.toml`, extracted |
 | Pump UP/DN mismatch at trim code 8, 0.3 to 0.9 V, gain code 01 (%) | 3.94 | 6.10 | 3.19 | at most 8 | `cp` in `signoff/cp.toml`, extracted, bias cell |
 | Drawn PFD: area (um2), wiring capacitance (fF) | 401.4, 100.7 | | | | `signoff/pfd.toml` lvs and pex |
-| Drawn pump: area (um2), wiring capacitance (fF) | 21398, 2292 | | | planned about 8000, 400, unmet | `signoff/cp.toml` lvs and pex |
+| Drawn pump: area (um2), wiring capacitance (fF) | 21398, 2287 | | | planned about 8000, 400, unmet | `signoff/cp.toml` lvs and pex |
 | Pump driver nets, largest (fF) | 10.3 (gup) | | | planned under 10, unmet | `signoff extract signoff/cp.toml cp` |
 | Pump charge a cycle at coincident edges, drawn against schematic (fC) | -3.68 / -5.87 | -10.57 / -25.58 | +0.04 / -0.70 | | `make check-cp_check_drawn` |
 | Pump switches of a pair both open, least margin (ps, negative is overlap) | -6.99 | not measured, the dump paths do not swing | -2.07 | at most 0 | `make check-cp_check_drawn`, extracted |
@@ -209,6 +209,13 @@ limits in `signoff/solaf.limits.toml`, `signoff/pfd.limits.toml` and
 `signoff/cp.limits.toml`. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
+
+The kit's KLayout rule deck, which `signoff` runs for DRC, checks the space
+beside a metal line wider than 10 um (M1.f and M2.f to M5.f, 0.6 um over a
+run of more than 10 um) only from a wide line to a narrower one, and does
+not report two wide lines that stand too close. `tests/test_wide_space.py`
+checks that rule on Metal1 to Metal5 of the drawn pump and PFD, so
+`make test` builds both layouts first.
 
 ## 3. Files
 
