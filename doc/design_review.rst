@@ -341,7 +341,7 @@ the rows that the drawn blocks, the trim and the CI budget answer.
      - ``signoff run signoff/cp.toml``: SIGNOFF PASS, UP-finger fault
        caught; driver nets 3.1 to 10.3 fF (``signoff extract``).
        ``make check-cp_check_drawn CORNER=tt|fast``: charge a cycle at
-       coincident edges -3.68 and +0.04 fC against -5.87 and -0.70 fC for
+       coincident edges -3.68 and +0.03 fC against -5.86 and -0.70 fC for
        the schematic, no pair both open (least margin 2.07 ps, UP rise at
        fast); at slow the dump paths never swing and the schematic nets
        -25.6 fC (extracted -10.6).
@@ -464,7 +464,7 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        never leave their bias. The logic raises cp_en four logic clocks
        (83 ns) before pfd_rstb (``rtl/solaf_sequencer.sv``, WAKE_HOLD).
      - ``make check-cp_check_drawn``: UP and DN within 1% of their current
-       2.12 and 1.15 ns after en at tt, 2.77 and 9.46 ns at slow
+       2.13 and 1.12 ns after en at tt, 2.79 and 9.48 ns at slow
        (extracted), inside the 83 ns. A wake with the logic is not
        simulated.
    * - X5

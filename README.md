@@ -84,9 +84,9 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Drawn PFD: area (um2), wiring capacitance (fF) | 401.4, 100.7 | | | | `signoff/pfd.toml` lvs and pex |
 | Drawn pump: area (um2), wiring capacitance (fF) | 21398, 2287 | | | planned about 8000, 400, unmet | `signoff/cp.toml` lvs and pex |
 | Pump driver nets, largest (fF) | 10.3 (gup) | | | planned under 10, unmet | `signoff extract signoff/cp.toml cp` |
-| Pump charge a cycle at coincident edges, drawn against schematic (fC) | -3.68 / -5.87 | -10.57 / -25.58 | +0.04 / -0.70 | | `make check-cp_check_drawn` |
+| Pump charge a cycle at coincident edges, drawn against schematic (fC) | -3.68 / -5.86 | -10.56 / -25.58 | +0.03 / -0.70 | | `make check-cp_check_drawn` |
 | Pump switches of a pair both open, least margin (ps, negative is overlap) | -6.99 | not measured, the dump paths do not swing | -2.07 | at most 0 | `make check-cp_check_drawn`, extracted |
-| Pump enable, UP / DN within 1% of their current (ns) | 2.12 / 1.15 | 2.77 / 9.46 | 1.61 / 1.64 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
+| Pump enable, UP / DN within 1% of their current (ns) | 2.13 / 1.12 | 2.79 / 9.48 | 1.61 / 1.61 | planned at most 2, unmet | `make check-cp_check_drawn`, extracted |
 | Sampler decision point on the bit the logic reads (ps) | -0.43 | -0.65 | -0.32 | planned within 3 of zero | `make check-sampler_check`, schematic |
 | Sampler decision point, 8 mismatch samples (ps) | | -2.69 to +0.79, sigma 1.29 | | planned sigma under 2 | `signoff sim signoff/solaf.toml sampler --samples 8`, schematic |
 | Standby supply current of the IP, of it the pump (uA) | 763, 569 | | | pump planned under 50, unmet | `signoff sim signoff/solaf.toml standby`, extracted PFD and pump |
