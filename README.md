@@ -138,6 +138,12 @@ are free, and runs four of its 32 points at once.
 
 The fault rows are estimates from the runs of the same benches above.
 The faults of the run of commit bbff336 had not ended when it was read.
+A later clean-clone run of commit a7add32, whose only change to the design
+is the pump's MIMs 1.8 um apart, ended with exit 0 after 127 minutes:
+`signoff/solaf.toml` SIGNOFF OPEN with 29 of 34 spec items passed, the five
+open ones being the flow rows on the pending list, and its three faults
+caught in 1404 s; `signoff/pfd.toml` and `signoff/cp.toml` SIGNOFF PASS.
+127 minutes is over the 120 that CI may take, on this host.
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
