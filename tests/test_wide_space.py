@@ -8,6 +8,7 @@
 # wider than 10 um and they run side by side for more than 10 um, they keep
 # 0.6 um apart.
 
+from functools import cache
 from pathlib import Path
 
 import klayout.db as db
@@ -53,13 +54,20 @@ def test_lines_apart_or_short_run_or_narrow_pass():
     assert too_close(boxes((0, 0, 9.5, 20), (9.8, 0, 19.3, 20)), 0.001) == []
 
 
-@pytest.mark.parametrize("cell", ["cp", "pfd"])
-@pytest.mark.parametrize("metal", METALS)
-def test_drawn_block(cell, metal):
+@cache
+def drawn(cell):
+    """The built layout of a drawn block, read once for all its metals."""
     gds = ROOT / "build" / "layout" / f"{cell}.gds"
     assert gds.is_file(), f"{gds} is not built (make layout)"
     layout = db.Layout()
     layout.read(str(gds))
+    return gds, layout
+
+
+@pytest.mark.parametrize("cell", ["cp", "pfd"])
+@pytest.mark.parametrize("metal", METALS)
+def test_drawn_block(cell, metal):
+    gds, layout = drawn(cell)
     top = layout.top_cell()
     region = db.Region(top.begin_shapes_rec(layout.layer(*METALS[metal])))
     assert not region.is_empty() or metal != "Metal1", f"no {metal} in {gds}"
