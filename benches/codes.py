@@ -21,8 +21,8 @@ STOP_S     = 36e-9
 SWING_S    = 10e-9       # last part of the run that the swing is read over
 EDGE_S     = 50e-12
 LEAST_PP_V = 0.02        # below this the tank has no crossings worth counting
-WORKERS    = 4           # ngspice runs at once, one thread each: the bench runs last in CI,
-                         # when most cores are free
+WORKERS    = 8           # ngspice runs at once, one thread each: the bench starts last in a
+                         # sign-off run, when most cores come free
 
 # The counter's dynamic nodes all but float at -40 C, and without a shunt the operating point
 # of some codes stalled for over ten minutes in ngspice's transient continuation. A 1 Tohm

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,8 @@ PROBE_S         = 0.5e-9    # reference source delay in the start-up runs
 KICK_V          = 0.005     # tank imbalance that starts the oscillation
 TRIM_WINDOW_S   = 5e-9      # tank read over this long before the counter's release
 CONTROL_CYCLES  = CYCLES + 2.0
+ANCHOR_CYCLES   = 2.0       # the short run that finds the anchoring div edge
+ANCHOR_TOL_S    = 1e-12
 
 
 # ------------------------------------------------------------------ deck
@@ -187,16 +190,16 @@ def trim_frequency(here, band, vtune, divide=DIVIDE, tank=None):
         raise SimulationError(f"start: tank before the release: {error}") from None
 
 
-def start_up(here, band, vtune, divide=DIVIDE, cycles=CONTROL_CYCLES, name="control", tank=None):
+def start_up(here, band, vtune, divide=DIVIDE, cycles=CONTROL_CYCLES, name="control", tank=None, cells=None):
     """Run with the pump off and the PFD in reset for CYCLES reference periods after the
     counter's release. Returns the rising div edges after the release, the tank's mean
     frequency after the release, and the delay of the reference from its source to the
-    detector."""
+    detector. CELLS are the kit cells' includes, written here when None."""
     folder = here["folder"]
     stop = RELEASE_S + cycles / REFERENCE_HZ
     deck = bench(here["vdd"], band, vtune, stop, PROBE_S, ref_running=False, divide=divide, tank=tank)
     ngspice.run(folder, name, deck.replace("loop.txt", f"{name}.txt"), here["header"], here["netlist"],
-                bench_cells(here))
+                bench_cells(here) if cells is None else cells)
     t, ref, div, swing, vt, supply = read_wrdata(folder / f"{name}.txt", 5)
     edges = measure.crossings(t, div, here["vdd"] / 2, "rise")
     edges = edges[edges > RELEASE_S]
@@ -214,11 +217,13 @@ def start_up(here, band, vtune, divide=DIVIDE, cycles=CONTROL_CYCLES, name="cont
 
 
 # ------------------------------------------------------------------ lock transient
-def transient(here, divide, step, length, point=None):
+def transient(here, divide, step, length, point=None, beside=False):
     """Enable the pump with the PFD in reset, release the PFD so that its first div edge
     comes STEP after its first reference edge, and run LENGTH from the release. The control
     run is the same circuit with the pump off and the PFD in reset, for ten cycles. POINT
-    is a lock point as lock_point gives it, found here when None."""
+    is a lock point as lock_point gives it, found here when None. With BESIDE, a short run
+    of the control's deck gives the anchoring div edge, and the control runs beside the
+    loop run, which then waits for no more than that short run."""
     folder = here["folder"]
     vdd = here["vdd"]
     period = 1 / REFERENCE_HZ
@@ -232,8 +237,13 @@ def transient(here, divide, step, length, point=None):
     # after release can move by a whole prescaler cycle.
     frequency = trim_frequency(here, band, vtune, divide, tank)
     vtune += (REFERENCE_HZ * divide - frequency) / kvco
-    control_edges, control_hz, latency = start_up(here, band, vtune, divide, tank=tank)
-    anchor = control_edges[0]
+    cells = bench_cells(here)
+    if beside:
+        anchor_edges, _, latency = start_up(here, band, vtune, divide, ANCHOR_CYCLES, "anchor", tank, cells)
+        anchor = anchor_edges[0]
+    else:
+        control_edges, control_hz, latency = start_up(here, band, vtune, divide, tank=tank, cells=cells)
+        anchor = control_edges[0]
 
     # reference edges placed STEP ahead of the div edges, PFD released after the anchoring div edge
     first = anchor + period - step - latency
@@ -242,7 +252,17 @@ def transient(here, divide, step, length, point=None):
     stop = release + length
     deck = bench(vdd, band, vtune, stop, reference_delay, pump_on=PUMP_ON_S, pfd_release=release,
                  divide=divide, tank=tank)
-    ngspice.run(folder, "loop", deck, here["header"], here["netlist"], bench_cells(here))
+    if beside:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            control = pool.submit(start_up, here, band, vtune, divide, tank=tank, cells=cells)
+            ngspice.run(folder, "loop", deck, here["header"], here["netlist"], cells)
+            control_edges, control_hz, _ = control.result()
+        # The short run is the control's deck cut short, so the two agree on the anchor.
+        if abs(control_edges[0] - anchor) > ANCHOR_TOL_S:
+            raise SimulationError(f"the anchoring div edge is {(control_edges[0] - anchor) * 1e12:.3f} ps "
+                                  "later in the control run than in the short run")
+    else:
+        ngspice.run(folder, "loop", deck, here["header"], here["netlist"], cells)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
 
     t, ref, div, tank, vt, supply = read_wrdata(folder / "loop.txt", 5)
@@ -312,7 +332,7 @@ def run(here):
     loop = measured.at(DIVIDE, "lock")
     plant_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - before
     tank = None if os.environ.get("SOLAF_STANDINS") else settled_tank(measured.start)
-    result = transient(here, DIVIDE, STEP_S, RUN_S, (loop.extra["band"], loop.vtune, loop.kvco, tank))
+    result = transient(here, DIVIDE, STEP_S, RUN_S, (loop.extra["band"], loop.vtune, loop.kvco, tank), beside=True)
     ten = against_control(result)
     ref_edges = result["ref_edges"]
     errors = measure.phase_errors(ref_edges, result["div_edges"])

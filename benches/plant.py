@@ -29,6 +29,7 @@ search counts. The window's ends are where that band sits 28 MHz, the search's w
 landing, either side of its count there.
 """
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 import re
@@ -411,13 +412,16 @@ def lock_window(vtunes, curve, middle, target):
 
 # ------------------------------------------------------------------ bench entry
 def measure(here, divides=DIVIDES):
-    swing, middle, curves, guesses = oscillator(here, divides)
+    # The pump and PFD runs need nothing from the oscillator's, so they run beside them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pumped = pool.submit(pump, here)
+        swing, middle, curves, guesses = oscillator(here, divides)
+        charge, overlap_s, pulses = pumped.result()
     windows = {divide: lock_window(vtunes, curve, middle, divide * REFERENCE_HZ)
                for divide, (band, vtunes, curve) in curves.items()}
     labels = [(divide, where) for divide in divides for where in ("lock", "low", "high")]
     vtunes = [windows[divide][where][0] for divide, where in labels]
 
-    charge, overlap_s, pulses = pump(here)
     pulse_charge = pulses["charge"]
     if np.min(charge["up"]) <= 0 or np.min(charge["down"]) <= 0:
         raise SimulationError("a pump source gives no current somewhere in its sweep")

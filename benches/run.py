@@ -3,6 +3,7 @@
 # Command benches of the synthesizer, one mode each
 
 import importlib
+import os
 import sys
 from pathlib import Path
 
@@ -27,12 +28,19 @@ MODES = {
 # modes that no corner bears on
 CORNERLESS = {"logic"}
 
+# The whole-loop bench is the longest single run of a sign-off, which runs the benches side
+# by side on every core, so the others yield the processor to it.
+YIELDING = set(MODES) - {"loop"}
+NICENESS = 5
+
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         print(f"usage: run.py {{{'|'.join(MODES)}}}", file=sys.stderr)
         return 2
     module, function = MODES[argv[1]]
+    if argv[1] in YIELDING:
+        os.nice(NICENESS)
     try:
         here = {} if argv[1] in CORNERLESS else corner()
         figures = getattr(importlib.import_module(module), function)(here)

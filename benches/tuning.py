@@ -2,6 +2,7 @@
 # Band coverage, oscillator gain and device stress
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -30,6 +31,7 @@ LEAST_PP_V     = 0.3
 WINDOW_POINTS  = 9
 WINDOW_REACH_V = 0.4
 OUT_LOAD       = "w=5.72u l=5.72u"
+OSCILLATE_WORKERS = 3        # ngspice processes that share a list of oscillator points
 DIV_LOAD       = "w=2.5u l=2.5u"
 
 # Bias nodes that take tens of ns to find their average once the tank swings
@@ -284,8 +286,8 @@ def stress(t, columns, nodes, devices):
 
 # ------------------------------------------------------------------ oscillator runs
 def oscillate(here, points, name, guesses="", with_stress=False):
-    """Run every (band, vtune) point in one ngspice process and return f in GHz, read from
-    START_S to STOP_S. With with_stress, also return the largest voltage across any
+    """Run every (band, vtune) point, shared over up to OSCILLATE_WORKERS ngspice processes,
+    and return f in GHz, read from START_S to STOP_S. With with_stress, also return the largest voltage across any
     thin-oxide device that the tank drives, over the same windows."""
     vdd = here["vdd"]
     folder = here["folder"]
@@ -294,18 +296,32 @@ def oscillate(here, points, name, guesses="", with_stress=False):
         devices = stressed_devices(here["netlist"].read_text())
         nodes = _probes(devices)
         probes += [f"v({node})" for node in nodes]
-    steps = ["set num_threads=1"]
-    for k, (band, vtune) in enumerate(points):
-        steps += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in (3, 2, 1, 0)]
-        steps += [f"alter vtune dc = {vtune:.4f}",
-                  f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
-                  f"wrdata {folder / f'{name}_{k:03d}.dat'} " + " ".join(probes),
-                  "destroy all"]
     # Every tran solves a fresh operating point, which takes gmin stepping without these guesses.
     if ".param kick" not in guesses:
         guesses += f".param kick={KICK_PP_C}\n.ic v(tp)={vdd / 2} v(tn)={vdd / 2}\n"
-    body = _circuit(here) + guesses + ".control\n" + "\n".join(steps) + "\n.endc\n"
-    ngspice.run(folder, name, body, here["header"], here["netlist"])
+
+    def share(deck, indices):
+        steps = ["set num_threads=1"]
+        for k in indices:
+            band, vtune = points[k]
+            steps += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in (3, 2, 1, 0)]
+            steps += [f"alter vtune dc = {vtune:.4f}",
+                      f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
+                      f"wrdata {folder / f'{name}_{k:03d}.dat'} " + " ".join(probes),
+                      "destroy all"]
+        body = _circuit(here) + guesses + ".control\n" + "\n".join(steps) + "\n.endc\n"
+        ngspice.run(folder, deck, body, here["header"], here["netlist"])
+
+    # Each point is a tran of its own from its own operating point, so the points are
+    # shared over processes in runs of neighbours, which start from nearby solutions.
+    shares = [list(indices) for indices in np.array_split(np.arange(len(points)), OSCILLATE_WORKERS)
+              if len(indices)]
+    if len(shares) == 1:
+        share(name, shares[0])
+    else:
+        with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+            for done in [pool.submit(share, f"{name}_w{j}", indices) for j, indices in enumerate(shares)]:
+                done.result()
 
     found = []
     worst = 0.0

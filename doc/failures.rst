@@ -184,6 +184,25 @@ schematic runs at the corner named.
    (``benches/ngspice.py``, ``NO_OPTRAN``), so a failed operating point
    goes straight to the fallbacks of 4.8.
 
+4.11 Sign-off past the two hours of CI
+   A clean-clone CI run of commit a7add32 took 127 minutes, over the 120
+   that CI may take. The synthesizer's spec check took 102 of them: the
+   whole-loop bench ran 98 minutes for its 84 CPU minutes, sharing the 8
+   cores with up to nine other runs, and the codes bench, which the order
+   of the rows starts last, ended at 102. The three faults then took 23
+   minutes, running the model and tuning benches two corners at a time.
+   Inside a bench most runs waited on others that they did not need. The
+   plant's pump and PFD runs now run beside its oscillator runs, a list of
+   oscillator points is shared over three ngspice processes, the
+   whole-loop bench finds its anchoring div edge in a short run of the
+   control's deck and runs the control beside the loop run, the codes bench
+   runs eight points at once, and every bench but the whole-loop one runs
+   at niceness 5, so that it yields the processor to that run. With
+   ``signoff sim ... --corner tt`` on three benches at once, the tuning
+   bench gave its 15 figures and the model bench its 51 figures other than
+   the CPU time to the digits of that CI run, in 5.5 and 8.4 minutes of
+   wall time.
+
 5. Prescaler and counter
 ========================
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------ test_drivers.py
 # Bench drivers run against a scripted simulator
 
+import copy
 import re
 import subprocess
 from pathlib import Path
@@ -487,3 +488,47 @@ def test_outbuf_duty_lines_refuse_a_waveform_that_stops(tmp_path):
 
     assert printed(log, "duty_pct") is None
     assert "crossings of v(outp) - v(outn) not found" in log
+
+
+# ------------------------------------------------------------------ control beside the loop run
+class ShiftedControl(Circuit):
+    """A circuit whose full control run puts its first div edge SHIFT later than the
+    short run of the same deck does."""
+
+    def __init__(self, shift, **kwargs):
+        super().__init__(**kwargs)
+        self.shift = shift
+
+    def __call__(self, folder, name, body, header, netlist, includes=()):
+        if name != "control":
+            return super().__call__(folder, name, body, header, netlist, includes)
+        # the control runs in a thread beside the loop run, so it gets a copy of its own
+        twin = copy.copy(self)
+        twin.anchor += self.shift
+        return Circuit.__call__(twin, folder, name, body, header, netlist, includes)
+
+
+def test_loop_run_is_placed_from_the_short_run_and_the_control_runs_beside_it(here, monkeypatch, modelled):
+    circuit = simulate_with(monkeypatch, Circuit(response=lambda cycle: 0.95 ** cycle))
+
+    figures = lock.run(here)
+
+    assert {"start", "anchor", "control", "loop"} <= set(circuit.decks)
+    anchor_stop = float(re.search(r"^tran\s+\S+\s+(\S+)", circuit.decks["anchor"], re.M).group(1))
+    control_stop = float(re.search(r"^tran\s+\S+\s+(\S+)", circuit.decks["control"], re.M).group(1))
+    assert anchor_stop == pytest.approx(lock.RELEASE_S + lock.ANCHOR_CYCLES * PERIOD)
+    assert control_stop == pytest.approx(lock.RELEASE_S + lock.CONTROL_CYCLES * PERIOD)
+    assert circuit.decks["anchor"].replace(f"{anchor_stop:.5e}", "") == \
+        circuit.decks["control"].replace(f"{control_stop:.5e}", "").replace("control.txt", "anchor.txt")
+    assert figures["step_ps"] == pytest.approx(280, abs=0.05)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.5e-12, False), (2e-12, True)])
+def test_control_that_leaves_the_short_runs_anchor_fails(here, monkeypatch, modelled, shift, fails):
+    simulate_with(monkeypatch, ShiftedControl(shift, response=lambda cycle: 0.95 ** cycle))
+
+    if fails:
+        with pytest.raises(SimulationError, match="anchoring div edge"):
+            lock.run(here)
+    else:
+        assert lock.run(here)["step_ps"] == pytest.approx(280, abs=0.05)

@@ -281,3 +281,44 @@ def test_near_channels_refuses_a_bank_that_rises(monkeypatch):
 
     with pytest.raises(SimulationError, match="do not fall"):
         tuning.near_channels({}, 0.58, "", [5.76e9])
+
+
+# ------------------------------------------------------------------ oscillate
+def scripted_tank(decks):
+    """Stands in for ngspice.run on oscillate's decks: each wrdata file gets a sine at
+    6.3 GHz less 50 MHz a code plus 150 MHz/V, from the alter lines before it."""
+    def run(folder, name, body, header, netlist, includes=()):
+        bits, vtune, points = {}, None, []
+        for line in body.splitlines():
+            if match := re.match(r"alter vband(\d) dc = (\S+)", line):
+                bits[int(match.group(1))] = float(match.group(2)) > 0
+            elif match := re.match(r"alter vtune dc = (\S+)", line):
+                vtune = float(match.group(1))
+            elif match := re.match(r"wrdata (\S+) ", line):
+                band = sum(int(bits[k]) << k for k in range(4))
+                t = np.arange(0.0, 2.2e-9, 1e-12)
+                frequency = 1e9 * (6.3 - 0.05 * band + 0.15 * (vtune - 0.6))
+                np.savetxt(match.group(1), np.column_stack((t, np.sin(2 * np.pi * frequency * t))))
+                points.append((band, vtune))
+        decks[name] = points
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 7, 49])
+def test_oscillate_runs_every_point_once_and_keeps_their_order(tmp_path, monkeypatch, count):
+    import ngspice
+    import tuning
+
+    decks = {}
+    monkeypatch.setattr(ngspice, "run", scripted_tank(decks))
+    points = [(band % 16, 0.2 + 0.8 * k / count) for k, band in enumerate(range(3, 3 + count))]
+
+    here = {"vdd": 1.2, "folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    found = tuning.oscillate(here, points, "bands")
+
+    expected = [6.3 - 0.05 * band + 0.15 * (vtune - 0.6) for band, vtune in points]
+    assert found == pytest.approx(expected, abs=2e-4)
+    shares = min(count, tuning.OSCILLATE_WORKERS)
+    assert sorted(decks) == (["bands"] if shares == 1 else [f"bands_w{j}" for j in range(shares)])
+    assert [point for name in sorted(decks) for point in decks[name]] == [(band, round(vtune, 4)) for band, vtune in points]
