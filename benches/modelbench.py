@@ -42,9 +42,10 @@ def worst(loops, engaged, gain=1.0):
 
 
 # ------------------------------------------------------------------ noise
-def noise_figures(here, loop):
-    """Jitter by source from the corner's noise runs, and at tt the plot of phase noise."""
-    sources = noise.measure(here, loop)
+def noise_figures(here, loop, kicked=None):
+    """Jitter by source from the corner's noise runs, and at tt the plot of phase noise.
+    KICKED is the future of the oscillator's kick run at LOOP's band and vtune, if started."""
+    sources = noise.measure(here, loop, kicked)
     if here["name"] == "tt":
         noise_model.plot(here["folder"] / "noise_tt.png", loop, sources)
     return noise_model.figures(loop, sources)
@@ -81,7 +82,8 @@ def run(here):
     started = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    parts = plant.measure(here)
+    # The oscillator's kick run needs only the lock point, so it runs beside the pump runs.
+    parts = plant.measure(here, beside=lambda band, vtune, divide: noise.kick_run_at(here, band, vtune, divide))
     engaged = worst(parts.loops, True)
     bypassed = worst(parts.loops, False)
     lock = [parts.at(divide) for divide in plant.DIVIDES]
@@ -105,7 +107,7 @@ def run(here):
         **parts.figures,
     }
     try:
-        figures.update(noise_figures(here, parts.at(plant.DIVIDES[0])))
+        figures.update(noise_figures(here, parts.at(plant.DIVIDES[0]), parts.beside))
     except Exception:
         # the run fails, but the loop's figures still go to the log
         for name, value in figures.items():

@@ -36,6 +36,7 @@ Reference and divider are stated, not measured.
 
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -260,6 +261,12 @@ def _pwl(kicks, node):
         if where == node:
             points += [f"{t - KICK_WIDTH_S / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH_S / 2:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
+
+
+def kick_run_at(here, band, vtune, divide):
+    """kick_run at BAND and VTUNE for DIVIDE, before the rest of the loop is measured."""
+    point = SimpleNamespace(divide=divide, reference_hz=plant.REFERENCE_HZ, vtune=vtune, extra={"band": band})
+    return kick_run(here, point)
 
 
 def kick_run(here, loop):
@@ -521,9 +528,10 @@ def flicker_level(low, gp, gn):
     return total
 
 
-def oscillator(here, loop):
-    """Free-running phase noise of the oscillator (rad^2/Hz) and its varactor gate noise (V^2/Hz)."""
-    t, vp, vn, kicks = kick_run(here, loop)
+def oscillator(here, loop, kicked=None):
+    """Free-running phase noise of the oscillator (rad^2/Hz) and its varactor gate noise (V^2/Hz).
+    KICKED is the future of a kick run at LOOP's band and vtune, which is run here when None."""
+    t, vp, vn, kicks = kick_run(here, loop) if kicked is None else kicked.result()
     phases, nodes, gains, period, residual = sensitivity(t, vp, vn, kicks)
     fit, scatter = symmetric_fit(phases, nodes, gains)
     if scatter > KICK_SCATTER:
@@ -559,13 +567,13 @@ def oscillator(here, loop):
 
 
 # ------------------------------------------------------------------ bench entry
-def measure(here, loop):
+def measure(here, loop, kicked=None):
     f, pump_noise, pump_flicker = pump(here, loop)
     duty = loop.overlap_s * loop.reference_hz
     if not 0 < duty < 0.5:
         raise SimulationError(f"reset overlap of {loop.overlap_s * 1e12:.0f} ps is no share of the cycle")
     filters = filter_noise(here, loop)
-    f_osc, phase_noise, varactor, figures = oscillator(here, loop)
+    f_osc, phase_noise, varactor, figures = oscillator(here, loop, kicked)
     for grid in (filters["frequency"], f_osc):
         if grid.shape != f.shape or not np.allclose(grid, f, rtol=1e-6):
             raise SimulationError("the noise runs gave different frequency grids")

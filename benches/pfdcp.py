@@ -563,6 +563,9 @@ def _cpu():
 def run(here):
     before = _cpu()
     here = dict(here)
+    # The samples fill every core in a sign-off run, so a sample's oscillator runs stay in
+    # one process, which saves the start of each further one.
+    here["oscillator_processes"] = 1
     locks = lock_voltages(here)
     oscillator_cpu = _cpu() - before
 

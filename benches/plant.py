@@ -84,6 +84,7 @@ class Plant:
     pulse_charge: float
     figures: dict = field(default_factory=dict)
     start: str = ""             # the oscillator's nodesets and settled start, as tuning.nodesets gives them
+    beside: object = None       # future of the run that measure started beside the pump runs
 
     def at(self, divide, where="lock"):
         for loop in self.loops:
@@ -411,14 +412,23 @@ def lock_window(vtunes, curve, middle, target):
 
 
 # ------------------------------------------------------------------ bench entry
-def measure(here, divides=DIVIDES):
-    # The pump and PFD runs need nothing from the oscillator's, so they run beside them.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+def measure(here, divides=DIVIDES, beside=None):
+    """The plant at every lock point. BESIDE(band, vtune, divide), if given, is started at the
+    first divide's lock point as soon as the oscillator runs give it, and runs beside the
+    pump runs; the Plant holds its future."""
+    # The pump and PFD runs need nothing from the oscillator's, so they run beside them. The
+    # pool is let go without waiting, so that BESIDE runs on after the pump runs end.
+    pool = ThreadPoolExecutor(max_workers=2)
+    try:
         pumped = pool.submit(pump, here)
         swing, middle, curves, guesses = oscillator(here, divides)
+        windows = {divide: lock_window(vtunes, curve, middle, divide * REFERENCE_HZ)
+                   for divide, (band, vtunes, curve) in curves.items()}
+        first = divides[0]
+        started = pool.submit(beside, curves[first][0], windows[first]["lock"][0], first) if beside else None
         charge, overlap_s, pulses = pumped.result()
-    windows = {divide: lock_window(vtunes, curve, middle, divide * REFERENCE_HZ)
-               for divide, (band, vtunes, curve) in curves.items()}
+    finally:
+        pool.shutdown(wait=False)
     labels = [(divide, where) for divide in divides for where in ("lock", "low", "high")]
     vtunes = [windows[divide][where][0] for divide, where in labels]
 
@@ -477,4 +487,4 @@ def measure(here, divides=DIVIDES):
     for loop in lock:
         figures[f"vtune_n{loop.divide}_v"] = loop.vtune
         figures[f"band_n{loop.divide}"] = loop.extra["band"]
-    return Plant(loops, curves, charge, swing, overlap_s, pulse_charge, figures, guesses)
+    return Plant(loops, curves, charge, swing, overlap_s, pulse_charge, figures, guesses, started)

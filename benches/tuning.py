@@ -286,8 +286,8 @@ def stress(t, columns, nodes, devices):
 
 # ------------------------------------------------------------------ oscillator runs
 def oscillate(here, points, name, guesses="", with_stress=False):
-    """Run every (band, vtune) point, shared over up to OSCILLATE_WORKERS ngspice processes,
-    and return f in GHz, read from START_S to STOP_S. With with_stress, also return the largest voltage across any
+    """Run every (band, vtune) point, shared over up to OSCILLATE_WORKERS ngspice processes
+    (or here["oscillator_processes"]), and return f in GHz, read from START_S to STOP_S. With with_stress, also return the largest voltage across any
     thin-oxide device that the tank drives, over the same windows."""
     vdd = here["vdd"]
     folder = here["folder"]
@@ -314,8 +314,8 @@ def oscillate(here, points, name, guesses="", with_stress=False):
 
     # Each point is a tran of its own from its own operating point, so the points are
     # shared over processes in runs of neighbours, which start from nearby solutions.
-    shares = [list(indices) for indices in np.array_split(np.arange(len(points)), OSCILLATE_WORKERS)
-              if len(indices)]
+    workers = here.get("oscillator_processes", OSCILLATE_WORKERS)
+    shares = [list(indices) for indices in np.array_split(np.arange(len(points)), workers) if len(indices)]
     if len(shares) == 1:
         share(name, shares[0])
     else:

@@ -329,8 +329,10 @@ the other leaves, with junction areas and estimated wire loads.
   the reference placed 280 ps ahead of the div edges. The run goes on for
   0.6 us with the adaptive section engaged, which is a fixed length, so the
   error is still settling at its end. A control run with the pump off gives
-  the error that the loop removes, and the model is run on the parts
-  measured at the same corner for model_error_pct.
+  the error that the loop removes; a short run of the control's deck finds
+  the div edge that places the reference, and the control then runs beside
+  the loop run. The model is run on the parts measured at the same corner
+  for model_error_pct.
 * ``cycles`` does the same at N = 31 (5.952 GHz) at every corner for ten
   reference cycles from 100 ps, counts the tank's rising crossings in each
   div period, and takes a signed correction against its pump-off control.
@@ -392,7 +394,7 @@ decks and the model. Each open item of the specification is listed in
 ``signoff/pending``.
 
 * Kvco is about 200 MHz/V at the band centre against the 140 MHz/V planned,
-  and it spreads by 1.85 to 1.90 over the lock window against the 1.3
+  and it spreads by 1.80 to 1.94 over the lock window against the 1.3
   planned (``tuning`` bench). The pump runs at gain code 0 (300 uA) so that
   Icp times Kvco stays near the budget. At 1.75 times that product the
   margin falls to 37.6 deg at slow (``model`` bench), so the loop-gain
@@ -400,9 +402,9 @@ decks and the model. Each open item of the specification is listed in
 * One trim code moves the static offset by 7.1 to 14.3 ps (``pfdcp``
   bench) against the 5 to 8 ps planned, and the logic keeps the code at
   which it sees the reversal, so the offset after trim can lie anywhere
-  within one step of zero (3.4 to 17.2 ps over 8 samples at slow).
+  within one step of zero (2.6 to 17.5 ps over 8 samples at slow).
 * The whole-loop run holds trim code 8, so its last cycles carry the
-  untrimmed static offset (``loop`` bench, 40.1 ps over the last 20 cycles
+  untrimmed static offset (``loop`` bench, 42.2 ps over the last 20 cycles
   at typical against the 50 ps row).
 * The drawn pump is 21,398 um2 with 2,287 fF of wiring against the plan's
   spine of about 8,000 um2 and 400 fF, gup carries 10.3 fF, and three
@@ -434,7 +436,8 @@ decks and the model. Each open item of the specification is listed in
   directly, slows the div edge. The sampler's decision then moves away from
   the PFD's zero, and the offset after trim fails the specification's
   limit.
-* The whole-loop run takes 58 minutes of CPU with every core busy, and the
-  settle, cycles, pfdcp and relock benches miss their CPU aims (README,
-  section 1).
+* The whole-loop bench takes 82 minutes of CPU with every core busy, and
+  the settle, cycles, pfdcp and relock benches miss their CPU aims too, so
+  a clean-clone CI run takes about 110 minutes on 8 cores against the 80
+  aimed at (README, section 1).
 * Blocks other than the PFD and the pump are not drawn.

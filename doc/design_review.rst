@@ -428,11 +428,15 @@ the rows that the drawn blocks, the trim and the CI budget answer.
        the whole-loop bench takes its lock point from the plant, the pfdcp
        trim runs a passing code once (X5), and the drawn blocks are signed
        off on one core each beside the synthesizer. Each bench's time-out
-       follows its CPU time with every core busy.
+       follows its CPU time with every core busy. Inside a bench the runs
+       that need nothing from each other run side by side, and every bench
+       but the whole-loop one runs at niceness 5 (failure 4.11).
      - The clean-clone CI runs of commits 994eb18, a123c61, 6976bd8 and
        9d9e8fa took 72, 56, 64 and 59 minutes of wall time on 8 cores, the
        setup included, with the extracted pump in every loop bench (README,
-       section 1, with the CPU of each bench).
+       section 1, with the CPU of each bench). With the drawn pump and
+       sampler that of commit a7add32 took 127 minutes, and that of commit
+       aa74cab, with the benches' runs side by side, 110.
    * - X1
      - A dump gate derived from its out gate through an inverter breaks
        before it makes.

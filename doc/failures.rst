@@ -188,20 +188,25 @@ schematic runs at the corner named.
    A clean-clone CI run of commit a7add32 took 127 minutes, over the 120
    that CI may take. The synthesizer's spec check took 102 of them: the
    whole-loop bench ran 98 minutes for its 84 CPU minutes, sharing the 8
-   cores with up to nine other runs, and the codes bench, which the order
-   of the rows starts last, ended at 102. The three faults then took 23
-   minutes, running the model and tuning benches two corners at a time.
-   Inside a bench most runs waited on others that they did not need. The
-   plant's pump and PFD runs now run beside its oscillator runs, a list of
-   oscillator points is shared over three ngspice processes, the
-   whole-loop bench finds its anchoring div edge in a short run of the
-   control's deck and runs the control beside the loop run, the codes bench
-   runs eight points at once, and every bench but the whole-loop one runs
-   at niceness 5, so that it yields the processor to that run. With
-   ``signoff sim ... --corner tt`` on three benches at once, the tuning
-   bench gave its 15 figures and the model bench its 51 figures other than
-   the CPU time to the digits of that CI run, in 5.5 and 8.4 minutes of
-   wall time.
+   cores with up to nine other runs, and the codes bench, whose rows come
+   last, ended at 102. The three faults then took 23 minutes, running the
+   model and tuning benches two corners at a time. Inside a bench, runs
+   waited on others whose results they did not use. The plant's pump and
+   PFD runs now run beside its oscillator runs, a list of oscillator points
+   is shared over three ngspice processes, the model bench's kick run runs
+   beside the pump runs, the whole-loop bench finds its anchoring div edge
+   in a short run of the control's deck and runs the control beside the
+   loop run, the codes bench runs eight points at once, and every bench but
+   the whole-loop one runs at niceness 5, so that it yields the processor
+   to that run. Scratch runs of ``signoff sim ... --corner tt`` gave the
+   figures of the clean-clone CI runs to every printed digit, CPU time
+   aside: against that of commit a7add32 the tuning bench's 15, the model
+   bench's 51 and the cycles bench's 13 (its control run beside its loop
+   run), and against that of commit aa74cab the model bench's 51 with its
+   kick run beside the pump runs and the pfdcp bench's 34 a sample, all 8
+   samples, with its oscillator runs in one process. The clean-clone CI
+   run of commit aa74cab, which holds all of these but those two, took 110
+   minutes: the spec check 95 and the faults 14.
 
 5. Prescaler and counter
 ========================

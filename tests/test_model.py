@@ -311,3 +311,53 @@ def test_the_point_nearest_a_bandwidth_limit_is_taken():
 def test_sampling_lag_is_half_a_reference_period():
     # 1.92 MHz against 192 MHz: 0.01 of a period, half of it 1.8 deg
     assert model.sampling_lag_deg(plan_loop(), 1.92e6) == pytest.approx(1.8)
+
+
+# ------------------------------------------------------------------ plant runs side by side
+def scripted_plant(monkeypatch, order):
+    """The plant's runs scripted: a straight band curve of 200 MHz/V about 5.76 and
+    5.952 GHz at mid-swing, a flat 300 uA pump and a filter of fixed parts."""
+    vtunes = 0.6 + plant.CURVE_OFFSETS_V
+
+    def oscillator(here, divides):
+        order.append("oscillator")
+        curves = {divide: (9 - k, vtunes, divide * REFERENCE_HZ + 200e6 * (vtunes - 0.6))
+                  for k, divide in enumerate(divides)}
+        return (0.1, 1.1), 0.6, curves, ""
+
+    def pump(here):
+        order.append("pump")
+        vout = np.linspace(0.1, 1.1, 101)
+        flat = np.full(vout.size, 300e-6)
+        return ({"vout": vout, "up": flat, "down": flat, "leak": 0 * flat}, 200e-12,
+                {"up_gain": 1.0, "down_gain": 1.0, "charge": 0.0})
+
+    def filter_ac(here, points):
+        order.append("filter")
+        return [{"offset": 0.0, "frequency": None, "z_bypassed": None, "z_engaged": None} for _ in points]
+
+    part = model.Filter(r1=6.8e3, c1=56e-12, c2=2.2e-12, r3=4.7e3, c3=0.82e-12, cvar=1e-12, r4=2e3, c4=2.7e-12)
+    monkeypatch.setattr(plant, "oscillator", oscillator)
+    monkeypatch.setattr(plant, "pump", pump)
+    monkeypatch.setattr(plant, "filter_ac", filter_ac)
+    monkeypatch.setattr(plant, "fit_filter", lambda response: (part, 0.0))
+
+
+def test_plant_starts_the_run_beside_at_the_first_lock_point(monkeypatch):
+    order = []
+    scripted_plant(monkeypatch, order)
+    started = []
+
+    parts = plant.measure({}, beside=lambda band, vtune, divide: started.append((band, vtune, divide)) or "kicked")
+
+    lock = parts.at(plant.DIVIDES[0])
+    assert parts.beside.result() == "kicked"
+    assert started == [(lock.extra["band"], pytest.approx(lock.vtune), plant.DIVIDES[0])]
+    assert lock.vtune == pytest.approx(0.6, abs=1e-6)
+    assert sorted(order) == ["filter", "oscillator", "pump"]
+
+
+def test_plant_without_a_run_beside_holds_none(monkeypatch):
+    scripted_plant(monkeypatch, [])
+
+    assert plant.measure({}).beside is None

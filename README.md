@@ -25,15 +25,13 @@ extracted netlists (capacitance only), the pump's parallel fingers merged
 into devices with m. The other leaves run as schematics with kit models,
 junction areas and estimated wire loads. The model figures take their parts
 from such runs. The bench figures come from one run of `.ci/run` on a clean
-clone of commit bbff336 with an empty HOME on 8 cores, read while it ran:
-the tuning, loop, cycles, settle, model, relock, pfdcp and outbuf benches
-had ended (all 24 pfdcp samples without a second solver, `op_reruns` 0),
-then the codes bench, one point at a time, ended about 138 minutes into the run.
-The faults had not ended, so that run's verdict and wall time are not
-recorded here. The rows of the slow and cold crossing come from that run,
-and `signoff sim signoff/solaf.toml codes --corner slow --at temp=-40` on
-the codes bench as committed, which runs four points at once, gave the
-same figures. A row whose
+clone of commit aa74cab with an empty HOME on 8 cores, which ended with
+exit 0 after 110 minutes: `signoff/solaf.toml` SIGNOFF OPEN with 29 of 34
+spec items passed, the five open ones being the flow rows on the pending
+list, and its three faults caught; `signoff/pfd.toml` and
+`signoff/cp.toml` SIGNOFF PASS. All 24 pfdcp samples solved without a
+second solver (`op_reruns` 0). Its 34 spec figures equal those of the
+clean-clone run of commit a7add32 to every printed digit. A row whose
 last column names another run comes from that run. The block runs that gate no row are named in the last
 column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 
@@ -53,18 +51,18 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Output duty cycle, 8 mismatch samples (%) | 49.18 to 51.02 | 49.17 to 51.10 | 49.15 to 50.95 | 48 to 52 | `outbuf`, schematic |
 | Largest buffer device voltage, 8 samples (V) | 1.20 | 1.16 | 1.26 | at most 1.32 at fast | `outbuf`, schematic |
 | Phase step at the start of the whole-loop run (ps) | 279.6 | | | at least 250 | `loop`, extracted PFD and pump |
-| Phase error over the last 20 reference cycles of the whole loop (ps) | 42.3 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
-| Drift of the phase error over those 20 cycles (ps) | 6.8 | | | | `loop`, extracted PFD and pump |
+| Phase error over the last 20 reference cycles of the whole loop (ps) | 42.2 | | | at most 50 | `loop`, extracted PFD and pump, fixed length |
+| Drift of the phase error over those 20 cycles (ps) | 6.7 | | | | `loop`, extracted PFD and pump |
 | Model against the whole loop (% of the step) | 7.4 | | | at most 20 | `loop`, model against extracted blocks |
 | Supply power in lock (mW) | 11.65 | | | at most 36 | `loop`, extracted PFD and pump |
-| CPU time of the whole-loop bench (min, one core, every core busy) | 76.5 | | | aim 30 | `loop`, plant 8.1 and transients 68.4 |
+| CPU time of the whole-loop bench (min, one core a run, every core busy) | 82.0 | | | aim 30 | `loop`, plant 7.7 and transients 74.4 |
 | Wrong oscillator counts in ten cycles at N = 31 | 0 of 10 | 0 of 10 | 0 of 10 | 0, at least 9 counted | `cycles`, extracted PFD and pump |
 | Phase error removed in ten cycles from 100 ps, against the pump-off control (%) | 31.5 | 43.2 | 29.2 | at least 10 | `cycles`, extracted PFD and pump |
 | Phase error of the pump-off control after ten cycles (ps) | 83.7 | 79.3 | 92.9 | | `cycles`, extracted PFD and pump |
-| Phase error over the last 20 of 200 cycles, settle run (ps) | 13.8 | 12.4 | 9.3 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
+| Phase error over the last 20 of 200 cycles, settle run (ps) | 13.7 | 12.3 | 9.5 | at most 50 | `settle`, extracted PFD and pump, behavioural oscillator |
 | Phase step at the start of the settle run (ps) | 283.9 | 283.7 | 282.8 | at least 250 | `settle`, extracted PFD and pump, behavioural oscillator |
-| Model against the settle run (% of the step) | 4.2 | 7.1 | 4.1 | at most 20 | `settle`, model against extracted blocks |
-| Phase hit at the switch to engaged (ps) | -0.64 | -1.54 | 3.32 | | `settle`, extracted PFD and pump |
+| Model against the settle run (% of the step) | 4.2 | 7.1 | 4.3 | at most 20 | `settle`, model against extracted blocks |
+| Phase hit at the switch to engaged (ps) | -0.64 | -1.54 | 3.42 | | `settle`, extracted PFD and pump |
 | Phase margin, engaged, worst of both channels and window ends (deg) | 57.0 | 52.6 | 56.1 | at least 45 | `model`, model |
 | Bandwidth, engaged, point nearest a limit (MHz) | 1.22 | 1.47 | 1.22 | 1.2 to 3.2 | `model`, model |
 | Closed-loop 3 dB bandwidth at that point (MHz) | 1.93 | 2.48 | 1.90 | | `model`, model |
@@ -72,10 +70,10 @@ column, and the check decks run with `make check-NAME CORNER=tt|slow|fast`.
 | Jitter of the adaptive buffer (fs) | 102.3 | 120.7 | 77.6 | | `model`, model |
 | Relock after 10 ms of standby at 105 C (ns) | 1646 | 1593 | 1484 | at most 2000 | `relock`, model from block runs, extracted PFD and pump |
 | Logic bench failures, cases, unknown outputs after reset | 0, 14, 0 | | | 0, at least 8, 0 | `logic`, logic simulation |
-| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 6.8 to 15.6 | 3.4 to 15.8 | 2.4 to 11.8 | at most 25 | `pfdcp`, extracted PFD and pump |
-| Static phase offset before trim, same samples (ps) | 11.7 to 32.2 | 13.3 to 30.4 | 13.5 to 29.4 | | `pfdcp`, extracted PFD and pump |
-| Reference spur, engaged, worst of 8 samples (dBc) | -108.4 | -113.4 | -99.9 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
-| Reference spur, bypassed, worst of 8 samples (dBc) | -98.5 | -98.1 | -89.3 | | `pfdcp`, extracted PFD and pump |
+| Static phase offset after trim, 8 mismatch samples, worse lock voltage (ps) | 4.3 to 13.1 | 2.6 to 17.5 | 2.1 to 11.4 | at most 25 | `pfdcp`, extracted PFD and pump |
+| Static phase offset before trim, same samples (ps) | 10.7 to 32.7 | 10.2 to 33.9 | 13.7 to 29.5 | | `pfdcp`, extracted PFD and pump |
+| Reference spur, engaged, worst of 8 samples (dBc) | -110.4 | -112.4 | -100.4 | at most -45 (stretch -50) | `pfdcp`, extracted PFD and pump |
+| Reference spur, bypassed, worst of 8 samples (dBc) | -99.2 | -96.4 | -89.8 | | `pfdcp`, extracted PFD and pump |
 | Codes to spare at the trim's ends, least of 8 samples | 4 | 4 | 3 | | `pfdcp`, extracted PFD and pump |
 | Offset moved by one trim code, both lock voltages (ps) | 7.9 to 13.8 | 7.1 to 14.3 | 8.5 to 10.8 | planned 5 to 8, unmet | `pfdcp`, extracted PFD and pump, clean-clone run of commit 6976bd8 |
 | PFD reset overlap, coincident edges into the pump's first stages (ps) | 219.3 | 238.5 | 197.9 | 150 to 300 | `pfd` in `signoff/pfd.toml`, extracted |
@@ -107,43 +105,49 @@ UP current, so the code that the logic keeps lies within one step of zero,
 and a step is 7.1 to 14.3 ps at slow (`doc/attempts/offset_trimmed_3.rst`),
 still over the 5 to 8 ps a code planned. The time-domain model follows each
 band's measured tuning curve, and its error against the settle run is 4.2,
-7.1 and 4.1% at tt, slow and fast (`doc/failures.rst`, 9.8). The drawn pump's misses against its plan (size, driver nets, dump
+7.1 and 4.3% at tt, slow and fast (`doc/failures.rst`, 9.8). The drawn pump's misses against its plan (size, driver nets, dump
 paths at slow, enable time and standby current) stand in `signoff/pending`.
 
 The table below gives the CPU time of each bench in that run, one core a
-run with all 8 cores busy, from the figures that the benches print
-(cpu_min) or, where a bench prints none, from its run folder's times. The
-benches took about twice the CPU time of the clean-clone run of commit
-9d9e8fa on the same circuits' predecessors (settle 14.8, pfdcp 6.6 a sample
-there), on this host and design. The time-out of each bench in
-`signoff/solaf.toml` holds at least twice the longest run, the whole-loop
-bench's 160 minutes among them. The codes bench runs last, when most cores
-are free, and runs four of its 32 points at once.
+run with every core busy, from the figures that the benches print
+(cpu_min), or the wall time of its run folders where a bench prints none.
+The time-out of each bench in `signoff/solaf.toml` holds at least twice
+the longest run. A sign-off runs the benches side by side on every core,
+and inside a bench the runs that need nothing from each other run side by
+side too: the plant's pump and PFD runs beside its oscillator runs, a list
+of oscillator points over three processes (one in the pfdcp bench, whose
+samples fill the cores), the model bench's kick run beside the pump runs,
+the whole-loop bench's control beside its loop run once a short run of the
+control's deck has found the anchoring div edge, and the codes bench's 32
+points eight at a time. Every bench but the whole-loop one runs at
+niceness 5, so that the longest single run of a sign-off has a core of its
+own (`doc/failures.rst`, 4.11).
 
 | Bench | Runs in CI | CPU a run (min) | Sum (min) | Aim a run (min) | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | 1 | 76.5 (plant 8.1, transients 68.4) | 76.5 | 40 | 160 |
-| pfdcp | 24 | 8.1 to 13.2 | 250.5 | 2.5 | 30 |
-| settle | 3 | 29.8 to 32.6 | 93.1 | 12 | 70 |
-| cycles | 3 | 25.6 to 27.2 | 79.6 | 10 | 60 |
-| model | 3 | 11.0 to 13.1 | 36.4 | 10 | 45 |
-| relock | 3 | 11.2 to 13.4 | 37.8 | 5 | 45 |
-| tuning | 3 | 10 to 11 (wall) | about 31 | 10 | 30 |
-| codes | 1 | about 31 (a scratch run at slow and -40 C with one point at a time) | about 31 | | 70 |
+| loop | 1 | 82.0 (plant 7.7, transients 74.4) | 82.0 | 40 | 160 |
+| pfdcp | 24 | 9.2 to 14.5 | 268.9 | 2.5 | 30 |
+| settle | 3 | 29.5 to 31.2 | 90.9 | 12 | 70 |
+| cycles | 3 | 24.3 to 27.0 | 77.0 | 10 | 60 |
+| model | 3 | 9.9 to 13.2 | 36.1 | 10 | 45 |
+| relock | 3 | 14.1 to 16.3 | 45.5 | 5 | 45 |
+| tuning | 3 | 6.7 to 10.2 (wall, three processes) | | 10 | 30 |
+| codes | 1 | 12.3 (wall, eight points at a time) | | | 70 |
 | outbuf | 24 | under 1 | about 3 | 1 | signoff's default |
 | logic | 1 | under 1 (wall) | under 1 | 1 | 10 |
-| R1 fault, model at each corner | 3 | about 12 | about 36 | | 45 |
-| bank-bit fault, tuning at each corner | 3 | about 11 | about 33 | | 30 |
-| search-direction fault, logic | 1 | 0.3 | 0.3 | | 10 |
+| R1 fault, model at each corner | 3 | 10.3 to 12.1 | 33.9 | | 45 |
+| bank-bit fault, tuning at each corner | 3 | 4.4 to 5.7 (wall) | | | 30 |
+| search-direction fault, logic | 1 | 0.6 (wall) | | | 10 |
 
-The fault rows are estimates from the runs of the same benches above.
-The faults of the run of commit bbff336 had not ended when it was read.
-A later clean-clone run of commit a7add32, whose only change to the design
-is the pump's MIMs 1.8 um apart, ended with exit 0 after 127 minutes:
-`signoff/solaf.toml` SIGNOFF OPEN with 29 of 34 spec items passed, the five
-open ones being the flow rows on the pending list, and its three faults
-caught in 1404 s; `signoff/pfd.toml` and `signoff/cp.toml` SIGNOFF PASS.
-127 minutes is over the 120 that CI may take, on this host.
+In that run the spec check of `signoff/solaf.toml` took 95 minutes: the
+whole-loop bench ended after 79, and the codes bench, whose rows come last
+and so start last, after 95. The faults then took 14 minutes, running the
+model and tuning benches two corners at a time. `signoff/pfd.toml` and
+`signoff/cp.toml` ran beside the spec check, on one core each. The 110
+minutes are under the 120 that CI may take on this host but over the 80
+aimed at, and the benches' CPU sets them: the whole-loop, settle, cycles,
+pfdcp and relock benches miss their aims (`loop_cpu_time` in
+`signoff/pending`).
 
 The plant's pulse pairs now run on a 10 ps step ceiling instead of 2 ps,
 which cut them from about 8 to 2 CPU minutes at every bench that measures
@@ -152,8 +156,6 @@ whole-loop bench takes its lock point from the plant, and the pfdcp trim
 runs a passing code once. The drawn blocks cost back much of that: the
 symmetric sampler holds 62 transistors where the first held 23, the PFD's
 set path 28 more, and a pfdcp pump run takes about 20 s where it took 14 s.
-The whole-loop, settle, cycles, pfdcp and relock benches miss their aims
-(`loop_cpu_time` in `signoff/pending`).
 
 For about one mismatch draw in fifty, ngspice's default solver finds no
 operating point for a deck that holds the bias cell (every node goes to
