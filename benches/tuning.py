@@ -287,8 +287,9 @@ def stress(t, columns, nodes, devices):
 # ------------------------------------------------------------------ oscillator runs
 def oscillate(here, points, name, guesses="", with_stress=False):
     """Run every (band, vtune) point, shared over up to OSCILLATE_WORKERS ngspice processes
-    (or here["oscillator_processes"]), and return f in GHz, read from START_S to STOP_S. With with_stress, also return the largest voltage across any
-    thin-oxide device that the tank drives, over the same windows."""
+    (or here["oscillator_processes"]), and return f in GHz, read from START_S to STOP_S.
+    With with_stress, also return the largest voltage across any thin-oxide device that
+    the tank drives, over the same windows."""
     vdd = here["vdd"]
     folder = here["folder"]
     probes = ["v(tp)-v(tn)"]
